@@ -1,0 +1,265 @@
+use std::collections::BTreeMap;
+
+use crate::config::Corner;
+use crate::error::Result;
+use crate::kit::{Cell, Kit};
+use crate::measure::Thresholds;
+use crate::measure::Trace;
+use crate::model::Edge;
+use crate::protocol::{Observation, Point, Probe};
+use crate::spice::deck::{self, alter_pwl, node, number};
+
+/// Time at which an input ramp starts; the operating point before it sets the state.
+pub const RAMP_START: f64 = 50e-12;
+/// Load on outputs that are not being measured, and on all outputs in capacitance runs.
+pub const IDLE_LOAD: f64 = 1e-15;
+/// A pull that does nothing, and the 100 kohm pull to VDD/2 that finds floating outputs.
+pub const PULL_OFF: f64 = 1e15;
+pub const PULL_ON: f64 = 1e5;
+/// The slower edge of a transient holds at least this many time points.
+pub const POINTS_PER_EDGE: f64 = 40.0;
+
+/// One cell's testbench at one corner.
+pub struct Bench<'a> {
+    pub cell: &'a Cell,
+    pub corner: &'a Corner,
+    pub thresholds: Thresholds,
+    pub levels_pct: Vec<f64>,
+}
+
+/// One switching event.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Stimulus {
+    pub input: String,
+    pub edge: Edge,
+    /// Values of the other inputs, bit k for input k; the switching input's bit is ignored.
+    pub state: u32,
+    /// Liberty transition of the input ramp, in seconds.
+    pub transition: f64,
+    /// The output that carries `load`; the others carry IDLE_LOAD.
+    pub output: Option<String>,
+    pub load: f64,
+    /// Time after the ramp ends at which the transient stops.
+    pub settle: f64,
+    /// Expected full-swing time of the output edge, for the step limit.
+    pub output_ramp: f64,
+    /// Time points on the slower edge; the second pass's breakpoints scale with it.
+    pub points_per_edge: f64,
+}
+
+impl<'a> Bench<'a> {
+    pub fn deck(&self, kit: &Kit) -> Result<Vec<String>> {
+        let mut values = BTreeMap::new();
+        values.insert("cell", self.cell.name.clone());
+        values.insert("process", self.corner.process.clone());
+        values.insert("temp", format!("{}", self.corner.temp));
+        values.insert("models", kit.models.display().to_string());
+        values.insert("subcircuit", self.cell.subcircuit.clone());
+        values.insert("ports", self.cell.ports.iter().map(|port| node(port)).collect::<Vec<_>>().join(" "));
+        values.insert(
+            "supplies",
+            self.cell.supplies.iter().map(|supply| source(&supply.pin)).collect::<Vec<_>>().join("\n"),
+        );
+        values.insert("inputs", self.cell.inputs.iter().map(|pin| source(pin)).collect::<Vec<_>>().join("\n"));
+        values.insert(
+            "outputs",
+            self.cell
+                .outputs
+                .iter()
+                .map(|pin| {
+                    let name = node(pin);
+                    format!(
+                        "cload_{name} {name} 0 {}\nrpull_{name} {name} pull_{name} {}\nvpull_{name} pull_{name} 0 pwl(0 0 1 0)",
+                        number(IDLE_LOAD),
+                        number(PULL_OFF)
+                    )
+                })
+                .collect::<Vec<_>>()
+                .join("\n"),
+        );
+        let text = deck::render(deck::CELL_BENCH, &values)?;
+        Ok(text.lines().map(str::to_string).collect())
+    }
+
+    pub fn vdd(&self) -> f64 {
+        self.corner.vdd
+    }
+
+    fn level(&self, high: bool) -> f64 {
+        if high {
+            self.corner.vdd
+        } else {
+            0.0
+        }
+    }
+
+    /// Supplies and, for each output, its load and pull, set in full.
+    fn fixed_commands(&self, loads: &dyn Fn(&str) -> f64, pull: f64) -> Vec<String> {
+        let mut commands = Vec::new();
+        for supply in &self.cell.supplies {
+            commands.push(alter_pwl(&format!("v{}", node(&supply.pin)), &[(0.0, self.level(supply.power))]));
+        }
+        for pin in &self.cell.outputs {
+            let name = node(pin);
+            commands.push(format!("alter cload_{name} = {}", number(loads(pin))));
+            commands.push(format!("alter rpull_{name} = {}", number(pull)));
+            commands.push(alter_pwl(&format!("vpull_{name}"), &[(0.0, self.corner.vdd / 2.0)]));
+        }
+        commands
+    }
+
+    /// Operating point at one input vector, with every output pulled to VDD/2 through 100 kohm.
+    pub fn operating_point(&self, vector: u32) -> Point {
+        let mut commands = self.fixed_commands(&|_| IDLE_LOAD, PULL_ON);
+        for (bit, pin) in self.cell.inputs.iter().enumerate() {
+            commands.push(alter_pwl(&format!("v{}", node(pin)), &[(0.0, self.level(vector & (1 << bit) != 0))]));
+        }
+        commands.push("op".to_string());
+        let probes = self.cell.outputs.iter().map(|pin| Probe::Value { vector: node(pin), time: 0.0 }).collect();
+        Point { commands, stop: None, probes }
+    }
+
+    /// Transient of one input edge; reads the crossings of the input and every output,
+    /// and with `charge` the integral of the switching source's current.
+    pub fn transient(&self, stimulus: &Stimulus, charge: bool, breakpoints: &Breakpoints) -> Point {
+        let loads = |pin: &str| {
+            if stimulus.output.as_deref() == Some(pin) {
+                stimulus.load
+            } else {
+                IDLE_LOAD
+            }
+        };
+        let mut commands = self.fixed_commands(&loads, PULL_OFF);
+
+        let ramp = self.thresholds.ramp_duration(stimulus.transition, stimulus.edge);
+        let end = RAMP_START + ramp;
+        for (bit, pin) in self.cell.inputs.iter().enumerate() {
+            let source = format!("v{}", node(pin));
+            if *pin == stimulus.input {
+                let (from, to) = match stimulus.edge {
+                    Edge::Rise => (0.0, self.corner.vdd),
+                    Edge::Fall => (self.corner.vdd, 0.0),
+                };
+                commands.push(alter_pwl(&source, &[(0.0, from), (RAMP_START, from), (end, to)]));
+            } else {
+                commands.push(alter_pwl(&source, &[(0.0, self.level(stimulus.state & (1 << bit) != 0))]));
+            }
+        }
+
+        commands.push(breakpoints.lead.command("vbreak_lead"));
+        commands.push(breakpoints.edge.command("vbreak_edge"));
+
+        let stop = self.stop(stimulus);
+        let max_step = ramp.max(stimulus.output_ramp) / stimulus.points_per_edge;
+        commands.push(format!("tran {} {} 0 {}", number(max_step), number(stop), number(max_step)));
+
+        let levels: Vec<f64> = self.levels_pct.iter().map(|pct| pct / 100.0 * self.corner.vdd).collect();
+        let mut probes = vec![Probe::Crossings { vector: node(&stimulus.input), levels: levels.clone() }];
+        for pin in &self.cell.outputs {
+            probes.push(Probe::Crossings { vector: node(pin), levels: levels.clone() });
+        }
+        if charge {
+            probes.push(Probe::Integral { vector: format!("v{}#branch", node(&stimulus.input)), from: 0.0, to: stop });
+        }
+        Point { commands, stop: Some(stop), probes }
+    }
+
+    /// Breakpoints for the second pass, from the crossings of the first.
+    ///
+    /// The step limit of the slower edge leaves too few time points on an output edge that is
+    /// much faster than a slow input ramp, and on the inner stages that switch before it. The
+    /// second pass therefore puts breakpoints from the input's 20% of swing to the first output
+    /// edge, and across the output edges from half an edge before their 10% crossings to half an
+    /// edge after their 90% crossings.
+    pub fn breakpoints(&self, first: &Observation, stimulus: &Stimulus, stop: f64) -> Result<Breakpoints> {
+        let mut edge_start = f64::INFINITY;
+        let mut edge_end = f64::NEG_INFINITY;
+        for (position, output) in self.cell.outputs.iter().enumerate() {
+            let trace = Trace::from_reading(&first.readings[1 + position], &self.levels_pct, output)?;
+            let Some(edge) = trace.last_edge(50.0)? else { continue };
+            let (Ok(low), Ok(high)) = (trace.last(10.0, edge), trace.last(90.0, edge)) else { continue };
+            let full = (high - low).abs() / 0.8;
+            edge_start = edge_start.min(low.min(high) - 0.5 * full);
+            edge_end = edge_end.max(low.max(high) + 0.5 * full);
+        }
+        if !edge_start.is_finite() {
+            return Ok(Breakpoints::none());
+        }
+        edge_start = edge_start.max(0.0);
+        edge_end = edge_end.min(stop);
+
+        let input = Trace::from_reading(&first.readings[0], &self.levels_pct, &stimulus.input)?;
+        let lead_level = match stimulus.edge {
+            Edge::Rise => 20.0,
+            Edge::Fall => 80.0,
+        };
+        let lead_start = input.last(lead_level, stimulus.edge)?;
+        let lead = if lead_start < edge_start {
+            Train::across(lead_start, edge_start, stimulus.points_per_edge)
+        } else {
+            Train::off()
+        };
+        Ok(Breakpoints { lead, edge: Train::across(edge_start, edge_end, stimulus.points_per_edge / 2.0) })
+    }
+
+    /// End time of the transient of a stimulus.
+    pub fn stop(&self, stimulus: &Stimulus) -> f64 {
+        RAMP_START + self.thresholds.ramp_duration(stimulus.transition, stimulus.edge) + stimulus.settle
+    }
+
+    /// Position of an output among the probes of a transient.
+    pub fn output_probe(&self, output: &str) -> usize {
+        1 + self.cell.outputs.iter().position(|pin| pin == output).expect("output of this cell")
+    }
+
+    pub fn charge_probe(&self) -> usize {
+        1 + self.cell.outputs.len()
+    }
+}
+
+/// A pulse train on an isolated node whose corners are breakpoints, evenly spaced over a window.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Train {
+    pub start: f64,
+    pub spacing: f64,
+    pub pulses: usize,
+}
+
+impl Train {
+    pub fn off() -> Train {
+        Train { start: 1.0, spacing: 1.0, pulses: 1 }
+    }
+
+    /// `count` intervals from `start` to `end`; each pulse has four corners.
+    pub fn across(start: f64, end: f64, count: f64) -> Train {
+        let count = count.ceil().max(4.0);
+        Train { start, spacing: (end - start) / count, pulses: (count / 4.0).ceil() as usize + 1 }
+    }
+
+    fn command(&self, source: &str) -> String {
+        let spacing = number(self.spacing);
+        format!(
+            "alter @{source}[pulse] = [ 0 1 {} {spacing} {spacing} {spacing} {} {} ]",
+            number(self.start),
+            number(4.0 * self.spacing),
+            self.pulses
+        )
+    }
+}
+
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Breakpoints {
+    pub lead: Train,
+    pub edge: Train,
+}
+
+impl Breakpoints {
+    pub fn none() -> Breakpoints {
+        Breakpoints { lead: Train::off(), edge: Train::off() }
+    }
+}
+
+fn source(pin: &str) -> String {
+    let name = node(pin);
+    format!("v{name} {name} 0 pwl(0 0 1 0)")
+}

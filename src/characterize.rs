@@ -1,0 +1,771 @@
+use std::collections::HashMap;
+
+use crate::bench::{Bench, Breakpoints, Stimulus, IDLE_LOAD, POINTS_PER_EDGE};
+use crate::error::{Context, Result};
+use crate::fail;
+use crate::liberty::table::Table;
+use crate::logic::{classify, Arc, TruthTable};
+use crate::measure::{self, Trace};
+use crate::model::{Edge, PinCapacitance};
+use crate::pool::Simulator;
+use crate::protocol::{Observation, Point};
+
+// METHOD
+
+/// Points on each axis of a new table, and the most refinement may reach. The plan's 12 could
+/// not hold inv_1's falling delay at 1.8 V, which bends with load under slow inputs; see the
+/// design review.
+pub const GRID_POINTS: usize = 7;
+pub const MAX_POINTS: usize = 16;
+/// Smallest load of every table, in farads.
+pub const MIN_LOAD: f64 = 0.5e-15;
+/// Refinement inserts a point where interpolation misses by more than half of signoff's 5% or 2 ps.
+pub const REFINE_SHARE: f64 = 0.025;
+pub const REFINE_FLOOR: f64 = 1e-12;
+/// max_capacitance is bracketed to this ratio.
+pub const BISECTION_RATIO: f64 = 1.02;
+/// Loads of the drive estimate, in farads.
+pub const ESTIMATE_LOADS: [f64; 2] = [MIN_LOAD, 10e-15];
+/// Window of an estimate run at 1.8 V; it grows with the square of 1.8 V over the supply.
+pub const ESTIMATE_WINDOW: f64 = 20e-9;
+/// Rounds allowed to each fixed-point search and to the search for an upper load.
+pub const SEARCH_ROUNDS: usize = 8;
+
+/// Output delay and full-swing time as straight lines in load, for the window of a transient.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Estimate {
+    pub delay: (f64, f64),
+    pub ramp: (f64, f64),
+}
+
+impl Estimate {
+    fn at(line: (f64, f64), load: f64) -> f64 {
+        (line.0 + line.1 * load).max(0.0)
+    }
+
+    /// Settling time after the input ramp, and the expected output ramp, at a load.
+    pub fn window(&self, load: f64) -> (f64, f64) {
+        let delay = Estimate::at(self.delay, load);
+        let ramp = Estimate::at(self.ramp, load);
+        (3.0 * delay + 6.0 * ramp + 50e-12, ramp)
+    }
+}
+
+/// Delay and transition of one stimulus.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Timing {
+    pub delay: f64,
+    pub transition: f64,
+}
+
+/// Worst of several timings, delay and transition each their own maximum.
+pub fn worst(timings: &[Timing]) -> Result<Timing> {
+    if timings.is_empty() {
+        fail!("no timing to take the worst of");
+    }
+    Ok(Timing {
+        delay: timings.iter().map(|timing| timing.delay).fold(f64::NEG_INFINITY, f64::max),
+        transition: timings.iter().map(|timing| timing.transition).fold(f64::NEG_INFINITY, f64::max),
+    })
+}
+
+/// Interpolation error as a ratio to the refinement bound; above 1 is a miss.
+pub fn miss_ratio(simulated: f64, interpolated: f64) -> f64 {
+    (simulated - interpolated).abs() / (REFINE_SHARE * simulated.abs()).max(REFINE_FLOOR)
+}
+
+/// `count` points from `first` to `last` in equal ratios.
+pub fn geometric(first: f64, last: f64, count: usize) -> Result<Vec<f64>> {
+    if !(first > 0.0 && last > first && count >= 2) {
+        fail!("no geometric axis from {first} to {last} in {count} points");
+    }
+    let ratio = (last / first).powf(1.0 / (count - 1) as f64);
+    let mut axis: Vec<f64> = (0..count).map(|i| first * ratio.powi(i as i32)).collect();
+    axis[count - 1] = last;
+    Ok(axis)
+}
+
+/// Delay and transition tables of one arc and output edge, on their own indices.
+#[derive(Debug, Clone)]
+pub struct ArcTables {
+    pub delay: Table,
+    pub transition: Table,
+    pub checks: usize,
+    /// Largest interpolation error at the check points of the last round, as a ratio to the bound.
+    pub worst_check: f64,
+}
+
+/// Outcome of refining one arc: tables, or the miss that remained at the largest size.
+#[derive(Debug, Clone)]
+pub enum Refined {
+    Tables(ArcTables),
+    Missed { ratio: f64, error_pct: f64, error_ps: f64, at: (f64, f64), sizes: (usize, usize) },
+}
+
+// CHARACTERISER
+
+/// Input, output, output edge, state, and the bits of transition, load and points per edge.
+type TimingKey = (String, String, Edge, u32, u64, u64, u64);
+
+/// One cell's bench and simulator at one corner.
+pub struct Characterizer<'a, 'b> {
+    pub bench: Bench<'a>,
+    pub simulator: Simulator<'b>,
+    /// Input transition of the estimate runs.
+    pub estimate_transition: f64,
+    /// Time points on each edge; halved step limits double it.
+    pub points_per_edge: f64,
+    /// Simulate every point again and store nothing, as the step test does.
+    pub bypass_cache: bool,
+    estimates: HashMap<(String, String, Edge), Estimate>,
+    timings: HashMap<TimingKey, Timing>,
+}
+
+impl<'a, 'b> Characterizer<'a, 'b> {
+    pub fn new(bench: Bench<'a>, simulator: Simulator<'b>, estimate_transition: f64) -> Self {
+        Characterizer {
+            bench,
+            simulator,
+            estimate_transition,
+            points_per_edge: POINTS_PER_EDGE,
+            bypass_cache: false,
+            estimates: HashMap::new(),
+            timings: HashMap::new(),
+        }
+    }
+
+    /// Truth table from operating points over every input vector.
+    pub fn truth_table(&mut self) -> Result<TruthTable> {
+        let cell = self.bench.cell;
+        let mut rows = Vec::new();
+        for vector in 0..1u32 << cell.inputs.len() {
+            let observation = self.simulator.run(&self.bench.operating_point(vector))?;
+            let mut row = Vec::new();
+            for (position, output) in cell.outputs.iter().enumerate() {
+                let volts = measure::number(&observation, position, output)?;
+                row.push(
+                    classify(volts, self.bench.vdd()).context(|| format!("{output} at input vector {vector:#b}"))?,
+                );
+            }
+            rows.push(row);
+        }
+        TruthTable::new(cell.inputs.clone(), cell.outputs.clone(), rows)
+    }
+
+    /// Stimulus of one side state of an arc, with its window from the arc's estimate.
+    pub fn stimulus_at(
+        &mut self,
+        arc: &Arc,
+        output_edge: Edge,
+        state: u32,
+        transition: f64,
+        load: f64,
+    ) -> Result<Stimulus> {
+        let window = self.estimate(arc, output_edge)?.window(load);
+        Ok(self.stimulus(arc, output_edge, state, transition, load, window))
+    }
+
+    fn stimulus(
+        &self,
+        arc: &Arc,
+        output_edge: Edge,
+        state: u32,
+        transition: f64,
+        load: f64,
+        window: (f64, f64),
+    ) -> Stimulus {
+        Stimulus {
+            input: arc.input.clone(),
+            edge: arc.sense.input_edge(output_edge),
+            state,
+            transition,
+            output: Some(arc.output.clone()),
+            load,
+            settle: window.0,
+            output_ramp: window.1,
+            points_per_edge: self.points_per_edge,
+        }
+    }
+
+    /// Runs a stimulus twice: the first pass finds where the outputs switch, and the second
+    /// puts time points across those edges, which the step limit of the slower edge alone misses.
+    pub fn observe(&mut self, stimulus: &Stimulus, charge: bool) -> Result<Observation> {
+        let first = self.run(&self.bench.transient(stimulus, charge, &Breakpoints::none()))?;
+        let breakpoints = self.bench.breakpoints(&first, stimulus, self.bench.stop(stimulus))?;
+        self.run(&self.bench.transient(stimulus, charge, &breakpoints))
+    }
+
+    fn run(&mut self, point: &Point) -> Result<Observation> {
+        if self.bypass_cache {
+            self.simulator.run_uncached(point)
+        } else {
+            self.simulator.run(point)
+        }
+    }
+
+    /// Points of both passes of a stimulus, as `observe` sends them.
+    pub fn points(&mut self, stimulus: &Stimulus) -> Result<[Point; 2]> {
+        let first = self.bench.transient(stimulus, false, &Breakpoints::none());
+        let observation = self.run(&first)?;
+        let breakpoints = self.bench.breakpoints(&observation, stimulus, self.bench.stop(stimulus))?;
+        let second = self.bench.transient(stimulus, false, &breakpoints);
+        Ok([first, second])
+    }
+
+    fn measure(&mut self, stimulus: &Stimulus, output_edge: Edge) -> Result<Timing> {
+        let output = stimulus.output.clone().expect("a timed stimulus names its output");
+        let observation = self.observe(stimulus, false)?;
+        let levels = &self.bench.levels_pct;
+        let input = Trace::from_reading(&observation.readings[0], levels, &stimulus.input)?;
+        let output_trace =
+            Trace::from_reading(&observation.readings[self.bench.output_probe(&output)], levels, &output)?;
+        let thresholds = &self.bench.thresholds;
+        Ok(Timing {
+            delay: measure::delay(&input, stimulus.edge, &output_trace, output_edge, thresholds)?,
+            transition: measure::transition(&output_trace, output_edge, thresholds)?,
+        })
+    }
+
+    /// Delay and full-swing time of an arc at two loads, over a long window, at its first state.
+    pub fn estimate(&mut self, arc: &Arc, output_edge: Edge) -> Result<Estimate> {
+        let key = (arc.input.clone(), arc.output.clone(), output_edge);
+        if let Some(estimate) = self.estimates.get(&key) {
+            return Ok(*estimate);
+        }
+        let window = ESTIMATE_WINDOW * (1.8 / self.bench.vdd()).powi(2);
+        let mut points = Vec::new();
+        for load in ESTIMATE_LOADS {
+            // An expected output ramp of a tenth of the window keeps these long runs short;
+            // the second pass still puts its points across the output edge.
+            let stimulus =
+                self.stimulus(arc, output_edge, arc.states[0], self.estimate_transition, load, (window, window / 10.0));
+            let timing = self
+                .measure(&stimulus, output_edge)
+                .context(|| format!("estimate of {}", describe(arc, output_edge)))?;
+            let (lower, upper) = self.bench.thresholds.slew(output_edge);
+            let ramp = timing.transition * self.bench.thresholds.slew_derate / ((upper - lower) / 100.0);
+            points.push((load, timing.delay, ramp));
+        }
+        let line = |first: (f64, f64), second: (f64, f64)| {
+            let slope = (second.1 - first.1) / (second.0 - first.0);
+            (first.1 - slope * first.0, slope.max(0.0))
+        };
+        let estimate = Estimate {
+            delay: line((points[0].0, points[0].1), (points[1].0, points[1].1)),
+            ramp: line((points[0].0, points[0].2), (points[1].0, points[1].2)),
+        };
+        self.estimates.insert(key, estimate);
+        Ok(estimate)
+    }
+
+    /// Delay and transition of one side state.
+    pub fn timing(&mut self, arc: &Arc, output_edge: Edge, state: u32, transition: f64, load: f64) -> Result<Timing> {
+        let key = (
+            arc.input.clone(),
+            arc.output.clone(),
+            output_edge,
+            state,
+            transition.to_bits(),
+            load.to_bits(),
+            self.points_per_edge.to_bits(),
+        );
+        if let Some(timing) = self.timings.get(&key).filter(|_| !self.bypass_cache) {
+            return Ok(*timing);
+        }
+        let estimate = self.estimate(arc, output_edge)?;
+        let stimulus = self.stimulus(arc, output_edge, state, transition, load, estimate.window(load));
+        let timing = self.measure(&stimulus, output_edge).context(|| {
+            format!(
+                "{} in state {state:#b} at {:.2} ps and {:.3} fF",
+                describe(arc, output_edge),
+                transition * 1e12,
+                load * 1e15
+            )
+        })?;
+        if !self.bypass_cache {
+            self.timings.insert(key, timing);
+        }
+        Ok(timing)
+    }
+
+    /// Worst timing over the arc's side states.
+    pub fn worst_timing(&mut self, arc: &Arc, output_edge: Edge, transition: f64, load: f64) -> Result<Timing> {
+        let mut timings = Vec::new();
+        for state in arc.states.clone() {
+            timings.push(self.timing(arc, output_edge, state, transition, load)?);
+        }
+        worst(&timings)
+    }
+
+    // MAX CAPACITANCE
+
+    /// Worst output transition over arcs, edges, states and both ends of the transition axis.
+    fn worst_transition(&mut self, arcs: &[Arc], load: f64, transitions: (f64, f64)) -> Result<f64> {
+        let mut worst_seen = f64::NEG_INFINITY;
+        for arc in arcs {
+            for edge in [Edge::Rise, Edge::Fall] {
+                for transition in [transitions.0, transitions.1] {
+                    worst_seen = worst_seen.max(self.worst_timing(arc, edge, transition, load)?.transition);
+                }
+            }
+        }
+        Ok(worst_seen)
+    }
+
+    pub fn max_capacitance(&mut self, arcs: &[Arc], transitions: (f64, f64), max_transition: f64) -> Result<f64> {
+        bisect_load(|load| self.worst_transition(arcs, load, transitions), max_transition)
+    }
+
+    // TABLES AND REFINEMENT
+
+    pub fn refine(&mut self, arc: &Arc, edge: Edge, transitions: &[f64], loads: &[f64]) -> Result<Refined> {
+        refine(|transition, load| self.worst_timing(arc, edge, transition, load), transitions, loads)
+    }
+
+    // PIN CAPACITANCE
+
+    /// Charge the input source delivers over each edge, until the outputs settle, over the swing;
+    /// the largest over every state of the other inputs.
+    pub fn capacitance(&mut self, pin: &str, arcs: &[Arc], transition: f64) -> Result<PinCapacitance> {
+        let cell = self.bench.cell;
+        let Some(bit) = cell.inputs.iter().position(|input| input == pin) else {
+            fail!("{pin} is not an input of {}", cell.name);
+        };
+        let mut settle = 0.0f64;
+        let mut output_ramp = 0.0f64;
+        let from_pin: Vec<&Arc> = arcs.iter().filter(|arc| arc.input == pin).collect();
+        if from_pin.is_empty() {
+            fail!("input {pin} of {} moves no output", cell.name);
+        }
+        for arc in from_pin {
+            for edge in [Edge::Rise, Edge::Fall] {
+                let (after, ramp) = self.estimate(arc, edge)?.window(IDLE_LOAD);
+                settle = settle.max(after);
+                output_ramp = output_ramp.max(ramp);
+            }
+        }
+
+        let mut largest = [0.0f64; 2];
+        for (position, edge) in [Edge::Rise, Edge::Fall].into_iter().enumerate() {
+            for state in (0..1u32 << cell.inputs.len()).filter(|vector| vector & (1 << bit) == 0) {
+                let stimulus = Stimulus {
+                    input: pin.to_string(),
+                    edge,
+                    state,
+                    transition,
+                    output: None,
+                    load: IDLE_LOAD,
+                    settle,
+                    output_ramp,
+                    points_per_edge: self.points_per_edge,
+                };
+                let observation = self.observe(&stimulus, true)?;
+                let integral = measure::number(&observation, self.bench.charge_probe(), "the input charge")?;
+                let swing = match edge {
+                    Edge::Rise => self.bench.vdd(),
+                    Edge::Fall => -self.bench.vdd(),
+                };
+                // ngspice's source current flows into its positive node, so charge delivered is its negative.
+                let capacitance = -integral / swing;
+                if capacitance.is_nan() || capacitance <= 0.0 {
+                    fail!("{pin} {} in state {state:#b} gives a capacitance of {capacitance} F", edge.word());
+                }
+                largest[position] = largest[position].max(capacitance);
+            }
+        }
+        Ok(PinCapacitance { rise: largest[0], fall: largest[1] })
+    }
+}
+
+/// Largest load, from MIN_LOAD up, at which `transition_at` stays at or below `max_transition`,
+/// bracketed to BISECTION_RATIO; the lower end of the bracket is returned.
+pub fn bisect_load(mut transition_at: impl FnMut(f64) -> Result<f64>, max_transition: f64) -> Result<f64> {
+    let at_least = transition_at(MIN_LOAD)?;
+    if at_least > max_transition {
+        fail!(
+            "the output transition at the smallest load is {:.1} ps, above the maximum of {:.1} ps",
+            at_least * 1e12,
+            max_transition * 1e12
+        );
+    }
+    let mut low = MIN_LOAD;
+    let mut high = 8.0 * MIN_LOAD;
+    let mut rounds = 0;
+    while transition_at(high)? <= max_transition {
+        low = high;
+        high *= 8.0;
+        rounds += 1;
+        if rounds > SEARCH_ROUNDS {
+            fail!("the output transition stays below the maximum up to {:.1} pF", high * 1e12);
+        }
+    }
+    while high / low > BISECTION_RATIO {
+        let middle = (low * high).sqrt();
+        if transition_at(middle)? <= max_transition {
+            low = middle;
+        } else {
+            high = middle;
+        }
+    }
+    Ok(low)
+}
+
+/// Value where `next(value)` comes back to within 0.5% of `value`, from `start`, in SEARCH_ROUNDS rounds.
+pub fn fixed_point(start: f64, mut next: impl FnMut(f64) -> Result<f64>) -> Result<f64> {
+    let mut value = start;
+    for _ in 0..SEARCH_ROUNDS {
+        let following = next(value)?;
+        if (following - value).abs() <= 0.005 * value.abs() {
+            return Ok(value);
+        }
+        value = following;
+    }
+    fail!("no value settled to 0.5% in {SEARCH_ROUNDS} rounds from {start}")
+}
+
+fn grid(
+    measure: &mut impl FnMut(f64, f64) -> Result<Timing>,
+    transitions: &[f64],
+    loads: &[f64],
+) -> Result<Vec<Vec<Timing>>> {
+    let mut rows = Vec::new();
+    for &transition in transitions {
+        let mut row = Vec::new();
+        for &load in loads {
+            row.push(measure(transition, load)?);
+        }
+        rows.push(row);
+    }
+    Ok(rows)
+}
+
+/// Tables of one arc and edge, refined until interpolation holds at every check point, or
+/// the miss that remains when no axis may grow.
+pub fn refine(
+    mut measure: impl FnMut(f64, f64) -> Result<Timing>,
+    transitions: &[f64],
+    loads: &[f64],
+) -> Result<Refined> {
+    let mut transitions = transitions.to_vec();
+    let mut loads = loads.to_vec();
+    loop {
+        let values = grid(&mut measure, &transitions, &loads)?;
+        let delay = table(&transitions, &loads, &values, |timing| timing.delay)?;
+        let transition = table(&transitions, &loads, &values, |timing| timing.transition)?;
+
+        // CHECK POINTS
+        let mut misses = Vec::new();
+        let mut worst_check = 0.0f64;
+        let points = check_points(&transitions, &loads);
+        for &(x, y, i, j) in &points {
+            let simulated = measure(x, y)?;
+            let interpolated = Timing { delay: delay.lookup(x, y)?, transition: transition.lookup(x, y)? };
+            let ratio = miss_ratio(simulated.delay, interpolated.delay)
+                .max(miss_ratio(simulated.transition, interpolated.transition));
+            worst_check = worst_check.max(ratio);
+            if ratio > 1.0 {
+                misses.push(Miss { ratio, at: (x, y), cell: (i, j), simulated, interpolated });
+            }
+        }
+        if misses.is_empty() {
+            return Ok(Refined::Tables(ArcTables { delay, transition, checks: points.len(), worst_check }));
+        }
+
+        // CHOOSE AXES
+        misses.sort_by(|a, b| b.ratio.partial_cmp(&a.ratio).unwrap());
+        let mut new_transitions: Vec<(usize, f64)> = Vec::new();
+        let mut new_loads: Vec<(usize, f64)> = Vec::new();
+        for miss in &misses {
+            let (i, j) = miss.cell;
+            let along_transition = axis_miss(&mut measure, &values, &transitions, &loads, miss, true)?;
+            let along_load = axis_miss(&mut measure, &values, &transitions, &loads, miss, false)?;
+            let (want_transition, want_load) = if along_transition > 1.0 || along_load > 1.0 {
+                (along_transition > 1.0, along_load > 1.0)
+            } else {
+                (along_transition >= along_load, along_load > along_transition)
+            };
+            if want_transition && !new_transitions.iter().any(|(interval, _)| *interval == i) {
+                new_transitions.push((i, miss.at.0));
+            }
+            if want_load && !new_loads.iter().any(|(interval, _)| *interval == j) {
+                new_loads.push((j, miss.at.1));
+            }
+        }
+
+        let room_transition = MAX_POINTS.saturating_sub(transitions.len());
+        let room_load = MAX_POINTS.saturating_sub(loads.len());
+        if (new_transitions.is_empty() || room_transition == 0) && (new_loads.is_empty() || room_load == 0) {
+            let worst = &misses[0];
+            let (error, reference) = if miss_ratio(worst.simulated.delay, worst.interpolated.delay)
+                >= miss_ratio(worst.simulated.transition, worst.interpolated.transition)
+            {
+                (worst.simulated.delay - worst.interpolated.delay, worst.simulated.delay)
+            } else {
+                (worst.simulated.transition - worst.interpolated.transition, worst.simulated.transition)
+            };
+            return Ok(Refined::Missed {
+                ratio: worst.ratio,
+                error_pct: 100.0 * error / reference.abs(),
+                error_ps: error * 1e12,
+                at: worst.at,
+                sizes: (transitions.len(), loads.len()),
+            });
+        }
+        for (_, value) in new_transitions.into_iter().take(room_transition) {
+            transitions.push(value);
+        }
+        for (_, value) in new_loads.into_iter().take(room_load) {
+            loads.push(value);
+        }
+        transitions.sort_by(|a, b| a.partial_cmp(b).unwrap());
+        loads.sort_by(|a, b| a.partial_cmp(b).unwrap());
+    }
+}
+
+struct Miss {
+    ratio: f64,
+    at: (f64, f64),
+    cell: (usize, usize),
+    simulated: Timing,
+    interpolated: Timing,
+}
+
+/// Interpolation error along one axis alone: at the miss's coordinate on that axis, on the
+/// two grid lines of the other axis around it.
+fn axis_miss(
+    measure: &mut impl FnMut(f64, f64) -> Result<Timing>,
+    values: &[Vec<Timing>],
+    transitions: &[f64],
+    loads: &[f64],
+    miss: &Miss,
+    along_transition: bool,
+) -> Result<f64> {
+    let (i, j) = miss.cell;
+    let mut worst_ratio = 0.0f64;
+    for side in 0..2 {
+        let (simulated, first, second, share) = if along_transition {
+            let share = (miss.at.0 - transitions[i]) / (transitions[i + 1] - transitions[i]);
+            (measure(miss.at.0, loads[j + side])?, values[i][j + side], values[i + 1][j + side], share)
+        } else {
+            let share = (miss.at.1 - loads[j]) / (loads[j + 1] - loads[j]);
+            (measure(transitions[i + side], miss.at.1)?, values[i + side][j], values[i + side][j + 1], share)
+        };
+        let delay = first.delay + share * (second.delay - first.delay);
+        let transition = first.transition + share * (second.transition - first.transition);
+        worst_ratio =
+            worst_ratio.max(miss_ratio(simulated.delay, delay)).max(miss_ratio(simulated.transition, transition));
+    }
+    Ok(worst_ratio)
+}
+
+pub fn describe(arc: &Arc, edge: Edge) -> String {
+    format!("{} to {} ({}, output {})", arc.input, arc.output, arc.sense.liberty(), edge.word())
+}
+
+fn table(transitions: &[f64], loads: &[f64], grid: &[Vec<Timing>], pick: impl Fn(&Timing) -> f64) -> Result<Table> {
+    let values = grid.iter().map(|row| row.iter().map(&pick).collect()).collect();
+    Table::new(transitions.to_vec(), loads.to_vec(), values)
+}
+
+/// Where refinement compares a table with simulation: the centre of every grid cell, and
+/// three quarters into the last interval of each axis, where the two axes' errors add up most.
+/// Each point comes with the grid cell (i, j) it lies in.
+pub fn check_points(transitions: &[f64], loads: &[f64]) -> Vec<(f64, f64, usize, usize)> {
+    let centre = |axis: &[f64], i: usize| 0.5 * (axis[i] + axis[i + 1]);
+    let quarter = |axis: &[f64]| {
+        let n = axis.len();
+        axis[n - 2] + 0.75 * (axis[n - 1] - axis[n - 2])
+    };
+    let (last_i, last_j) = (transitions.len() - 2, loads.len() - 2);
+    let mut points = Vec::new();
+    for i in 0..=last_i {
+        for j in 0..=last_j {
+            points.push((centre(transitions, i), centre(loads, j), i, j));
+        }
+    }
+    for j in 0..=last_j {
+        points.push((quarter(transitions), centre(loads, j), last_i, j));
+    }
+    for i in 0..=last_i {
+        points.push((centre(transitions, i), quarter(loads), i, last_j));
+    }
+    points.push((quarter(transitions), quarter(loads), last_i, last_j));
+    points
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn at(delay: f64, transition: f64) -> Timing {
+        Timing { delay, transition }
+    }
+
+    #[test]
+    fn worst_takes_each_maximum_in_either_order() {
+        let first = at(10e-12, 30e-12);
+        let second = at(12e-12, 25e-12);
+        assert_eq!(worst(&[first, second]).unwrap(), at(12e-12, 30e-12));
+        assert_eq!(worst(&[second, first]).unwrap(), at(12e-12, 30e-12));
+    }
+
+    #[test]
+    fn worst_of_nothing_fails() {
+        assert!(worst(&[]).is_err());
+    }
+
+    #[test]
+    fn miss_ratio_limits() {
+        // 2.5% of 100 ps is 2.5 ps
+        assert!(miss_ratio(100e-12, 97.6e-12) < 1.0);
+        assert!(miss_ratio(100e-12, 97.4e-12) > 1.0);
+        assert!(miss_ratio(100e-12, 102.6e-12) > 1.0);
+        // below 40 ps the 1 ps floor holds
+        assert!(miss_ratio(20e-12, 20.99e-12) < 1.0);
+        assert!(miss_ratio(20e-12, 21.01e-12) > 1.0);
+        assert!(miss_ratio(20e-12, 18.99e-12) > 1.0);
+    }
+
+    #[test]
+    fn geometric_axis_ends_exactly() {
+        let axis = geometric(0.5e-15, 100e-15, 7).unwrap();
+        assert_eq!(axis.len(), 7);
+        assert_eq!(axis[0], 0.5e-15);
+        assert_eq!(axis[6], 100e-15);
+        let ratio = axis[1] / axis[0];
+        assert!((axis[4] / axis[3] - ratio).abs() < 1e-9);
+        assert!(geometric(1.0, 1.0, 7).is_err());
+        assert!(geometric(0.0, 1.0, 7).is_err());
+    }
+
+    #[test]
+    fn check_points_cover_centres_and_last_intervals() {
+        let points = check_points(&[1.0, 2.0, 4.0], &[10.0, 20.0, 40.0]);
+        assert_eq!(points.len(), 4 + 2 + 2 + 1);
+        assert!(points.contains(&(1.5, 15.0, 0, 0)));
+        assert!(points.contains(&(3.0, 30.0, 1, 1)));
+        assert!(points.contains(&(3.5, 15.0, 1, 0)));
+        assert!(points.contains(&(1.5, 35.0, 0, 1)));
+        assert!(points.contains(&(3.5, 35.0, 1, 1)));
+    }
+
+    #[test]
+    fn estimate_window_grows_with_load() {
+        let estimate = Estimate { delay: (20e-12, 2e3), ramp: (30e-12, 4e3) };
+        let (light, light_ramp) = estimate.window(1e-15);
+        let (heavy, heavy_ramp) = estimate.window(100e-15);
+        assert!(heavy > light && heavy_ramp > light_ramp);
+        // 3 x 22 ps + 6 x 34 ps + 50 ps
+        assert!((light - 320e-12).abs() < 1e-15);
+    }
+
+    // BISECTION AND FIXED POINT
+
+    #[test]
+    fn bisection_brackets_the_load_of_the_maximum_transition() {
+        // 10 ps plus 10 ps per fF reaches 1 ns at 99 fF.
+        let line = |load: f64| Ok(10e-12 + load * 1e4);
+        let found = bisect_load(line, 1e-9).unwrap();
+        assert!(found <= 99e-15 && found * BISECTION_RATIO > 99e-15, "{found}");
+    }
+
+    #[test]
+    fn bisection_fails_when_the_smallest_load_is_already_too_slow() {
+        // 1.001 ns at the smallest load against a maximum of 1 ns.
+        let error = bisect_load(|_| Ok(1.001e-9), 1e-9).unwrap_err();
+        assert!(error.0.contains("smallest load"), "{error}");
+        assert!(bisect_load(|_| Ok(0.999e-9), 1e-9).is_err());
+    }
+
+    #[test]
+    fn bisection_fails_when_the_maximum_is_never_reached() {
+        assert!(bisect_load(|load| Ok(load * 1e-6), 1e-9).is_err());
+    }
+
+    #[test]
+    fn bisection_passes_on_a_failing_measure() {
+        assert!(bisect_load(|_| Err(crate::error!("no crossing")), 1e-9).is_err());
+    }
+
+    #[test]
+    fn fixed_point_settles_and_fails_just_past_its_limit() {
+        // 0.1 x + 18 settles at 20
+        let settled = fixed_point(100.0, |value| Ok(0.1 * value + 18.0)).unwrap();
+        assert!((settled - 20.0).abs() < 0.1, "{settled}");
+        // a step of 0.4% is settled, one of 0.6% never is
+        assert_eq!(fixed_point(10.0, |value| Ok(value * 1.004)).unwrap(), 10.0);
+        assert!(fixed_point(10.0, |value| Ok(value * 1.006)).is_err());
+    }
+
+    // REFINEMENT
+
+    fn axes() -> (Vec<f64>, Vec<f64>) {
+        (geometric(5e-12, 1.5e-9, GRID_POINTS).unwrap(), geometric(MIN_LOAD, 100e-15, GRID_POINTS).unwrap())
+    }
+
+    #[test]
+    fn a_bilinear_surface_needs_no_refinement() {
+        let (transitions, loads) = axes();
+        let surface = |slew: f64, load: f64| {
+            Ok(Timing { delay: 20e-12 + 0.3 * slew + 4e3 * load + 1e13 * slew * load, transition: 10e-12 + 8e3 * load })
+        };
+        match refine(surface, &transitions, &loads).unwrap() {
+            Refined::Tables(tables) => {
+                assert_eq!(tables.delay.index_1.len(), GRID_POINTS);
+                assert_eq!(tables.delay.index_2.len(), GRID_POINTS);
+                assert!(tables.worst_check < 1e-6, "{}", tables.worst_check);
+            }
+            Refined::Missed { .. } => panic!("a bilinear surface missed"),
+        }
+    }
+
+    #[test]
+    fn a_curved_surface_is_refined_until_every_centre_holds() {
+        let (transitions, loads) = axes();
+        // Delay grows with the square root of load times input transition, as an inverter's does under slow inputs.
+        let surface = |slew: f64, load: f64| {
+            Ok(Timing {
+                delay: 15e-12 + (slew * load * 2e3).sqrt() * 3.0,
+                transition: 10e-12 + 6e3 * load + 0.1 * slew,
+            })
+        };
+        let Refined::Tables(tables) = refine(surface, &transitions, &loads).unwrap() else {
+            panic!("the curved surface missed");
+        };
+        assert!(tables.delay.index_1.len() > GRID_POINTS || tables.delay.index_2.len() > GRID_POINTS);
+        let (x, y) = (&tables.delay.index_1, &tables.delay.index_2);
+        for i in 0..x.len() - 1 {
+            for j in 0..y.len() - 1 {
+                let (slew, load) = (0.5 * (x[i] + x[i + 1]), 0.5 * (y[j] + y[j + 1]));
+                let truth = surface(slew, load).unwrap();
+                assert!(miss_ratio(truth.delay, tables.delay.lookup(slew, load).unwrap()) <= 1.0);
+                assert!(miss_ratio(truth.transition, tables.transition.lookup(slew, load).unwrap()) <= 1.0);
+            }
+        }
+    }
+
+    #[test]
+    fn a_step_that_no_table_follows_is_reported_with_its_miss() {
+        let (transitions, loads) = axes();
+        // A step of 50 ps in the delay at 0.3137 ns of input transition: the centre of the
+        // interval holding it is always about 25 ps off, however short the interval.
+        let surface = |slew: f64, load: f64| {
+            let step = if slew > 0.3137e-9 { 50e-12 } else { 0.0 };
+            Ok(Timing { delay: 100e-12 + 1e4 * load + step, transition: 20e-12 + 6e3 * load })
+        };
+        match refine(surface, &transitions, &loads).unwrap() {
+            Refined::Missed { ratio, error_ps, sizes, .. } => {
+                assert!(ratio > 1.0);
+                assert!(error_ps.abs() > 1.0);
+                assert_eq!(sizes.0, MAX_POINTS);
+            }
+            Refined::Tables(_) => panic!("a step was followed to 2.5% or 1 ps"),
+        }
+    }
+
+    #[test]
+    fn refinement_fails_on_a_failing_measure() {
+        let (transitions, loads) = axes();
+        assert!(refine(|_, _| Err(crate::error!("no crossing")), &transitions, &loads).is_err());
+    }
+}

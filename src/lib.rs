@@ -1,0 +1,16 @@
+pub mod bench;
+pub mod cache;
+pub mod characterize;
+pub mod config;
+pub mod error;
+pub mod kit;
+pub mod liberty;
+pub mod library;
+pub mod logic;
+pub mod measure;
+pub mod model;
+pub mod pending;
+pub mod pool;
+pub mod protocol;
+pub mod spice;
+pub mod worker;

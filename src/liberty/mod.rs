@@ -1,0 +1,4 @@
+pub mod header;
+pub mod parser;
+pub mod table;
+pub mod writer;

@@ -1,0 +1,560 @@
+use std::fmt::Write as _;
+use std::path::{Path, PathBuf};
+use std::time::Instant;
+
+use crate::bench::Bench;
+use crate::characterize::{describe, fixed_point, geometric, Characterizer, Refined, GRID_POINTS, MIN_LOAD};
+use crate::config::{Config, Corner};
+use crate::error::{Context, Result};
+use crate::fail;
+use crate::kit::{Cell, Kit};
+use crate::liberty::header::Header;
+use crate::liberty::table::Table;
+use crate::logic::Arc;
+use crate::measure::{level_set, Thresholds};
+use crate::model::{
+    CellModel, Direction, Edge, HeaderValue, LibraryModel, PinCapacitance, PinModel, TimingModel, TimingType,
+};
+use crate::pool::{self, Counts, Engine, Simulator};
+
+/// Header attributes copied by name from the kit's Liberty.
+pub const HEADER_ATTRIBUTES: [&str; 16] = [
+    "delay_model",
+    "time_unit",
+    "voltage_unit",
+    "current_unit",
+    "pulling_resistance_unit",
+    "leakage_power_unit",
+    "capacitive_load_unit",
+    "input_threshold_pct_rise",
+    "input_threshold_pct_fall",
+    "output_threshold_pct_rise",
+    "output_threshold_pct_fall",
+    "slew_lower_threshold_pct_rise",
+    "slew_lower_threshold_pct_fall",
+    "slew_upper_threshold_pct_rise",
+    "slew_upper_threshold_pct_fall",
+    "slew_derate_from_library",
+];
+
+/// Input transition of the runs that estimate windows before a corner's own axis is known, at 1.8 V.
+const ESTIMATE_TRANSITION: f64 = 20e-12;
+
+// UNITS
+
+/// Seconds and farads per unit of the header's time and capacitance.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Units {
+    pub time: f64,
+    pub capacitance: f64,
+}
+
+impl Units {
+    pub fn from_header(header: &Header) -> Result<Units> {
+        let time = match header.get("time_unit")? {
+            HeaderValue::Simple(text) => match text.trim_matches('"') {
+                "1ns" => 1e-9,
+                "1ps" => 1e-12,
+                "10ps" => 1e-11,
+                "100ps" => 1e-10,
+                other => fail!("time_unit {other} of {} is not one UPTIC writes", header.source),
+            },
+            HeaderValue::Complex(_) => fail!("time_unit of {} is not a simple attribute", header.source),
+        };
+        let capacitance = match header.get("capacitive_load_unit")? {
+            HeaderValue::Complex(values) if values.len() == 2 => {
+                let scale: f64 = values[0].trim_matches('"').parse().map_err(|_| {
+                    crate::error!("capacitive_load_unit of {} has a garbled scale {}", header.source, values[0])
+                })?;
+                let unit = match values[1].trim_matches('"').to_ascii_lowercase().as_str() {
+                    "pf" => 1e-12,
+                    "ff" => 1e-15,
+                    other => fail!("capacitive_load_unit {other} of {} is not one UPTIC writes", header.source),
+                };
+                scale * unit
+            }
+            _ => fail!("capacitive_load_unit of {} is not (scale, unit)", header.source),
+        };
+        match header.get("voltage_unit")? {
+            HeaderValue::Simple(text) if text.trim_matches('"') == "1V" => {}
+            _ => fail!("voltage_unit of {} is not 1V", header.source),
+        }
+        Ok(Units { time, capacitance })
+    }
+
+    fn table(&self, table: &Table) -> Result<Table> {
+        Table::new(
+            table.index_1.iter().map(|value| value / self.time).collect(),
+            table.index_2.iter().map(|value| value / self.capacitance).collect(),
+            table.values.iter().map(|row| row.iter().map(|value| value / self.time).collect()).collect(),
+        )
+    }
+}
+
+// SPEED REFERENCE
+
+/// Speed figures of a corner from the speed cell: its FO4 delay and its fastest output transition.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Speed {
+    pub fo4: f64,
+    pub fastest_transition: f64,
+}
+
+fn single_arc(arcs: &[Arc], cell: &str) -> Result<Arc> {
+    match arcs {
+        [arc] => Ok(arc.clone()),
+        _ => fail!("the speed cell {cell} must have one arc, not {}", arcs.len()),
+    }
+}
+
+/// FO4 delay: the mean rise and fall delay into four of its own inputs, driven by its own output transition.
+pub fn fo4(characterizer: &mut Characterizer, arcs: &[Arc]) -> Result<f64> {
+    let arc = single_arc(arcs, &characterizer.bench.cell.name)?;
+    let start = characterizer.estimate_transition;
+    let mut stage = |transition: f64| -> Result<(f64, f64)> {
+        let load = 4.0 * characterizer.capacitance(&arc.input, arcs, transition)?.capacitance();
+        let rise = characterizer.worst_timing(&arc, Edge::Rise, transition, load)?;
+        let fall = characterizer.worst_timing(&arc, Edge::Fall, transition, load)?;
+        Ok((0.5 * (rise.delay + fall.delay), 0.5 * (rise.transition + fall.transition)))
+    };
+    let transition = fixed_point(start, |transition| Ok(stage(transition)?.1))?;
+    Ok(stage(transition)?.0)
+}
+
+/// Fastest output transition: at the smallest load, driven by its own output transition.
+pub fn fastest_transition(characterizer: &mut Characterizer, arcs: &[Arc]) -> Result<f64> {
+    let arc = single_arc(arcs, &characterizer.bench.cell.name)?;
+    let start = characterizer.estimate_transition;
+    fixed_point(start, |transition| {
+        let rise = characterizer.worst_timing(&arc, Edge::Rise, transition, MIN_LOAD)?;
+        let fall = characterizer.worst_timing(&arc, Edge::Fall, transition, MIN_LOAD)?;
+        Ok(rise.transition.min(fall.transition))
+    })
+}
+
+// RESULTS
+
+#[derive(Debug, Clone)]
+pub struct TableSummary {
+    pub arc: String,
+    pub sizes: (usize, usize),
+    pub checks: usize,
+    pub worst_check: f64,
+}
+
+#[derive(Debug, Clone)]
+pub struct CellSummary {
+    pub cell: String,
+    pub corner: String,
+    pub counts: Counts,
+    pub max_capacitance: f64,
+    pub tables: Vec<TableSummary>,
+    pub seconds: f64,
+}
+
+#[derive(Debug, Clone)]
+pub enum CellOutcome {
+    Written(CellModel, CellSummary),
+    /// An arc that still misses at the largest table; the cell is not written.
+    LeftOut {
+        summary: CellSummary,
+        misses: Vec<String>,
+    },
+}
+
+/// What every cell job of a corner shares.
+pub struct CornerPlan {
+    pub corner: Corner,
+    pub speed: Speed,
+    pub max_transition: f64,
+    pub transitions: Vec<f64>,
+}
+
+pub struct Shared<'a> {
+    pub kit: &'a Kit,
+    pub engine: &'a Engine,
+    pub thresholds: Thresholds,
+    pub levels_pct: Vec<f64>,
+    pub units: Units,
+}
+
+fn characterizer<'a, 'b>(
+    context: &'b Shared<'a>,
+    cell: &'a Cell,
+    corner: &'a Corner,
+    slot: usize,
+    job: &str,
+) -> Result<Characterizer<'a, 'b>> {
+    let bench = Bench { cell, corner, thresholds: context.thresholds, levels_pct: context.levels_pct.clone() };
+    let deck = bench.deck(context.kit)?;
+    let simulator = Simulator::new(context.engine, slot, job, deck)?;
+    let estimate_transition = ESTIMATE_TRANSITION * (1.8 / corner.vdd).powi(2);
+    Ok(Characterizer::new(bench, simulator, estimate_transition))
+}
+
+/// Characterises one cell at one corner.
+pub fn characterize_cell(context: &Shared, cell: &Cell, plan: &CornerPlan, slot: usize) -> Result<CellOutcome> {
+    let started = Instant::now();
+    let job = format!("{}.{}", cell.name, plan.corner.name);
+    let mut characterizer = characterizer(context, cell, &plan.corner, slot, &job)?;
+    characterizer.estimate_transition = plan.speed.fastest_transition;
+
+    let truth = characterizer.truth_table()?;
+    let arcs = truth.arcs();
+    let ends = (plan.transitions[0], plan.max_transition);
+    let max_capacitance = characterizer.max_capacitance(&arcs, ends, plan.max_transition)?;
+    let loads = geometric(MIN_LOAD, max_capacitance, GRID_POINTS)?;
+
+    let mut tables = Vec::new();
+    let mut summaries = Vec::new();
+    let mut misses = Vec::new();
+    for arc in &arcs {
+        let mut pair = Vec::new();
+        for edge in [Edge::Rise, Edge::Fall] {
+            match characterizer.refine(arc, edge, &plan.transitions, &loads)? {
+                Refined::Tables(result) => {
+                    summaries.push(TableSummary {
+                        arc: describe(arc, edge),
+                        sizes: (result.delay.index_1.len(), result.delay.index_2.len()),
+                        checks: result.checks,
+                        worst_check: result.worst_check,
+                    });
+                    pair.push(Some(result));
+                }
+                Refined::Missed { ratio, error_pct, error_ps, at, sizes } => {
+                    misses.push(format!(
+                        "{} misses by {error_pct:+.2}% ({error_ps:+.2} ps, {ratio:.2} times the refinement bound) at {:.1} ps and {:.3} fF with {}x{} points",
+                        describe(arc, edge),
+                        at.0 * 1e12,
+                        at.1 * 1e15,
+                        sizes.0,
+                        sizes.1
+                    ));
+                    pair.push(None);
+                }
+            }
+        }
+        tables.push(pair);
+    }
+
+    let mut pins = Vec::new();
+    let power = cell.primary(true)?.to_string();
+    let ground = cell.primary(false)?.to_string();
+    for input in &cell.inputs {
+        let capacitance = characterizer.capacitance(input, &arcs, plan.transitions[0])?;
+        pins.push(PinModel {
+            name: input.clone(),
+            direction: Direction::Input,
+            capacitance: Some(PinCapacitance {
+                rise: capacitance.rise / context.units.capacitance,
+                fall: capacitance.fall / context.units.capacitance,
+            }),
+            related_power_pin: power.clone(),
+            related_ground_pin: ground.clone(),
+            function: None,
+            three_state: None,
+            max_capacitance: None,
+            max_transition: None,
+            timing: Vec::new(),
+        });
+    }
+
+    let summary = CellSummary {
+        cell: cell.name.clone(),
+        corner: plan.corner.name.clone(),
+        counts: characterizer.simulator.counts,
+        max_capacitance,
+        tables: summaries,
+        seconds: started.elapsed().as_secs_f64(),
+    };
+    if !misses.is_empty() {
+        return Ok(CellOutcome::LeftOut { summary, misses });
+    }
+
+    for output in &cell.outputs {
+        let mut timing = Vec::new();
+        for (arc, pair) in arcs.iter().zip(&tables) {
+            if &arc.output != output {
+                continue;
+            }
+            let rise = pair[0].as_ref().unwrap();
+            let fall = pair[1].as_ref().unwrap();
+            timing.push(TimingModel {
+                related_pin: arc.input.clone(),
+                sense: arc.sense,
+                timing_type: TimingType::Combinational,
+                cell_rise: Some(context.units.table(&rise.delay)?),
+                cell_fall: Some(context.units.table(&fall.delay)?),
+                rise_transition: Some(context.units.table(&rise.transition)?),
+                fall_transition: Some(context.units.table(&fall.transition)?),
+            });
+        }
+        pins.push(PinModel {
+            name: output.clone(),
+            direction: Direction::Output,
+            capacitance: None,
+            related_power_pin: power.clone(),
+            related_ground_pin: ground.clone(),
+            function: Some(truth.function(output)?),
+            three_state: truth.three_state(output)?,
+            max_capacitance: Some(max_capacitance / context.units.capacitance),
+            max_transition: Some(plan.max_transition / context.units.time),
+            timing,
+        });
+    }
+    let model = CellModel { name: cell.name.clone(), area: cell.area, pg_pins: cell.pg_pins(), pins };
+    Ok(CellOutcome::Written(model, summary))
+}
+
+// LIBRARIES
+
+pub struct CornerResult {
+    pub plan: CornerPlan,
+    pub library: PathBuf,
+    pub outcomes: Vec<CellOutcome>,
+}
+
+pub fn library_path(build: &Path, corner: &str) -> PathBuf {
+    build.join("lib").join(corner).join(format!("uptic__{corner}.lib"))
+}
+
+/// Characterises every cell at the named corners and writes one library per corner.
+pub fn characterize(
+    config: &Config,
+    corners: &[String],
+    kit: &Kit,
+    engine: &Engine,
+    workers: usize,
+) -> Result<Vec<CornerResult>> {
+    let header = kit.header()?;
+    let thresholds = Thresholds::from_header(&header)?;
+    let context = Shared {
+        kit,
+        engine,
+        thresholds,
+        levels_pct: level_set(&thresholds.percentages()),
+        units: Units::from_header(&header)?,
+    };
+    let default_max_transition = header.number("default_max_transition")? * context.units.time;
+
+    // SPEED OF EACH CORNER
+    let reference = &config.characterize.reference_corner;
+    let mut speed_corners: Vec<String> = vec![reference.clone()];
+    for corner in corners {
+        if !speed_corners.contains(corner) {
+            speed_corners.push(corner.clone());
+        }
+    }
+    let speed_cell = kit.cell(&config.characterize.speed_cell)?;
+    let speeds = pool::map(
+        workers,
+        &speed_corners,
+        |_| 1,
+        |slot, name| -> Result<Speed> {
+            let corner = config.corner(name)?;
+            let job = format!("speed.{}.{}", speed_cell.name, name);
+            let mut characterizer = characterizer(&context, &speed_cell, corner, slot, &job)?;
+            let arcs = characterizer.truth_table()?.arcs();
+            Ok(Speed {
+                fo4: fo4(&mut characterizer, &arcs).context(|| format!("FO4 of {} at {name}", speed_cell.name))?,
+                fastest_transition: fastest_transition(&mut characterizer, &arcs)
+                    .context(|| format!("fastest transition of {} at {name}", speed_cell.name))?,
+            })
+        },
+    );
+    let speeds: Vec<Speed> = speeds.into_iter().collect::<Result<_>>()?;
+    let reference_fo4 = speeds[0].fo4;
+
+    let mut plans = Vec::new();
+    for name in corners {
+        let speed = speeds[speed_corners.iter().position(|corner| corner == name).unwrap()];
+        let max_transition = default_max_transition * speed.fo4 / reference_fo4;
+        plans.push(CornerPlan {
+            corner: config.corner(name)?.clone(),
+            speed,
+            max_transition,
+            transitions: geometric(speed.fastest_transition, max_transition, GRID_POINTS)?,
+        });
+    }
+
+    // CELLS AT EACH CORNER
+    let cells: Vec<Cell> = config.cells.iter().map(|name| kit.cell(name)).collect::<Result<_>>()?;
+    let jobs: Vec<(usize, usize)> =
+        (0..plans.len()).flat_map(|corner| (0..cells.len()).map(move |cell| (corner, cell))).collect();
+    let weight = |&(_, cell): &(usize, usize)| {
+        let cell = &cells[cell];
+        (cell.outputs.len() * cell.inputs.len()) << cell.inputs.len()
+    };
+    let outcomes = pool::map(workers, &jobs, weight, |slot, &(corner, cell)| {
+        characterize_cell(&context, &cells[cell], &plans[corner], slot)
+            .context(|| format!("{} at {}", cells[cell].name, plans[corner].corner.name))
+    });
+    let mut outcomes = outcomes.into_iter();
+
+    let mut results = Vec::new();
+    for plan in plans {
+        let corner_outcomes: Vec<CellOutcome> =
+            (0..cells.len()).map(|_| outcomes.next().unwrap()).collect::<Result<_>>()?;
+        let library = library_path(&engine.build, &plan.corner.name);
+        let model = LibraryModel {
+            name: format!("uptic__{}", plan.corner.name),
+            command: format!("uptic characterize --corner {}", plan.corner.name),
+            header: HEADER_ATTRIBUTES
+                .iter()
+                .map(|name| Ok((name.to_string(), header.get(name)?.clone())))
+                .collect::<Result<_>>()?,
+            corner: plan.corner.name.clone(),
+            process: 1.0,
+            voltage: plan.corner.vdd,
+            temperature: plan.corner.temp,
+            default_max_transition: plan.max_transition / context.units.time,
+            cells: corner_outcomes
+                .iter()
+                .filter_map(|outcome| match outcome {
+                    CellOutcome::Written(model, _) => Some(model.clone()),
+                    CellOutcome::LeftOut { .. } => None,
+                })
+                .collect(),
+        };
+        std::fs::create_dir_all(library.parent().unwrap())?;
+        let text = crate::liberty::writer::write(&model)?;
+        let temporary = library.with_extension("lib.tmp");
+        std::fs::write(&temporary, text)?;
+        std::fs::rename(&temporary, &library)?;
+        let report = report(&plan, &corner_outcomes, reference_fo4);
+        std::fs::write(library.with_file_name("characterize.md"), report)?;
+        results.push(CornerResult { plan, library, outcomes: corner_outcomes });
+    }
+    Ok(results)
+}
+
+/// Short Markdown account of one corner's run.
+pub fn report(plan: &CornerPlan, outcomes: &[CellOutcome], reference_fo4: f64) -> String {
+    let mut text = String::new();
+    let corner = &plan.corner.name;
+    let _ = writeln!(text, "# Characterisation at {corner}\n");
+    let _ = writeln!(
+        text,
+        "FO4 delay of the speed cell is {:.2} ps ({:.3} times the reference corner's {:.2} ps). The maximum transition is {:.4} ns and the transition axis starts at {:.2} ps.\n",
+        plan.speed.fo4 * 1e12,
+        plan.speed.fo4 / reference_fo4,
+        reference_fo4 * 1e12,
+        plan.max_transition * 1e9,
+        plan.transitions[0] * 1e12
+    );
+    let _ = writeln!(text, "| cell | written | max_capacitance (fF) | simulated | cached | time points | simulation (s) | worker load (s) | wall (s) |");
+    let _ = writeln!(text, "|---|---|---|---|---|---|---|---|---|");
+    let mut total = Counts::default();
+    for outcome in outcomes {
+        let (summary, written) = match outcome {
+            CellOutcome::Written(_, summary) => (summary, "yes"),
+            CellOutcome::LeftOut { summary, .. } => (summary, "no"),
+        };
+        total += summary.counts;
+        let _ = writeln!(
+            text,
+            "| {} | {written} | {:.2} | {} | {} | {} | {:.1} | {:.1} | {:.1} |",
+            summary.cell,
+            summary.max_capacitance * 1e15,
+            summary.counts.simulated,
+            summary.counts.cached,
+            summary.counts.time_points,
+            summary.counts.simulation_seconds,
+            summary.counts.load_seconds,
+            summary.seconds
+        );
+    }
+    let _ = writeln!(
+        text,
+        "| all | | | {} | {} | {} | {:.1} | {:.1} | |\n",
+        total.simulated, total.cached, total.time_points, total.simulation_seconds, total.load_seconds
+    );
+    let _ = writeln!(text, "| cell | arc | transitions x loads | check points | worst check / bound |");
+    let _ = writeln!(text, "|---|---|---|---|---|");
+    for outcome in outcomes {
+        let summary = match outcome {
+            CellOutcome::Written(_, summary) | CellOutcome::LeftOut { summary, .. } => summary,
+        };
+        for table in &summary.tables {
+            let _ = writeln!(
+                text,
+                "| {} | {} | {}x{} | {} | {:.2} |",
+                summary.cell, table.arc, table.sizes.0, table.sizes.1, table.checks, table.worst_check
+            );
+        }
+    }
+    let left_out: Vec<&CellOutcome> =
+        outcomes.iter().filter(|outcome| matches!(outcome, CellOutcome::LeftOut { .. })).collect();
+    if !left_out.is_empty() {
+        let _ = writeln!(text, "\nLeft out of the library:\n");
+        for outcome in left_out {
+            if let CellOutcome::LeftOut { summary, misses } = outcome {
+                for miss in misses {
+                    let _ = writeln!(text, "- {} {miss}", summary.cell);
+                }
+            }
+        }
+    }
+    text
+}
+
+/// Delay and transition of one arc at one point, for each side state and the worst, as lines of text.
+#[allow(clippy::too_many_arguments)]
+pub fn point(
+    config: &Config,
+    kit: &Kit,
+    engine: &Engine,
+    corner: &str,
+    cell: &str,
+    arc: (&str, &str),
+    edge: Edge,
+    transitions: &[f64],
+    loads: &[f64],
+    points_per_edge: f64,
+) -> Result<Vec<String>> {
+    let header = kit.header()?;
+    let thresholds = Thresholds::from_header(&header)?;
+    let shared = Shared {
+        kit,
+        engine,
+        thresholds,
+        levels_pct: level_set(&thresholds.percentages()),
+        units: Units::from_header(&header)?,
+    };
+    let cell = kit.cell(cell)?;
+    let corner = config.corner(corner)?;
+    let mut characterizer = characterizer(&shared, &cell, corner, 0, "point")?;
+    characterizer.points_per_edge = points_per_edge;
+    let arcs: Vec<Arc> = characterizer
+        .truth_table()?
+        .arcs()
+        .into_iter()
+        .filter(|candidate| candidate.input == arc.0 && candidate.output == arc.1)
+        .collect();
+    if arcs.is_empty() {
+        fail!("{} has no arc from {} to {}", cell.name, arc.0, arc.1);
+    }
+    let mut lines = Vec::new();
+    for &transition in transitions {
+        for &load in loads {
+            for candidate in &arcs {
+                for state in candidate.states.clone() {
+                    let timing = characterizer.timing(candidate, edge, state, transition, load)?;
+                    lines.push(format!(
+                        "{} state {state:#b} at {:.4} ps {:.4} fF: delay {:.4} ps, transition {:.4} ps",
+                        describe(candidate, edge),
+                        transition * 1e12,
+                        load * 1e15,
+                        timing.delay * 1e12,
+                        timing.transition * 1e12
+                    ));
+                }
+            }
+        }
+    }
+    lines.push(format!(
+        "simulated {}, cached {}",
+        characterizer.simulator.counts.simulated, characterizer.simulator.counts.cached
+    ));
+    Ok(lines)
+}

@@ -1,0 +1,174 @@
+use std::path::PathBuf;
+use std::process::ExitCode;
+
+use clap::{Parser, Subcommand};
+
+use uptic::config::Config;
+use uptic::error::{Context, Result};
+use uptic::kit::Kit;
+use uptic::library::{self, CellOutcome};
+use uptic::pool::Engine;
+
+#[derive(Parser)]
+#[command(name = "uptic", version, about = "Characterises sky130_fd_sc_hd cells with ngspice and writes Liberty")]
+struct Arguments {
+    #[command(subcommand)]
+    command: Command,
+}
+
+#[derive(Subcommand)]
+enum Command {
+    /// Characterise the configured cells and write one Liberty file per corner.
+    Characterize {
+        #[arg(long, default_value = "uptic.toml")]
+        config: PathBuf,
+        /// Corner to characterise; repeat for more. Default: the configuration's default corner.
+        #[arg(long)]
+        corner: Vec<String>,
+        /// Every corner of the configuration that has a library.
+        #[arg(long)]
+        all: bool,
+        #[arg(long)]
+        workers: Option<usize>,
+        #[arg(long, default_value = "build")]
+        build: PathBuf,
+    },
+    /// Print a pending list and fail if an accuracy gate stands on it.
+    Pending {
+        #[arg(default_value = "signoff/pending")]
+        file: PathBuf,
+    },
+    /// Simulate one arc at one point and print delay and transition of each side state.
+    #[command(hide = true)]
+    Point {
+        #[arg(long, default_value = "uptic.toml")]
+        config: PathBuf,
+        #[arg(long)]
+        corner: String,
+        #[arg(long)]
+        cell: String,
+        /// INPUT:OUTPUT
+        #[arg(long)]
+        arc: String,
+        #[arg(long)]
+        edge: String,
+        /// Input transitions in ps, separated by commas.
+        #[arg(long, value_delimiter = ',')]
+        transition: Vec<f64>,
+        /// Loads in fF, separated by commas.
+        #[arg(long, value_delimiter = ',')]
+        load: Vec<f64>,
+        #[arg(long, default_value_t = 40.0)]
+        points_per_edge: f64,
+        #[arg(long, default_value = "build")]
+        build: PathBuf,
+    },
+    /// Serve one circuit to the characteriser over stdin and stdout.
+    #[command(hide = true)]
+    Worker {
+        #[arg(long)]
+        run_folder: Option<PathBuf>,
+        #[arg(long, default_value = "ngspice.log")]
+        log: String,
+        /// Print the ngspice version and stop.
+        #[arg(long)]
+        version_only: bool,
+    },
+}
+
+fn main() -> ExitCode {
+    match run(Arguments::parse()) {
+        Ok(()) => ExitCode::SUCCESS,
+        Err(error) => {
+            eprintln!("uptic: {error}");
+            ExitCode::FAILURE
+        }
+    }
+}
+
+fn run(arguments: Arguments) -> Result<()> {
+    match arguments.command {
+        Command::Worker { run_folder, log, version_only } => {
+            if version_only {
+                let mut session = uptic::spice::session::Session::start()?;
+                println!("{}", session.version()?);
+                return Ok(());
+            }
+            let Some(run_folder) = run_folder else {
+                uptic::fail!("a worker needs --run-folder");
+            };
+            uptic::worker::serve(&run_folder, &log)
+        }
+        Command::Pending { file } => {
+            let text = std::fs::read_to_string(&file).context(|| format!("reading {}", file.display()))?;
+            print!("{text}");
+            let rows = uptic::pending::check(&text)?;
+            println!("{} pending rows; none is an accuracy gate", rows.len());
+            Ok(())
+        }
+        Command::Point { config, corner, cell, arc, edge, transition, load, points_per_edge, build } => {
+            let config = Config::read(&config)?;
+            let kit = locate(&config)?;
+            let engine = Engine::new(&std::env::current_exe()?, &build)?;
+            let edge = match edge.as_str() {
+                "rise" => uptic::model::Edge::Rise,
+                "fall" => uptic::model::Edge::Fall,
+                other => uptic::fail!("edge {other} is neither rise nor fall"),
+            };
+            let Some((input, output)) = arc.split_once(':') else {
+                uptic::fail!("--arc takes INPUT:OUTPUT");
+            };
+            let transitions: Vec<f64> = transition.iter().map(|value| value * 1e-12).collect();
+            let loads: Vec<f64> = load.iter().map(|value| value * 1e-15).collect();
+            for line in library::point(
+                &config,
+                &kit,
+                &engine,
+                &corner,
+                &cell,
+                (input, output),
+                edge,
+                &transitions,
+                &loads,
+                points_per_edge,
+            )? {
+                println!("{line}");
+            }
+            Ok(())
+        }
+        Command::Characterize { config, corner, all, workers, build } => {
+            let config = Config::read(&config)?;
+            let corners: Vec<String> = if all {
+                config.corners.iter().map(|corner| corner.name.clone()).collect()
+            } else if corner.is_empty() {
+                vec![config.characterize.default_corner.clone()]
+            } else {
+                corner
+            };
+            for name in &corners {
+                config.corner(name)?;
+            }
+            let kit = locate(&config)?;
+            let program = std::env::current_exe()?;
+            let engine = Engine::new(&program, &build)?;
+            let workers = workers.unwrap_or(config.characterize.workers);
+            let results = library::characterize(&config, &corners, &kit, &engine, workers)?;
+            for result in &results {
+                println!("wrote {}", result.library.display());
+                for outcome in &result.outcomes {
+                    if let CellOutcome::LeftOut { summary, misses } = outcome {
+                        for miss in misses {
+                            println!("left out {} at {}: {miss}", summary.cell, summary.corner);
+                        }
+                    }
+                }
+            }
+            Ok(())
+        }
+    }
+}
+
+fn locate(config: &Config) -> Result<Kit> {
+    let pdk_root = std::env::var_os("PDK_ROOT").ok_or_else(|| uptic::error!("PDK_ROOT is not set"))?;
+    Kit::locate(&PathBuf::from(pdk_root), &config.kit.pdk, &config.kit.library, &config.kit.header, &config.kit.models)
+}

@@ -1,0 +1,260 @@
+use std::io::{BufRead, BufReader, Write};
+use std::path::{Path, PathBuf};
+use std::process::{Child, ChildStdin, ChildStdout, Command, Stdio};
+use std::sync::atomic::{AtomicUsize, Ordering};
+use std::sync::Mutex;
+use std::time::Instant;
+
+use crate::cache::Cache;
+use crate::error::{Context, Result};
+use crate::fail;
+use crate::protocol::{Observation, Point, Reply, Request};
+
+/// What every job shares: the program to start workers from, the cache and the simulator version.
+pub struct Engine {
+    pub program: PathBuf,
+    pub build: PathBuf,
+    pub cache: Cache,
+    pub ngspice_version: String,
+}
+
+impl Engine {
+    pub fn new(program: &Path, build: &Path) -> Result<Engine> {
+        let ngspice_version = probe_version(program)?;
+        Ok(Engine {
+            program: program.to_path_buf(),
+            build: build.to_path_buf(),
+            cache: Cache::new(&build.join("cache")),
+            ngspice_version,
+        })
+    }
+
+    pub fn run_folder(&self, slot: usize) -> PathBuf {
+        self.build.join("run").join(format!("w{slot}"))
+    }
+}
+
+/// Asks a short-lived worker for the version of the ngspice library it loads.
+fn probe_version(program: &Path) -> Result<String> {
+    let output = Command::new(program)
+        .args(["worker", "--version-only"])
+        .env("HOME", std::env::temp_dir())
+        .output()
+        .context(|| format!("starting {}", program.display()))?;
+    if !output.status.success() {
+        fail!("the worker could not report the ngspice version: {}", String::from_utf8_lossy(&output.stderr).trim());
+    }
+    let version = String::from_utf8_lossy(&output.stdout).trim().to_string();
+    if version.is_empty() {
+        fail!("the worker printed no ngspice version");
+    }
+    Ok(version)
+}
+
+#[derive(Debug, Default, Clone, Copy)]
+pub struct Counts {
+    pub simulated: usize,
+    pub cached: usize,
+    pub time_points: usize,
+    pub simulation_seconds: f64,
+    pub load_seconds: f64,
+}
+
+impl std::ops::AddAssign for Counts {
+    fn add_assign(&mut self, other: Counts) {
+        self.simulated += other.simulated;
+        self.cached += other.cached;
+        self.time_points += other.time_points;
+        self.simulation_seconds += other.simulation_seconds;
+        self.load_seconds += other.load_seconds;
+    }
+}
+
+/// One worker process serving one circuit.
+pub struct Worker {
+    child: Child,
+    input: ChildStdin,
+    output: BufReader<ChildStdout>,
+    pub version: String,
+}
+
+impl Worker {
+    pub fn start(program: &Path, run_folder: &Path, log_name: &str, deck: &[String]) -> Result<Worker> {
+        std::fs::create_dir_all(run_folder)?;
+        // ngSpice_nospiceinit crashes before ngSpice_Init in ngspice 45, so the worker's HOME is
+        // its run folder, where no .spiceinit lies, instead.
+        let mut child = Command::new(program)
+            .env("HOME", run_folder)
+            .args(["worker", "--run-folder"])
+            .arg(run_folder)
+            .args(["--log", log_name])
+            .stdin(Stdio::piped())
+            .stdout(Stdio::piped())
+            .stderr(Stdio::inherit())
+            .spawn()
+            .context(|| format!("starting a worker from {}", program.display()))?;
+        let input = child.stdin.take().unwrap();
+        let output = BufReader::new(child.stdout.take().unwrap());
+        let mut worker = Worker { child, input, output, version: String::new() };
+        match worker.ask(&Request::Load { deck: deck.to_vec() })? {
+            Reply::Loaded { version } => worker.version = version,
+            Reply::Failed(message) => fail!("the worker could not load the circuit: {message}"),
+            Reply::Observed(_) => fail!("the worker answered the circuit with an observation"),
+        }
+        Ok(worker)
+    }
+
+    pub fn run(&mut self, point: &Point) -> Result<Observation> {
+        match self.ask(&Request::Run(point.clone()))? {
+            Reply::Observed(observation) => Ok(observation),
+            Reply::Failed(message) => fail!("{message}"),
+            Reply::Loaded { .. } => fail!("the worker answered a point as if it were a circuit"),
+        }
+    }
+
+    fn ask(&mut self, request: &Request) -> Result<Reply> {
+        writeln!(self.input, "{}", serde_json::to_string(request)?).context(|| "writing to the worker".to_string())?;
+        self.input.flush()?;
+        let mut line = String::new();
+        let read = self.output.read_line(&mut line)?;
+        if read == 0 {
+            let status = self.child.wait()?;
+            fail!("the worker ended ({status}) without an answer");
+        }
+        serde_json::from_str(&line).context(|| format!("the worker's answer is unreadable: {}", line.trim()))
+    }
+}
+
+impl Drop for Worker {
+    fn drop(&mut self) {
+        let _ = self.child.kill();
+        let _ = self.child.wait();
+    }
+}
+
+/// Runs the points of one circuit: from the cache where it holds them, else in a worker started on first need.
+pub struct Simulator<'a> {
+    engine: &'a Engine,
+    deck: Vec<String>,
+    circuit_key: String,
+    run_folder: PathBuf,
+    log_name: String,
+    worker: Option<Worker>,
+    pub counts: Counts,
+}
+
+impl<'a> Simulator<'a> {
+    pub fn new(engine: &'a Engine, slot: usize, log_name: &str, deck: Vec<String>) -> Result<Simulator<'a>> {
+        let circuit_key = engine.cache.circuit_key(&deck, &engine.ngspice_version)?;
+        Ok(Simulator {
+            engine,
+            deck,
+            circuit_key,
+            run_folder: engine.run_folder(slot),
+            log_name: log_name.to_string(),
+            worker: None,
+            counts: Counts::default(),
+        })
+    }
+
+    pub fn key(&self, point: &Point) -> Result<String> {
+        Cache::point_key(&self.circuit_key, point)
+    }
+
+    pub fn run(&mut self, point: &Point) -> Result<Observation> {
+        let key = self.key(point)?;
+        if let Some(observation) = self.engine.cache.get(&key)? {
+            self.counts.cached += 1;
+            return Ok(observation);
+        }
+        let observation = self.simulate(point)?;
+        self.engine.cache.put(&key, &observation)?;
+        Ok(observation)
+    }
+
+    /// Simulates whether or not the cache holds the point, and stores nothing.
+    pub fn run_uncached(&mut self, point: &Point) -> Result<Observation> {
+        self.simulate(point)
+    }
+
+    fn simulate(&mut self, point: &Point) -> Result<Observation> {
+        if self.worker.is_none() {
+            let started = Instant::now();
+            let worker = Worker::start(&self.engine.program, &self.run_folder, &self.log_name, &self.deck)?;
+            if worker.version != self.engine.ngspice_version {
+                fail!(
+                    "the worker loads {} but the cache keys were made with {}",
+                    worker.version,
+                    self.engine.ngspice_version
+                );
+            }
+            self.counts.load_seconds += started.elapsed().as_secs_f64();
+            self.worker = Some(worker);
+        }
+        let started = Instant::now();
+        let result = self.worker.as_mut().unwrap().run(point);
+        if result.is_err() {
+            self.worker = None;
+        }
+        let observation =
+            result.context(|| format!("point {:?}", point.commands.last().map(String::as_str).unwrap_or("")))?;
+        self.counts.simulated += 1;
+        self.counts.time_points += observation.time_points;
+        self.counts.simulation_seconds += started.elapsed().as_secs_f64();
+        Ok(observation)
+    }
+}
+
+/// Runs `work` on every job with `workers` threads, heaviest first, and returns the results in job order.
+pub fn map<J: Sync, T: Send>(
+    workers: usize,
+    jobs: &[J],
+    weight: impl Fn(&J) -> usize,
+    work: impl Fn(usize, &J) -> T + Sync,
+) -> Vec<T> {
+    let mut order: Vec<usize> = (0..jobs.len()).collect();
+    order.sort_by_key(|&index| std::cmp::Reverse(weight(&jobs[index])));
+    let next = AtomicUsize::new(0);
+    let results: Mutex<Vec<Option<T>>> = Mutex::new((0..jobs.len()).map(|_| None).collect());
+    std::thread::scope(|scope| {
+        for slot in 0..workers.max(1).min(jobs.len().max(1)) {
+            let (order, next, results, work) = (&order, &next, &results, &work);
+            scope.spawn(move || loop {
+                let position = next.fetch_add(1, Ordering::SeqCst);
+                let Some(&index) = order.get(position) else { break };
+                let result = work(slot, &jobs[index]);
+                results.lock().unwrap()[index] = Some(result);
+            });
+        }
+    });
+    results.into_inner().unwrap().into_iter().map(|result| result.expect("every job ran")).collect()
+}
+
+#[cfg(test)]
+mod tests {
+    use super::map;
+
+    #[test]
+    fn map_keeps_job_order_and_runs_heaviest_first() {
+        let jobs = vec![1usize, 5, 3];
+        let started = std::sync::Mutex::new(Vec::new());
+        let results = map(
+            1,
+            &jobs,
+            |job| *job,
+            |_, job| {
+                started.lock().unwrap().push(*job);
+                job * 10
+            },
+        );
+        assert_eq!(results, vec![10, 50, 30]);
+        assert_eq!(started.into_inner().unwrap(), vec![5, 3, 1]);
+    }
+
+    #[test]
+    fn map_uses_one_slot_per_worker() {
+        let jobs: Vec<usize> = (0..6).collect();
+        let results = map(2, &jobs, |_| 1, |slot, _| slot);
+        assert!(results.iter().all(|slot| *slot < 2));
+    }
+}

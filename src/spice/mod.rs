@@ -1,0 +1,3 @@
+pub mod deck;
+pub mod ffi;
+pub mod session;

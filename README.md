@@ -1,0 +1,45 @@
+# UPTIC
+
+UPTIC characterises sky130_fd_sc_hd cells with ngspice and writes Liberty (NLDM) at the supplies our sensor chip uses, which the kit does not ship. Every number in a library comes from our own ngspice runs on the kit's transistor netlists; only the header attributes that must match the kit (thresholds, slew derate, units) are copied from the kit's tt Liberty, by name.
+
+This release characterises sky130_fd_sc_hd__inv_1 and sky130_fd_sc_hd__buf_8 at tt_025C_1v80 and tt_025C_1v20. The cells and parts not built yet are listed in `signoff/pending`.
+
+## Set-up
+
+Two commands do all set-up on a machine that has Rust, ngspice 45 with its shared library, the sky130A kit under `$PDK_ROOT` and `signoff`:
+
+    apt-get install -y make pkg-config patch rsync
+    make build
+
+## Use
+
+    make lib      # the library at the default corner, build/lib/tt_025C_1v20/uptic__tt_025C_1v20.lib
+    make test     # unit tests, and ngspice tests of the engine against second simulations
+
+`make libs` writes both corners' libraries and `make signoff` judges them. Each library folder also holds `characterize.md`, a short account of the run.
+
+## Tools the project needs
+
+| tool | for |
+|---|---|
+| Rust and cargo | building `uptic` |
+| ngspice 45, `libngspice` found by `pkg-config ngspice` | every simulation, through ngspice's shared API |
+| the sky130A kit in `$PDK_ROOT` | cell netlists, LEF sizes, the tt Liberty header and the models of `libs.tech/combined` |
+| OpenSTA (`sta`), Yosys | tests that read the written Liberty |
+| `signoff` | the project's sign-off |
+
+`signoff run signoff/uptic.toml` is the sign-off of the libraries. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed stands on `signoff/pending`.
+
+The crates are clap, nom, nalgebra, serde, toml and sha2, all as the plan names them, and serde_json for the worker protocol and the cache entries.
+
+## Layout
+
+| path | holds |
+|---|---|
+| `src/` | the characteriser: kit reading, Liberty parser and writer, the ngspice binding, worker pool and cache, logic, measurement and characterisation |
+| `decks/` | SPICE deck templates |
+| `uptic.toml` | cells and corners |
+| `signoff/` | the signoff configuration, the locked limits and the pending list |
+| `lib/` | the committed tt_025C_1v20 sample, which signoff compares with a fresh build |
+| `tests/` | integration tests, deck templates of second simulations (`tests/cases/`) and planted faults (`tests/faults/`) |
+| `doc/` | the review table and engineering notes |
