@@ -178,6 +178,20 @@ pub struct Shared<'a> {
     pub units: Units,
 }
 
+impl<'a> Shared<'a> {
+    /// Thresholds, levels and units of the kit's header.
+    pub fn new(kit: &'a Kit, engine: &'a Engine, header: &Header) -> Result<Shared<'a>> {
+        let thresholds = Thresholds::from_header(header)?;
+        Ok(Shared {
+            kit,
+            engine,
+            thresholds,
+            levels_pct: level_set(&thresholds.percentages()),
+            units: Units::from_header(header)?,
+        })
+    }
+}
+
 fn characterizer<'a, 'b>(
     context: &'b Shared<'a>,
     cell: &'a Cell,
@@ -327,14 +341,7 @@ pub fn characterize(
     workers: usize,
 ) -> Result<Vec<CornerResult>> {
     let header = kit.header()?;
-    let thresholds = Thresholds::from_header(&header)?;
-    let context = Shared {
-        kit,
-        engine,
-        thresholds,
-        levels_pct: level_set(&thresholds.percentages()),
-        units: Units::from_header(&header)?,
-    };
+    let context = Shared::new(kit, engine, &header)?;
     let default_max_transition = header.number("default_max_transition")? * context.units.time;
 
     // SPEED OF EACH CORNER
@@ -512,15 +519,7 @@ pub fn point(
     loads: &[f64],
     points_per_edge: f64,
 ) -> Result<Vec<String>> {
-    let header = kit.header()?;
-    let thresholds = Thresholds::from_header(&header)?;
-    let shared = Shared {
-        kit,
-        engine,
-        thresholds,
-        levels_pct: level_set(&thresholds.percentages()),
-        units: Units::from_header(&header)?,
-    };
+    let shared = Shared::new(kit, engine, &kit.header()?)?;
     let cell = kit.cell(cell)?;
     let corner = config.corner(corner)?;
     let mut characterizer = characterizer(&shared, &cell, corner, 0, "point")?;

@@ -1,0 +1,153 @@
+Characterisation notes
+======================
+
+These notes say how UPTIC characterises a cell and what the first two cells measured. The
+figures below come from the runs named with each table.
+
+Method
+------
+
+We characterise each corner in two steps.
+
+- The speed reference runs first. inv_1's FO4 delay is the mean of its rise and fall delay into
+  four times its own input capacitance, driven by a ramp equal to its own output transition
+  (found as a fixed point to 0.5%). A corner's maximum transition is the kit's
+  ``default_max_transition`` of 1.5 ns times its FO4 delay over that at tt_025C_1v80. The
+  transition axis starts at inv_1's fastest output transition, at 0.5 fF driven by itself.
+- Each cell then runs in a worker of its own. Operating points over every input vector give the
+  truth table, the function and the arcs with their side states. Two runs per arc and edge
+  estimate delay and output ramp against load, which set each transient's window.
+  max_capacitance is the load at which the worst output transition, over every arc, edge, state
+  and both ends of the transition axis, reaches the maximum transition, bracketed to 2% by
+  bisection. The tables start on geometric axes of seven points, from the first transition to the
+  maximum and from 0.5 fF to max_capacitance, and are refined.
+- Refinement compares every table with a simulation at the centre of each grid cell and three
+  quarters into the last interval of each axis. Where the difference exceeds 2.5% or 1 ps it
+  inserts an index value on the axis that explains the miss, up to 16 points an axis. An arc that
+  still misses is not written, and its cell is left out of the library with its measured miss.
+- Pin capacitance is the charge the input source delivers over an edge, until the outputs settle,
+  over the swing, with 1 fF on every output, for each edge and the largest over every state of the
+  other inputs.
+
+Every timing point runs twice in ngspice (``method=gear reltol=1e-4``, KLU). The first pass has
+a step limit of the slower of the input ramp and the expected output ramp over 40. The second adds
+breakpoints across the span where the cell switches and across the output edges (design review
+R14), and gives the measurement. The cache keeps the crossings of every output at 10% to 90% of
+the swing, and delays and transitions are taken from them afterwards with the header's
+thresholds.
+
+Speed reference and tables
+--------------------------
+
+From ``characterize.md`` of each corner, written by ``make libs`` in a CI run on a clean clone of
+commit 003333f under ``taskset -c 0,1 bash .ci/run``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - inv_1 FO4 (ps)
+     - maximum transition (ns)
+     - first transition (ps)
+   * - tt_025C_1v80
+     - 79.33
+     - 1.5000
+     - 4.47
+   * - tt_025C_1v20
+     - 242.26
+     - 4.5809
+     - 9.41
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - cell
+     - max_capacitance (fF)
+     - rise table
+     - fall table
+     - runs simulated
+     - time points
+   * - tt_025C_1v80
+     - inv_1
+     - 140.34
+     - 11x12
+     - 14x15
+     - 1704
+     - 555,111
+   * - tt_025C_1v80
+     - buf_8
+     - 1122.74
+     - 11x8
+     - 9x9
+     - 938
+     - 352,085
+   * - tt_025C_1v20
+     - inv_1
+     - 127.31
+     - 13x10
+     - 12x12
+     - 1420
+     - 460,642
+   * - tt_025C_1v20
+     - buf_8
+     - 1018.47
+     - 8x7
+     - 9x7
+     - 640
+     - 248,399
+
+A table size is transitions by loads. Runs simulated count both passes of every point, the
+estimates, bisection, refinement checks and capacitance runs; at tt_025C_1v80 they include the
+speed reference's runs that the cell jobs did not share. The runs took 8.4 ms of simulation each
+on average at 1.8 V and 17.0 ms at 1.2 V (simulation seconds over runs in the same reports).
+
+Signoff
+-------
+
+From the same CI run, ``signoff run signoff/uptic.toml``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - result
+   * - kit median at tt_025C_1v80, plain netlists
+     - 14.45% of 934 entries (at most 25%); buf_8 is furthest, at 16%
+   * - arcs, both cells at both corners
+     - 36 of 36 items pass (grid point, between point, capacitance)
+   * - planted fault ``threshold_attribute``
+     - caught by the arcs item of buf_8's rising delay at 1.8 V (+9.1%), in 64 s
+   * - liberty
+     - open only on the six cells and the 1.0 V corner listed in ``signoff/pending``
+
+Second simulations
+------------------
+
+From ``cargo test --release --test engine -- --nocapture`` in the working tree, each a figure
+that signoff does not simulate again:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ours
+     - second simulation
+   * - inv_1 FO4 delay at 1.2 V
+     - 242.26 ps
+     - 261.69 ps, stage three of a chain in which every stage drives four inputs (7.4% apart,
+       bound 10%)
+   * - inv_1 max_capacitance at 1.2 V with a 1 ns maximum
+     - 27.202 fF
+     - batch ngspice: 990.7 ps at that load and 1029.5 ps at 4% more
+   * - halving the step limit, inv_1 and buf_8 at 1.2 V, ends of both axes
+     - 
+     - largest change 0.36 of 0.5% or 0.1 ps (buf_8, falling delay, 10 ps into 1 pF)
+
+CI time
+-------
+
+A whole ``.ci/run`` on a clean clone of commit 003333f, restricted to two cores with
+``taskset -c 0,1 bash .ci/run``, took 6 min 11 s: 238 s to build and test (the crates downloaded
+into an empty ``CARGO_HOME``), 66 s to write both libraries from an empty cache, and 67 s for
+signoff, of which 64 s was the faults check. The plan's budget is 35 min on two cores.
