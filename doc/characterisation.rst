@@ -97,10 +97,11 @@ commit 003333f under ``taskset -c 0,1 bash .ci/run``.
      - 640
      - 248,399
 
-A table size is transitions by loads. Runs simulated count both passes of every point, the
-estimates, bisection, refinement checks and capacitance runs; at tt_025C_1v80 they include the
-speed reference's runs that the cell jobs did not share. The runs took 8.4 ms of simulation each
-on average at 1.8 V and 17.0 ms at 1.2 V (simulation seconds over runs in the same reports).
+A table size is transitions by loads. Runs simulated are those of the cell's own job: both
+passes of every point, the estimates, bisection, refinement checks and capacitance runs; the speed
+reference's runs are not counted. A run took 19.1 ms on average at 1.8 V and 17.0 ms at 1.2 V,
+timed in the characteriser around each point sent to a worker (simulation seconds over runs in the
+same reports); buf_8's runs took 43 ms at 1.8 V and inv_1's 6 ms.
 
 Signoff
 -------
