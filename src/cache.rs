@@ -1,5 +1,6 @@
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
+use std::sync::atomic::{AtomicUsize, Ordering};
 use std::sync::Mutex;
 
 use sha2::{Digest, Sha256};
@@ -9,6 +10,9 @@ use crate::protocol::{Observation, Point};
 
 /// Version of the measurement code; a change that alters what a point reads must raise it.
 pub const MEASURE_VERSION: u32 = 1;
+
+/// Writes so far in this process, which keep two threads' temporary files apart.
+static WRITES: AtomicUsize = AtomicUsize::new(0);
 
 /// Observations on disk under the SHA-256 of all that decides them.
 pub struct Cache {
@@ -71,7 +75,8 @@ impl Cache {
         let path = self.path(key);
         let folder = path.parent().unwrap();
         std::fs::create_dir_all(folder)?;
-        let temporary = folder.join(format!(".{key}.{}.tmp", std::process::id()));
+        let number = WRITES.fetch_add(1, Ordering::Relaxed);
+        let temporary = folder.join(format!(".{key}.{}.{number}.tmp", std::process::id()));
         std::fs::write(&temporary, serde_json::to_string(observation)?)?;
         std::fs::rename(&temporary, &path)?;
         Ok(())
