@@ -190,9 +190,17 @@ impl<'a, 'b> Characterizer<'a, 'b> {
     /// Runs a stimulus twice: the first pass finds where the outputs switch, and the second
     /// puts time points across those edges, which the step limit of the slower edge alone misses.
     pub fn observe(&mut self, stimulus: &Stimulus, charge: bool) -> Result<Observation> {
-        let first = self.run(&self.bench.transient(stimulus, charge, &Breakpoints::none()))?;
-        let breakpoints = self.bench.breakpoints(&first, stimulus, self.bench.stop(stimulus))?;
-        self.run(&self.bench.transient(stimulus, charge, &breakpoints))
+        let [_, second] = self.passes(stimulus, charge)?;
+        self.run(&second)
+    }
+
+    /// Points of both passes of a stimulus; the first is run to place the second's breakpoints.
+    pub fn passes(&mut self, stimulus: &Stimulus, charge: bool) -> Result<[Point; 2]> {
+        let first = self.bench.transient(stimulus, charge, &Breakpoints::none());
+        let observation = self.run(&first)?;
+        let breakpoints = self.bench.breakpoints(&observation, stimulus, self.bench.stop(stimulus))?;
+        let second = self.bench.transient(stimulus, charge, &breakpoints);
+        Ok([first, second])
     }
 
     fn run(&mut self, point: &Point) -> Result<Observation> {
@@ -201,15 +209,6 @@ impl<'a, 'b> Characterizer<'a, 'b> {
         } else {
             self.simulator.run(point)
         }
-    }
-
-    /// Points of both passes of a stimulus, as `observe` sends them.
-    pub fn points(&mut self, stimulus: &Stimulus) -> Result<[Point; 2]> {
-        let first = self.bench.transient(stimulus, false, &Breakpoints::none());
-        let observation = self.run(&first)?;
-        let breakpoints = self.bench.breakpoints(&observation, stimulus, self.bench.stop(stimulus))?;
-        let second = self.bench.transient(stimulus, false, &breakpoints);
-        Ok([first, second])
     }
 
     fn measure(&mut self, stimulus: &Stimulus, output_edge: Edge) -> Result<Timing> {

@@ -135,7 +135,7 @@ fn halving_the_step_limit_moves_delay_and_transition_little() {
                     let state = arc.states[0];
                     let normal = characterizer.timing(arc, edge, state, transition, load).unwrap();
                     let stimulus = characterizer.stimulus_at(arc, edge, state, transition, load).unwrap();
-                    let normal_points = characterizer.points(&stimulus).unwrap();
+                    let normal_points = characterizer.passes(&stimulus, false).unwrap();
 
                     characterizer.points_per_edge = 80.0;
                     characterizer.bypass_cache = true;
@@ -146,7 +146,7 @@ fn halving_the_step_limit_moves_delay_and_transition_little() {
                         "the halved run came from the cache"
                     );
                     let stimulus = characterizer.stimulus_at(arc, edge, state, transition, load).unwrap();
-                    let halved_points = characterizer.points(&stimulus).unwrap();
+                    let halved_points = characterizer.passes(&stimulus, false).unwrap();
                     characterizer.points_per_edge = 40.0;
                     characterizer.bypass_cache = false;
 
