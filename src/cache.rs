@@ -134,7 +134,8 @@ fn hex(bytes: &[u8]) -> String {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::protocol::{Probe, Reading};
+    use crate::model::Edge;
+    use crate::protocol::{Crossing, Probe, Reading};
 
     fn point(tran: &str) -> Point {
         Point {
@@ -184,6 +185,44 @@ mod tests {
     fn a_missing_included_file_fails() {
         let deck = vec![".include \"/nonexistent/uptic/none.spice\"".to_string()];
         assert!(Cache::new(Path::new("/tmp/none")).circuit_key(&deck, "ngspice-45").is_err());
+    }
+
+    /// Numbers from a fixed-seed sequence spread over twenty decades, as crossing times and
+    /// charges are.
+    fn awkward_numbers(count: usize) -> Vec<f64> {
+        let mut state: u64 = 0x2545_f491_4f6c_dd1d;
+        let mut numbers = Vec::with_capacity(count);
+        for _ in 0..count {
+            state ^= state << 13;
+            state ^= state >> 7;
+            state ^= state << 17;
+            let mantissa = 1.0 + (state >> 11) as f64 / (1u64 << 53) as f64;
+            let decade = (state % 20) as i32 - 18;
+            numbers.push(mantissa * 10f64.powi(decade));
+        }
+        numbers
+    }
+
+    #[test]
+    fn an_entry_gives_back_every_number_to_the_last_bit() {
+        let folder = std::env::temp_dir().join(format!("uptic-cache-bits-{}", std::process::id()));
+        let cache = Cache::new(&folder);
+        // A breakpoint time that came back one unit in the last place off before the fix.
+        let mut numbers = vec![4.371607993305045e-11, 130.65331632653061];
+        numbers.extend(awkward_numbers(10_000));
+        let crossings = numbers
+            .chunks(100)
+            .map(|chunk| chunk.iter().map(|&time| Crossing { time, edge: Edge::Rise }).collect())
+            .collect();
+        let observation = Observation { readings: vec![Reading::Crossings(crossings)], time_points: 7 };
+        let key = "cd".repeat(32);
+        cache.put(&key, &observation).unwrap();
+        let back = cache.get(&key).unwrap().unwrap();
+        let Reading::Crossings(levels) = &back.readings[0] else { panic!("the reading changed kind") };
+        let times: Vec<u64> = levels.iter().flatten().map(|crossing| crossing.time.to_bits()).collect();
+        let expected: Vec<u64> = numbers.iter().map(|number| number.to_bits()).collect();
+        assert_eq!(times, expected);
+        std::fs::remove_dir_all(&folder).unwrap();
     }
 
     #[test]

@@ -51,3 +51,43 @@ pub enum Reply {
     Observed(Observation),
     Failed(String),
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn a_reply_crosses_the_pipe_to_the_last_bit() {
+        // 4.371607993305045e-11 came back one unit in the last place low before the fix.
+        let times = [4.371607993305045e-11, 7.300703988052812e-12, 1.2993209552065648e-9];
+        let reply = Reply::Observed(Observation {
+            readings: vec![
+                Reading::Crossings(vec![times.iter().map(|&time| Crossing { time, edge: Edge::Fall }).collect()]),
+                Reading::Number(-2.4163319468775384e-15),
+            ],
+            time_points: 3,
+        });
+        let line = serde_json::to_string(&reply).unwrap();
+        let Reply::Observed(back) = serde_json::from_str::<Reply>(&line).unwrap() else { panic!("{line}") };
+        let Reply::Observed(sent) = reply else { unreachable!() };
+        let bits = |observation: &Observation| -> Vec<u64> {
+            observation
+                .readings
+                .iter()
+                .flat_map(|reading| match reading {
+                    Reading::Crossings(levels) => {
+                        levels.iter().flatten().map(|crossing| crossing.time.to_bits()).collect()
+                    }
+                    Reading::Number(number) => vec![number.to_bits()],
+                })
+                .collect()
+        };
+        assert_eq!(bits(&back), bits(&sent));
+    }
+
+    #[test]
+    fn a_garbled_reply_fails() {
+        assert!(serde_json::from_str::<Reply>("{\"Observed\":{\"readings\":[{\"Number\":1.0e-9x}]}}").is_err());
+        assert!(serde_json::from_str::<Reply>("").is_err());
+    }
+}
