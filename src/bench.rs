@@ -3,8 +3,7 @@ use std::collections::BTreeMap;
 use crate::config::Corner;
 use crate::error::Result;
 use crate::kit::{Cell, Kit};
-use crate::measure::Thresholds;
-use crate::measure::Trace;
+use crate::measure::{Trace, FIXED};
 use crate::model::Edge;
 use crate::protocol::{Observation, Point, Probe};
 use crate::spice::deck::{self, alter_pwl, node, number};
@@ -23,7 +22,7 @@ pub const POINTS_PER_EDGE: f64 = 40.0;
 pub struct Bench<'a> {
     pub cell: &'a Cell,
     pub corner: &'a Corner,
-    pub thresholds: Thresholds,
+    /// Levels whose crossings every transient records, in percent of the swing.
     pub levels_pct: Vec<f64>,
 }
 
@@ -131,7 +130,7 @@ impl<'a> Bench<'a> {
         };
         let mut commands = self.fixed_commands(&loads, PULL_OFF);
 
-        let ramp = self.thresholds.ramp_duration(stimulus.transition, stimulus.edge);
+        let ramp = FIXED.ramp_duration(stimulus.transition, stimulus.edge);
         let end = RAMP_START + ramp;
         for (bit, pin) in self.cell.inputs.iter().enumerate() {
             let source = format!("v{}", node(pin));
@@ -204,7 +203,7 @@ impl<'a> Bench<'a> {
 
     /// End time of the transient of a stimulus.
     pub fn stop(&self, stimulus: &Stimulus) -> f64 {
-        RAMP_START + self.thresholds.ramp_duration(stimulus.transition, stimulus.edge) + stimulus.settle
+        RAMP_START + FIXED.ramp_duration(stimulus.transition, stimulus.edge) + stimulus.settle
     }
 
     /// Position of an output among the probes of a transient.

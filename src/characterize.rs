@@ -5,7 +5,7 @@ use crate::error::{Context, Result};
 use crate::fail;
 use crate::liberty::table::Table;
 use crate::logic::{classify, Arc, TruthTable};
-use crate::measure::{self, Trace};
+use crate::measure::{self, Thresholds, Trace, FIXED};
 use crate::model::{Edge, PinCapacitance};
 use crate::pool::Simulator;
 use crate::protocol::{Observation, Point};
@@ -91,7 +91,8 @@ pub struct ArcTables {
     pub delay: Table,
     pub transition: Table,
     pub checks: usize,
-    /// Largest interpolation error at the check points of the last round, as a ratio to the bound.
+    /// Largest interpolation error at the check points of the last round, at the fixed
+    /// thresholds, as a ratio to the bound.
     pub worst_check: f64,
 }
 
@@ -105,12 +106,15 @@ pub enum Refined {
 // CHARACTERISER
 
 /// Input, output, output edge, state, and the bits of transition, load and points per edge.
-type TimingKey = (String, String, Edge, u32, u64, u64, u64);
+type PointKey = (String, String, Edge, u32, u64, u64, u64);
 
 /// One cell's bench and simulator at one corner.
 pub struct Characterizer<'a, 'b> {
     pub bench: Bench<'a>,
     pub simulator: Simulator<'b>,
+    /// Thresholds of the library whose tables are written. Decks and the choice of points
+    /// use the fixed thresholds instead, so these act only on crossings already recorded.
+    pub thresholds: Thresholds,
     /// Input transition of the estimate runs.
     pub estimate_transition: f64,
     /// Time points on each edge; halved step limits double it.
@@ -118,19 +122,20 @@ pub struct Characterizer<'a, 'b> {
     /// Simulate every point again and store nothing, as the step test does.
     pub bypass_cache: bool,
     estimates: HashMap<(String, String, Edge), Estimate>,
-    timings: HashMap<TimingKey, Timing>,
+    observations: HashMap<PointKey, Observation>,
 }
 
 impl<'a, 'b> Characterizer<'a, 'b> {
-    pub fn new(bench: Bench<'a>, simulator: Simulator<'b>, estimate_transition: f64) -> Self {
+    pub fn new(bench: Bench<'a>, simulator: Simulator<'b>, thresholds: Thresholds, estimate_transition: f64) -> Self {
         Characterizer {
             bench,
             simulator,
+            thresholds,
             estimate_transition,
             points_per_edge: POINTS_PER_EDGE,
             bypass_cache: false,
             estimates: HashMap::new(),
-            timings: HashMap::new(),
+            observations: HashMap::new(),
         }
     }
 
@@ -211,21 +216,20 @@ impl<'a, 'b> Characterizer<'a, 'b> {
         }
     }
 
-    fn measure(&mut self, stimulus: &Stimulus, output_edge: Edge) -> Result<Timing> {
-        let output = stimulus.output.clone().expect("a timed stimulus names its output");
-        let observation = self.observe(stimulus, false)?;
+    /// Delay and transition of an arc's edge in an observation, at the given thresholds.
+    fn read(&self, observation: &Observation, arc: &Arc, output_edge: Edge, thresholds: &Thresholds) -> Result<Timing> {
         let levels = &self.bench.levels_pct;
-        let input = Trace::from_reading(&observation.readings[0], levels, &stimulus.input)?;
-        let output_trace =
-            Trace::from_reading(&observation.readings[self.bench.output_probe(&output)], levels, &output)?;
-        let thresholds = &self.bench.thresholds;
+        let input = Trace::from_reading(&observation.readings[0], levels, &arc.input)?;
+        let output =
+            Trace::from_reading(&observation.readings[self.bench.output_probe(&arc.output)], levels, &arc.output)?;
         Ok(Timing {
-            delay: measure::delay(&input, stimulus.edge, &output_trace, output_edge, thresholds)?,
-            transition: measure::transition(&output_trace, output_edge, thresholds)?,
+            delay: measure::delay(&input, arc.sense.input_edge(output_edge), &output, output_edge, thresholds)?,
+            transition: measure::transition(&output, output_edge, thresholds)?,
         })
     }
 
-    /// Delay and full-swing time of an arc at two loads, over a long window, at its first state.
+    /// Delay and full-swing time of an arc at two loads, over a long window, at its first state,
+    /// both at the fixed thresholds.
     pub fn estimate(&mut self, arc: &Arc, output_edge: Edge) -> Result<Estimate> {
         let key = (arc.input.clone(), arc.output.clone(), output_edge);
         if let Some(estimate) = self.estimates.get(&key) {
@@ -238,12 +242,12 @@ impl<'a, 'b> Characterizer<'a, 'b> {
             // the second pass still puts its points across the output edge.
             let stimulus =
                 self.stimulus(arc, output_edge, arc.states[0], self.estimate_transition, load, (window, window / 10.0));
+            let observation =
+                self.observe(&stimulus, false).context(|| format!("estimate of {}", describe(arc, output_edge)))?;
             let timing = self
-                .measure(&stimulus, output_edge)
+                .read(&observation, arc, output_edge, &FIXED)
                 .context(|| format!("estimate of {}", describe(arc, output_edge)))?;
-            let (lower, upper) = self.bench.thresholds.slew(output_edge);
-            let ramp = timing.transition * self.bench.thresholds.slew_derate / ((upper - lower) / 100.0);
-            points.push((load, timing.delay, ramp));
+            points.push((load, timing.delay, FIXED.ramp_duration(timing.transition, output_edge)));
         }
         let line = |first: (f64, f64), second: (f64, f64)| {
             let slope = (second.1 - first.1) / (second.0 - first.0);
@@ -257,8 +261,17 @@ impl<'a, 'b> Characterizer<'a, 'b> {
         Ok(estimate)
     }
 
-    /// Delay and transition of one side state.
-    pub fn timing(&mut self, arc: &Arc, output_edge: Edge, state: u32, transition: f64, load: f64) -> Result<Timing> {
+    /// Delay and transition of one side state at the given thresholds, from the crossings of
+    /// its point, which are simulated once.
+    pub fn timing(
+        &mut self,
+        arc: &Arc,
+        output_edge: Edge,
+        state: u32,
+        transition: f64,
+        load: f64,
+        thresholds: &Thresholds,
+    ) -> Result<Timing> {
         let key = (
             arc.input.clone(),
             arc.output.clone(),
@@ -268,43 +281,55 @@ impl<'a, 'b> Characterizer<'a, 'b> {
             load.to_bits(),
             self.points_per_edge.to_bits(),
         );
-        if let Some(timing) = self.timings.get(&key).filter(|_| !self.bypass_cache) {
-            return Ok(*timing);
-        }
-        let estimate = self.estimate(arc, output_edge)?;
-        let stimulus = self.stimulus(arc, output_edge, state, transition, load, estimate.window(load));
-        let timing = self.measure(&stimulus, output_edge).context(|| {
+        let what = || {
             format!(
                 "{} in state {state:#b} at {:.2} ps and {:.3} fF",
                 describe(arc, output_edge),
                 transition * 1e12,
                 load * 1e15
             )
-        })?;
-        if !self.bypass_cache {
-            self.timings.insert(key, timing);
-        }
-        Ok(timing)
+        };
+        let observation = match self.observations.get(&key).filter(|_| !self.bypass_cache) {
+            Some(observation) => observation.clone(),
+            None => {
+                let estimate = self.estimate(arc, output_edge)?;
+                let stimulus = self.stimulus(arc, output_edge, state, transition, load, estimate.window(load));
+                let observation = self.observe(&stimulus, false).context(what)?;
+                if !self.bypass_cache {
+                    self.observations.insert(key, observation.clone());
+                }
+                observation
+            }
+        };
+        self.read(&observation, arc, output_edge, thresholds).context(what)
     }
 
     /// Worst timing over the arc's side states.
-    pub fn worst_timing(&mut self, arc: &Arc, output_edge: Edge, transition: f64, load: f64) -> Result<Timing> {
+    pub fn worst_timing(
+        &mut self,
+        arc: &Arc,
+        output_edge: Edge,
+        transition: f64,
+        load: f64,
+        thresholds: &Thresholds,
+    ) -> Result<Timing> {
         let mut timings = Vec::new();
         for state in arc.states.clone() {
-            timings.push(self.timing(arc, output_edge, state, transition, load)?);
+            timings.push(self.timing(arc, output_edge, state, transition, load, thresholds)?);
         }
         worst(&timings)
     }
 
     // MAX CAPACITANCE
 
-    /// Worst output transition over arcs, edges, states and both ends of the transition axis.
+    /// Worst output transition at the fixed thresholds over arcs, edges, states and both ends
+    /// of the transition axis.
     fn worst_transition(&mut self, arcs: &[Arc], load: f64, transitions: (f64, f64)) -> Result<f64> {
         let mut worst_seen = f64::NEG_INFINITY;
         for arc in arcs {
             for edge in [Edge::Rise, Edge::Fall] {
                 for transition in [transitions.0, transitions.1] {
-                    worst_seen = worst_seen.max(self.worst_timing(arc, edge, transition, load)?.transition);
+                    worst_seen = worst_seen.max(self.worst_timing(arc, edge, transition, load, &FIXED)?.transition);
                 }
             }
         }
@@ -317,8 +342,26 @@ impl<'a, 'b> Characterizer<'a, 'b> {
 
     // TABLES AND REFINEMENT
 
+    /// Tables of the library's thresholds on axes refined at the fixed thresholds, so that
+    /// the points simulated do not depend on the header.
     pub fn refine(&mut self, arc: &Arc, edge: Edge, transitions: &[f64], loads: &[f64]) -> Result<Refined> {
-        refine(|transition, load| self.worst_timing(arc, edge, transition, load), transitions, loads)
+        let judged =
+            refine(|transition, load| self.worst_timing(arc, edge, transition, load, &FIXED), transitions, loads)?;
+        let Refined::Tables(judged) = judged else {
+            return Ok(judged);
+        };
+        let thresholds = self.thresholds;
+        let (transitions, loads) = (judged.delay.index_1.clone(), judged.delay.index_2.clone());
+        let values = grid(
+            &mut |transition, load| self.worst_timing(arc, edge, transition, load, &thresholds),
+            &transitions,
+            &loads,
+        )?;
+        Ok(Refined::Tables(ArcTables {
+            delay: table(&transitions, &loads, &values, |timing| timing.delay)?,
+            transition: table(&transitions, &loads, &values, |timing| timing.transition)?,
+            ..judged
+        }))
     }
 
     // PIN CAPACITANCE

@@ -11,7 +11,7 @@ use crate::kit::{Cell, Kit};
 use crate::liberty::header::Header;
 use crate::liberty::table::Table;
 use crate::logic::Arc;
-use crate::measure::{level_set, Thresholds};
+use crate::measure::{level_set, Thresholds, FIXED};
 use crate::model::{
     CellModel, Direction, Edge, HeaderValue, LibraryModel, PinCapacitance, PinModel, TimingModel, TimingType,
 };
@@ -107,27 +107,29 @@ fn single_arc(arcs: &[Arc], cell: &str) -> Result<Arc> {
     }
 }
 
-/// FO4 delay: the mean rise and fall delay into four of its own inputs, driven by its own output transition.
+/// FO4 delay: the mean rise and fall delay into four of its own inputs, driven by its own
+/// output transition, both at the fixed thresholds.
 pub fn fo4(characterizer: &mut Characterizer, arcs: &[Arc]) -> Result<f64> {
     let arc = single_arc(arcs, &characterizer.bench.cell.name)?;
     let start = characterizer.estimate_transition;
     let mut stage = |transition: f64| -> Result<(f64, f64)> {
         let load = 4.0 * characterizer.capacitance(&arc.input, arcs, transition)?.capacitance();
-        let rise = characterizer.worst_timing(&arc, Edge::Rise, transition, load)?;
-        let fall = characterizer.worst_timing(&arc, Edge::Fall, transition, load)?;
+        let rise = characterizer.worst_timing(&arc, Edge::Rise, transition, load, &FIXED)?;
+        let fall = characterizer.worst_timing(&arc, Edge::Fall, transition, load, &FIXED)?;
         Ok((0.5 * (rise.delay + fall.delay), 0.5 * (rise.transition + fall.transition)))
     };
     let transition = fixed_point(start, |transition| Ok(stage(transition)?.1))?;
     Ok(stage(transition)?.0)
 }
 
-/// Fastest output transition: at the smallest load, driven by its own output transition.
+/// Fastest output transition at the fixed thresholds: at the smallest load, driven by its own
+/// output transition.
 pub fn fastest_transition(characterizer: &mut Characterizer, arcs: &[Arc]) -> Result<f64> {
     let arc = single_arc(arcs, &characterizer.bench.cell.name)?;
     let start = characterizer.estimate_transition;
     fixed_point(start, |transition| {
-        let rise = characterizer.worst_timing(&arc, Edge::Rise, transition, MIN_LOAD)?;
-        let fall = characterizer.worst_timing(&arc, Edge::Fall, transition, MIN_LOAD)?;
+        let rise = characterizer.worst_timing(&arc, Edge::Rise, transition, MIN_LOAD, &FIXED)?;
+        let fall = characterizer.worst_timing(&arc, Edge::Fall, transition, MIN_LOAD, &FIXED)?;
         Ok(rise.transition.min(fall.transition))
     })
 }
@@ -162,12 +164,22 @@ pub enum CellOutcome {
     },
 }
 
+impl CellOutcome {
+    pub fn summary(&self) -> &CellSummary {
+        match self {
+            CellOutcome::Written(_, summary) | CellOutcome::LeftOut { summary, .. } => summary,
+        }
+    }
+}
+
 /// What every cell job of a corner shares.
 pub struct CornerPlan {
     pub corner: Corner,
     pub speed: Speed,
     pub max_transition: f64,
     pub transitions: Vec<f64>,
+    /// Points of the speed reference jobs whose figures this corner uses, by their corner.
+    pub speed_counts: Vec<(String, Counts)>,
 }
 
 pub struct Shared<'a> {
@@ -182,6 +194,7 @@ impl<'a> Shared<'a> {
     /// Thresholds, levels and units of the kit's header.
     pub fn new(kit: &'a Kit, engine: &'a Engine, header: &Header) -> Result<Shared<'a>> {
         let thresholds = Thresholds::from_header(header)?;
+        thresholds.judged_at_fixed(&header.source)?;
         Ok(Shared {
             kit,
             engine,
@@ -199,11 +212,12 @@ fn characterizer<'a, 'b>(
     slot: usize,
     job: &str,
 ) -> Result<Characterizer<'a, 'b>> {
-    let bench = Bench { cell, corner, thresholds: context.thresholds, levels_pct: context.levels_pct.clone() };
+    let bench = Bench { cell, corner, levels_pct: context.levels_pct.clone() };
     let deck = bench.deck(context.kit)?;
-    let simulator = Simulator::new(context.engine, slot, job, deck)?;
+    let mut simulator = Simulator::new(context.engine, slot, job, deck)?;
+    simulator.label = format!("{} at {}", cell.name, corner.name);
     let estimate_transition = ESTIMATE_TRANSITION * (1.8 / corner.vdd).powi(2);
-    Ok(Characterizer::new(bench, simulator, estimate_transition))
+    Ok(Characterizer::new(bench, simulator, context.thresholds, estimate_transition))
 }
 
 /// Characterises one cell at one corner.
@@ -273,6 +287,7 @@ pub fn characterize_cell(context: &Shared, cell: &Cell, plan: &CornerPlan, slot:
         });
     }
 
+    characterizer.simulator.finish();
     let summary = CellSummary {
         cell: cell.name.clone(),
         corner: plan.corner.name.clone(),
@@ -328,6 +343,12 @@ pub struct CornerResult {
     pub outcomes: Vec<CellOutcome>,
 }
 
+/// Libraries of one run, and the points of all its jobs.
+pub struct Characterized {
+    pub corners: Vec<CornerResult>,
+    pub counts: Counts,
+}
+
 pub fn library_path(build: &Path, corner: &str) -> PathBuf {
     build.join("lib").join(corner).join(format!("uptic__{corner}.lib"))
 }
@@ -337,11 +358,11 @@ pub fn characterize(
     config: &Config,
     corners: &[String],
     kit: &Kit,
+    header: &Header,
     engine: &Engine,
     workers: usize,
-) -> Result<Vec<CornerResult>> {
-    let header = kit.header()?;
-    let context = Shared::new(kit, engine, &header)?;
+) -> Result<Characterized> {
+    let context = Shared::new(kit, engine, header)?;
     let default_max_transition = header.number("default_max_transition")? * context.units.time;
 
     // SPEED OF EACH CORNER
@@ -357,30 +378,43 @@ pub fn characterize(
         workers,
         &speed_corners,
         |_| 1,
-        |slot, name| -> Result<Speed> {
+        |slot, name| -> Result<(Speed, Counts)> {
             let corner = config.corner(name)?;
             let job = format!("speed.{}.{}", speed_cell.name, name);
             let mut characterizer = characterizer(&context, &speed_cell, corner, slot, &job)?;
+            characterizer.simulator.label = format!("speed reference {} at {name}", speed_cell.name);
             let arcs = characterizer.truth_table()?.arcs();
-            Ok(Speed {
+            let speed = Speed {
                 fo4: fo4(&mut characterizer, &arcs).context(|| format!("FO4 of {} at {name}", speed_cell.name))?,
                 fastest_transition: fastest_transition(&mut characterizer, &arcs)
                     .context(|| format!("fastest transition of {} at {name}", speed_cell.name))?,
-            })
+            };
+            characterizer.simulator.finish();
+            Ok((speed, characterizer.simulator.counts))
         },
     );
-    let speeds: Vec<Speed> = speeds.into_iter().collect::<Result<_>>()?;
-    let reference_fo4 = speeds[0].fo4;
+    let speeds: Vec<(Speed, Counts)> = speeds.into_iter().collect::<Result<_>>()?;
+    let reference_fo4 = speeds[0].0.fo4;
+    let mut total = Counts::default();
+    for (_, counts) in &speeds {
+        total += *counts;
+    }
 
     let mut plans = Vec::new();
     for name in corners {
-        let speed = speeds[speed_corners.iter().position(|corner| corner == name).unwrap()];
+        let position = speed_corners.iter().position(|corner| corner == name).unwrap();
+        let speed = speeds[position].0;
         let max_transition = default_max_transition * speed.fo4 / reference_fo4;
+        let mut speed_counts = vec![(speed_corners[0].clone(), speeds[0].1)];
+        if position != 0 {
+            speed_counts.push((name.clone(), speeds[position].1));
+        }
         plans.push(CornerPlan {
             corner: config.corner(name)?.clone(),
             speed,
             max_transition,
             transitions: geometric(speed.fastest_transition, max_transition, GRID_POINTS)?,
+            speed_counts,
         });
     }
 
@@ -402,6 +436,9 @@ pub fn characterize(
     for plan in plans {
         let corner_outcomes: Vec<CellOutcome> =
             (0..cells.len()).map(|_| outcomes.next().unwrap()).collect::<Result<_>>()?;
+        for outcome in &corner_outcomes {
+            total += outcome.summary().counts;
+        }
         let library = library_path(&engine.build, &plan.corner.name);
         let model = LibraryModel {
             name: format!("uptic__{}", plan.corner.name),
@@ -432,7 +469,7 @@ pub fn characterize(
         std::fs::write(library.with_file_name("characterize.md"), report)?;
         results.push(CornerResult { plan, library, outcomes: corner_outcomes });
     }
-    Ok(results)
+    Ok(Characterized { corners: results, counts: total })
 }
 
 /// Short Markdown account of one corner's run.
@@ -452,6 +489,14 @@ pub fn report(plan: &CornerPlan, outcomes: &[CellOutcome], reference_fo4: f64) -
     let _ = writeln!(text, "| cell | written | max_capacitance (fF) | simulated | cached | time points | simulation (s) | worker load (s) | wall (s) |");
     let _ = writeln!(text, "|---|---|---|---|---|---|---|---|---|");
     let mut total = Counts::default();
+    for (speed_corner, counts) in &plan.speed_counts {
+        total += *counts;
+        let _ = writeln!(
+            text,
+            "| speed reference at {speed_corner} | | | {} | {} | {} | {:.1} | {:.1} | |",
+            counts.simulated, counts.cached, counts.time_points, counts.simulation_seconds, counts.load_seconds
+        );
+    }
     for outcome in outcomes {
         let (summary, written) = match outcome {
             CellOutcome::Written(_, summary) => (summary, "yes"),
@@ -479,9 +524,7 @@ pub fn report(plan: &CornerPlan, outcomes: &[CellOutcome], reference_fo4: f64) -
     let _ = writeln!(text, "| cell | arc | transitions x loads | check points | worst check / bound |");
     let _ = writeln!(text, "|---|---|---|---|---|");
     for outcome in outcomes {
-        let summary = match outcome {
-            CellOutcome::Written(_, summary) | CellOutcome::LeftOut { summary, .. } => summary,
-        };
+        let summary = outcome.summary();
         for table in &summary.tables {
             let _ = writeln!(
                 text,
@@ -538,7 +581,7 @@ pub fn point(
         for &load in loads {
             for candidate in &arcs {
                 for state in candidate.states.clone() {
-                    let timing = characterizer.timing(candidate, edge, state, transition, load)?;
+                    let timing = characterizer.timing(candidate, edge, state, transition, load, &shared.thresholds)?;
                     lines.push(format!(
                         "{} state {state:#b} at {:.4} ps {:.4} fF: delay {:.4} ps, transition {:.4} ps",
                         describe(candidate, edge),

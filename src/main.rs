@@ -32,6 +32,9 @@ enum Command {
         workers: Option<usize>,
         #[arg(long, default_value = "build")]
         build: PathBuf,
+        /// Cache folder, which several build folders may share. Default: BUILD/cache.
+        #[arg(long)]
+        cache: Option<PathBuf>,
     },
     /// Print a pending list and fail if an accuracy gate stands on it.
     Pending {
@@ -109,7 +112,7 @@ fn run(arguments: Arguments) -> Result<()> {
         Command::Point { config, corner, cell, arc, edge, transition, load, points_per_edge, build } => {
             let config = Config::read(&config)?;
             let kit = locate(&config)?;
-            let engine = Engine::new(&std::env::current_exe()?, &build)?;
+            let engine = Engine::new(&std::env::current_exe()?, &build, &build.join("cache"))?;
             let edge = match edge.as_str() {
                 "rise" => uptic::model::Edge::Rise,
                 "fall" => uptic::model::Edge::Fall,
@@ -136,7 +139,7 @@ fn run(arguments: Arguments) -> Result<()> {
             }
             Ok(())
         }
-        Command::Characterize { config, corner, all, workers, build } => {
+        Command::Characterize { config, corner, all, workers, build, cache } => {
             let config = Config::read(&config)?;
             let corners: Vec<String> = if all {
                 config.corners.iter().map(|corner| corner.name.clone()).collect()
@@ -149,11 +152,14 @@ fn run(arguments: Arguments) -> Result<()> {
                 config.corner(name)?;
             }
             let kit = locate(&config)?;
+            let header = kit.header()?;
             let program = std::env::current_exe()?;
-            let engine = Engine::new(&program, &build)?;
+            let cache = cache.unwrap_or_else(|| build.join("cache"));
+            let engine = Engine::new(&program, &build, &cache)?;
             let workers = workers.unwrap_or(config.characterize.workers);
-            let results = library::characterize(&config, &corners, &kit, &engine, workers)?;
-            for result in &results {
+            let run = library::characterize(&config, &corners, &kit, &header, &engine, workers)?;
+            println!("simulated {} points and took {} from the cache", run.counts.simulated, run.counts.cached);
+            for result in &run.corners {
                 println!("wrote {}", result.library.display());
                 for outcome in &result.outcomes {
                     if let CellOutcome::LeftOut { summary, misses } = outcome {

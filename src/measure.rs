@@ -88,6 +88,22 @@ pub struct Thresholds {
     pub slew_derate: f64,
 }
 
+/// Thresholds held in code for every quantity that shapes a deck or chooses a point: input
+/// ramps, transient windows, the speed reference, max_capacitance and the refinement checks
+/// (design review R24). They are the kit's own levels, so that a header read differently
+/// changes what a library measures from the cached crossings but never which points run.
+pub const FIXED: Thresholds = Thresholds {
+    input_rise: 50.0,
+    input_fall: 50.0,
+    output_rise: 50.0,
+    output_fall: 50.0,
+    slew_lower_rise: 20.0,
+    slew_lower_fall: 20.0,
+    slew_upper_rise: 80.0,
+    slew_upper_fall: 80.0,
+    slew_derate: 1.0,
+};
+
 impl Thresholds {
     pub fn from_header(header: &Header) -> Result<Thresholds> {
         let thresholds = Thresholds {
@@ -140,6 +156,30 @@ impl Thresholds {
     pub fn ramp_duration(&self, transition: f64, edge: Edge) -> f64 {
         let (lower, upper) = self.slew(edge);
         transition * self.slew_derate / ((upper - lower) / 100.0)
+    }
+
+    /// Fails unless a library's tables may be judged, and its ramps and maximum transition
+    /// sized, at the fixed thresholds: its output and slew thresholds and its derate must be
+    /// the fixed ones. Its input thresholds may differ, because an input ramp crosses any
+    /// level at a time linear in its transition, which bilinear interpolation follows exactly.
+    pub fn judged_at_fixed(&self, source: &str) -> Result<()> {
+        let pairs = [
+            ("output_threshold_pct_rise", self.output_rise, FIXED.output_rise),
+            ("output_threshold_pct_fall", self.output_fall, FIXED.output_fall),
+            ("slew_lower_threshold_pct_rise", self.slew_lower_rise, FIXED.slew_lower_rise),
+            ("slew_lower_threshold_pct_fall", self.slew_lower_fall, FIXED.slew_lower_fall),
+            ("slew_upper_threshold_pct_rise", self.slew_upper_rise, FIXED.slew_upper_rise),
+            ("slew_upper_threshold_pct_fall", self.slew_upper_fall, FIXED.slew_upper_fall),
+            ("slew_derate_from_library", self.slew_derate, FIXED.slew_derate),
+        ];
+        for (name, value, fixed) in pairs {
+            if value != fixed {
+                fail!(
+                    "{name} of {source} is {value}, but UPTIC sizes its decks and judges its tables at {fixed}, the level held in code"
+                );
+            }
+        }
+        Ok(())
     }
 
     /// Every percentage these thresholds use.
@@ -339,6 +379,31 @@ mod tests {
     fn level_set_adds_other_thresholds_once() {
         assert_eq!(level_set(&[50.0, 20.0]).len(), 9);
         assert_eq!(level_set(&[35.0, 35.0]), vec![10.0, 20.0, 30.0, 35.0, 40.0, 50.0, 60.0, 70.0, 80.0, 90.0]);
+    }
+
+    #[test]
+    fn the_kit_levels_are_the_fixed_ones_and_an_input_threshold_may_differ() {
+        assert_eq!(kit_thresholds(1.0), FIXED);
+        assert!(FIXED.judged_at_fixed("kit").is_ok());
+        let input = Thresholds { input_rise: 20.0, input_fall: 80.0, ..FIXED };
+        assert!(input.judged_at_fixed("header").is_ok());
+    }
+
+    #[test]
+    fn an_output_or_slew_threshold_just_off_the_fixed_one_fails_naming_it() {
+        let cases = [
+            ("output_threshold_pct_rise", Thresholds { output_rise: 50.001, ..FIXED }),
+            ("output_threshold_pct_fall", Thresholds { output_fall: 49.999, ..FIXED }),
+            ("slew_lower_threshold_pct_rise", Thresholds { slew_lower_rise: 20.001, ..FIXED }),
+            ("slew_lower_threshold_pct_fall", Thresholds { slew_lower_fall: 19.999, ..FIXED }),
+            ("slew_upper_threshold_pct_rise", Thresholds { slew_upper_rise: 80.001, ..FIXED }),
+            ("slew_upper_threshold_pct_fall", Thresholds { slew_upper_fall: 79.999, ..FIXED }),
+            ("slew_derate_from_library", Thresholds { slew_derate: 0.999, ..FIXED }),
+        ];
+        for (name, thresholds) in cases {
+            let error = thresholds.judged_at_fixed("header").unwrap_err();
+            assert!(error.0.contains(name), "{error}");
+        }
     }
 
     #[test]

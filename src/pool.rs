@@ -3,29 +3,33 @@ use std::path::{Path, PathBuf};
 use std::process::{Child, ChildStdin, ChildStdout, Command, Stdio};
 use std::sync::atomic::{AtomicUsize, Ordering};
 use std::sync::Mutex;
-use std::time::Instant;
+use std::time::{Duration, Instant};
 
 use crate::cache::Cache;
 use crate::error::{Context, Result};
 use crate::fail;
 use crate::protocol::{Observation, Point, Reply, Request};
 
-/// What every job shares: the program to start workers from, the cache and the simulator version.
+/// What every job shares: the program to start workers from, the cache, the simulator version
+/// and the start of the run.
 pub struct Engine {
     pub program: PathBuf,
     pub build: PathBuf,
     pub cache: Cache,
     pub ngspice_version: String,
+    pub started: Instant,
 }
 
 impl Engine {
-    pub fn new(program: &Path, build: &Path) -> Result<Engine> {
+    /// Run folders and libraries go under `build`, results into the cache folder `cache`.
+    pub fn new(program: &Path, build: &Path, cache: &Path) -> Result<Engine> {
         let ngspice_version = probe_version(program)?;
         Ok(Engine {
             program: program.to_path_buf(),
             build: build.to_path_buf(),
-            cache: Cache::new(&build.join("cache")),
+            cache: Cache::new(cache),
             ngspice_version,
+            started: Instant::now(),
         })
     }
 
@@ -55,6 +59,7 @@ fn probe_version(program: &Path) -> Result<String> {
 pub struct Counts {
     pub simulated: usize,
     pub cached: usize,
+    pub failed: usize,
     pub time_points: usize,
     pub simulation_seconds: f64,
     pub load_seconds: f64,
@@ -64,6 +69,7 @@ impl std::ops::AddAssign for Counts {
     fn add_assign(&mut self, other: Counts) {
         self.simulated += other.simulated;
         self.cached += other.cached;
+        self.failed += other.failed;
         self.time_points += other.time_points;
         self.simulation_seconds += other.simulation_seconds;
         self.load_seconds += other.load_seconds;
@@ -132,6 +138,49 @@ impl Drop for Worker {
     }
 }
 
+// PROGRESS
+
+/// Seconds between two progress lines of one job.
+pub const PROGRESS_SECONDS: u64 = 5;
+
+/// Whether a progress line is due: the first time, then once an interval has passed.
+#[derive(Debug, Clone, Copy)]
+pub struct Throttle {
+    every: Duration,
+    last: Option<Instant>,
+}
+
+impl Throttle {
+    pub fn new(every: Duration) -> Throttle {
+        Throttle { every, last: None }
+    }
+
+    pub fn due(&mut self, now: Instant) -> bool {
+        match self.last {
+            Some(last) if now.saturating_duration_since(last) < self.every => false,
+            _ => {
+                self.last = Some(now);
+                true
+            }
+        }
+    }
+}
+
+/// One progress line: elapsed time of the run, the job, and its points so far.
+pub fn progress_line(elapsed: Duration, job: &str, counts: &Counts, state: &str) -> String {
+    let seconds = elapsed.as_secs();
+    format!(
+        "uptic [{}:{:02}] {job}: points done {}, from the cache {}, failed {}{state}",
+        seconds / 60,
+        seconds % 60,
+        counts.simulated + counts.cached,
+        counts.cached,
+        counts.failed
+    )
+}
+
+// SIMULATOR
+
 /// Runs the points of one circuit: from the cache where it holds them, else in a worker started on first need.
 pub struct Simulator<'a> {
     engine: &'a Engine,
@@ -140,6 +189,9 @@ pub struct Simulator<'a> {
     run_folder: PathBuf,
     log_name: String,
     worker: Option<Worker>,
+    /// The job as progress lines name it.
+    pub label: String,
+    throttle: Throttle,
     pub counts: Counts,
 }
 
@@ -153,8 +205,22 @@ impl<'a> Simulator<'a> {
             run_folder: engine.run_folder(slot),
             log_name: log_name.to_string(),
             worker: None,
+            label: log_name.to_string(),
+            throttle: Throttle::new(Duration::from_secs(PROGRESS_SECONDS)),
             counts: Counts::default(),
         })
+    }
+
+    /// Prints a progress line on stderr where one is due, or at once with `now`.
+    fn report(&mut self, state: &str, now: bool) {
+        if self.throttle.due(Instant::now()) || now {
+            eprintln!("{}", progress_line(self.engine.started.elapsed(), &self.label, &self.counts, state));
+        }
+    }
+
+    /// Prints the job's last progress line.
+    pub fn finish(&mut self) {
+        self.report(", finished", true);
     }
 
     pub fn key(&self, point: &Point) -> Result<String> {
@@ -165,10 +231,12 @@ impl<'a> Simulator<'a> {
         let key = self.key(point)?;
         if let Some(observation) = self.engine.cache.get(&key)? {
             self.counts.cached += 1;
+            self.report("", false);
             return Ok(observation);
         }
         let observation = self.simulate(point)?;
         self.engine.cache.put(&key, &observation)?;
+        self.report("", false);
         Ok(observation)
     }
 
@@ -178,6 +246,16 @@ impl<'a> Simulator<'a> {
     }
 
     fn simulate(&mut self, point: &Point) -> Result<Observation> {
+        let result = self.simulate_in_worker(point);
+        if result.is_err() {
+            self.worker = None;
+            self.counts.failed += 1;
+            self.report("", true);
+        }
+        result.context(|| format!("point {:?}", point.commands.last().map(String::as_str).unwrap_or("")))
+    }
+
+    fn simulate_in_worker(&mut self, point: &Point) -> Result<Observation> {
         if self.worker.is_none() {
             let started = Instant::now();
             let worker = Worker::start(&self.engine.program, &self.run_folder, &self.log_name, &self.deck)?;
@@ -192,12 +270,7 @@ impl<'a> Simulator<'a> {
             self.worker = Some(worker);
         }
         let started = Instant::now();
-        let result = self.worker.as_mut().unwrap().run(point);
-        if result.is_err() {
-            self.worker = None;
-        }
-        let observation =
-            result.context(|| format!("point {:?}", point.commands.last().map(String::as_str).unwrap_or("")))?;
+        let observation = self.worker.as_mut().unwrap().run(point)?;
         self.counts.simulated += 1;
         self.counts.time_points += observation.time_points;
         self.counts.simulation_seconds += started.elapsed().as_secs_f64();
@@ -232,7 +305,27 @@ pub fn map<J: Sync, T: Send>(
 
 #[cfg(test)]
 mod tests {
-    use super::map;
+    use super::*;
+
+    #[test]
+    fn a_progress_line_is_due_first_and_then_once_an_interval_has_passed() {
+        let start = Instant::now();
+        let mut throttle = Throttle::new(Duration::from_secs(5));
+        assert!(throttle.due(start));
+        assert!(!throttle.due(start + Duration::from_millis(4_999)));
+        assert!(throttle.due(start + Duration::from_millis(5_000)));
+        assert!(!throttle.due(start + Duration::from_millis(9_999)));
+        assert!(throttle.due(start + Duration::from_millis(10_001)));
+    }
+
+    #[test]
+    fn a_progress_line_counts_points_done_with_those_from_the_cache() {
+        let counts = Counts { simulated: 700, cached: 112, failed: 1, ..Counts::default() };
+        assert_eq!(
+            progress_line(Duration::from_secs(65), "inv_1 at tt_025C_1v20", &counts, ", finished"),
+            "uptic [1:05] inv_1 at tt_025C_1v20: points done 812, from the cache 112, failed 1, finished"
+        );
+    }
 
     #[test]
     fn map_keeps_job_order_and_runs_heaviest_first() {

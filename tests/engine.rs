@@ -2,7 +2,7 @@ use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
-use uptic::bench::{Bench, Breakpoints, Stimulus};
+use uptic::bench::{Bench, Breakpoints, Stimulus, Train};
 use uptic::characterize::Characterizer;
 use uptic::config::Corner;
 use uptic::kit::{Cell, Kit};
@@ -36,16 +36,23 @@ fn program() -> &'static Path {
     Path::new(env!("CARGO_BIN_EXE_uptic"))
 }
 
+fn thresholds(kit: &Kit) -> Thresholds {
+    Thresholds::from_header(&kit.header().unwrap()).unwrap()
+}
+
 fn bench<'a>(kit: &Kit, cell: &'a Cell, corner: &'a Corner) -> Bench<'a> {
-    let thresholds = Thresholds::from_header(&kit.header().unwrap()).unwrap();
-    Bench { cell, corner, thresholds, levels_pct: level_set(&thresholds.percentages()) }
+    Bench { cell, corner, levels_pct: level_set(&thresholds(kit).percentages()) }
 }
 
 fn characterizer<'a, 'b>(kit: &Kit, engine: &'b Engine, cell: &'a Cell, corner: &'a Corner) -> Characterizer<'a, 'b> {
     let bench = bench(kit, cell, corner);
     let deck = bench.deck(kit).unwrap();
     let simulator = Simulator::new(engine, 0, &cell.name, deck).unwrap();
-    Characterizer::new(bench, simulator, 20e-12)
+    Characterizer::new(bench, simulator, thresholds(kit), 20e-12)
+}
+
+fn engine(folder: &Path) -> Engine {
+    Engine::new(program(), folder, &folder.join("cache")).unwrap()
 }
 
 /// Runs a filled deck template in batch ngspice and returns every `name = value` it printed.
@@ -81,37 +88,93 @@ fn cell_values<'a>(kit: &Kit, cell: &Cell, corner: &Corner) -> BTreeMap<&'a str,
 
 // ENGINE
 
-#[test]
-fn a_point_gives_the_same_numbers_in_a_fresh_worker_and_after_another_arc() {
-    let kit = kit();
-    let cell = kit.cell("sky130_fd_sc_hd__nand2_1").unwrap();
-    let corner = corner(1.2);
-    let bench = bench(&kit, &cell, &corner);
-    assert_eq!(cell.inputs, ["A", "B"]);
-    let deck = bench.deck(&kit).unwrap();
-    let stimulus = |input: &str, edge: Edge, state: u32| Stimulus {
-        input: input.to_string(),
-        edge,
-        state,
-        transition: 100e-12,
-        output: Some("Y".to_string()),
-        load: 5e-15,
-        settle: 1e-9,
-        output_ramp: 100e-12,
-        points_per_edge: 40.0,
-    };
-    // B rises with A high; before it, A falls with B high.
-    let point = bench.transient(&stimulus("B", Edge::Rise, 0b01), true, &Breakpoints::none());
-    let other = bench.transient(&stimulus("A", Edge::Fall, 0b10), true, &Breakpoints::none());
+/// A timed point of one cell: input and edge, side state, transition, load, charge probe, and
+/// whether it carries the second pass's breakpoint trains.
+type Case = (&'static str, Edge, u32, f64, f64, bool, bool);
 
+#[test]
+fn a_point_gives_the_same_numbers_in_a_fresh_worker_and_after_other_points() {
+    let kit = kit();
+    let corner = corner(1.2);
+    // nand2_1 through both inputs and both edges, buf_8 both edges; light and heavy loads, fast
+    // and slow inputs, with and without the charge probe and the breakpoint trains.
+    let cells: [(&str, Vec<Case>); 2] = [
+        (
+            "sky130_fd_sc_hd__nand2_1",
+            vec![
+                ("A", Edge::Rise, 0b10, 20e-12, 0.5e-15, true, false),
+                ("B", Edge::Fall, 0b01, 1e-9, 20e-15, false, true),
+                ("A", Edge::Fall, 0b10, 200e-12, 20e-15, false, false),
+                ("B", Edge::Rise, 0b01, 20e-12, 0.5e-15, false, true),
+            ],
+        ),
+        (
+            "sky130_fd_sc_hd__buf_8",
+            vec![("A", Edge::Rise, 0, 1e-9, 500e-15, false, true), ("A", Edge::Fall, 0, 20e-12, 0.5e-15, true, false)],
+        ),
+    ];
     let folder = folder("fresh-worker");
-    let fresh = Worker::start(program(), &folder.join("w0"), "fresh", &deck).unwrap().run(&point).unwrap();
-    let mut used = Worker::start(program(), &folder.join("w1"), "used", &deck).unwrap();
-    let before = used.run(&other).unwrap();
-    let after = used.run(&point).unwrap();
-    assert_ne!(before, after);
-    assert_eq!(fresh, after);
+    let mut compared = 0;
+    for (name, cases) in cells {
+        let cell = kit.cell(name).unwrap();
+        let bench = bench(&kit, &cell, &corner);
+        let deck = bench.deck(&kit).unwrap();
+        let points: Vec<_> = cases
+            .iter()
+            .map(|&(input, edge, state, transition, load, charge, trains)| {
+                let stimulus = Stimulus {
+                    input: input.to_string(),
+                    edge,
+                    state,
+                    transition,
+                    output: Some(cell.outputs[0].clone()),
+                    load,
+                    settle: 2e-9,
+                    output_ramp: 200e-12,
+                    points_per_edge: 40.0,
+                };
+                let breakpoints = if trains {
+                    let train = Train::across(60e-12, 1.5e-9, 40.0);
+                    Breakpoints { lead: train, edge: Train::across(100e-12, 2e-9, 20.0) }
+                } else {
+                    Breakpoints::none()
+                };
+                bench.transient(&stimulus, charge, &breakpoints)
+            })
+            .collect();
+
+        // Worker k runs point k first, then an operating point, then the others in turn, so
+        // that every point runs once in a fresh worker and otherwise after points of other arcs.
+        let count = points.len();
+        let observed: Vec<Vec<_>> = std::thread::scope(|scope| {
+            let handles: Vec<_> = (0..count)
+                .map(|first| {
+                    let (points, deck, bench, folder) = (&points, &deck, &bench, &folder);
+                    scope.spawn(move || {
+                        let run_folder = folder.join(format!("{name}-{first}"));
+                        let mut worker = Worker::start(program(), &run_folder, name, deck).unwrap();
+                        let mut results = vec![None; count];
+                        results[first] = Some(worker.run(&points[first]).unwrap());
+                        worker.run(&bench.operating_point(0)).unwrap();
+                        for position in (1..count).map(|step| (first + step) % count) {
+                            results[position] = Some(worker.run(&points[position]).unwrap());
+                        }
+                        results.into_iter().map(Option::unwrap).collect()
+                    })
+                })
+                .collect();
+            handles.into_iter().map(|handle| handle.join().unwrap()).collect()
+        });
+        for first in 0..count {
+            for other in (0..count).filter(|other| *other != first) {
+                assert_ne!(observed[first][first], observed[first][other]);
+                assert_eq!(observed[other][first], observed[first][first], "{name} case {:?}", cases[first]);
+                compared += 1;
+            }
+        }
+    }
     std::fs::remove_dir_all(&folder).unwrap();
+    assert_eq!(compared, 4 * 3 + 2);
 }
 
 #[test]
@@ -119,7 +182,7 @@ fn halving_the_step_limit_moves_delay_and_transition_little() {
     let kit = kit();
     let corner = corner(1.2);
     let folder = folder("step");
-    let engine = Engine::new(program(), &folder).unwrap();
+    let engine = engine(&folder);
     // Ends of the 1.2 V axes: transitions of 10 ps and 4.5 ns, the smallest load and one near max_capacitance.
     let samples = [("sky130_fd_sc_hd__inv_1", 120e-15), ("sky130_fd_sc_hd__buf_8", 1e-12)];
     let mut failures = Vec::new();
@@ -133,14 +196,15 @@ fn halving_the_step_limit_moves_delay_and_transition_little() {
             for load in [0.5e-15, heavy] {
                 for edge in [Edge::Rise, Edge::Fall] {
                     let state = arc.states[0];
-                    let normal = characterizer.timing(arc, edge, state, transition, load).unwrap();
+                    let library = characterizer.thresholds;
+                    let normal = characterizer.timing(arc, edge, state, transition, load, &library).unwrap();
                     let stimulus = characterizer.stimulus_at(arc, edge, state, transition, load).unwrap();
                     let normal_points = characterizer.passes(&stimulus, false).unwrap();
 
                     characterizer.points_per_edge = 80.0;
                     characterizer.bypass_cache = true;
                     let simulated = characterizer.simulator.counts.simulated;
-                    let halved = characterizer.timing(arc, edge, state, transition, load).unwrap();
+                    let halved = characterizer.timing(arc, edge, state, transition, load, &library).unwrap();
                     assert!(
                         characterizer.simulator.counts.simulated >= simulated + 2,
                         "the halved run came from the cache"
@@ -199,7 +263,7 @@ fn fo4_delay_agrees_with_a_chain_of_fanout_four() {
     let corner = corner(1.2);
     let cell = kit.cell("sky130_fd_sc_hd__inv_1").unwrap();
     let folder = folder("fo4");
-    let engine = Engine::new(program(), &folder).unwrap();
+    let engine = engine(&folder);
     let mut characterizer = characterizer(&kit, &engine, &cell, &corner);
     let arcs = characterizer.truth_table().unwrap().arcs();
     let ours = fo4(&mut characterizer, &arcs).unwrap();
@@ -219,7 +283,7 @@ fn max_capacitance_brackets_the_maximum_transition_in_a_second_simulation() {
     let corner = corner(1.2);
     let cell = kit.cell("sky130_fd_sc_hd__inv_1").unwrap();
     let folder = folder("max-capacitance");
-    let engine = Engine::new(program(), &folder).unwrap();
+    let engine = engine(&folder);
     let mut characterizer = characterizer(&kit, &engine, &cell, &corner);
     let arcs = characterizer.truth_table().unwrap().arcs();
     let (fastest, slowest, maximum) = (10e-12, 1e-9, 1e-9);
