@@ -49,8 +49,9 @@ temp = 25
     .unwrap()
 }
 
+/// A folder inside the target folder, emptied first; the reference run's stays until the next test run.
 fn folder(name: &str) -> PathBuf {
-    let folder = std::env::temp_dir().join(format!("uptic-rerun-{name}-{}", std::process::id()));
+    let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join(format!("rerun-{name}"));
     let _ = std::fs::remove_dir_all(&folder);
     std::fs::create_dir_all(&folder).unwrap();
     folder
@@ -138,10 +139,13 @@ fn a_run_whose_worker_ends_after_a_count_of_answers_reruns_only_the_rest() {
     let cache = build.join("cache");
 
     // The worker's replies pass unbuffered through sed, which ends them after the circuit's
-    // reply and ANSWERS points; the worker then fails on its next reply, as a killed one would.
+    // reply and ANSWERS points; the worker then fails on its next reply, as a killed one would,
+    // and says so in its log rather than in the test's output.
     let wrapper = build.join("worker-ended.sh");
-    std::fs::write(&wrapper, format!("#!/bin/sh\n\"{}\" \"$@\" | sed -u {}q\n", program().display(), ANSWERS + 1))
-        .unwrap();
+    let log = build.join("worker-ended.log");
+    let script =
+        format!("#!/bin/sh\n\"{}\" \"$@\" 2>>\"{}\" | sed -u {}q\n", program().display(), log.display(), ANSWERS + 1);
+    std::fs::write(&wrapper, script).unwrap();
     std::process::Command::new("chmod").arg("+x").arg(&wrapper).status().unwrap();
     let header = kit().header().unwrap();
     let error = match characterize(&wrapper, &build, &cache, &header, 1) {
