@@ -36,11 +36,62 @@ R14), and gives the measurement. The cache keeps the crossings of every output a
 the swing, and delays and transitions are taken from them afterwards with the header's
 thresholds.
 
+Every quantity that shapes a deck or chooses a point uses thresholds held in code: 50% for delays
+and 20% and 80% for slews (design review R24). These set the input ramps, the estimates behind
+each window, the speed reference, max_capacitance and the refinement checks. The written tables
+come from the same crossings at the header's thresholds. A header whose output or slew thresholds
+differ from these is refused. Its input thresholds may differ, and then only the tables change.
+
+Reruns and the cache
+--------------------
+
+The same inputs give the same library to the byte, with one worker or several, from an empty or
+a warm cache. A point's cache key holds its exact commands, and the cache gives back every number
+as it was written (design review R26), so a rerun finds every point it ran before.
+
+- A rerun on a warm cache simulates nothing.
+- A run stopped part way, by a failed or killed worker or by the user, keeps every point it
+  finished, and its rerun simulates only the rest.
+- ``uptic characterize --cache DIR`` lets several build folders share one cache.
+- The engine sends no ``reset`` between points, which in ngspice 45 loads the circuit again.
+  Each point sets every source in full, so its numbers do not depend on the points before it
+  (design review R27).
+
+While it runs, ``uptic characterize`` prints a line per cell and corner on stderr, at most every
+5 s, with the points done, those from the cache, those failed and the time since the start. None
+of it goes into the library or ``characterize.md``. Each run ends with a line on stdout giving the
+points it simulated and those it took from the cache.
+
+Three consecutive ``make libs`` in the working tree at commit 1f9c7e8, on two cores with
+``taskset``, from an empty ``build/``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - points simulated
+     - from the cache
+     - time (s)
+   * - first
+     - 4,798
+     - 12
+     - 145.1
+   * - second
+     - 0
+     - 4,810
+     - 1.0
+   * - third
+     - 0
+     - 4,810
+     - 0.8
+
+Both libraries of the three runs have the same SHA-256.
+
 Speed reference and tables
 --------------------------
 
 From ``characterize.md`` of each corner, written by ``make libs`` in a CI run on a clean clone of
-commit 003333f under ``taskset -c 0,1 bash .ci/run``.
+commit 1f9c7e8 under ``taskset -c 0,1 bash .ci/run``.
 
 .. list-table::
    :header-rows: 1
@@ -55,7 +106,7 @@ commit 003333f under ``taskset -c 0,1 bash .ci/run``.
      - 4.47
    * - tt_025C_1v20
      - 242.26
-     - 4.5809
+     - 4.5805
      - 9.41
 
 .. list-table::
@@ -74,34 +125,35 @@ commit 003333f under ``taskset -c 0,1 bash .ci/run``.
      - 11x12
      - 14x15
      - 1704
-     - 555,111
+     - 555,220
    * - tt_025C_1v80
      - buf_8
      - 1122.74
      - 11x8
      - 9x9
-     - 938
-     - 352,085
+     - 942
+     - 352,952
    * - tt_025C_1v20
      - inv_1
      - 127.31
      - 13x10
      - 12x12
      - 1420
-     - 460,642
+     - 460,856
    * - tt_025C_1v20
      - buf_8
      - 1018.47
      - 8x7
      - 9x7
      - 640
-     - 248,399
+     - 248,459
 
 A table size is transitions by loads. Runs simulated are those of the cell's own job: both
-passes of every point, the estimates, bisection, refinement checks and capacitance runs; the speed
-reference's runs are not counted. A run took 19.1 ms on average at 1.8 V and 17.0 ms at 1.2 V,
-timed in the characteriser around each point sent to a worker (simulation seconds over runs in the
-same reports); buf_8's runs took 43 ms at 1.8 V and inv_1's 6 ms.
+passes of every point, the estimates, bisection, refinement checks and capacitance runs. The
+speed reference simulated 46 runs at each corner, counted in its own rows of ``characterize.md``.
+A run took 37.6 ms on average at 1.8 V and 40.1 ms at 1.2 V, timed in the characteriser around
+each point sent to a worker (simulation seconds over runs in the same reports). inv_1's runs took
+12.4 and 16.3 ms and buf_8's 83 and 93 ms. Loading the circuit took 6.7 to 9.5 s a worker.
 
 Signoff
 -------
@@ -118,7 +170,8 @@ From the same CI run, ``signoff run signoff/uptic.toml``:
    * - arcs, both cells at both corners
      - 36 of 36 items pass (grid point, between point, capacitance)
    * - planted fault ``threshold_attribute``
-     - caught by the arcs item of buf_8's rising delay at 1.8 V (+9.1%), in 64 s
+     - caught by 7 of 36 arcs items, the first buf_8's rising delay at 1.8 V (+361.2% at a
+       1035 ps slew); the copy simulated 0 points and took 4,810 from the cache; 29 s
    * - liberty
      - open only on the six cells and the 1.0 V corner listed in ``signoff/pending``
 
@@ -148,7 +201,32 @@ that signoff does not simulate again:
 CI time
 -------
 
-A whole ``.ci/run`` on a clean clone of commit 003333f, restricted to two cores with
-``taskset -c 0,1 bash .ci/run``, took 6 min 11 s: 238 s to build and test (the crates downloaded
-into an empty ``CARGO_HOME``), 66 s to write both libraries from an empty cache, and 67 s for
-signoff, of which 64 s was the faults check. The plan's budget is 35 min on two cores.
+Whole ``.ci/run`` runs on clean clones, restricted to two cores with ``taskset -c 0,1 bash
+.ci/run``, on the same machine. Each downloaded the crates into an empty ``CARGO_HOME``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - commit
+     - build and tests (s)
+     - both libraries (s)
+     - signoff (s)
+     - faults check (s)
+     - whole run
+   * - 5da8435, before the repair
+     - 252
+     - 145
+     - 178
+     - 171
+     - 9 min 35 s
+   * - 1f9c7e8, after it
+     - 389
+     - 140
+     - 35
+     - 29
+     - 9 min 24 s
+
+The faults check now builds the patched copy (20 s) and measures it from the cache. The tests
+added for reruns and for fresh workers take most of the 137 s more in build and tests. An earlier
+run on commit 003333f took 6 min 11 s on another machine. The plan's budget is 35 min on two
+cores.

@@ -2,8 +2,8 @@ Design review table
 ===================
 
 We keep one row for each finding of the design review of the architecture (R1 to R13), for each
-finding of our own while building it (R14 on), and for each case of the second review of the plan
-(S1 to S3). A row names the failing case, its severity, the fix or the reason for none, and the test
+finding of the later rounds once its part is built (R24), for each finding of our own while
+building it (R14 on), and for each case of the second review of the plan (S1 to S3). A row names the failing case, its severity, the fix or the reason for none, and the test
 or run that covers it. A finding whose part is not built yet says so; its rule stands in the reason
 of that part's row in ``signoff/pending``.
 
@@ -69,8 +69,7 @@ Findings of the design review
      - ``alter v dc=`` leaves a PWL in place, so a point depends on the arc before it.
      - serious
      - Built: every point sets every supply, input, load, pull and breakpoint train in full.
-     - ``a_point_gives_the_same_numbers_in_a_fresh_worker_and_after_another_arc`` (nand2_1, B
-       after A).
+     - ``a_point_gives_the_same_numbers_in_a_fresh_worker_and_after_other_points`` (see R27).
    * - R8
      - o311ai_1 at 1.2 V with the kit's 1.5 ns limit reaches max_capacitance below four inv_1
        inputs.
@@ -91,14 +90,19 @@ Findings of the design review
      - The threshold fault changed the cache key and would re-run the whole characterisation.
      - serious
      - Built: entries hold crossings at 10% to 90% in steps of 10% and any other header
-       threshold; thresholds are applied after the cache. ``target/`` lies in the project.
-     - The faults check of ``signoff run signoff/uptic.toml``; its time is in
-       ``doc/characterisation.rst``.
+       threshold; thresholds are applied after the cache. ``target/`` lies in the project. This
+       held only once numbers came back from the cache exact (R26) and no deck depended on the
+       header (R24).
+     - The faults check of ``signoff run signoff/uptic.toml``. The fault's build log says
+       ``simulated 0 points and took 4810 from the cache``, and the check's time before and
+       after is in ``doc/characterisation.rst``.
+       ``a_header_read_with_another_input_threshold_measures_from_the_cache_alone``.
    * - R11
      - An interpolation error that passes on the 50% table can break the 20% table.
      - serious
      - Not built yet: the 20% library is not written. Refinement judges a delay and a transition
-       table from the same check runs.
+       table from the same check runs, at the fixed thresholds of R24; the 20% library's delay
+       thresholds must join them when it is built.
      - Not built yet (``library20:build``).
    * - R12
      - One Ceff and one resistance mis-shape the tail of a shielded net.
@@ -113,6 +117,42 @@ Findings of the design review
        of each axis, against 2.5% or 1 ps.
      - ``characterize::tests::check_points_cover_centres_and_last_intervals``, the refinement
        tests, signoff arcs between-grid items.
+
+Findings of the later rounds
+----------------------------
+
+R19 to R23 concern the nets, paths and SDF parts, and R25 the budget of all eight cells. Each gets
+a row here with its part.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - #
+     - failing case
+     - severity
+     - fix, and its state
+     - test or run
+   * - R24
+     - The threshold fault's copy re-simulated the library. Each point's stop time came from a
+       delay estimate at the header's thresholds, and the 1.2 V transition axis from an FO4 ratio
+       measured the same way, so the patched threshold changed the ``tran`` lines and the axes.
+     - serious
+     - Built: thresholds held in code (50% for delays, 20% and 80% for slews, derate 1) shape every
+       deck and choose every point. They set the input ramps, the estimates behind each window,
+       the speed reference, max_capacitance and the refinement checks. The written tables are
+       read from the same crossings at the header's thresholds. A header whose output or slew
+       thresholds or derate differ from the fixed ones is refused, because refinement would judge
+       other tables than those written. An input threshold may differ, because a straight ramp
+       crosses any level at a time linear in its transition, which bilinear interpolation
+       follows exactly. The plan names 10% to 90% for ramps. We keep the kit's 20% and 80%,
+       at which the kit defines its maximum transition and with which the windows and the step
+       test were settled.
+     - ``a_header_read_with_another_input_threshold_measures_from_the_cache_alone`` (no point
+       simulated, the falling tables of inv_1 change and the rising ones do not),
+       ``a_header_with_another_output_threshold_is_refused``,
+       ``measure::tests::an_output_or_slew_threshold_just_off_the_fixed_one_fails_naming_it``;
+       the faults check's build log.
 
 Findings while building
 -----------------------
@@ -171,6 +211,42 @@ Findings while building
      - minor
      - Workers start with HOME set to their run folder, which holds no ``.spiceinit``.
      - No test: the run folders are written only by UPTIC.
+   * - R26
+     - Identical inputs gave a different library on every run that read the cache, and a rerun on
+       a warm cache simulated nearly every point again. At commit 5da8435, ``uptic characterize
+       --corner tt_025C_1v20`` with two workers simulated 2,088 points and took 4 from the cache
+       of a whole run before it, and ``default_max_transition`` moved from 4.5808535450 to
+       4.5808458485. serde_json's default parser may return a number one unit in the last place
+       off. A crossing read back from the cache then differed in its last bit from the one
+       measured, the breakpoint trains and windows made from it moved, and with them every later
+       cache key. The first key that differed was the second pass of the speed reference's first
+       estimate point.
+     - serious
+     - serde_json is built with its ``float_roundtrip`` feature, which parses every number it
+       wrote back to the same bits. Two runs from an empty cache already agreed, because each
+       read the worker's numbers once.
+     - ``cache::tests::an_entry_gives_back_every_number_to_the_last_bit`` and
+       ``protocol::tests::a_reply_crosses_the_pipe_to_the_last_bit``, which both fail without the
+       feature; ``a_second_run_on_a_shared_cache_simulates_nothing_and_writes_the_same_bytes``
+       (one and two workers);
+       ``a_run_whose_worker_ends_after_a_count_of_answers_reruns_only_the_rest``; three
+       consecutive ``make libs`` in ``doc/characterisation.rst``.
+   * - R27
+     - The statement of work runs every point after ``alter`` and ``reset`` in one session, and
+       the engine sends no ``reset``. In ngspice 45 ``reset`` loads the circuit again. In batch
+       ngspice with the combined tt models and only the cell's subcircuit, 100 resets took 3.3 s
+       on an inv_1 bench and 13.2 s on a buf_8 bench, 33 and 132 ms each. A run of those cells
+       at tt_025C_1v20 took 16 and 93 ms in the CI run of ``doc/characterisation.rst``. The
+       decks were not kept.
+     - minor
+     - No ``reset``, which would make each run two and a half to three times as long. A point already does
+       not depend on the points before it, because each one sets every source, load, pull and
+       breakpoint train in full (R7). The test below shows it to the last bit.
+     - ``a_point_gives_the_same_numbers_in_a_fresh_worker_and_after_other_points``: nand2_1
+       through A and B on both edges and buf_8 on both edges, at light and heavy loads, fast and
+       slow inputs, with and without the charge probe and breakpoint trains. Each point runs
+       first in a fresh worker of its own and after an operating point and the other points in
+       every other worker, and the 14 pairs of observations are equal.
 
 Cases of the second review of the plan
 --------------------------------------

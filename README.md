@@ -16,7 +16,9 @@ Two commands do all set-up on a machine that has Rust, ngspice 45 with its share
     make lib      # the library at the default corner, build/lib/tt_025C_1v20/uptic__tt_025C_1v20.lib
     make test     # unit tests, and ngspice tests of the engine against second simulations
 
-`make libs` writes both corners' libraries and `make signoff` judges them. Each library folder also holds `characterize.md`, a short account of the run.
+`make libs` writes both corners' libraries and `make signoff` judges them. Each library folder also holds `characterize.md`, a short account of the run. While a run goes on it prints its progress on stderr, a line per cell and corner at most every 5 s.
+
+Results are cached in `build/cache`, so a rerun simulates only what it has not run before and writes the same library to the byte. `uptic characterize --cache DIR` shares one cache between build folders.
 
 ## Tools the project needs
 
