@@ -172,13 +172,7 @@ fn a_header_read_with_another_input_threshold_measures_from_the_cache_alone() {
     let build = folder("threshold");
 
     // The planted fault reads the rising input threshold from slew_lower_threshold_pct_rise.
-    let kit = kit();
-    let text = std::fs::read_to_string(&kit.header).unwrap();
-    let line = "input_threshold_pct_rise : 50.000000000;";
-    assert_eq!(text.matches(line).count(), 1, "the kit's header no longer holds {line}");
-    let patched = build.join("sky130_fd_sc_hd__tt_025C_1v80.lib");
-    std::fs::write(&patched, text.replace(line, "input_threshold_pct_rise : 20.000000000;")).unwrap();
-    let header = Header::read(&patched).unwrap();
+    let header = patched_header(&build, "input_threshold_pct_rise", "20.000000000");
 
     let run = characterize(program(), &build, &reference.cache, &header, 2).unwrap();
     assert_eq!(run.counts.simulated, 0);
@@ -193,15 +187,7 @@ fn a_header_read_with_another_input_threshold_measures_from_the_cache_alone() {
 #[test]
 fn a_header_with_another_output_threshold_is_refused() {
     let build = folder("output-threshold");
-    let kit = kit();
-    let text = std::fs::read_to_string(&kit.header).unwrap();
-    let patched = build.join("sky130_fd_sc_hd__tt_025C_1v80.lib");
-    std::fs::write(
-        &patched,
-        text.replace("output_threshold_pct_fall : 50.000000000;", "output_threshold_pct_fall : 45.000000000;"),
-    )
-    .unwrap();
-    let header = Header::read(&patched).unwrap();
+    let header = patched_header(&build, "output_threshold_pct_fall", "45.000000000");
     let error = match characterize(program(), &build, &build.join("cache"), &header, 1) {
         Ok(_) => panic!("a header with another output threshold was characterised"),
         Err(error) => error,
@@ -209,6 +195,16 @@ fn a_header_with_another_output_threshold_is_refused() {
     assert!(error.0.contains("output_threshold_pct_fall"), "{error}");
     assert!(!build.join("cache").exists(), "a point was simulated before the header was refused");
     std::fs::remove_dir_all(&build).unwrap();
+}
+
+/// The kit's header with one threshold written anew, read from a copy in `build`.
+fn patched_header(build: &Path, name: &str, value: &str) -> Header {
+    let text = std::fs::read_to_string(kit().header).unwrap();
+    let line = format!("{name} : 50.000000000;");
+    assert_eq!(text.matches(&line).count(), 1, "the kit's header no longer holds {line}");
+    let patched = build.join("sky130_fd_sc_hd__tt_025C_1v80.lib");
+    std::fs::write(&patched, text.replace(&line, &format!("{name} : {value};"))).unwrap();
+    Header::read(&patched).unwrap()
 }
 
 /// The text of the first group of a kind in a written library.
