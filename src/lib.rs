@@ -13,4 +13,5 @@ pub mod pending;
 pub mod pool;
 pub mod protocol;
 pub mod spice;
+pub mod verilog;
 pub mod worker;

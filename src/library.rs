@@ -469,7 +469,37 @@ pub fn characterize(
         std::fs::write(library.with_file_name("characterize.md"), report)?;
         results.push(CornerResult { plan, library, outcomes: corner_outcomes });
     }
+
+    // VERILOG MODELS
+    let default_corner = &config.characterize.default_corner;
+    if let Some(result) = results.iter().find(|result| &result.plan.corner.name == default_corner) {
+        write_verilog(&engine.build, result)?;
+    }
     Ok(Characterized { corners: results, counts: total })
+}
+
+pub fn verilog_folder(build: &Path) -> PathBuf {
+    build.join("verilog")
+}
+
+/// Verilog models of the cells written at one corner, with that corner's delays; the folder is
+/// written afresh so that no model of an earlier run remains.
+fn write_verilog(build: &Path, result: &CornerResult) -> Result<()> {
+    let folder = verilog_folder(build);
+    if folder.exists() {
+        std::fs::remove_dir_all(&folder)?;
+    }
+    std::fs::create_dir_all(&folder)?;
+    let corner = &result.plan.corner.name;
+    let command = format!("uptic characterize --corner {corner}");
+    for outcome in &result.outcomes {
+        if let CellOutcome::Written(model, _) = outcome {
+            let text = crate::verilog::write(model, corner, &command)
+                .context(|| format!("Verilog model of {}", model.name))?;
+            std::fs::write(folder.join(format!("{}.v", model.name)), text)?;
+        }
+    }
+    Ok(())
 }
 
 /// Short Markdown account of one corner's run.
