@@ -107,9 +107,11 @@ impl<'a> Bench<'a> {
         commands
     }
 
-    /// Operating point at one input vector, with every output pulled to VDD/2 through 100 kohm.
-    pub fn operating_point(&self, vector: u32) -> Point {
-        let mut commands = self.fixed_commands(&|_| IDLE_LOAD, PULL_ON);
+    /// Operating point at one input vector, with every output pulled to VDD/2 through 100 kohm
+    /// when `pulled` and left free otherwise.
+    pub fn operating_point(&self, vector: u32, pulled: bool) -> Point {
+        let pull = if pulled { PULL_ON } else { PULL_OFF };
+        let mut commands = self.fixed_commands(&|_| IDLE_LOAD, pull);
         for (bit, pin) in self.cell.inputs.iter().enumerate() {
             commands.push(alter_pwl(&format!("v{}", node(pin)), &[(0.0, self.level(vector & (1 << bit) != 0))]));
         }
@@ -148,7 +150,7 @@ impl<'a> Bench<'a> {
         commands.push(breakpoints.lead.command("vbreak_lead"));
         commands.push(breakpoints.edge.command("vbreak_edge"));
 
-        let stop = self.stop(stimulus);
+        let stop = if charge { self.stop(stimulus) } else { self.stop(stimulus).min(breakpoints.end) };
         let max_step = ramp.max(stimulus.output_ramp) / stimulus.points_per_edge;
         commands.push(format!("tran {} {} 0 {}", number(max_step), number(stop), number(max_step)));
 
@@ -168,18 +170,34 @@ impl<'a> Bench<'a> {
     /// The step limit of the slower edge leaves too few time points on an output edge that is
     /// much faster than a slow input ramp, and on the inner stages that switch before it. The
     /// second pass therefore puts breakpoints from the input's 20% of swing to the first output
-    /// edge, and across the output edges from half an edge before their 10% crossings to half an
-    /// edge after their 90% crossings.
+    /// edge, and across the output edges from half an edge before their 20% crossings to half an
+    /// edge after their 80% crossings, an edge here being the 20% to 80% time over 0.6. The
+    /// spacing across the edges is that of the shortest edge, which holds as many breakpoints as
+    /// a run has time points per edge. Where two outputs switch apart, as fa_1's COUT falls some
+    /// 400 ps before SUM rises under a slow input at 1.2 V, the train spans the gap, where the
+    /// stages that drive SUM switch. The pass stops one and a half 10% to 90% edges after the
+    /// last 90% crossing, because nothing after it is measured and the settling time of the first
+    /// pass is most of its length.
     pub fn breakpoints(&self, first: &Observation, stimulus: &Stimulus, stop: f64) -> Result<Breakpoints> {
         let mut edge_start = f64::INFINITY;
         let mut edge_end = f64::NEG_INFINITY;
+        let mut end = f64::NEG_INFINITY;
+        let mut shortest = f64::INFINITY;
         for (position, output) in self.cell.outputs.iter().enumerate() {
             let trace = Trace::from_reading(&first.readings[1 + position], &self.levels_pct, output)?;
-            let Some(edge) = trace.last_edge(50.0)? else { continue };
-            let (Ok(low), Ok(high)) = (trace.last(10.0, edge), trace.last(90.0, edge)) else { continue };
-            let full = (high - low).abs() / 0.8;
-            edge_start = edge_start.min(low.min(high) - 0.5 * full);
-            edge_end = edge_end.max(low.max(high) + 0.5 * full);
+            let Some(direction) = trace.last_edge(50.0)? else { continue };
+            let (Ok(outer_first), Ok(outer_last)) = (trace.last(10.0, direction), trace.last(90.0, direction)) else {
+                continue;
+            };
+            let (Ok(inner_first), Ok(inner_last)) = (trace.last(20.0, direction), trace.last(80.0, direction)) else {
+                continue;
+            };
+            let outer = (outer_last - outer_first).abs() / 0.8;
+            let inner = (inner_last - inner_first).abs() / 0.6;
+            edge_start = edge_start.min(inner_first.min(inner_last) - 0.5 * inner);
+            edge_end = edge_end.max(inner_first.max(inner_last) + 0.5 * inner);
+            end = end.max(outer_first.max(outer_last) + 1.5 * outer);
+            shortest = shortest.min(inner);
         }
         if !edge_start.is_finite() {
             return Ok(Breakpoints::none());
@@ -198,7 +216,15 @@ impl<'a> Bench<'a> {
         } else {
             Train::off()
         };
-        Ok(Breakpoints { lead, edge: Train::across(edge_start, edge_end, stimulus.points_per_edge / 2.0) })
+        Ok(Breakpoints {
+            lead,
+            edge: Train::across(
+                edge_start,
+                edge_end,
+                stimulus.points_per_edge * (edge_end - edge_start) / (1.6 * shortest),
+            ),
+            end: end.min(stop),
+        })
     }
 
     /// End time of the transient of a stimulus.
@@ -222,17 +248,23 @@ pub struct Train {
     pub start: f64,
     pub spacing: f64,
     pub pulses: usize,
+    /// End of the span the train was asked to cover.
+    pub end: f64,
 }
 
 impl Train {
     pub fn off() -> Train {
-        Train { start: 1.0, spacing: 1.0, pulses: 1 }
+        Train { start: 1.0, spacing: 1.0, pulses: 1, end: 1.0 }
+    }
+
+    pub fn is_off(&self) -> bool {
+        *self == Train::off()
     }
 
     /// `count` intervals from `start` to `end`; each pulse has four corners.
     pub fn across(start: f64, end: f64, count: f64) -> Train {
         let count = count.ceil().max(4.0);
-        Train { start, spacing: (end - start) / count, pulses: (count / 4.0).ceil() as usize + 1 }
+        Train { start, spacing: (end - start) / count, pulses: (count / 4.0).ceil() as usize + 1, end }
     }
 
     fn command(&self, source: &str) -> String {
@@ -250,15 +282,71 @@ impl Train {
 pub struct Breakpoints {
     pub lead: Train,
     pub edge: Train,
+    /// Where a second pass that measures no charge may stop: one edge after the edge train.
+    pub end: f64,
 }
 
 impl Breakpoints {
+    /// Whether a pass run with these breakpoints needs no other: its edge train holds the 20% to
+    /// 80% part of the edges that the pass itself measured, with a quarter of an edge to spare
+    /// either side, and is at most half as coarse again as the train those edges call for.
+    pub fn settled(&self, measured: &Breakpoints) -> bool {
+        if measured.edge.is_off() {
+            return true;
+        }
+        if self.edge.is_off() {
+            return false;
+        }
+        // A measured train spans 20% to 80% and half an edge either side: 1.6 edges.
+        let spare = 0.25 * (measured.edge.end - measured.edge.start) / 1.6;
+        self.edge.start <= measured.edge.start + spare
+            && self.edge.end >= measured.edge.end - spare
+            && self.edge.spacing <= 1.5 * measured.edge.spacing
+    }
+
     pub fn none() -> Breakpoints {
-        Breakpoints { lead: Train::off(), edge: Train::off() }
+        Breakpoints { lead: Train::off(), edge: Train::off(), end: f64::INFINITY }
     }
 }
 
 fn source(pin: &str) -> String {
     let name = node(pin);
     format!("v{name} {name} 0 pwl(0 0 1 0)")
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn with_edge(start: f64, end: f64, count: f64) -> Breakpoints {
+        Breakpoints { lead: Train::off(), edge: Train::across(start, end, count), end: f64::INFINITY }
+    }
+
+    // A measured train over 160 ps is an edge of 100 ps, so a quarter edge of 25 ps is spare.
+    fn measured() -> Breakpoints {
+        with_edge(1000e-12, 1160e-12, 40.0)
+    }
+
+    #[test]
+    fn breakpoints_settle_with_a_quarter_edge_to_spare_either_side() {
+        assert!(with_edge(1024e-12, 1136e-12, 40.0).settled(&measured()));
+        assert!(!with_edge(1026e-12, 1160e-12, 40.0).settled(&measured()));
+        assert!(!with_edge(1000e-12, 1134e-12, 40.0).settled(&measured()));
+    }
+
+    #[test]
+    fn breakpoints_settle_at_most_half_as_coarse_again() {
+        // Against a measured spacing of 4 ps, 5.93 ps settles and 6.15 ps does not.
+        assert!(with_edge(1000e-12, 1160e-12, 27.0).settled(&measured()));
+        assert!(!with_edge(1000e-12, 1160e-12, 26.0).settled(&measured()));
+        // A wide train of the right spacing also settles.
+        assert!(with_edge(500e-12, 2000e-12, 1500.0 / 4.0).settled(&measured()));
+    }
+
+    #[test]
+    fn a_pass_without_an_edge_train_settles_only_where_no_edge_was_measured() {
+        assert!(Breakpoints::none().settled(&Breakpoints::none()));
+        assert!(measured().settled(&Breakpoints::none()));
+        assert!(!Breakpoints::none().settled(&measured()));
+    }
 }

@@ -17,6 +17,10 @@ use crate::protocol::{Observation, Point};
 /// design review.
 pub const GRID_POINTS: usize = 7;
 pub const MAX_POINTS: usize = 16;
+/// Share of the time points per edge that the first pass of a point uses.
+pub const FIRST_PASS_SHARE: f64 = 0.25;
+/// Passes a point may take before its breakpoints must have settled.
+pub const MAX_PASSES: usize = 4;
 /// Smallest load of every table, in farads.
 pub const MIN_LOAD: f64 = 0.5e-15;
 /// Refinement inserts a point where interpolation misses by more than half of signoff's 5% or 2 ps.
@@ -121,7 +125,7 @@ pub struct Characterizer<'a, 'b> {
     pub points_per_edge: f64,
     /// Simulate every point again and store nothing, as the step test does.
     pub bypass_cache: bool,
-    estimates: HashMap<(String, String, Edge), Estimate>,
+    estimates: HashMap<(String, String, Edge, u32), Estimate>,
     observations: HashMap<PointKey, Observation>,
 }
 
@@ -144,13 +148,16 @@ impl<'a, 'b> Characterizer<'a, 'b> {
         let cell = self.bench.cell;
         let mut rows = Vec::new();
         for vector in 0..1u32 << cell.inputs.len() {
-            let observation = self.simulator.run(&self.bench.operating_point(vector))?;
+            let pulled = self.simulator.run(&self.bench.operating_point(vector, true))?;
+            let free = self.simulator.run(&self.bench.operating_point(vector, false))?;
             let mut row = Vec::new();
             for (position, output) in cell.outputs.iter().enumerate() {
-                let volts = measure::number(&observation, position, output)?;
-                row.push(
-                    classify(volts, self.bench.vdd()).context(|| format!("{output} at input vector {vector:#b}"))?,
+                let level = classify(
+                    measure::number(&pulled, position, output)?,
+                    measure::number(&free, position, output)?,
+                    self.bench.vdd(),
                 );
+                row.push(level.context(|| format!("{output} at input vector {vector:#b}"))?);
             }
             rows.push(row);
         }
@@ -166,7 +173,7 @@ impl<'a, 'b> Characterizer<'a, 'b> {
         transition: f64,
         load: f64,
     ) -> Result<Stimulus> {
-        let window = self.estimate(arc, output_edge)?.window(load);
+        let window = self.estimate(arc, output_edge, state)?.window(load);
         Ok(self.stimulus(arc, output_edge, state, transition, load, window))
     }
 
@@ -192,20 +199,38 @@ impl<'a, 'b> Characterizer<'a, 'b> {
         }
     }
 
-    /// Runs a stimulus twice: the first pass finds where the outputs switch, and the second
-    /// puts time points across those edges, which the step limit of the slower edge alone misses.
+    /// Runs a stimulus until its breakpoints settle: the first pass finds where the outputs
+    /// switch, and each later one puts time points across those edges, which the step limit of
+    /// the slower edge alone misses. The last pass gives the measurement.
     pub fn observe(&mut self, stimulus: &Stimulus, charge: bool) -> Result<Observation> {
-        let [_, second] = self.passes(stimulus, charge)?;
-        self.run(&second)
+        let points = self.passes(stimulus, charge)?;
+        self.run(points.last().expect("at least two passes"))
     }
 
-    /// Points of both passes of a stimulus; the first is run to place the second's breakpoints.
-    pub fn passes(&mut self, stimulus: &Stimulus, charge: bool) -> Result<[Point; 2]> {
-        let first = self.bench.transient(stimulus, charge, &Breakpoints::none());
+    /// Points of every pass of a stimulus.
+    ///
+    /// The first pass has a quarter of the time points on the slower edge. It only has to find
+    /// where the outputs switch. Where it misjudges an edge, as a fast output under a slow input
+    /// can be, the edge its successor measures calls for other breakpoints, and one more pass
+    /// runs with those (design review R30).
+    pub fn passes(&mut self, stimulus: &Stimulus, charge: bool) -> Result<Vec<Point>> {
+        let stop = self.bench.stop(stimulus);
+        let coarse = Stimulus { points_per_edge: FIRST_PASS_SHARE * stimulus.points_per_edge, ..stimulus.clone() };
+        let first = self.bench.transient(&coarse, charge, &Breakpoints::none());
         let observation = self.run(&first)?;
-        let breakpoints = self.bench.breakpoints(&observation, stimulus, self.bench.stop(stimulus))?;
-        let second = self.bench.transient(stimulus, charge, &breakpoints);
-        Ok([first, second])
+        let mut breakpoints = self.bench.breakpoints(&observation, stimulus, stop)?;
+        let mut points = vec![first];
+        while points.len() < MAX_PASSES {
+            let point = self.bench.transient(stimulus, charge, &breakpoints);
+            let observation = self.run(&point)?;
+            points.push(point);
+            let measured = self.bench.breakpoints(&observation, stimulus, stop)?;
+            if breakpoints.settled(&measured) {
+                return Ok(points);
+            }
+            breakpoints = measured;
+        }
+        fail!("the breakpoints of an edge had not settled after {MAX_PASSES} passes")
     }
 
     fn run(&mut self, point: &Point) -> Result<Observation> {
@@ -228,10 +253,11 @@ impl<'a, 'b> Characterizer<'a, 'b> {
         })
     }
 
-    /// Delay and full-swing time of an arc at two loads, over a long window, at its first state,
-    /// both at the fixed thresholds.
-    pub fn estimate(&mut self, arc: &Arc, output_edge: Edge) -> Result<Estimate> {
-        let key = (arc.input.clone(), arc.output.clone(), output_edge);
+    /// Delay and full-swing time of one side state of an arc at two loads, over a long window,
+    /// both at the fixed thresholds. Each state has its own, because the states of one arc can
+    /// differ by a stage: fa_1's A to SUM with CIN high waits for the carry.
+    pub fn estimate(&mut self, arc: &Arc, output_edge: Edge, state: u32) -> Result<Estimate> {
+        let key = (arc.input.clone(), arc.output.clone(), output_edge, state);
         if let Some(estimate) = self.estimates.get(&key) {
             return Ok(*estimate);
         }
@@ -241,12 +267,13 @@ impl<'a, 'b> Characterizer<'a, 'b> {
             // An expected output ramp of a tenth of the window keeps these long runs short;
             // the second pass still puts its points across the output edge.
             let stimulus =
-                self.stimulus(arc, output_edge, arc.states[0], self.estimate_transition, load, (window, window / 10.0));
-            let observation =
-                self.observe(&stimulus, false).context(|| format!("estimate of {}", describe(arc, output_edge)))?;
+                self.stimulus(arc, output_edge, state, self.estimate_transition, load, (window, window / 10.0));
+            let observation = self
+                .observe(&stimulus, false)
+                .context(|| format!("estimate of {} in state {state:#b}", describe(arc, output_edge)))?;
             let timing = self
                 .read(&observation, arc, output_edge, &FIXED)
-                .context(|| format!("estimate of {}", describe(arc, output_edge)))?;
+                .context(|| format!("estimate of {} in state {state:#b}", describe(arc, output_edge)))?;
             points.push((load, timing.delay, FIXED.ramp_duration(timing.transition, output_edge)));
         }
         let line = |first: (f64, f64), second: (f64, f64)| {
@@ -292,7 +319,7 @@ impl<'a, 'b> Characterizer<'a, 'b> {
         let observation = match self.observations.get(&key).filter(|_| !self.bypass_cache) {
             Some(observation) => observation.clone(),
             None => {
-                let estimate = self.estimate(arc, output_edge)?;
+                let estimate = self.estimate(arc, output_edge, state)?;
                 let stimulus = self.stimulus(arc, output_edge, state, transition, load, estimate.window(load));
                 let observation = self.observe(&stimulus, false).context(what)?;
                 if !self.bypass_cache {
@@ -322,22 +349,27 @@ impl<'a, 'b> Characterizer<'a, 'b> {
 
     // MAX CAPACITANCE
 
-    /// Worst output transition at the fixed thresholds over arcs, edges, states and both ends
-    /// of the transition axis.
-    fn worst_transition(&mut self, arcs: &[Arc], load: f64, transitions: (f64, f64)) -> Result<f64> {
-        let mut worst_seen = f64::NEG_INFINITY;
-        for arc in arcs {
+    /// Largest load at which every arc, edge and side state keeps its output transition, at the
+    /// fixed thresholds and at both ends of the transition axis, within the maximum.
+    pub fn max_capacitance(&mut self, arcs: &[Arc], transitions: (f64, f64), max_transition: f64) -> Result<f64> {
+        let mut cases = Vec::new();
+        for (position, arc) in arcs.iter().enumerate() {
             for edge in [Edge::Rise, Edge::Fall] {
-                for transition in [transitions.0, transitions.1] {
-                    worst_seen = worst_seen.max(self.worst_timing(arc, edge, transition, load, &FIXED)?.transition);
+                for &state in &arc.states {
+                    for transition in [transitions.0, transitions.1] {
+                        cases.push((position, edge, state, transition));
+                    }
                 }
             }
         }
-        Ok(worst_seen)
-    }
-
-    pub fn max_capacitance(&mut self, arcs: &[Arc], transitions: (f64, f64), max_transition: f64) -> Result<f64> {
-        bisect_load(|load| self.worst_transition(arcs, load, transitions), max_transition)
+        largest_load(
+            cases.len(),
+            |case, load| {
+                let (position, edge, state, transition) = cases[case];
+                Ok(self.timing(&arcs[position], edge, state, transition, load, &FIXED)?.transition)
+            },
+            max_transition,
+        )
     }
 
     // TABLES AND REFINEMENT
@@ -381,9 +413,11 @@ impl<'a, 'b> Characterizer<'a, 'b> {
         }
         for arc in from_pin {
             for edge in [Edge::Rise, Edge::Fall] {
-                let (after, ramp) = self.estimate(arc, edge)?.window(IDLE_LOAD);
-                settle = settle.max(after);
-                output_ramp = output_ramp.max(ramp);
+                for state in arc.states.clone() {
+                    let (after, ramp) = self.estimate(arc, edge, state)?.window(IDLE_LOAD);
+                    settle = settle.max(after);
+                    output_ramp = output_ramp.max(ramp);
+                }
             }
         }
 
@@ -416,6 +450,51 @@ impl<'a, 'b> Characterizer<'a, 'b> {
             }
         }
         Ok(PinCapacitance { rise: largest[0], fall: largest[1] })
+    }
+}
+
+/// Load at which the worst case is chosen before the bisection.
+pub const PROBE_LOAD: f64 = 64.0 * MIN_LOAD;
+
+/// Largest load at which the worst of `count` cases keeps its transition within `max_transition`,
+/// bracketed as by `bisect_load`.
+///
+/// The bisection follows only the cases chosen so far, starting with the worst at PROBE_LOAD.
+/// Every case is then simulated at the load found, and one that exceeds the maximum there
+/// joins the chosen ones for another bisection. The bracket holds for the worst of all cases,
+/// because at its lower end every case was simulated within the maximum and at its upper end
+/// a chosen case exceeds it.
+pub fn largest_load(
+    count: usize,
+    mut transition_at: impl FnMut(usize, f64) -> Result<f64>,
+    max_transition: f64,
+) -> Result<f64> {
+    if count == 0 {
+        fail!("no case to find a largest load for");
+    }
+    let worst_of = |transition_at: &mut dyn FnMut(usize, f64) -> Result<f64>,
+                    cases: &mut dyn Iterator<Item = usize>,
+                    load: f64|
+     -> Result<(usize, f64)> {
+        let mut worst = (usize::MAX, f64::NEG_INFINITY);
+        for case in cases {
+            let transition = transition_at(case, load)?;
+            if transition > worst.1 {
+                worst = (case, transition);
+            }
+        }
+        Ok(worst)
+    };
+
+    let mut chosen = vec![worst_of(&mut transition_at, &mut (0..count), PROBE_LOAD)?.0];
+    loop {
+        let found =
+            bisect_load(|load| Ok(worst_of(&mut transition_at, &mut chosen.iter().copied(), load)?.1), max_transition)?;
+        let (case, transition) = worst_of(&mut transition_at, &mut (0..count), found)?;
+        if transition <= max_transition {
+            return Ok(found);
+        }
+        chosen.push(case);
     }
 }
 
@@ -727,6 +806,49 @@ mod tests {
     #[test]
     fn bisection_passes_on_a_failing_measure() {
         assert!(bisect_load(|_| Err(crate::error!("no crossing")), 1e-9).is_err());
+    }
+
+    /// Two cases whose transitions cross at 20 fF: the first is worse below, the second above.
+    fn crossing_cases(case: usize, load: f64) -> Result<f64> {
+        Ok(match case {
+            0 => 300e-12 + 5e3 * load,
+            _ => 200e-12 + 10e3 * load,
+        })
+    }
+
+    #[test]
+    fn the_largest_load_holds_for_the_worst_case_in_either_order() {
+        // The probe load of 32 fF chooses the steeper case, which reaches 1 ns at 80 fF.
+        for order in [[0, 1], [1, 0]] {
+            let found = largest_load(2, |case, load| crossing_cases(order[case], load), 1e-9).unwrap();
+            assert!(found <= 80e-15 && found * BISECTION_RATIO > 80e-15, "{order:?}: {found}");
+        }
+    }
+
+    #[test]
+    fn a_case_past_the_maximum_at_the_found_load_joins_the_bisection() {
+        // At the probe load the first case is the worst, but the second reaches 330 ps first,
+        // at 13 fF, where the first still gives 315 ps.
+        for order in [[0, 1], [1, 0]] {
+            let cases = |case: usize, load: f64| -> Result<f64> {
+                Ok(match order[case] {
+                    0 => 300e-12 + 1.2e3 * load,
+                    _ => 200e-12 + 10e3 * load.min(13e-15) + 1e2 * load,
+                })
+            };
+            // The first case alone would allow 25 fF.
+            let found = largest_load(2, cases, 330e-12).unwrap();
+            assert!(cases(0, found).unwrap() <= 330e-12 && cases(1, found).unwrap() <= 330e-12, "{found}");
+            assert!(found > 12.5e-15 && found <= 13e-15 + 1e-18, "{order:?}: {found}");
+        }
+    }
+
+    #[test]
+    fn the_largest_load_fails_without_cases_or_on_a_failing_measure() {
+        assert!(largest_load(0, crossing_cases, 1e-9).is_err());
+        assert!(largest_load(2, |_, _| Err(crate::error!("no crossing")), 1e-9).is_err());
+        // Just past the maximum at the smallest load.
+        assert!(largest_load(2, |case, load| Ok(1.001e-9 + case as f64 * 1e-12 + load), 1e-9).is_err());
     }
 
     #[test]

@@ -9,19 +9,23 @@ pub enum Level {
     Floating,
 }
 
-/// An output's operating-point voltage as a logic level.
+/// An output's logic level from two operating points at one input vector: `pulled` with a
+/// 100 kohm pull to VDD/2 and `free` with none.
 ///
-/// A driven output lies within 10% of a rail. The bench pulls every output to VDD/2 through
-/// 100 kohm, so an output within 10% of VDD/2 is not driven.
-pub fn classify(volts: f64, vdd: f64) -> Result<Level> {
-    if volts.abs() <= 0.1 * vdd {
-        Ok(Level::Low)
-    } else if (volts - vdd).abs() <= 0.1 * vdd {
-        Ok(Level::High)
-    } else if (volts - vdd / 2.0).abs() <= 0.1 * vdd / 2.0 {
+/// An output that the pull moves to within 10% of VDD/2 is not driven. Any other output must
+/// lie within 10% of a rail without the pull, because a weak stack (the three series pull-ups of
+/// o311ai_1 at 1.2 V) sits well inside the swing against 100 kohm.
+pub fn classify(pulled: f64, free: f64, vdd: f64) -> Result<Level> {
+    if (pulled - vdd / 2.0).abs() <= 0.1 * vdd / 2.0 {
         Ok(Level::Floating)
+    } else if free.abs() <= 0.1 * vdd {
+        Ok(Level::Low)
+    } else if (free - vdd).abs() <= 0.1 * vdd {
+        Ok(Level::High)
     } else {
-        fail!("an output settles at {volts:.4} V, which is neither a rail nor VDD/2 at {vdd} V")
+        fail!(
+            "an output settles at {free:.4} V without a pull and {pulled:.4} V with one, which is neither a rail nor VDD/2 at {vdd} V"
+        )
     }
 }
 
@@ -231,13 +235,20 @@ mod tests {
 
     #[test]
     fn classify_levels_and_limits() {
-        assert_eq!(classify(0.17, 1.8).unwrap(), Low);
-        assert!(classify(0.19, 1.8).is_err());
-        assert_eq!(classify(1.63, 1.8).unwrap(), High);
-        assert!(classify(1.61, 1.8).is_err());
-        assert_eq!(classify(0.9, 1.8).unwrap(), Floating);
-        assert_eq!(classify(0.99, 1.8).unwrap(), Floating);
-        assert!(classify(1.00, 1.8).is_err());
+        // Driven levels are judged without the pull, just inside and past 10% of a rail.
+        assert_eq!(classify(0.5, 0.17, 1.8).unwrap(), Low);
+        assert!(classify(0.5, 0.19, 1.8).is_err());
+        assert_eq!(classify(1.2, 1.63, 1.8).unwrap(), High);
+        assert!(classify(1.2, 1.61, 1.8).is_err());
+        // A weak pull-up that the pull drags to 85% of the supply is still high.
+        assert_eq!(classify(1.02, 1.199, 1.2).unwrap(), High);
+        // Floating is judged with the pull, just inside and past 10% of VDD/2.
+        assert_eq!(classify(0.9, 0.3, 1.8).unwrap(), Floating);
+        assert_eq!(classify(0.99, 1.7, 1.8).unwrap(), Floating);
+        assert_eq!(classify(0.81, 0.0, 1.8).unwrap(), Floating);
+        assert_eq!(classify(1.00, 1.7, 1.8).unwrap(), High);
+        assert_eq!(classify(0.79, 0.05, 1.8).unwrap(), Low);
+        assert!(classify(f64::NAN, f64::NAN, 1.8).is_err());
     }
 
     #[test]

@@ -7,8 +7,9 @@ use uptic::characterize::Characterizer;
 use uptic::config::Corner;
 use uptic::kit::{Cell, Kit};
 use uptic::library::fo4;
+use uptic::logic::Level;
 use uptic::measure::{level_set, Thresholds};
-use uptic::model::Edge;
+use uptic::model::{Edge, Sense};
 use uptic::pool::{Engine, Simulator, Worker};
 use uptic::spice::deck::{number, render};
 
@@ -135,7 +136,7 @@ fn a_point_gives_the_same_numbers_in_a_fresh_worker_and_after_other_points() {
                 };
                 let breakpoints = if trains {
                     let train = Train::across(60e-12, 1.5e-9, 40.0);
-                    Breakpoints { lead: train, edge: Train::across(100e-12, 2e-9, 20.0) }
+                    Breakpoints { lead: train, edge: Train::across(100e-12, 2e-9, 40.0), end: f64::INFINITY }
                 } else {
                     Breakpoints::none()
                 };
@@ -155,7 +156,7 @@ fn a_point_gives_the_same_numbers_in_a_fresh_worker_and_after_other_points() {
                         let mut worker = Worker::start(program(), &run_folder, name, deck).unwrap();
                         let mut results = vec![None; count];
                         results[first] = Some(worker.run(&points[first]).unwrap());
-                        worker.run(&bench.operating_point(0)).unwrap();
+                        worker.run(&bench.operating_point(0, true)).unwrap();
                         for position in (1..count).map(|step| (first + step) % count) {
                             results[position] = Some(worker.run(&points[position]).unwrap());
                         }
@@ -177,21 +178,39 @@ fn a_point_gives_the_same_numbers_in_a_fresh_worker_and_after_other_points() {
     assert_eq!(compared, 4 * 3 + 2);
 }
 
+/// Cases of the step test known to move by more than 0.5% or 0.1 ps, in the test's order.
+const STEP_MISSES: [&str; 0] = [];
+
 #[test]
 fn halving_the_step_limit_moves_delay_and_transition_little() {
     let kit = kit();
     let corner = corner(1.2);
     let folder = folder("step");
     let engine = engine(&folder);
-    // Ends of the 1.2 V axes: transitions of 10 ps and 4.5 ns, the smallest load and one near max_capacitance.
-    let samples = [("sky130_fd_sc_hd__inv_1", 120e-15), ("sky130_fd_sc_hd__buf_8", 1e-12)];
+    // Ends of the 1.2 V axes: transitions of 10 ps and 4.5 ns, the smallest load and one near
+    // max_capacitance, in each arc's first side state. fa_1's A to SUM with B high is the arc
+    // whose rising edge came out 5.6 times the bound apart with the breakpoints of the first
+    // method (design review R30).
+    let samples = [
+        ("sky130_fd_sc_hd__inv_1", "A", "Y", Sense::NegativeUnate, 120e-15),
+        ("sky130_fd_sc_hd__buf_8", "A", "X", Sense::PositiveUnate, 1e-12),
+        ("sky130_fd_sc_hd__fa_1", "A", "SUM", Sense::NegativeUnate, 40e-15),
+        ("sky130_fd_sc_hd__fa_1", "A", "SUM", Sense::PositiveUnate, 40e-15),
+        ("sky130_fd_sc_hd__fa_1", "B", "COUT", Sense::PositiveUnate, 40e-15),
+        ("sky130_fd_sc_hd__a2bb2o_2", "A1_N", "X", Sense::NegativeUnate, 200e-15),
+        ("sky130_fd_sc_hd__o311ai_1", "B1", "Y", Sense::NegativeUnate, 30e-15),
+        ("sky130_fd_sc_hd__mux2i_1", "S", "Y", Sense::PositiveUnate, 50e-15),
+    ];
     let mut failures = Vec::new();
     let mut largest = (0.0f64, String::new());
-    for (name, heavy) in samples {
+    for (name, input, output, sense, heavy) in samples {
         let cell = kit.cell(name).unwrap();
         let mut characterizer = characterizer(&kit, &engine, &cell, &corner);
         let arcs = characterizer.truth_table().unwrap().arcs();
-        let arc = &arcs[0];
+        let arc = arcs
+            .iter()
+            .find(|arc| arc.input == input && arc.output == output && arc.sense == sense)
+            .expect("the arc of the sample");
         for transition in [10e-12, 4.5e-9] {
             for load in [0.5e-15, heavy] {
                 for edge in [Edge::Rise, Edge::Fall] {
@@ -236,14 +255,15 @@ fn halving_the_step_limit_moves_delay_and_transition_little() {
                             );
                         }
                         if (a - b).abs() > (0.005 * a.abs()).max(0.1e-12) {
-                            failures.push(format!(
-                                "{name} {} at {:.0} ps {:.1} fF: {what} {:.3} ps with the step limit, {:.3} ps with half",
+                            let case = format!(
+                                "{name} {input} to {output} {} {} at {:.0} ps {:.1} fF {what}",
+                                sense.liberty(),
                                 edge.word(),
                                 transition * 1e12,
-                                load * 1e15,
-                                a * 1e12,
-                                b * 1e12
-                            ));
+                                load * 1e15
+                            );
+                            eprintln!("{case}: {:.3} ps with the step limit, {:.3} ps with half", a * 1e12, b * 1e12);
+                            failures.push(case);
                         }
                     }
                 }
@@ -252,7 +272,9 @@ fn halving_the_step_limit_moves_delay_and_transition_little() {
     }
     std::fs::remove_dir_all(&folder).unwrap();
     eprintln!("largest change on halving the step limit: {:.2} of 0.5% or 0.1 ps, {}", largest.0, largest.1);
-    assert!(failures.is_empty(), "{}", failures.join("\n"));
+    // Known misses stand on signoff/pending (step:slow-input); one that passes must leave both.
+    let known: Vec<String> = STEP_MISSES.iter().map(|case| case.to_string()).collect();
+    assert_eq!(failures, known, "the cases past the bound differ from the listed misses");
 }
 
 // SECOND SIMULATIONS
@@ -323,4 +345,103 @@ fn max_capacitance_brackets_the_maximum_transition_in_a_second_simulation() {
     );
     assert!(at_found <= 1.005 * maximum, "{:.1} ps at {:.2} fF", at_found * 1e12, found * 1e15);
     assert!(above > maximum, "{:.1} ps at {:.2} fF", above * 1e12, 1.04 * found * 1e15);
+}
+
+/// The kit's documented function of each cell, over named input values.
+type Function = fn(&dyn Fn(&str) -> bool) -> Vec<(&'static str, bool)>;
+
+#[test]
+fn truth_tables_and_side_states_follow_each_cells_documented_function() {
+    let kit = kit();
+    let corner = corner(1.2);
+    let folder = folder("truth-tables");
+    let engine = engine(&folder);
+    // Cell, its function, and for each arc (input, output, sense) the number of side states.
+    let cases: [(&str, Function, Vec<(&str, &str, Sense, usize)>); 5] = [
+        (
+            "sky130_fd_sc_hd__nand2_1",
+            |pin| vec![("Y", !(pin("A") && pin("B")))],
+            vec![("A", "Y", Sense::NegativeUnate, 1), ("B", "Y", Sense::NegativeUnate, 1)],
+        ),
+        (
+            "sky130_fd_sc_hd__mux2i_1",
+            |pin| vec![("Y", !(if pin("S") { pin("A1") } else { pin("A0") }))],
+            vec![
+                ("A0", "Y", Sense::NegativeUnate, 2),
+                ("A1", "Y", Sense::NegativeUnate, 2),
+                ("S", "Y", Sense::PositiveUnate, 1),
+                ("S", "Y", Sense::NegativeUnate, 1),
+            ],
+        ),
+        (
+            "sky130_fd_sc_hd__a2bb2o_2",
+            |pin| vec![("X", (!pin("A1_N") && !pin("A2_N")) || (pin("B1") && pin("B2")))],
+            vec![
+                ("A1_N", "X", Sense::NegativeUnate, 3),
+                ("A2_N", "X", Sense::NegativeUnate, 3),
+                ("B1", "X", Sense::PositiveUnate, 3),
+                ("B2", "X", Sense::PositiveUnate, 3),
+            ],
+        ),
+        (
+            "sky130_fd_sc_hd__o311ai_1",
+            |pin| vec![("Y", !((pin("A1") || pin("A2") || pin("A3")) && pin("B1") && pin("C1")))],
+            vec![
+                ("A1", "Y", Sense::NegativeUnate, 1),
+                ("A2", "Y", Sense::NegativeUnate, 1),
+                ("A3", "Y", Sense::NegativeUnate, 1),
+                ("B1", "Y", Sense::NegativeUnate, 7),
+                ("C1", "Y", Sense::NegativeUnate, 7),
+            ],
+        ),
+        (
+            "sky130_fd_sc_hd__fa_1",
+            |pin| {
+                let (a, b, c) = (pin("A"), pin("B"), pin("CIN"));
+                vec![("COUT", (a && b) || (a && c) || (b && c)), ("SUM", a ^ b ^ c)]
+            },
+            vec![
+                ("A", "COUT", Sense::PositiveUnate, 2),
+                ("B", "COUT", Sense::PositiveUnate, 2),
+                ("CIN", "COUT", Sense::PositiveUnate, 2),
+                ("A", "SUM", Sense::PositiveUnate, 2),
+                ("A", "SUM", Sense::NegativeUnate, 2),
+                ("B", "SUM", Sense::PositiveUnate, 2),
+                ("B", "SUM", Sense::NegativeUnate, 2),
+                ("CIN", "SUM", Sense::PositiveUnate, 2),
+                ("CIN", "SUM", Sense::NegativeUnate, 2),
+            ],
+        ),
+    ];
+    for (name, function, arcs) in cases {
+        let cell = kit.cell(name).unwrap();
+        let mut characterizer = characterizer(&kit, &engine, &cell, &corner);
+        let table = characterizer.truth_table().unwrap();
+        characterizer.simulator.finish();
+
+        // LEVELS
+        for vector in 0..1u32 << cell.inputs.len() {
+            let pin = |name: &str| {
+                let bit = cell.inputs.iter().position(|input| input == name).expect("an input of the cell");
+                vector & (1 << bit) != 0
+            };
+            for (output, high) in function(&pin) {
+                let column = cell.outputs.iter().position(|pin| pin == output).unwrap();
+                let expected = if high { Level::High } else { Level::Low };
+                assert_eq!(table.rows[vector as usize][column], expected, "{name} {output} at {vector:#b}");
+            }
+        }
+
+        // ARCS
+        let mut found: Vec<(String, String, Sense, usize)> =
+            table.arcs().into_iter().map(|arc| (arc.input, arc.output, arc.sense, arc.states.len())).collect();
+        let mut expected: Vec<(String, String, Sense, usize)> = arcs
+            .iter()
+            .map(|&(input, output, sense, count)| (input.to_string(), output.to_string(), sense, count))
+            .collect();
+        found.sort();
+        expected.sort();
+        assert_eq!(found, expected, "{name}");
+    }
+    std::fs::remove_dir_all(&folder).unwrap();
 }
