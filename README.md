@@ -8,13 +8,15 @@ This release characterises sky130_fd_sc_hd__inv_1 and sky130_fd_sc_hd__buf_8 at 
 
 Two commands do all set-up on a machine that has Rust, ngspice 45 with its shared library, the sky130A kit under `$PDK_ROOT` and `signoff`:
 
-    apt-get install -y make pkg-config patch rsync
+    apt-get install -y make pkg-config patch rsync iverilog
     make build
 
 ## Use
 
     make lib      # the library at the default corner, build/lib/tt_025C_1v20/uptic__tt_025C_1v20.lib
     make test     # unit tests, and ngspice tests of the engine against second simulations
+    benches/files.sh --corner tt_025C_1v20          # Yosys mapping and Icarus against the RTL (spec row files)
+    cargo test --release --locked --test mapping    # tests of that bench
 
 `make libs` writes both corners' libraries and `make signoff` judges them. Each library folder also holds `characterize.md`, a short account of the run. While a run goes on it prints its progress on stderr, a line per cell and corner at most every 5 s.
 
@@ -27,7 +29,8 @@ Results are cached in `build/cache`, so a rerun simulates only what it has not r
 | Rust and cargo | building `uptic` |
 | ngspice 45, `libngspice` found by `pkg-config ngspice` | every simulation, through ngspice's shared API |
 | the sky130A kit in `$PDK_ROOT` | cell netlists, LEF sizes, the tt Liberty header and the models of `libs.tech/combined` |
-| OpenSTA (`sta`), Yosys | tests that read the written Liberty |
+| OpenSTA (`sta`), Yosys | tests that read the written Liberty, and the mapping bench |
+| Icarus Verilog (`iverilog`, `vvp`) | the mapping bench, which simulates the mapped netlist with our Verilog models |
 | `signoff` | the project's sign-off |
 
 `signoff run signoff/uptic.toml` is the sign-off of the libraries. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed stands on `signoff/pending`.
