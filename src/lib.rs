@@ -12,6 +12,7 @@ pub mod model;
 pub mod pending;
 pub mod pool;
 pub mod protocol;
+pub mod report;
 pub mod spice;
 pub mod verilog;
 pub mod worker;
