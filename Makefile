@@ -4,7 +4,7 @@ CARGO ?= cargo
 UPTIC := target/release/uptic
 CORNERS := tt_025C_1v80 tt_025C_1v20
 
-.PHONY: build lib libs test signoff pending clean
+.PHONY: build lib libs test signoff report pending clean
 
 build:
 	$(CARGO) build --release --locked
@@ -22,6 +22,10 @@ test: build
 
 signoff: libs
 	signoff run signoff/uptic.toml
+
+# Error histograms per arc class from the last signoff run
+report: build
+	$(UPTIC) report
 
 pending: build
 	$(UPTIC) pending signoff/pending

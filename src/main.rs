@@ -41,6 +41,16 @@ enum Command {
         #[arg(default_value = "signoff/pending")]
         file: PathBuf,
     },
+    /// Write error histograms per arc class from signoff's report.
+    Report {
+        #[arg(long, default_value = "build/signoff/uptic")]
+        signoff: PathBuf,
+        /// Folder of our libraries, one subfolder per corner.
+        #[arg(long, default_value = "build/lib")]
+        lib: PathBuf,
+        #[arg(long, default_value = "reports")]
+        out: PathBuf,
+    },
     /// Simulate one arc at one point and print delay and transition of each side state.
     #[command(hide = true)]
     Point {
@@ -107,6 +117,14 @@ fn run(arguments: Arguments) -> Result<()> {
             print!("{text}");
             let rows = uptic::pending::check(&text)?;
             println!("{} pending rows; none is an accuracy gate", rows.len());
+            Ok(())
+        }
+        Command::Report { signoff, lib, out } => {
+            let command =
+                format!("uptic report --signoff {} --lib {} --out {}", signoff.display(), lib.display(), out.display());
+            for path in uptic::report::run(&signoff, &lib, &out, &command)? {
+                println!("wrote {}", path.display());
+            }
             Ok(())
         }
         Command::Point { config, corner, cell, arc, edge, transition, load, points_per_edge, build } => {

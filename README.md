@@ -15,6 +15,7 @@ Two commands do all set-up on a machine that has Rust, ngspice 45 with its share
 
     make lib      # the library at the default corner, build/lib/tt_025C_1v20/uptic__tt_025C_1v20.lib
     make test     # unit tests, and ngspice tests of the engine against second simulations
+    make report   # errors per arc class from the last signoff run, reports/arcs.md and an SVG per corner
     benches/files.sh --corner tt_025C_1v20          # Yosys mapping and Icarus against the RTL (spec row files)
     cargo test --release --locked --test mapping    # tests of that bench
 
