@@ -205,7 +205,8 @@ impl<'a> Shared<'a> {
     }
 }
 
-fn characterizer<'a, 'b>(
+/// Characteriser of one cell at one corner, with its simulator in slot `slot`.
+pub fn characterizer<'a, 'b>(
     context: &'b Shared<'a>,
     cell: &'a Cell,
     corner: &'a Corner,

@@ -36,6 +36,21 @@ enum Command {
         #[arg(long)]
         cache: Option<PathBuf>,
     },
+    /// Time the simulation engine on points of one arc of a cell: in one worker session, each in
+    /// a fresh ngspice process, and by ngspice's own analysis time.
+    Benchmark {
+        #[arg(long, default_value = "uptic.toml")]
+        config: PathBuf,
+        #[arg(long)]
+        corner: String,
+        /// Any cell of the kit, by its full name.
+        #[arg(long)]
+        cell: String,
+        #[arg(long, default_value_t = 36)]
+        points: usize,
+        #[arg(long, default_value = "build")]
+        build: PathBuf,
+    },
     /// Print a pending list and fail if an accuracy gate stands on it.
     Pending {
         #[arg(default_value = "signoff/pending")]
@@ -111,6 +126,14 @@ fn run(arguments: Arguments) -> Result<()> {
                 uptic::fail!("a worker needs --run-folder");
             };
             uptic::worker::serve(&run_folder, &log)
+        }
+        Command::Benchmark { config, corner, cell, points, build } => {
+            let config = Config::read(&config)?;
+            let kit = locate(&config)?;
+            let engine = Engine::new(&std::env::current_exe()?, &build, &build.join("cache"))?;
+            let report = uptic::benchmark::run(&config, &kit, &engine, &corner, &cell, points)?;
+            print!("{}", report.table());
+            Ok(())
         }
         Command::Pending { file } => {
             let text = std::fs::read_to_string(&file).context(|| format!("reading {}", file.display()))?;

@@ -105,7 +105,7 @@ impl Worker {
         match worker.ask(&Request::Load { deck: deck.to_vec() })? {
             Reply::Loaded { version } => worker.version = version,
             Reply::Failed(message) => fail!("the worker could not load the circuit: {message}"),
-            Reply::Observed(_) => fail!("the worker answered the circuit with an observation"),
+            Reply::Observed(_) | Reply::Printed(_) => fail!("the worker answered the circuit with something else"),
         }
         Ok(worker)
     }
@@ -114,7 +114,17 @@ impl Worker {
         match self.ask(&Request::Run(point.clone()))? {
             Reply::Observed(observation) => Ok(observation),
             Reply::Failed(message) => fail!("{message}"),
-            Reply::Loaded { .. } => fail!("the worker answered a point as if it were a circuit"),
+            Reply::Loaded { .. } | Reply::Printed(_) => fail!("the worker answered a point with something else"),
+        }
+    }
+
+    /// Lines of ngspice's `rusage` for the named statistics of the circuit.
+    pub fn statistics(&mut self, names: &[&str]) -> Result<Vec<String>> {
+        let names = names.iter().map(|name| name.to_string()).collect();
+        match self.ask(&Request::Statistics { names })? {
+            Reply::Printed(lines) => Ok(lines),
+            Reply::Failed(message) => fail!("{message}"),
+            Reply::Loaded { .. } | Reply::Observed(_) => fail!("the worker answered statistics with something else"),
         }
     }
 
@@ -255,7 +265,17 @@ impl<'a> Simulator<'a> {
         result.context(|| format!("point {:?}", point.commands.last().map(String::as_str).unwrap_or("")))
     }
 
-    fn simulate_in_worker(&mut self, point: &Point) -> Result<Observation> {
+    /// Lines of ngspice's `rusage` for the named statistics of the circuit, from the worker,
+    /// which is started if none runs.
+    pub fn statistics(&mut self, names: &[&str]) -> Result<Vec<String>> {
+        let result = self.started().and_then(|worker| worker.statistics(names));
+        if result.is_err() {
+            self.worker = None;
+        }
+        result
+    }
+
+    fn started(&mut self) -> Result<&mut Worker> {
         if self.worker.is_none() {
             let started = Instant::now();
             let worker = Worker::start(&self.engine.program, &self.run_folder, &self.log_name, &self.deck)?;
@@ -269,6 +289,11 @@ impl<'a> Simulator<'a> {
             self.counts.load_seconds += started.elapsed().as_secs_f64();
             self.worker = Some(worker);
         }
+        Ok(self.worker.as_mut().unwrap())
+    }
+
+    fn simulate_in_worker(&mut self, point: &Point) -> Result<Observation> {
+        self.started()?;
         let started = Instant::now();
         let observation = self.worker.as_mut().unwrap().run(point)?;
         self.counts.simulated += 1;

@@ -41,15 +41,25 @@ pub struct Observation {
 
 #[derive(Debug, Clone, Serialize, Deserialize)]
 pub enum Request {
-    Load { deck: Vec<String> },
+    Load {
+        deck: Vec<String>,
+    },
     Run(Point),
+    /// ngspice's own statistics of the circuit, named as `rusage` takes them.
+    Statistics {
+        names: Vec<String>,
+    },
 }
 
 #[derive(Debug, Clone, Serialize, Deserialize)]
 pub enum Reply {
-    Loaded { version: String },
+    Loaded {
+        version: String,
+    },
     Observed(Observation),
     Failed(String),
+    /// Lines that ngspice printed.
+    Printed(Vec<String>),
 }
 
 #[cfg(test)]

@@ -43,6 +43,10 @@ pub fn serve(run_folder: &Path, log_name: &str) -> Result<()> {
                 Some(session) => run(session, &point),
                 None => Err(crate::error!("a point came before the circuit")),
             },
+            Ok(Request::Statistics { names }) => match session.as_mut() {
+                Some(session) => statistics(session, &names),
+                None => Err(crate::error!("statistics were asked for before the circuit")),
+            },
             Err(error) => Err(crate::error!("unreadable request: {error}")),
         };
         if let Some(session) = session.as_mut() {
@@ -101,6 +105,19 @@ fn run(session: &mut Session, point: &Point) -> Result<Reply> {
     Ok(Reply::Observed(Observation { readings, time_points }))
 }
 
+fn statistics(session: &mut Session, names: &[String]) -> Result<Reply> {
+    Ok(Reply::Printed(session.command(&rusage(names)?)?))
+}
+
+/// The `rusage` command for the named statistics; anything but plain names fails.
+fn rusage(names: &[String]) -> Result<String> {
+    if names.is_empty() || names.iter().any(|name| name.is_empty() || !name.chars().all(|c| c.is_ascii_alphanumeric()))
+    {
+        fail!("statistics {names:?} are not names that rusage takes");
+    }
+    Ok(format!("rusage {}", names.join(" ")))
+}
+
 fn read(session: &Session, time: Option<&[f64]>, probe: &Probe) -> Result<Reading> {
     match (probe, time) {
         (Probe::Crossings { vector, levels }, Some(time)) => {
@@ -123,5 +140,20 @@ fn read(session: &Session, time: Option<&[f64]>, probe: &Probe) -> Result<Readin
             Ok(Reading::Number(values[0]))
         }
         (probe, None) => fail!("{probe:?} needs a transient"),
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::rusage;
+
+    #[test]
+    fn statistics_are_asked_for_by_plain_names_only() {
+        let names = |list: &[&str]| list.iter().map(|name| name.to_string()).collect::<Vec<_>>();
+        assert_eq!(rusage(&names(&["time", "accept"])).unwrap(), "rusage time accept");
+        assert!(rusage(&names(&[])).is_err());
+        assert!(rusage(&names(&["time", ""])).is_err());
+        assert!(rusage(&names(&["time quit"])).is_err());
+        assert!(rusage(&names(&["time\nquit"])).is_err());
     }
 }
