@@ -56,6 +56,12 @@ impl Report {
         self.points.iter().map(pick).sum::<f64>() / self.points.len() as f64
     }
 
+    /// Least and greatest of a figure over the points.
+    fn range(&self, pick: impl Fn(&Timed) -> f64) -> (f64, f64) {
+        let values: Vec<f64> = self.points.iter().map(pick).collect();
+        (values.iter().copied().fold(f64::INFINITY, f64::min), values.iter().copied().fold(f64::NEG_INFINITY, f64::max))
+    }
+
     pub fn session_mean(&self) -> f64 {
         self.mean(|point| point.session_seconds)
     }
@@ -91,10 +97,19 @@ impl Report {
             self.fresh_mean() / self.session_mean(),
             self.session_mean() / self.analysis_mean()
         );
+        let session = self.range(|point| point.session_seconds);
+        let fresh = self.range(|point| point.fresh_seconds);
+        let analysis = self.range(|point| point.analysis_seconds);
         let _ = writeln!(
             text,
-            "The worker loaded the circuit in {:.2} s, which the session figure leaves out. The points held {:.0} accepted time points on average. Analysis time is ngspice's own total analysis time of each point in the session. Every point gave the same accepted time points and crossing times in the session and in its fresh process.",
+            "The worker loaded the circuit in {:.2} s, which the session figure leaves out. Per point, the session took {:.2} to {:.2} ms, a fresh process {:.1} to {:.1} ms and the analysis {:.2} to {:.2} ms. The points held {:.0} accepted time points on average. Analysis time is ngspice's own total analysis time of each point in the session. Every point gave the same accepted time points and crossing times in the session and in its fresh process.",
             self.load_seconds,
+            session.0 * 1e3,
+            session.1 * 1e3,
+            fresh.0 * 1e3,
+            fresh.1 * 1e3,
+            analysis.0 * 1e3,
+            analysis.1 * 1e3,
             self.mean(|point| point.session.time_points as f64)
         );
         text
@@ -578,6 +593,32 @@ mod tests {
         let text = String::from_utf8_lossy(&bytes).replace("No. Points: 3\n", "");
         assert!(read_raw(text.as_bytes()).is_err());
         assert!(read_raw(b"Title: * bench\n").is_err());
+    }
+
+    // TABLE
+
+    #[test]
+    fn the_table_gives_means_ratios_and_ranges() {
+        let timed = |session: f64, fresh: f64, analysis: f64| Timed {
+            session_seconds: session,
+            fresh_seconds: fresh,
+            analysis_seconds: analysis,
+            session: observation(400, &[1e-10]),
+            fresh: observation(400, &[1e-10]),
+        };
+        let mut report = Report {
+            cell: "sky130_fd_sc_hd__inv_1".to_string(),
+            corner: "tt_025C_1v20".to_string(),
+            arc: "A to Y (negative_unate)".to_string(),
+            ngspice_version: "ngspice-45".to_string(),
+            load_seconds: 6.5,
+            points: vec![timed(0.010, 7.0, 0.008), timed(0.014, 9.0, 0.012)],
+        };
+        let text = report.table();
+        assert!(text.contains("| 2 | 12.00 | 8000.0 | 10.00 | 667 | 1.20 |"), "{text}");
+        assert!(text.contains("the session took 10.00 to 14.00 ms, a fresh process 7000.0 to 9000.0 ms"), "{text}");
+        report.points.reverse();
+        assert!(report.table().contains("the session took 10.00 to 14.00 ms, a fresh process 7000.0 to 9000.0 ms"));
     }
 
     // AGREEMENT
