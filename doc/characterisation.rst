@@ -198,6 +198,122 @@ that signoff does not simulate again:
      - 
      - largest change 0.36 of 0.5% or 0.1 ps (buf_8, falling delay, 10 ps into 1 pF)
 
+Engine benchmark
+----------------
+
+``uptic benchmark`` times the engine on the points the characteriser runs, in three ways in one
+run. It takes the first arc of a cell, the characteriser's stimuli at input transitions of 10 ps,
+100 ps and 1 ns and loads of 1, 10 and 100 fF, both output edges and every side state, and the
+first N points of both passes of those stimuli.
+
+- Session: every point in one worker, as the characteriser sends it, with the cache bypassed.
+  The figure is the wall time of the point's request to the worker. Before the first timed
+  point the worker has loaded the circuit and run the estimates and the first passes that place
+  the breakpoints. Its load time is given apart.
+- Fresh process: every point in its own ``ngspice -b``, in a run folder that is also its HOME.
+  The folder holds a ``.spiceinit`` with the settings the worker sends before its circuit, and a
+  deck made of the bench deck and a control block. The block sends the point's commands in
+  order, prints the accepted time points, writes the probed vectors to a binary raw file and
+  quits. The figure is the wall time of the whole process.
+- Analysis: ngspice's own total analysis time of each point, taken from the session. After each
+  point the benchmark asks the worker for ``rusage time accept`` and takes the difference from
+  the answer before the point. The characteriser never sends this request. This ngspice build
+  times analyses with OpenMP's wall clock and prints the total to six digits, which is at most
+  10 us at the totals of these runs.
+
+The benchmark fails unless each point accepted as many time points in its fresh process as in
+the session and crossed every level at the same times, to the last bit. It also fails where the
+session's count of accepted time points over a point differs from the worker's, and on a
+missing, repeated or garbled ``rusage`` line. ngspice 45 prints nothing for ``rusage
+totanalysis``, so we ask for ``time``, whose line is ``Total analysis time (seconds)``.
+
+We ran it twice at tt_025C_1v20 on inv_1, buf_8 and fa_1 in turn, in the working tree after
+``cargo build --release --locked``, with one core for uptic, its worker and every fresh ngspice::
+
+    taskset -c 6 target/release/uptic benchmark --corner tt_025C_1v20 --cell sky130_fd_sc_hd__inv_1 --points 36
+
+and the same with ``--cell sky130_fd_sc_hd__buf_8`` and ``--cell sky130_fd_sc_hd__fa_1``.
+The first run was at commit 1d2268f and the second at a3c6aa0, which only adds the range of each
+figure to the printed text. All 216 points agreed between the session and their fresh process.
+
+.. list-table::
+   :header-rows: 1
+
+   * - commit
+     - cell and arc
+     - session (ms/point)
+     - fresh process (ms/point)
+     - analysis (ms/point)
+     - fresh/session
+     - session/analysis
+     - worker load (s)
+   * - 1d2268f
+     - inv_1, A to Y
+     - 12.20
+     - 8,264.2
+     - 11.59
+     - 678
+     - 1.05
+     - 6.74
+   * - 1d2268f
+     - buf_8, A to X
+     - 84.85
+     - 7,413.3
+     - 84.12
+     - 87
+     - 1.01
+     - 8.57
+   * - 1d2268f
+     - fa_1, A to COUT
+     - 162.89
+     - 7,711.9
+     - 161.90
+     - 47
+     - 1.01
+     - 6.82
+   * - a3c6aa0
+     - inv_1, A to Y
+     - 10.27
+     - 7,116.6
+     - 9.77
+     - 693
+     - 1.05
+     - 7.44
+   * - a3c6aa0
+     - buf_8, A to X
+     - 105.58
+     - 8,971.0
+     - 104.71
+     - 85
+     - 1.01
+     - 10.78
+   * - a3c6aa0
+     - fa_1, A to COUT
+     - 188.86
+     - 7,686.6
+     - 187.78
+     - 41
+     - 1.01
+     - 9.22
+
+inv_1 and buf_8 have one side state, so their 36 points are every point of the benchmark's
+stimuli. fa_1's arc has two, and its 36 points cover the 10 ps transition at all three loads, the
+100 ps transition at 1 fF, and the rising output at 100 ps and 10 fF.
+
+- A fresh process took 5.4 to 10.4 s a point in the second run, about as long as a worker
+  takes to load the circuit, so nearly all of it is the models. One session per worker makes a point 41 to 693
+  times cheaper.
+- The session adds 5% to ngspice's analysis time for inv_1 and 1% for buf_8 and fa_1, 0.5 to
+  1.1 ms a point, for the ``alter`` commands, the vectors read from memory, the crossings and the
+  reply. A faster characteriser has to come from fewer or cheaper analyses, not from the engine
+  around them.
+- fa_1's points took about twice as long as buf_8's. These points are not the characteriser's mix,
+  so they do not replace the timing of whole tables of fa_1, a2bb2o_2 and o311ai_1 that the
+  design's budgets ask for.
+- Other jobs ran on the machine's other cores. Between the two runs the time of a point moved
+  by up to 24% (buf_8 in the session), the worker's load by up to 35% (fa_1), fresh/session by
+  up to 13% (fa_1) and session/analysis not at all.
+
 CI time
 -------
 

@@ -21,6 +21,8 @@ Two commands do all set-up on a machine that has Rust, ngspice 45 with its share
 
 `make libs` writes both corners' libraries and `make signoff` judges them. Each library folder also holds `characterize.md`, a short account of the run. While a run goes on it prints its progress on stderr, a line per cell and corner at most every 5 s.
 
+`uptic benchmark --corner CORNER --cell CELL` times the simulation engine on points of one cell, in one worker session and each in a fresh ngspice process; the characterisation notes hold its figures.
+
 Results are cached in `build/cache`, so a rerun simulates only what it has not run before and writes the same library to the byte. `uptic characterize --cache DIR` shares one cache between build folders.
 
 ## Tools the project needs
