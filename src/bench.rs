@@ -169,15 +169,16 @@ impl<'a> Bench<'a> {
     ///
     /// The step limit of the slower edge leaves too few time points on an output edge that is
     /// much faster than a slow input ramp, and on the inner stages that switch before it. The
-    /// second pass therefore puts breakpoints from the input's 20% of swing to the first output
-    /// edge, and across the output edges from half an edge before their 20% crossings to half an
-    /// edge after their 80% crossings, an edge here being the 20% to 80% time over 0.6. The
-    /// spacing across the edges is that of the shortest edge, which holds as many breakpoints as
-    /// a run has time points per edge. Where two outputs switch apart, as fa_1's COUT falls some
-    /// 400 ps before SUM rises under a slow input at 1.2 V, the train spans the gap, where the
-    /// stages that drive SUM switch. The pass stops one and a half 10% to 90% edges after the
-    /// last 90% crossing, because nothing after it is measured and the settling time of the first
-    /// pass is most of its length.
+    /// second pass therefore puts breakpoints from the input's 20% of swing to the output edges,
+    /// and across the output edges from two edges before their 20% crossings to half an edge
+    /// after their 80% crossings, an edge here being the 20% to 80% time over 0.6. The two edges
+    /// before hold the inner stage that drives the output: with half an edge, a2bb2o_2's X rising
+    /// under a 4.5 ns input at 1.2 V moved by 3% when the step limit was halved. The spacing
+    /// across the edges is a 40th of 1.6 times the shortest edge, at 40 time points per edge.
+    /// Where two outputs switch apart, as fa_1's COUT falls some 400 ps before SUM rises under a
+    /// slow input at 1.2 V, the train spans the gap. The pass stops one and a half 10% to 90%
+    /// edges after the last 90% crossing, because nothing after it is measured and the settling
+    /// time of the first pass is most of its length.
     pub fn breakpoints(&self, first: &Observation, stimulus: &Stimulus, stop: f64) -> Result<Breakpoints> {
         let mut edge_start = f64::INFINITY;
         let mut edge_end = f64::NEG_INFINITY;
@@ -194,7 +195,7 @@ impl<'a> Bench<'a> {
             };
             let outer = (outer_last - outer_first).abs() / 0.8;
             let inner = (inner_last - inner_first).abs() / 0.6;
-            edge_start = edge_start.min(inner_first.min(inner_last) - 0.5 * inner);
+            edge_start = edge_start.min(inner_first.min(inner_last) - 2.0 * inner);
             edge_end = edge_end.max(inner_first.max(inner_last) + 0.5 * inner);
             end = end.max(outer_first.max(outer_last) + 1.5 * outer);
             shortest = shortest.min(inner);
@@ -297,8 +298,8 @@ impl Breakpoints {
         if self.edge.is_off() {
             return false;
         }
-        // A measured train spans 20% to 80% and half an edge either side: 1.6 edges.
-        let spare = 0.25 * (measured.edge.end - measured.edge.start) / 1.6;
+        // A measured train spans 20% to 80%, two edges before and half an edge after: 3.1 edges.
+        let spare = 0.25 * (measured.edge.end - measured.edge.start) / 3.1;
         self.edge.start <= measured.edge.start + spare
             && self.edge.end >= measured.edge.end - spare
             && self.edge.spacing <= 1.5 * measured.edge.spacing
@@ -322,25 +323,25 @@ mod tests {
         Breakpoints { lead: Train::off(), edge: Train::across(start, end, count), end: f64::INFINITY }
     }
 
-    // A measured train over 160 ps is an edge of 100 ps, so a quarter edge of 25 ps is spare.
+    // A measured train over 310 ps is an edge of 100 ps, so a quarter edge of 25 ps is spare.
     fn measured() -> Breakpoints {
-        with_edge(1000e-12, 1160e-12, 40.0)
+        with_edge(1000e-12, 1310e-12, 40.0)
     }
 
     #[test]
     fn breakpoints_settle_with_a_quarter_edge_to_spare_either_side() {
-        assert!(with_edge(1024e-12, 1136e-12, 40.0).settled(&measured()));
-        assert!(!with_edge(1026e-12, 1160e-12, 40.0).settled(&measured()));
-        assert!(!with_edge(1000e-12, 1134e-12, 40.0).settled(&measured()));
+        assert!(with_edge(1024e-12, 1286e-12, 40.0).settled(&measured()));
+        assert!(!with_edge(1026e-12, 1310e-12, 40.0).settled(&measured()));
+        assert!(!with_edge(1000e-12, 1284e-12, 40.0).settled(&measured()));
     }
 
     #[test]
     fn breakpoints_settle_at_most_half_as_coarse_again() {
-        // Against a measured spacing of 4 ps, 5.93 ps settles and 6.15 ps does not.
-        assert!(with_edge(1000e-12, 1160e-12, 27.0).settled(&measured()));
-        assert!(!with_edge(1000e-12, 1160e-12, 26.0).settled(&measured()));
+        // Against a measured spacing of 7.75 ps, 11.48 ps settles and 11.92 ps does not.
+        assert!(with_edge(1000e-12, 1310e-12, 27.0).settled(&measured()));
+        assert!(!with_edge(1000e-12, 1310e-12, 26.0).settled(&measured()));
         // A wide train of the right spacing also settles.
-        assert!(with_edge(500e-12, 2000e-12, 1500.0 / 4.0).settled(&measured()));
+        assert!(with_edge(500e-12, 2000e-12, 1500.0 / 7.0).settled(&measured()));
     }
 
     #[test]
