@@ -1,8 +1,8 @@
 Characterisation notes
 ======================
 
-These notes say how UPTIC characterises a cell and what the first two cells measured. The
-figures below come from the runs named with each table.
+These notes say how UPTIC characterises a cell and what the seven combinational cells measured.
+The figures below come from the runs named with each table.
 
 Method
 ------
@@ -14,13 +14,21 @@ We characterise each corner in two steps.
   (found as a fixed point to 0.5%). A corner's maximum transition is the kit's
   ``default_max_transition`` of 1.5 ns times its FO4 delay over that at tt_025C_1v80. The
   transition axis starts at inv_1's fastest output transition, at 0.5 fF driven by itself.
-- Each cell then runs in a worker of its own. Operating points over every input vector give the
-  truth table, the function and the arcs with their side states. Two runs per arc and edge
-  estimate delay and output ramp against load, which set each transient's window.
-  max_capacitance is the load at which the worst output transition, over every arc, edge, state
-  and both ends of the transition axis, reaches the maximum transition, bracketed to 2% by
-  bisection. The tables start on geometric axes of seven points, from the first transition to the
-  maximum and from 0.5 fF to max_capacitance, and are refined.
+- Each cell then runs in a worker of its own. Two operating points at every input vector give
+  the truth table: one with a 100 kohm pull to VDD/2 on every output, which finds outputs that
+  are not driven, and one without, which must put every driven output within 10% of a rail
+  (design review R28). The truth table gives the function as a sum of products and the arcs.
+  An arc is an input, an output and a sense, with the side states under which the input moves
+  the output that way. A pin that moves an output both ways, as mux2i_1's S and every input of
+  fa_1 to SUM, has a positive_unate and a negative_unate arc.
+- Two runs per side state and edge estimate delay and output ramp against load, which set each
+  transient's window (R29). max_capacitance is the load at which the worst output transition,
+  over every arc, edge, state and both ends of the transition axis, reaches the maximum
+  transition, bracketed to 2% by bisection on the worst case (R31). The tables start on
+  geometric axes of seven points, from the first transition to the maximum and from 0.5 fF to
+  max_capacitance, and are refined.
+- Every side state of an arc is simulated at every grid and check point, and a table entry is
+  the worst over them, delay and transition each its own maximum.
 - Refinement compares every table with a simulation at the centre of each grid cell and three
   quarters into the last interval of each axis. Where the difference exceeds 2.5% or 1 ps it
   inserts an index value on the axis that explains the miss, up to 16 points an axis. An arc that
@@ -28,11 +36,20 @@ We characterise each corner in two steps.
 - Pin capacitance is the charge the input source delivers over an edge, until the outputs settle,
   over the swing, with 1 fF on every output, for each edge and the largest over every state of the
   other inputs.
+- The Verilog model of each cell written at the default corner, tt_025C_1v20, holds its function
+  as continuous assignments and a ``specify`` path per timing group. A pin with both senses gets
+  a ``posedge`` and a ``negedge`` path: a rising input takes its rise delay from the
+  positive_unate group and its fall delay from the negative_unate one, and a falling input the
+  reverse. Each delay is the table entry at the middle index of both axes.
 
-Every timing point runs twice in ngspice (``method=gear reltol=1e-4``, KLU). The first pass has
-a step limit of the slower of the input ramp and the expected output ramp over 40. The second adds
-breakpoints across the span where the cell switches and across the output edges (design review
-R14), and gives the measurement. The cache keeps the crossings of every output at 10% to 90% of
+Every timing point runs at least twice in ngspice (``method=gear reltol=1e-4``, KLU), with a
+step limit of the slower of the input ramp and the expected output ramp over 40. The first pass
+has a quarter of those time points and only finds where the outputs switch. The next adds
+breakpoints from the input's 20% of swing to the output edges and across every output edge,
+from two edges before its 20% crossing to half an edge after its 80% crossing, at the spacing
+of the shortest edge, and stops after the last edge (design review R14 and R30). If that pass's
+own edges call for a train a third finer or a quarter edge wider, one more pass runs with it,
+at most four in all. The last pass gives the measurement. The cache keeps the crossings of every output at 10% to 90% of
 the swing, and delays and transitions are taken from them afterwards with the header's
 thresholds.
 
@@ -204,7 +221,7 @@ Engine benchmark
 ``uptic benchmark`` times the engine on the points the characteriser runs, in three ways in one
 run. It takes the first arc of a cell, the characteriser's stimuli at input transitions of 10 ps,
 100 ps and 1 ns and loads of 1, 10 and 100 fF, both output edges and every side state, and the
-first N points of both passes of those stimuli.
+first N points of every pass of those stimuli.
 
 - Session: every point in one worker, as the characteriser sends it, with the cache bypassed.
   The figure is the wall time of the point's request to the worker. Before the first timed

@@ -3,7 +3,7 @@ Design review table
 
 We keep one row for each finding of the design review of the architecture (R1 to R13), for each
 finding of the later rounds once its part is built (R24), for each finding of our own while
-building it (R14 on), and for each case of the second review of the plan (S1 to S3). A row names the failing case, its severity, the fix or the reason for none, and the test
+building it (R14 to R18 and R26 on), and for each case of the second review of the plan (S1 to S3). A row names the failing case, its severity, the fix or the reason for none, and the test
 or run that covers it. A finding whose part is not built yet says so; its rule stands in the reason
 of that part's row in ``signoff/pending``.
 
@@ -247,6 +247,56 @@ Findings while building
        slow inputs, with and without the charge probe and breakpoint trains. Each point runs
        first in a fresh worker of its own and after an operating point and the other points in
        every other worker, and the 14 pairs of observations are equal.
+   * - R28
+     - o311ai_1 at 1.2 V: with A1 to A3 low and B1 and C1 high, Y is driven high through three
+       pull-ups in series, and the 100 kohm pull to VDD/2 held it at 1.0199 V. That is outside 10%
+       of the rail, so the truth table failed and the cell could not be characterised. In the
+       same run mux2i_1 at 1.2 V stopped after its first point; its message was not kept.
+     - serious
+     - Each input vector has two operating points. The one with the pull finds outputs that are
+       not driven (within 10% of VDD/2). The one without it judges a driven level, which must lie
+       within 10% of a rail.
+     - ``logic::tests::classify_levels_and_limits`` (a pulled 1.02 V with a free 1.199 V is high);
+       ``truth_tables_and_side_states_follow_each_cells_documented_function`` (all five new
+       cells at 1.2 V against their functions written out by hand).
+   * - R29
+     - fa_1's A to SUM at 1.2 V, input falling in 20 ps into 0.5 fF, with CIN high: SUM never rose
+       through 80% inside the stop time. The window came from the estimate of the arc's first
+       side state (B high), and with CIN high SUM waits for the carry.
+     - serious
+     - Every side state has its own estimate of delay and output ramp, and so its own window.
+     - The characterisation of fa_1 at both corners (``characterize.md``).
+   * - R30
+     - Halving the step limit moved fa_1's SUM transition at 1.2 V by up to 5.6 times the step
+       test's bound (A falling in 4.5 ns into 0.5 fF with B high, 58.14 ps against 56.52 ps). The
+       edge train spread 20 breakpoints over the 10% to 90% span of both outputs as the first
+       pass saw it, and COUT falls about 400 ps before SUM rises. The second pass also ran the
+       whole settling time of the window, three delays and six ramps after the input, where
+       nothing is measured. Figures from ``uptic point`` runs at 40 and 80 time points per edge;
+       their outputs were not kept.
+     - serious
+     - The edge train follows the 20% to 80% part of every output edge, from two edges before it,
+       where the inner stage that drives the output switches, to half an edge after. Its spacing is
+       a 40th of 1.6 times the shortest edge, and it spans the gap between outputs. With half an
+       edge before, a2bb2o_2's X rising under a 4.5 ns input into 0.5 fF moved by 3% (46.17 ps
+       against 44.77 ps) when the step limit was halved; with two, by 0.1%. The second pass
+       stops one and a half edges after the last 90% crossing. A pass whose own edges call for a
+       train a third finer, or wider by a quarter edge, runs once more with it, at most four
+       passes in all. The first pass, which only finds the edges, has a quarter of the time
+       points.
+     - ``halving_the_step_limit_moves_delay_and_transition_little`` (eight arcs of six cells at
+       the ends of both 1.2 V axes; the cases still past the bound are listed in the test and in
+       ``signoff/pending`` as ``step:slow-input``); ``bench::tests`` on when breakpoints have
+       settled.
+   * - R31
+     - max_capacitance simulated every arc, edge and side state at both ends of the transition
+       axis at each load of the bisection: 136 runs a load for o311ai_1's 17 side states, about a
+       tenth of its runs.
+     - minor
+     - The bisection follows the worst case at 32 fF. Every case is then simulated at the load
+       found, and one past the maximum there joins the bisection, which runs again.
+     - ``characterize::tests::the_largest_load_holds_for_the_worst_case_in_either_order`` and
+       ``a_case_past_the_maximum_at_the_found_load_joins_the_bisection``.
 
 Cases of the second review of the plan
 --------------------------------------

@@ -192,7 +192,7 @@ pub fn run(config: &Config, kit: &Kit, engine: &Engine, corner: &str, cell: &str
     })
 }
 
-/// Both passes of the arc's stimuli, over the fixed transitions and loads, both output edges and
+/// Every pass of the arc's stimuli, over the fixed transitions and loads, both output edges and
 /// every side state, until `count` points are found.
 fn points(characterizer: &mut Characterizer, arc: &Arc, count: usize) -> Result<Vec<Point>> {
     let mut points = Vec::new();
@@ -205,7 +205,7 @@ fn points(characterizer: &mut Characterizer, arc: &Arc, count: usize) -> Result<
                         return Ok(points);
                     }
                     let stimulus = characterizer.stimulus_at(arc, edge, state, transition, load)?;
-                    points.extend(characterizer.passes(&stimulus, false)?);
+                    points.extend(characterizer.passes(&stimulus, false)?.0);
                 }
             }
         }

@@ -203,17 +203,16 @@ impl<'a, 'b> Characterizer<'a, 'b> {
     /// switch, and each later one puts time points across those edges, which the step limit of
     /// the slower edge alone misses. The last pass gives the measurement.
     pub fn observe(&mut self, stimulus: &Stimulus, charge: bool) -> Result<Observation> {
-        let points = self.passes(stimulus, charge)?;
-        self.run(points.last().expect("at least two passes"))
+        Ok(self.passes(stimulus, charge)?.1)
     }
 
-    /// Points of every pass of a stimulus.
+    /// Points of every pass of a stimulus, and the observation of the last.
     ///
     /// The first pass has a quarter of the time points on the slower edge. It only has to find
     /// where the outputs switch. Where it misjudges an edge, as a fast output under a slow input
     /// can be, the edge its successor measures calls for other breakpoints, and one more pass
     /// runs with those (design review R30).
-    pub fn passes(&mut self, stimulus: &Stimulus, charge: bool) -> Result<Vec<Point>> {
+    pub fn passes(&mut self, stimulus: &Stimulus, charge: bool) -> Result<(Vec<Point>, Observation)> {
         let stop = self.bench.stop(stimulus);
         let coarse = Stimulus { points_per_edge: FIRST_PASS_SHARE * stimulus.points_per_edge, ..stimulus.clone() };
         let first = self.bench.transient(&coarse, charge, &Breakpoints::none());
@@ -226,7 +225,7 @@ impl<'a, 'b> Characterizer<'a, 'b> {
             points.push(point);
             let measured = self.bench.breakpoints(&observation, stimulus, stop)?;
             if breakpoints.settled(&measured) {
-                return Ok(points);
+                return Ok((points, observation));
             }
             breakpoints = measured;
         }

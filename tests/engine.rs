@@ -218,7 +218,7 @@ fn halving_the_step_limit_moves_delay_and_transition_little() {
                     let library = characterizer.thresholds;
                     let normal = characterizer.timing(arc, edge, state, transition, load, &library).unwrap();
                     let stimulus = characterizer.stimulus_at(arc, edge, state, transition, load).unwrap();
-                    let normal_points = characterizer.passes(&stimulus, false).unwrap();
+                    let normal_points = characterizer.passes(&stimulus, false).unwrap().0;
 
                     characterizer.points_per_edge = 80.0;
                     characterizer.bypass_cache = true;
@@ -229,7 +229,7 @@ fn halving_the_step_limit_moves_delay_and_transition_little() {
                         "the halved run came from the cache"
                     );
                     let stimulus = characterizer.stimulus_at(arc, edge, state, transition, load).unwrap();
-                    let halved_points = characterizer.passes(&stimulus, false).unwrap();
+                    let halved_points = characterizer.passes(&stimulus, false).unwrap().0;
                     characterizer.points_per_edge = 40.0;
                     characterizer.bypass_cache = false;
 
@@ -272,7 +272,8 @@ fn halving_the_step_limit_moves_delay_and_transition_little() {
     }
     std::fs::remove_dir_all(&folder).unwrap();
     eprintln!("largest change on halving the step limit: {:.2} of 0.5% or 0.1 ps, {}", largest.0, largest.1);
-    // Known misses stand on signoff/pending (step:slow-input); one that passes must leave both.
+    // A case past the bound stays in the test, listed here and on signoff/pending, until it
+    // passes and leaves both. None is listed now.
     let known: Vec<String> = STEP_MISSES.iter().map(|case| case.to_string()).collect();
     assert_eq!(failures, known, "the cases past the bound differ from the listed misses");
 }
