@@ -45,9 +45,9 @@ We characterise each corner in two steps.
 Every timing point runs at least twice in ngspice (``method=gear reltol=1e-4``, KLU), with a
 step limit of the slower of the input ramp and the expected output ramp over 40. The first pass
 has a quarter of those time points and only finds where the outputs switch. The next adds
-breakpoints from the input's 20% of swing to the output edges and across every output edge,
-from two edges before its 20% crossing to half an edge after its 80% crossing, at the spacing
-of the shortest edge, and stops after the last edge (design review R14 and R30). If that pass's
+breakpoints from the input's 20% of swing to the measured output's edge and across that edge,
+from two edges before its 20% crossing to half an edge after its 80% crossing, and stops after
+it (design review R14 and R30). If that pass's
 own edges call for a train a third finer or a quarter edge wider, one more pass runs with it,
 at most four in all. The last pass gives the measurement. The cache keeps the crossings of every output at 10% to 90% of
 the swing, and delays and transitions are taken from them afterwards with the header's

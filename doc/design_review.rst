@@ -275,11 +275,13 @@ Findings while building
        nothing is measured. Figures from ``uptic point`` runs at 40 and 80 time points per edge;
        their outputs were not kept.
      - serious
-     - The edge train follows the 20% to 80% part of every output edge, from two edges before it,
-       where the inner stage that drives the output switches, to half an edge after. Its spacing is
-       a 40th of 1.6 times the shortest edge, and it spans the gap between outputs. With half an
-       edge before, a2bb2o_2's X rising under a 4.5 ns input into 0.5 fF moved by 3% (46.17 ps
-       against 44.77 ps) when the step limit was halved; with two, by 0.1%. The second pass
+     - The edge train follows the 20% to 80% part of the measured output's edge, from two edges
+       before it, where the inner stage that drives the output switches, to half an edge after,
+       with a spacing of a 40th of 1.6 edges. With half an edge before, a2bb2o_2's X rising under
+       a 4.5 ns input into 0.5 fF moved by 3% (46.17 ps against 44.77 ps) when the step limit was
+       halved, and with two by 0.1%. With two edges before, fa_1's SUM under the same input moved
+       by 0.1% with or without COUT's edge in the train; with COUT's edge and the gap at SUM's
+       spacing, one run took up to 13,000 time points, so the train leaves it out. The second pass
        stops one and a half edges after the last 90% crossing. A pass whose own edges call for a
        train a third finer, or wider by a quarter edge, runs once more with it, at most four
        passes in all. The first pass, which only finds the edges, has a quarter of the time
@@ -297,6 +299,23 @@ Findings while building
        found, and one past the maximum there joins the bisection, which runs again.
      - ``characterize::tests::the_largest_load_holds_for_the_worst_case_in_either_order`` and
        ``a_case_past_the_maximum_at_the_found_load_joins_the_bisection``.
+   * - R32
+     - The spec row ``files`` as a bench that signoff runs once per corner gives one item for the
+       whole row, so the 1.0 V corner, which has no library, could only be listed as
+       ``uptic:spec:files``, and that row would hide a failure at the two built corners. A bench
+       that prints the same figures at every corner is refused unless it says that no corner
+       bears on it.
+     - minor
+     - The bench maps with the Liberty files of the corners it is given on its command line, and
+       says ``no_corners``. The 1.0 V corner stays open on its liberty row, and joins the
+       command when it has a library.
+     - ``signoff run signoff/uptic.toml``, spec row ``files``; ``tests/mapping.rs``.
+   * - R33
+     - Yosys's ``abc`` hung on this machine when TMPDIR was 37 characters long and TERM was unset.
+     - minor
+     - The bench runs Yosys with TMPDIR unset and under a time-out of 300 s, which fails the
+       bench.
+     - No test: the hang was seen while the bench was written and is not reproduced by any test.
 
 Cases of the second review of the plan
 --------------------------------------

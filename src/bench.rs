@@ -169,22 +169,26 @@ impl<'a> Bench<'a> {
     ///
     /// The step limit of the slower edge leaves too few time points on an output edge that is
     /// much faster than a slow input ramp, and on the inner stages that switch before it. The
-    /// second pass therefore puts breakpoints from the input's 20% of swing to the output edges,
-    /// and across the output edges from two edges before their 20% crossings to half an edge
-    /// after their 80% crossings, an edge here being the 20% to 80% time over 0.6. The two edges
-    /// before hold the inner stage that drives the output: with half an edge, a2bb2o_2's X rising
-    /// under a 4.5 ns input at 1.2 V moved by 3% when the step limit was halved. The spacing
-    /// across the edges is a 40th of 1.6 times the shortest edge, at 40 time points per edge.
-    /// Where two outputs switch apart, as fa_1's COUT falls some 400 ps before SUM rises under a
-    /// slow input at 1.2 V, the train spans the gap. The pass stops one and a half 10% to 90%
-    /// edges after the last 90% crossing, because nothing after it is measured and the settling
-    /// time of the first pass is most of its length.
+    /// second pass therefore puts breakpoints from the input's 20% of swing to the measured
+    /// output's edge, and across that edge from two edges before its 20% crossing to half an
+    /// edge after its 80% crossing, an edge here being the 20% to 80% time over 0.6. The two
+    /// edges before hold the inner stage that drives the output: with half an edge, a2bb2o_2's X
+    /// rising under a 4.5 ns input at 1.2 V moved by 3% when the step limit was halved. The
+    /// spacing is a 40th of 1.6 edges, at 40 time points per edge. Other outputs are left out,
+    /// because a train across two outputs that switch apart at the spacing of the shorter edge
+    /// took up to 13,000 time points in one run. A run with no measured output takes every
+    /// output, with at most four times as many breakpoints as one edge. The pass stops one and a half 10% to 90% edges after the last 90% crossing,
+    /// because nothing after it is measured and the settling time of the first pass is most of
+    /// its length.
     pub fn breakpoints(&self, first: &Observation, stimulus: &Stimulus, stop: f64) -> Result<Breakpoints> {
         let mut edge_start = f64::INFINITY;
         let mut edge_end = f64::NEG_INFINITY;
         let mut end = f64::NEG_INFINITY;
         let mut shortest = f64::INFINITY;
         for (position, output) in self.cell.outputs.iter().enumerate() {
+            if stimulus.output.as_ref().is_some_and(|measured| measured != output) {
+                continue;
+            }
             let trace = Trace::from_reading(&first.readings[1 + position], &self.levels_pct, output)?;
             let Some(direction) = trace.last_edge(50.0)? else { continue };
             let (Ok(outer_first), Ok(outer_last)) = (trace.last(10.0, direction), trace.last(90.0, direction)) else {
@@ -222,7 +226,8 @@ impl<'a> Bench<'a> {
             edge: Train::across(
                 edge_start,
                 edge_end,
-                stimulus.points_per_edge * (edge_end - edge_start) / (1.6 * shortest),
+                (stimulus.points_per_edge * (edge_end - edge_start) / (1.6 * shortest))
+                    .min(4.0 * stimulus.points_per_edge),
             ),
             end: end.min(stop),
         })
