@@ -107,8 +107,9 @@ Both libraries of the three runs have the same SHA-256.
 Speed reference and tables
 --------------------------
 
-From ``characterize.md`` of each corner, written by ``make libs`` in a CI run on a clean clone of
-commit 1f9c7e8 under ``taskset -c 0,1 bash .ci/run``.
+From ``characterize.md`` of each corner, written by ``taskset -c 2,3 make libs`` with two
+workers in a clean clone of commit f59e0b0, from an empty ``build/``. Other jobs ran on other
+cores of the machine meanwhile. The tables of this run are those of the committed sample.
 
 .. list-table::
    :header-rows: 1
@@ -118,13 +119,15 @@ commit 1f9c7e8 under ``taskset -c 0,1 bash .ci/run``.
      - maximum transition (ns)
      - first transition (ps)
    * - tt_025C_1v80
-     - 79.33
+     - 79.34
      - 1.5000
      - 4.47
    * - tt_025C_1v20
-     - 242.26
-     - 4.5805
+     - 242.33
+     - 4.5816
      - 9.41
+
+Every cell was written at both corners; no arc missed at 16 points an axis.
 
 .. list-table::
    :header-rows: 1
@@ -132,50 +135,176 @@ commit 1f9c7e8 under ``taskset -c 0,1 bash .ci/run``.
    * - corner
      - cell
      - max_capacitance (fF)
-     - rise table
-     - fall table
+     - tables
+     - sizes
      - runs simulated
      - time points
+     - simulation (s)
+     - wall (s)
    * - tt_025C_1v80
      - inv_1
      - 140.34
-     - 11x12
-     - 14x15
-     - 1704
-     - 555,220
+     - 2
+     - 11x12 to 14x16
+     - 1,717
+     - 410,299
+     - 15.6
+     - 23.5
    * - tt_025C_1v80
      - buf_8
      - 1122.74
-     - 11x8
-     - 9x9
-     - 942
-     - 352,952
+     - 2
+     - 9x9 to 11x8
+     - 897
+     - 275,745
+     - 57.6
+     - 66.7
+   * - tt_025C_1v80
+     - nand2_1
+     - 138.08
+     - 4
+     - 11x11 to 12x15
+     - 2,786
+     - 651,578
+     - 35.3
+     - 42.0
+   * - tt_025C_1v80
+     - mux2i_1
+     - 68.67
+     - 8
+     - 7x7 to 12x10
+     - 5,182
+     - 1,178,865
+     - 136.9
+     - 145.8
+   * - tt_025C_1v80
+     - a2bb2o_2
+     - 282.21
+     - 8
+     - 7x7 to 9x7
+     - 5,820
+     - 1,822,278
+     - 306.6
+     - 316.6
+   * - tt_025C_1v80
+     - o311ai_1
+     - 44.29
+     - 10
+     - 7x7 to 12x7
+     - 13,876
+     - 3,242,593
+     - 393.5
+     - 403.8
+   * - tt_025C_1v80
+     - fa_1
+     - 140.34
+     - 18
+     - 7x7 to 9x8
+     - 9,335
+     - 2,897,133
+     - 867.8
+     - 878.7
    * - tt_025C_1v20
      - inv_1
      - 127.31
-     - 13x10
-     - 12x12
-     - 1420
-     - 460,856
+     - 2
+     - 13x10 to 13x12
+     - 1,423
+     - 366,676
+     - 14.8
+     - 23.5
    * - tt_025C_1v20
      - buf_8
      - 1018.47
-     - 8x7
-     - 9x7
-     - 640
-     - 248,459
+     - 2
+     - 8x7 to 9x7
+     - 598
+     - 184,206
+     - 42.4
+     - 50.1
+   * - tt_025C_1v20
+     - nand2_1
+     - 125.26
+     - 4
+     - 11x9 to 12x11
+     - 2,405
+     - 595,624
+     - 34.1
+     - 41.4
+   * - tt_025C_1v20
+     - mux2i_1
+     - 54.70
+     - 8
+     - 7x7 to 11x8
+     - 4,760
+     - 1,184,245
+     - 127.9
+     - 135.9
+   * - tt_025C_1v20
+     - a2bb2o_2
+     - 251.87
+     - 8
+     - 7x7 to 8x7
+     - 5,399
+     - 1,774,336
+     - 293.4
+     - 306.7
+   * - tt_025C_1v20
+     - o311ai_1
+     - 33.60
+     - 10
+     - 8x7 to 13x8
+     - 14,831
+     - 3,918,345
+     - 476.4
+     - 487.3
+   * - tt_025C_1v20
+     - fa_1
+     - 125.26
+     - 18
+     - 7x7 to 9x8
+     - 8,863
+     - 2,903,630
+     - 870.2
+     - 881.9
 
-A table size is transitions by loads. Runs simulated are those of the cell's own job: both
-passes of every point, the estimates, bisection, refinement checks and capacitance runs. The
-speed reference simulated 46 runs at each corner, counted in its own rows of ``characterize.md``.
-A run took 37.6 ms on average at 1.8 V and 40.1 ms at 1.2 V, timed in the characteriser around
-each point sent to a worker (simulation seconds over runs in the same reports). inv_1's runs took
-12.4 and 16.3 ms and buf_8's 83 and 93 ms. Loading the circuit took 6.7 to 9.5 s a worker.
+A table size is transitions by loads, and ``sizes`` gives the smallest and largest of the
+cell's tables. Runs simulated are those of the cell's own job: every pass of every point, the
+estimates, bisection, refinement checks and capacitance runs. The speed reference simulated 48
+runs at each corner, counted in its own rows of ``characterize.md``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - runs simulated, with the corner's speed reference
+     - time points
+     - simulation (s)
+     - cell jobs' wall over two workers (min)
+   * - tt_025C_1v80
+     - 39,661
+     - 10,491,552
+     - 1,813.7
+     - 15.6
+   * - tt_025C_1v20
+     - 38,327
+     - 10,940,632
+     - 1,859.9
+     - 16.1
+
+Both corners ran together in one ``make libs`` of 33 min 36 s, with the build of ``uptic``. The
+time per corner is the sum of its cell jobs' wall time over the two workers; no corner was run
+alone. A run took 45.7 ms at 1.8 V and 48.5 ms at 1.2 V on average, from 9 ms for inv_1 to 98
+ms for fa_1. Against a run of the same seven cells with two workers before the changes of design
+review R30 and R31 (commit 406f5d2 with the fixes of R28 and R29 in the working tree),
+simulation time fell from 5,383 s to 3,674 s for both corners together, and fa_1's runs from
+10,400 to 9,335 at 1.8 V.
 
 Signoff
 -------
 
-From the same CI run, ``signoff run signoff/uptic.toml``:
+``signoff run signoff/uptic.toml`` on the libraries and Verilog models of that run, in the
+working tree of commit f59e0b0 with the committed sample rebuilt from them:
 
 .. list-table::
    :header-rows: 1
@@ -183,14 +312,36 @@ From the same CI run, ``signoff run signoff/uptic.toml``:
    * - item
      - result
    * - kit median at tt_025C_1v80, plain netlists
-     - 14.45% of 934 entries (at most 25%); buf_8 is furthest, at 16%
-   * - arcs, both cells at both corners
-     - 36 of 36 items pass (grid point, between point, capacitance)
+     - 11.61% of 6,790 entries (at most 25%)
+   * - arcs, seven cells at both corners
+     - 454 of 454 items pass (grid point, between point, capacitance)
+   * - worst arc error against signoff's ngspice at tt_025C_1v80
+     - o311ai_1 B1 to Y falling delay at 81.87 ps and 20.98 fF: 229.6 ps against 171.1 to
+       219.9 ps over signoff's side states, +4.40% (0.88 of 5%)
+   * - worst arc error against signoff's ngspice at tt_025C_1v20
+     - fa_1 B to SUM (negative_unate) rising delay at 26.38 ps and 7.914 fF: 1408 ps against
+       1254 to 1368 ps, +2.89% (0.58 of 5%)
+   * - logic
+     - 32 of 32 items pass with the Verilog models
+   * - spec row ``files``
+     - 0 Yosys errors, unmapped cells and Icarus mismatches over 32,768 vectors at both corners
    * - planted fault ``threshold_attribute``
-     - caught by 7 of 36 arcs items, the first buf_8's rising delay at 1.8 V (+361.2% at a
-       1035 ps slew); the copy simulated 0 points and took 4,810 from the cache; 29 s
+     - caught by a2bb2o_2's A1_N to X falling delay at 1.8 V (+17.7%); the copy simulated 0
+       points and took 78,004 from the cache; 62 s
+   * - rebuilt
+     - the sample and the seven Verilog models equal the fresh build
    * - liberty
-     - open only on the six cells and the 1.0 V corner listed in ``signoff/pending``
+     - open only on ebufn_2, listed in ``signoff/pending``
+
+Both worst items lie above the slowest side state that signoff simulated. For o311ai_1 at that
+point, ``uptic point`` gives 227.3 ps with A1 alone high, 217.6 ps with A2 alone high and 169.0
+ps with all three high (run on the libraries of the run before R30). Signoff's range ends near
+the second, so it did not run the state with A1 alone high, which our table holds. Both items
+pass.
+
+``uptic report`` draws the errors of every arc class against signoff's ngspice and against the
+kit's tables from that signoff run into ``reports/arcs.md``, with an SVG per corner. Against
+ngspice, the medians of the classes lie between -0.38% and -0.02%.
 
 Second simulations
 ------------------
@@ -244,92 +395,67 @@ session's count of accepted time points over a point differs from the worker's, 
 missing, repeated or garbled ``rusage`` line. ngspice 45 prints nothing for ``rusage
 totanalysis``, so we ask for ``time``, whose line is ``Total analysis time (seconds)``.
 
-We ran it twice at tt_025C_1v20 on inv_1, buf_8 and fa_1 in turn, in the working tree after
-``cargo build --release --locked``, with one core for uptic, its worker and every fresh ngspice::
+We ran it at tt_025C_1v20 on inv_1, buf_8 and fa_1 in turn, at commit f59e0b0 after
+``cargo build --release --locked``, with one core for uptic, its worker and every fresh
+ngspice::
 
-    taskset -c 6 target/release/uptic benchmark --corner tt_025C_1v20 --cell sky130_fd_sc_hd__inv_1 --points 36
+    taskset -c 0 target/release/uptic benchmark --corner tt_025C_1v20 --cell sky130_fd_sc_hd__inv_1 --points 36
 
-and the same with ``--cell sky130_fd_sc_hd__buf_8`` and ``--cell sky130_fd_sc_hd__fa_1``.
-The first run was at commit 1d2268f and the second at a3c6aa0, which only adds the range of each
-figure to the printed text. All 216 points agreed between the session and their fresh process.
+and the same with ``--cell sky130_fd_sc_hd__buf_8`` and ``--cell sky130_fd_sc_hd__fa_1``. All
+108 points agreed between the session and their fresh process.
 
 .. list-table::
    :header-rows: 1
 
-   * - commit
-     - cell and arc
+   * - cell and arc
      - session (ms/point)
      - fresh process (ms/point)
      - analysis (ms/point)
      - fresh/session
      - session/analysis
+     - time points per point
      - worker load (s)
-   * - 1d2268f
-     - inv_1, A to Y
-     - 12.20
-     - 8,264.2
-     - 11.59
-     - 678
-     - 1.05
-     - 6.74
-   * - 1d2268f
-     - buf_8, A to X
-     - 84.85
-     - 7,413.3
-     - 84.12
-     - 87
+   * - inv_1, A to Y
+     - 8.60
+     - 7,650.5
+     - 8.09
+     - 890
+     - 1.06
+     - 244
+     - 7.31
+   * - buf_8, A to X
+     - 84.88
+     - 7,326.4
+     - 84.04
+     - 86
      - 1.01
-     - 8.57
-   * - 1d2268f
-     - fa_1, A to COUT
-     - 162.89
-     - 7,711.9
-     - 161.90
-     - 47
+     - 319
+     - 7.68
+   * - fa_1, A to COUT
+     - 97.90
+     - 7,750.6
+     - 97.00
+     - 79
      - 1.01
-     - 6.82
-   * - a3c6aa0
-     - inv_1, A to Y
-     - 10.27
-     - 7,116.6
-     - 9.77
-     - 693
-     - 1.05
-     - 7.44
-   * - a3c6aa0
-     - buf_8, A to X
-     - 105.58
-     - 8,971.0
-     - 104.71
-     - 85
-     - 1.01
-     - 10.78
-   * - a3c6aa0
-     - fa_1, A to COUT
-     - 188.86
-     - 7,686.6
-     - 187.78
-     - 41
-     - 1.01
-     - 9.22
+     - 324
+     - 7.39
 
-inv_1 and buf_8 have one side state, so their 36 points are every point of the benchmark's
-stimuli. fa_1's arc has two, and its 36 points cover the 10 ps transition at all three loads, the
-100 ps transition at 1 fF, and the rising output at 100 ps and 10 fF.
+inv_1 and buf_8 have one side state, so their 36 points are every pass of the benchmark's
+stimuli at the first transitions and loads. fa_1's arc has two side states, so its 36 points
+reach fewer of the stimuli.
 
-- A fresh process took 5.4 to 10.4 s a point in the second run, about as long as a worker
-  takes to load the circuit, so nearly all of it is the models. One session per worker makes a point 41 to 693
+- A fresh process took 6.1 to 10.1 s a point, about as long as a worker takes to load the
+  circuit, so nearly all of it is the models. One session per worker makes a point 79 to 890
   times cheaper.
-- The session adds 5% to ngspice's analysis time for inv_1 and 1% for buf_8 and fa_1, 0.5 to
-  1.1 ms a point, for the ``alter`` commands, the vectors read from memory, the crossings and the
+- The session adds 6% to ngspice's analysis time for inv_1 and 1% for buf_8 and fa_1, 0.5 to
+  0.9 ms a point, for the ``alter`` commands, the vectors read from memory, the crossings and the
   reply. A faster characteriser has to come from fewer or cheaper analyses, not from the engine
   around them.
-- fa_1's points took about twice as long as buf_8's. These points are not the characteriser's mix,
-  so they do not replace the timing of whole tables of fa_1, a2bb2o_2 and o311ai_1 that the
-  design's budgets ask for.
-- Other jobs ran on the machine's other cores. Between the two runs the time of a point moved
-  by up to 24% (buf_8 in the session), the worker's load by up to 35% (fa_1), fresh/session by
-  up to 13% (fa_1) and session/analysis not at all.
+- These points are not the characteriser's mix, so the benchmark does not replace the timing of
+  whole cells in the tables below.
+- Other jobs ran on the machine's other cores during the run. Two earlier runs of the same
+  command, before the benchmark was merged, differed by up to 24% in a point's time and not at
+  all in session/analysis.
 
 CI time
 -------

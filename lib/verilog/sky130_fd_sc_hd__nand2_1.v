@@ -10,8 +10,8 @@ module sky130_fd_sc_hd__nand2_1 (Y, A, B);
     assign Y = ~A | ~B;
 
     specify
-        (A -=> Y) = (0.4889, 0.3620);
-        (B -=> Y) = (0.6663, 0.4166);
+        (A -=> Y) = (0.4890, 0.3620);
+        (B -=> Y) = (0.6666, 0.4166);
     endspecify
 endmodule
 `endcelldefine
