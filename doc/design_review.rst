@@ -258,7 +258,8 @@ Findings while building
        within 10% of a rail.
      - ``logic::tests::classify_levels_and_limits`` (a pulled 1.02 V with a free 1.199 V is high);
        ``truth_tables_and_side_states_follow_each_cells_documented_function`` (all five new
-       cells at 1.2 V against their functions written out by hand).
+       cells at 1.2 V against the kit's documented functions, written in the test as Boolean
+       expressions, and the count of side states of every arc).
    * - R29
      - fa_1's A to SUM at 1.2 V, input falling in 20 ps into 0.5 fF, with CIN high: SUM never rose
        through 80% inside the stop time. The window came from the estimate of the arc's first

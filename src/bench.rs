@@ -177,9 +177,9 @@ impl<'a> Bench<'a> {
     /// spacing is a 40th of 1.6 edges, at 40 time points per edge. Other outputs are left out,
     /// because a train across two outputs that switch apart at the spacing of the shorter edge
     /// took up to 13,000 time points in one run. A run with no measured output takes every
-    /// output, with at most four times as many breakpoints as one edge. The pass stops one and a half 10% to 90% edges after the last 90% crossing,
-    /// because nothing after it is measured and the settling time of the first pass is most of
-    /// its length.
+    /// output, with at most four times as many breakpoints as one edge. The pass stops one and a
+    /// half 10% to 90% edges after the last 90% crossing, because nothing after it is measured
+    /// and the settling time of the first pass is most of its length.
     pub fn breakpoints(&self, first: &Observation, stimulus: &Stimulus, stop: f64) -> Result<Breakpoints> {
         let mut edge_start = f64::INFINITY;
         let mut edge_end = f64::NEG_INFINITY;
@@ -288,14 +288,15 @@ impl Train {
 pub struct Breakpoints {
     pub lead: Train,
     pub edge: Train,
-    /// Where a second pass that measures no charge may stop: one edge after the edge train.
+    /// Where a later pass that measures no charge may stop: one and a half 10% to 90% edges
+    /// after the last 90% crossing.
     pub end: f64,
 }
 
 impl Breakpoints {
-    /// Whether a pass run with these breakpoints needs no other: its edge train holds the 20% to
-    /// 80% part of the edges that the pass itself measured, with a quarter of an edge to spare
-    /// either side, and is at most half as coarse again as the train those edges call for.
+    /// Whether a pass run with these breakpoints needs no other: its edge train spans the train
+    /// that the pass's own edges call for, less a quarter edge at either end, and is at most
+    /// half as coarse again.
     pub fn settled(&self, measured: &Breakpoints) -> bool {
         if measured.edge.is_off() {
             return true;

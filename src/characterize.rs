@@ -164,7 +164,7 @@ impl<'a, 'b> Characterizer<'a, 'b> {
         TruthTable::new(cell.inputs.clone(), cell.outputs.clone(), rows)
     }
 
-    /// Stimulus of one side state of an arc, with its window from the arc's estimate.
+    /// Stimulus of one side state of an arc, with its window from that state's estimate.
     pub fn stimulus_at(
         &mut self,
         arc: &Arc,
