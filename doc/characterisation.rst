@@ -346,8 +346,8 @@ ngspice, the medians of the classes lie between -0.38% and -0.02%.
 Second simulations
 ------------------
 
-From ``cargo test --release --test engine -- --nocapture`` in the working tree, each a figure
-that signoff does not simulate again:
+From ``cargo test --release --locked --test engine -- --nocapture`` at commit ad5b6a5, each a
+figure that signoff does not simulate again:
 
 .. list-table::
    :header-rows: 1
@@ -356,15 +356,23 @@ that signoff does not simulate again:
      - ours
      - second simulation
    * - inv_1 FO4 delay at 1.2 V
-     - 242.26 ps
+     - 242.33 ps
      - 261.69 ps, stage three of a chain in which every stage drives four inputs (7.4% apart,
        bound 10%)
    * - inv_1 max_capacitance at 1.2 V with a 1 ns maximum
      - 27.202 fF
      - batch ngspice: 990.7 ps at that load and 1029.5 ps at 4% more
-   * - halving the step limit, inv_1 and buf_8 at 1.2 V, ends of both axes
+   * - halving the step limit, eight arcs of six cells at 1.2 V, ends of both axes
      - 
-     - largest change 0.36 of 0.5% or 0.1 ps (buf_8, falling delay, 10 ps into 1 pF)
+     - largest change 0.47 of 0.5% or 0.1 ps (mux2i_1 S to Y, rising delay, 10 ps into 0.5 fF);
+       no case past the bound
+   * - truth tables of nand2_1, mux2i_1, a2bb2o_2, o311ai_1 and fa_1 at 1.2 V
+     - every row and every arc's count of side states
+     - the kit's documented functions, written in the test
+   * - Yosys mapping and Icarus against the RTL (``tests/mapping.rs``)
+     - 0 mismatches over 32,768 vectors with the sample
+     - a model with one operator changed gives mismatches; a Liberty without inv_1 and nand2_1
+       gives a Yosys error
 
 Engine benchmark
 ----------------
@@ -484,8 +492,16 @@ Whole ``.ci/run`` runs on clean clones, restricted to two cores with ``taskset -
      - 35
      - 29
      - 9 min 24 s
+   * - ad5b6a5, seven cells
+     - 456
+     - 2,194
+     - 128
+     - 95
+     - 46 min 18 s
 
-The faults check now builds the patched copy (20 s) and measures it from the cache. The tests
-added for reruns and for fresh workers take most of the 137 s more in build and tests. An earlier
-run on commit 003333f took 6 min 11 s on another machine. The plan's budget is 35 min on two
-cores.
+The faults check builds the patched copy and measures it from the cache; at ad5b6a5 the copy
+simulated 0 points and took 78,004 from the cache. An earlier run on commit 003333f took 6 min
+11 s on another machine. The plan's target is 35 min on two cores and its limit 60 min. The seven
+cells' libraries alone take 36.6 min of the run, so the target is missed; ``signoff/pending``
+lists it as ``budget:ci-time``. The libraries this CI run wrote equal those of the run in the
+tables above, byte for byte at both corners.
