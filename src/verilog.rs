@@ -6,7 +6,8 @@ use crate::liberty::table::Table;
 use crate::model::{CellModel, Direction, Sense, TimingModel, TimingType};
 
 /// Verilog model of one cell: its function as continuous assignments and one specify path per
-/// timing group, or a posedge and a negedge path where an input has both senses.
+/// timing group, or a posedge and a negedge path where an input has both senses. The enable and
+/// disable groups of a three-state output's enable pin make one path with six delays.
 ///
 /// Each path delay is its table's entry at the middle index of both axes (the lower middle
 /// of an even count), in nanoseconds. `source` names the corner whose tables gave them.
@@ -56,9 +57,9 @@ pub fn write(cell: &CellModel, source: &str, command: &str) -> Result<String> {
     for pin in &outputs {
         let mut related: Vec<&str> = Vec::new();
         for timing in &pin.timing {
-            if timing.timing_type != TimingType::Combinational {
+            if timing.timing_type != TimingType::Combinational && pin.three_state.is_none() {
                 fail!(
-                    "{} of {} has a {} group, which the Verilog writer does not take yet",
+                    "{} of {} has a {} group but no three_state condition",
                     pin.name,
                     cell.name,
                     timing.timing_type.liberty()
@@ -70,10 +71,25 @@ pub fn write(cell: &CellModel, source: &str, command: &str) -> Result<String> {
         }
         for input in related {
             let groups: Vec<&TimingModel> = pin.timing.iter().filter(|timing| timing.related_pin == input).collect();
-            let positive = groups.iter().find(|timing| timing.sense == Sense::PositiveUnate);
-            let negative = groups.iter().find(|timing| timing.sense == Sense::NegativeUnate);
             let output = &pin.name;
             let place = || format!("{} of {}, from {input}", output, cell.name);
+            let of_type = |kind: TimingType| -> Vec<&TimingModel> {
+                groups.iter().copied().filter(|timing| timing.timing_type == kind).collect()
+            };
+            let combinational = of_type(TimingType::Combinational);
+            let enable = of_type(TimingType::ThreeStateEnable);
+            let disable = of_type(TimingType::ThreeStateDisable);
+            if combinational.is_empty() {
+                let line = three_state_path(&enable, &disable, &place)?;
+                let _ = writeln!(text, "        ({input} => {output}) = ({line});");
+                continue;
+            }
+            if !enable.is_empty() || !disable.is_empty() {
+                fail!("{} has both combinational and three-state groups", place());
+            }
+
+            let positive = combinational.iter().find(|timing| timing.sense == Sense::PositiveUnate);
+            let negative = combinational.iter().find(|timing| timing.sense == Sense::NegativeUnate);
             match (positive, negative) {
                 (Some(group), None) => {
                     let (rise, fall) = (delay(&group.cell_rise, &place)?, delay(&group.cell_fall, &place)?);
@@ -99,7 +115,7 @@ pub fn write(cell: &CellModel, source: &str, command: &str) -> Result<String> {
                         falling.0, falling.1
                     );
                 }
-                (None, None) => unreachable!("every related pin has a group"),
+                (None, None) => unreachable!("every combinational group has a sense"),
             }
         }
     }
@@ -107,6 +123,28 @@ pub fn write(cell: &CellModel, source: &str, command: &str) -> Result<String> {
     let _ = writeln!(text, "endmodule");
     let _ = writeln!(text, "`endcelldefine");
     Ok(text)
+}
+
+/// The six delays `t01, t10, t0z, tz1, t1z, tz0` of the path from the enable pin, from its one
+/// `three_state_enable` and its one `three_state_disable` group.
+fn three_state_path(enable: &[&TimingModel], disable: &[&TimingModel], place: &impl Fn() -> String) -> Result<String> {
+    let (enable, disable) = match (enable, disable) {
+        ([enable], [disable]) => (enable, disable),
+        _ => fail!(
+            "{} has {} three_state_enable and {} three_state_disable groups, not one of each",
+            place(),
+            enable.len(),
+            disable.len()
+        ),
+    };
+    let to_one = delay(&enable.cell_rise, place)?;
+    let to_zero = delay(&enable.cell_fall, place)?;
+    let from_zero = delay(&disable.cell_rise, place)?;
+    let from_one = delay(&disable.cell_fall, place)?;
+
+    // TE_B alone never moves Z between the rails, so t01 and t10 serve no real edge. They repeat
+    // the enable delays, the ones that end on a rail, rather than leave a zero.
+    Ok(format!("{to_one}, {to_zero}, {from_zero}, {to_one}, {from_one}, {to_zero}"))
 }
 
 /// The entry at the middle index of both axes, in nanoseconds with picosecond resolution.
@@ -205,6 +243,21 @@ mod tests {
         CellModel { name: "sky130_fd_sc_hd__mux2i_1".to_string(), area: 10.0, pg_pins: Vec::new(), pins }
     }
 
+    fn ebufn() -> CellModel {
+        let mut output = pin("Z", Direction::Output);
+        output.function = Some("A".to_string());
+        output.three_state = Some("TE_B".to_string());
+        let mut enable = group("TE_B", Sense::NegativeUnate, 0.3, 0.4);
+        enable.timing_type = TimingType::ThreeStateEnable;
+        let mut disable = group("TE_B", Sense::PositiveUnate, 0.5, 0.6);
+        disable.timing_type = TimingType::ThreeStateDisable;
+        disable.rise_transition = Some(Table::scalar(0.0));
+        disable.fall_transition = Some(Table::scalar(0.0));
+        output.timing = vec![group("A", Sense::PositiveUnate, 0.1, 0.2), enable, disable];
+        let pins = vec![pin("A", Direction::Input), pin("TE_B", Direction::Input), output];
+        CellModel { name: "sky130_fd_sc_hd__ebufn_2".to_string(), area: 10.0, pg_pins: Vec::new(), pins }
+    }
+
     #[test]
     fn paths_take_the_middle_entries() {
         let text = write(&mux(), "tt_025C_1v20", "uptic characterize").unwrap();
@@ -245,5 +298,134 @@ mod tests {
         let mut cell = mux();
         cell.pins[3].timing[0].cell_fall = None;
         assert!(write(&cell, "tt_025C_1v20", "uptic characterize").unwrap_err().0.contains("no delay table"));
+    }
+
+    // THREE-STATE OUTPUTS
+
+    #[test]
+    fn enable_and_disable_groups_make_one_six_delay_path() {
+        let text = write(&ebufn(), "tt_025C_1v20", "uptic characterize").unwrap();
+        assert!(text.contains("assign Z = (TE_B) ? 1'bz : (A);"), "{text}");
+        assert!(text.contains("(A +=> Z) = (0.1110, 0.2110);"), "{text}");
+        // t01, t10, t0z, tz1, t1z, tz0
+        assert!(text.contains("(TE_B => Z) = (0.3110, 0.4110, 0.5110, 0.3110, 0.6110, 0.4110);"), "{text}");
+        assert_eq!(text.matches("TE_B =>").count(), 1, "{text}");
+    }
+
+    #[test]
+    fn an_enable_group_without_its_disable_group_fails() {
+        let mut cell = ebufn();
+        cell.pins[2].timing.remove(2);
+        let message = write(&cell, "tt_025C_1v20", "uptic characterize").unwrap_err().0;
+        assert!(message.contains("1 three_state_enable and 0 three_state_disable"), "{message}");
+    }
+
+    #[test]
+    fn a_disable_group_without_its_enable_group_fails() {
+        let mut cell = ebufn();
+        cell.pins[2].timing.remove(1);
+        let message = write(&cell, "tt_025C_1v20", "uptic characterize").unwrap_err().0;
+        assert!(message.contains("0 three_state_enable and 1 three_state_disable"), "{message}");
+    }
+
+    #[test]
+    fn a_second_enable_group_fails() {
+        let mut cell = ebufn();
+        let extra = cell.pins[2].timing[1].clone();
+        cell.pins[2].timing.push(extra);
+        let message = write(&cell, "tt_025C_1v20", "uptic characterize").unwrap_err().0;
+        assert!(message.contains("2 three_state_enable and 1 three_state_disable"), "{message}");
+    }
+
+    #[test]
+    fn a_negative_middle_disable_delay_fails_and_zero_passes() {
+        let mut cell = ebufn();
+        let disable = cell.pins[2].timing[2].cell_fall.as_mut().unwrap();
+        // Negative entries away from the middle, as at slow inputs, are not written.
+        disable.values[2][3] = -0.05;
+        disable.values[1][1] = 0.0;
+        let text = write(&cell, "tt_025C_1v20", "uptic characterize").unwrap();
+        assert!(text.contains("(TE_B => Z) = (0.3110, 0.4110, 0.5110, 0.3110, 0.0000, 0.4110);"), "{text}");
+
+        cell.pins[2].timing[2].cell_fall.as_mut().unwrap().values[1][1] = -0.0001;
+        let message = write(&cell, "tt_025C_1v20", "uptic characterize").unwrap_err().0;
+        assert!(
+            message.contains("Z of sky130_fd_sc_hd__ebufn_2, from TE_B has a middle delay of -0.0001"),
+            "{message}"
+        );
+    }
+
+    #[test]
+    fn a_three_state_group_on_an_output_without_a_condition_fails() {
+        let mut cell = ebufn();
+        cell.pins[2].three_state = None;
+        let message = write(&cell, "tt_025C_1v20", "uptic characterize").unwrap_err().0;
+        assert!(message.contains("no three_state condition"), "{message}");
+    }
+
+    #[test]
+    fn combinational_and_three_state_groups_from_one_pin_fail() {
+        let mut cell = ebufn();
+        cell.pins[2].timing[0].related_pin = "TE_B".to_string();
+        let message = write(&cell, "tt_025C_1v20", "uptic characterize").unwrap_err().0;
+        assert!(message.contains("both combinational and three-state groups"), "{message}");
+    }
+
+    /// Runs `program` in `folder`; a missing program or a failed run fails the test.
+    fn run(program: &str, arguments: &[&str], folder: &std::path::Path) -> String {
+        let output = std::process::Command::new(program)
+            .args(arguments)
+            .current_dir(folder)
+            .output()
+            .unwrap_or_else(|error| panic!("cannot run {program}: {error}"));
+        let printed = format!("{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr));
+        assert!(output.status.success(), "{program} failed:\n{printed}");
+        printed
+    }
+
+    #[test]
+    fn icarus_takes_the_six_delays_for_the_four_z_transitions() {
+        let testbench = "`timescale 1ns / 1ps\n\
+                         module testbench;\n\
+                         \x20   reg A, TE_B;\n\
+                         \x20   wire Z;\n\
+                         \x20   sky130_fd_sc_hd__ebufn_2 buffer (.Z(Z), .A(A), .TE_B(TE_B));\n\
+                         \x20   always @(Z) if ($realtime > 5) $display(\"Z %b at %.3f\", Z, $realtime);\n\
+                         \x20   initial begin\n\
+                         \x20       A = 1; TE_B = 1;\n\
+                         \x20       #10 TE_B = 0;\n\
+                         \x20       #10 TE_B = 1;\n\
+                         \x20       #10 A = 0;\n\
+                         \x20       #10 TE_B = 0;\n\
+                         \x20       #10 TE_B = 1;\n\
+                         \x20       #10 TE_B = 0;\n\
+                         \x20       #10 A = 1;\n\
+                         \x20       #10 A = 0;\n\
+                         \x20       #10 $finish;\n\
+                         \x20   end\n\
+                         endmodule\n";
+        let folder = std::env::temp_dir().join(format!("uptic-verilog-icarus-{}", std::process::id()));
+        std::fs::create_dir_all(&folder).unwrap();
+        std::fs::write(folder.join("cell.v"), write(&ebufn(), "tt_025C_1v20", "uptic characterize").unwrap()).unwrap();
+        std::fs::write(folder.join("testbench.v"), testbench).unwrap();
+
+        let compiled =
+            run("iverilog", &["-gspecify", "-o", "simulation", "-s", "testbench", "cell.v", "testbench.v"], &folder);
+        let printed = run("vvp", &["-n", "simulation"], &folder);
+        std::fs::remove_dir_all(&folder).unwrap();
+        assert!(!compiled.to_lowercase().contains("warning"), "{compiled}");
+
+        // The A change at 30 ns comes while Z floats and gives no event.
+        let events: Vec<&str> = printed.lines().filter(|line| line.starts_with("Z ")).collect();
+        let expected = [
+            "Z 1 at 10.311", // tz1
+            "Z z at 20.611", // t1z
+            "Z 0 at 40.411", // tz0
+            "Z z at 50.511", // t0z
+            "Z 0 at 60.411",
+            "Z 1 at 70.111", // A rise
+            "Z 0 at 80.211", // A fall
+        ];
+        assert_eq!(events, expected, "{printed}");
     }
 }
