@@ -15,7 +15,7 @@ xdut {ports} {cell}
 {inputs}
 
 * OUTPUTS
-{outputs}
+{outputs}{holds}
 
 * BREAKPOINTS
 * Pulse trains on nodes of their own; their corners put time points where the second pass needs them.

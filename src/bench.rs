@@ -2,6 +2,7 @@ use std::collections::BTreeMap;
 
 use crate::config::Corner;
 use crate::error::Result;
+use crate::fail;
 use crate::kit::{Cell, Kit};
 use crate::measure::{Trace, FIXED};
 use crate::model::Edge;
@@ -17,6 +18,22 @@ pub const PULL_OFF: f64 = 1e15;
 pub const PULL_ON: f64 = 1e5;
 /// The slower edge of a transient holds at least this many time points.
 pub const POINTS_PER_EDGE: f64 = 40.0;
+/// Resistance of the pull where it holds an output at its source's voltage: in disable runs,
+/// whose current it reads, and in capacitance runs of an output, which it charges.
+pub const PROBE_RESISTANCE: f64 = 1e-3;
+/// Conductance of the hold that starts a three-state output at a rail, and the times over which
+/// it is released, well before the input ramp starts.
+pub const HOLD_CONDUCTANCE: f64 = 1e-2;
+pub const HOLD_RELEASE: (f64, f64) = (10e-12, 20e-12);
+/// A held output must lie within this share of the supply of its rail when the input ramp starts.
+pub const START_TOLERANCE: f64 = 0.01;
+/// The disable delay ends where the driver's current has fallen to half its value before the
+/// edge. At 10%, as first planned, the end fell on the slow tail of the current that the
+/// driver's inner node sends into the output after the enable devices are off, and the delay
+/// jumped along the transition axis (design review R34).
+pub const RELEASE_SHARE: f64 = 0.5;
+/// Share at which the fall of the driver's current is taken to start, for breakpoints and windows.
+pub const FALL_START_SHARE: f64 = 0.9;
 
 /// One cell's testbench at one corner.
 pub struct Bench<'a> {
@@ -24,6 +41,19 @@ pub struct Bench<'a> {
     pub corner: &'a Corner,
     /// Levels whose crossings every transient records, in percent of the swing.
     pub levels_pct: Vec<f64>,
+    /// Three-state outputs, which carry a hold in the deck.
+    pub held: Vec<String>,
+}
+
+/// How the measured output starts.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub enum Start {
+    /// Wherever the input state drives it.
+    Driven,
+    /// At a rail by the hold, released before the edge: an enable starts at the other rail.
+    Rail { high: bool },
+    /// Held at VDD/2 through the probe resistance throughout, whose current is read.
+    Probe,
 }
 
 /// One switching event.
@@ -44,6 +74,7 @@ pub struct Stimulus {
     pub output_ramp: f64,
     /// Time points on the slower edge; the second pass's breakpoints scale with it.
     pub points_per_edge: f64,
+    pub start: Start,
 }
 
 impl<'a> Bench<'a> {
@@ -76,6 +107,28 @@ impl<'a> Bench<'a> {
                 .collect::<Vec<_>>()
                 .join("\n"),
         );
+        // Three-state outputs get their holds in a section of their own, and other cells' decks
+        // stay as they were, so that their cached points still serve.
+        let holds: Vec<String> = self
+            .held
+            .iter()
+            .map(|pin| {
+                let name = node(pin);
+                format!(
+                    "bhold_{name} {name} 0 i=v(hold_{name})*(v({name})-v(level_{name}))*{}\nvhold_{name} hold_{name} 0 pwl(0 0 1 0)\nvlevel_{name} level_{name} 0 pwl(0 0 1 0)",
+                    number(HOLD_CONDUCTANCE)
+                )
+            })
+            .collect();
+        let section = if holds.is_empty() {
+            String::new()
+        } else {
+            format!(
+                "\n\n* HOLDS\n* A conductance from each three-state output to a level, switched by a control source.\n{}",
+                holds.join("\n")
+            )
+        };
+        values.insert("holds", section);
         let text = deck::render(deck::CELL_BENCH, &values)?;
         Ok(text.lines().map(str::to_string).collect())
     }
@@ -92,8 +145,8 @@ impl<'a> Bench<'a> {
         }
     }
 
-    /// Supplies and, for each output, its load and pull, set in full.
-    fn fixed_commands(&self, loads: &dyn Fn(&str) -> f64, pull: f64) -> Vec<String> {
+    /// Supplies and, for each output, its load, pull and hold, set in full.
+    fn fixed_commands(&self, loads: &dyn Fn(&str) -> f64, pulls: &dyn Fn(&str) -> f64) -> Vec<String> {
         let mut commands = Vec::new();
         for supply in &self.cell.supplies {
             commands.push(alter_pwl(&format!("v{}", node(&supply.pin)), &[(0.0, self.level(supply.power))]));
@@ -101,8 +154,13 @@ impl<'a> Bench<'a> {
         for pin in &self.cell.outputs {
             let name = node(pin);
             commands.push(format!("alter cload_{name} = {}", number(loads(pin))));
-            commands.push(format!("alter rpull_{name} = {}", number(pull)));
+            commands.push(format!("alter rpull_{name} = {}", number(pulls(pin))));
             commands.push(alter_pwl(&format!("vpull_{name}"), &[(0.0, self.corner.vdd / 2.0)]));
+        }
+        for pin in &self.held {
+            let name = node(pin);
+            commands.push(alter_pwl(&format!("vhold_{name}"), &[(0.0, 0.0)]));
+            commands.push(alter_pwl(&format!("vlevel_{name}"), &[(0.0, 0.0)]));
         }
         commands
     }
@@ -111,7 +169,7 @@ impl<'a> Bench<'a> {
     /// when `pulled` and left free otherwise.
     pub fn operating_point(&self, vector: u32, pulled: bool) -> Point {
         let pull = if pulled { PULL_ON } else { PULL_OFF };
-        let mut commands = self.fixed_commands(&|_| IDLE_LOAD, pull);
+        let mut commands = self.fixed_commands(&|_| IDLE_LOAD, &|_| pull);
         for (bit, pin) in self.cell.inputs.iter().enumerate() {
             commands.push(alter_pwl(&format!("v{}", node(pin)), &[(0.0, self.level(vector & (1 << bit) != 0))]));
         }
@@ -120,17 +178,32 @@ impl<'a> Bench<'a> {
         Point { commands, stop: None, probes }
     }
 
-    /// Transient of one input edge; reads the crossings of the input and every output,
-    /// and with `charge` the integral of the switching source's current.
-    pub fn transient(&self, stimulus: &Stimulus, charge: bool, breakpoints: &Breakpoints) -> Point {
-        let loads = |pin: &str| {
-            if stimulus.output.as_deref() == Some(pin) {
-                stimulus.load
+    /// Transient of one input edge; reads the crossings of the input and every output, with
+    /// `charge` the integral of the switching source's current, and after those the measured
+    /// output's level as the ramp starts (a rail start) or the time of its release (a probe).
+    pub fn transient(&self, stimulus: &Stimulus, charge: bool, breakpoints: &Breakpoints) -> Result<Point> {
+        let measured = stimulus.output.as_deref();
+        let loads = |pin: &str| if measured == Some(pin) { stimulus.load } else { IDLE_LOAD };
+        let pulls = |pin: &str| {
+            if measured == Some(pin) && stimulus.start == Start::Probe {
+                PROBE_RESISTANCE
             } else {
-                IDLE_LOAD
+                PULL_OFF
             }
         };
-        let mut commands = self.fixed_commands(&loads, PULL_OFF);
+        let mut commands = self.fixed_commands(&loads, &pulls);
+        if stimulus.start != Start::Driven {
+            match measured {
+                Some(pin) if self.held.iter().any(|held| held == pin) => {}
+                _ => fail!("only a three-state output can start at a rail or on the probe, not {measured:?}"),
+            }
+        }
+        if let (Some(pin), Start::Rail { high }) = (measured, stimulus.start) {
+            let name = node(pin);
+            let (release_start, release_end) = HOLD_RELEASE;
+            commands.push(alter_pwl(&format!("vhold_{name}"), &[(0.0, 1.0), (release_start, 1.0), (release_end, 0.0)]));
+            commands.push(alter_pwl(&format!("vlevel_{name}"), &[(0.0, self.level(high))]));
+        }
 
         let ramp = FIXED.ramp_duration(stimulus.transition, stimulus.edge);
         let end = RAMP_START + ramp;
@@ -162,6 +235,49 @@ impl<'a> Bench<'a> {
         if charge {
             probes.push(Probe::Integral { vector: format!("v{}#branch", node(&stimulus.input)), from: 0.0, to: stop });
         }
+        match (measured, stimulus.start) {
+            (Some(pin), Start::Rail { .. }) => probes.push(Probe::Value { vector: node(pin), time: RAMP_START }),
+            (Some(pin), Start::Probe) => {
+                for share in [FALL_START_SHARE, RELEASE_SHARE] {
+                    probes.push(Probe::Release {
+                        vector: format!("vpull_{}#branch", node(pin)),
+                        time: RAMP_START,
+                        share,
+                    });
+                }
+            }
+            _ => {}
+        }
+        Ok(Point { commands, stop: Some(stop), probes })
+    }
+
+    /// Transient that ramps an output from its pull source through the probe resistance, with
+    /// the inputs held at `state`; reads the integral of that source's current.
+    pub fn output_charge(
+        &self,
+        output: &str,
+        edge: Edge,
+        state: u32,
+        transition: f64,
+        settle: f64,
+        points_per_edge: f64,
+    ) -> Point {
+        let pulls = |pin: &str| if pin == output { PROBE_RESISTANCE } else { PULL_OFF };
+        let mut commands = self.fixed_commands(&|_| IDLE_LOAD, &pulls);
+        for (bit, pin) in self.cell.inputs.iter().enumerate() {
+            commands.push(alter_pwl(&format!("v{}", node(pin)), &[(0.0, self.level(state & (1 << bit) != 0))]));
+        }
+        let ramp = FIXED.ramp_duration(transition, edge);
+        let (from, to) = match edge {
+            Edge::Rise => (0.0, self.corner.vdd),
+            Edge::Fall => (self.corner.vdd, 0.0),
+        };
+        let name = node(output);
+        commands.push(alter_pwl(&format!("vpull_{name}"), &[(0.0, from), (RAMP_START, from), (RAMP_START + ramp, to)]));
+        let stop = RAMP_START + ramp + settle;
+        let max_step = ramp / points_per_edge;
+        commands.push(format!("tran {} {} 0 {}", number(max_step), number(stop), number(max_step)));
+        let probes = vec![Probe::Integral { vector: format!("vpull_{name}#branch"), from: 0.0, to: stop }];
         Point { commands, stop: Some(stop), probes }
     }
 
@@ -185,7 +301,22 @@ impl<'a> Bench<'a> {
         let mut edge_end = f64::NEG_INFINITY;
         let mut end = f64::NEG_INFINITY;
         let mut shortest = f64::INFINITY;
+        // A probe run has no output edge: its breakpoints cross the fall of the driver's current.
+        let released = match stimulus.start {
+            Start::Probe => Some(self.release(first, false)?),
+            _ => None,
+        };
+        if let Some((early, late)) = released {
+            let inner = Bench::release_span(early, late);
+            edge_start = early.min(late) - 2.0 * inner;
+            edge_end = early.max(late) + 0.5 * inner;
+            end = early.max(late) + 1.5 * inner;
+            shortest = inner;
+        }
         for (position, output) in self.cell.outputs.iter().enumerate() {
+            if released.is_some() {
+                break;
+            }
             if stimulus.output.as_ref().is_some_and(|measured| measured != output) {
                 continue;
             }
@@ -245,6 +376,27 @@ impl<'a> Bench<'a> {
 
     pub fn charge_probe(&self) -> usize {
         1 + self.cell.outputs.len()
+    }
+
+    /// Position of the start level of the measured output, or of the first of its two release
+    /// times: the current's fall to 90% and to half of its value before the edge.
+    pub fn start_probe(&self, charge: bool) -> usize {
+        1 + self.cell.outputs.len() + usize::from(charge)
+    }
+
+    /// The driver current's fall to 90% and to half in a probe run.
+    pub fn release(&self, observation: &Observation, charge: bool) -> Result<(f64, f64)> {
+        let position = self.start_probe(charge);
+        Ok((
+            crate::measure::number(observation, position, "the driver current's fall to 90%")?,
+            crate::measure::number(observation, position + 1, "the driver current's fall to half")?,
+        ))
+    }
+
+    /// Time the driver's current would take to fall from all to nothing at the pace of its fall
+    /// from 90% to half: a probe run's counterpart of an output's full swing.
+    pub fn release_span(early: f64, late: f64) -> f64 {
+        (late - early).abs() / (FALL_START_SHARE - RELEASE_SHARE)
     }
 }
 
@@ -324,6 +476,82 @@ fn source(pin: &str) -> String {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    fn buffer() -> Cell {
+        Cell {
+            name: "sky130_fd_sc_hd__ebufn_2".to_string(),
+            ports: ["A", "TE_B", "VGND", "VPWR", "Z"].iter().map(|port| port.to_string()).collect(),
+            subcircuit: String::new(),
+            inputs: vec!["A".to_string(), "TE_B".to_string()],
+            outputs: vec!["Z".to_string()],
+            supplies: Vec::new(),
+            area: 1.0,
+        }
+    }
+
+    fn corner() -> Corner {
+        Corner { name: "tt_025C_1v20".to_string(), process: "tt".to_string(), vdd: 1.2, temp: 25.0 }
+    }
+
+    fn enable(start: Start) -> Stimulus {
+        Stimulus {
+            input: "TE_B".to_string(),
+            edge: Edge::Fall,
+            state: 0b01,
+            transition: 100e-12,
+            output: Some("Z".to_string()),
+            load: 2e-15,
+            settle: 1e-9,
+            output_ramp: 100e-12,
+            points_per_edge: POINTS_PER_EDGE,
+            start,
+        }
+    }
+
+    #[test]
+    fn a_rail_start_holds_the_output_until_before_the_ramp_and_reads_its_level() {
+        let (cell, corner) = (buffer(), corner());
+        let bench = Bench { cell: &cell, corner: &corner, levels_pct: vec![50.0], held: vec!["Z".to_string()] };
+        let point = bench.transient(&enable(Start::Rail { high: false }), false, &Breakpoints::none()).unwrap();
+        assert!(point.commands.contains(&"alter @vhold_z[pwl] = [ 0e0 1e0 1e-11 1e0 2e-11 0e0 1 0e0 ]".to_string()));
+        assert!(point.commands.contains(&"alter @vlevel_z[pwl] = [ 0e0 0e0 1 0e0 ]".to_string()));
+        assert!(point.commands.contains(&"alter rpull_z = 1e15".to_string()));
+        assert_eq!(point.probes[bench.start_probe(false)], Probe::Value { vector: "z".to_string(), time: RAMP_START });
+        assert!(HOLD_RELEASE.1 < RAMP_START);
+    }
+
+    #[test]
+    fn a_probe_start_holds_the_output_at_half_the_supply_and_reads_two_release_times() {
+        let (cell, corner) = (buffer(), corner());
+        let bench = Bench { cell: &cell, corner: &corner, levels_pct: vec![50.0], held: vec!["Z".to_string()] };
+        let point = bench.transient(&enable(Start::Probe), false, &Breakpoints::none()).unwrap();
+        assert!(point.commands.contains(&"alter rpull_z = 1e-3".to_string()));
+        assert!(point.commands.contains(&"alter @vpull_z[pwl] = [ 0e0 6e-1 1 6e-1 ]".to_string()));
+        let position = bench.start_probe(false);
+        let shares: Vec<f64> = point.probes[position..]
+            .iter()
+            .map(|probe| match probe {
+                Probe::Release { vector, share, .. } if vector == "vpull_z#branch" => *share,
+                other => panic!("{other:?}"),
+            })
+            .collect();
+        assert_eq!(shares, vec![FALL_START_SHARE, RELEASE_SHARE]);
+    }
+
+    #[test]
+    fn only_a_held_output_starts_at_a_rail_or_on_the_probe() {
+        let (cell, corner) = (buffer(), corner());
+        let bench = Bench { cell: &cell, corner: &corner, levels_pct: vec![50.0], held: Vec::new() };
+        assert!(bench.transient(&enable(Start::Rail { high: true }), false, &Breakpoints::none()).is_err());
+        assert!(bench.transient(&enable(Start::Probe), false, &Breakpoints::none()).is_err());
+        assert!(bench.transient(&enable(Start::Driven), false, &Breakpoints::none()).is_ok());
+    }
+
+    #[test]
+    fn the_release_span_scales_the_fall_from_ninety_percent_to_half() {
+        // 40 ps from 90% to 50% is a full fall of 100 ps.
+        assert!((Bench::release_span(100e-12, 140e-12) - 100e-12).abs() < 1e-18);
+    }
 
     fn with_edge(start: f64, end: f64, count: f64) -> Breakpoints {
         Breakpoints { lead: Train::off(), edge: Train::across(start, end, count), end: f64::INFINITY }

@@ -128,7 +128,7 @@ pub fn run(config: &Config, kit: &Kit, engine: &Engine, corner: &str, cell: &str
     let cell = kit.cell(cell)?;
     let shared = Shared::new(kit, engine, &kit.header()?)?;
     let job = format!("benchmark.{}.{}", cell.name, corner.name);
-    let mut characterizer = library::characterizer(&shared, &cell, corner, 0, &job)?;
+    let mut characterizer = library::characterizer(&shared, &cell, corner, 0, &job, Vec::new())?;
     characterizer.bypass_cache = true;
     let deck = characterizer.bench.deck(kit)?;
 
@@ -199,7 +199,7 @@ fn points(characterizer: &mut Characterizer, arc: &Arc, count: usize) -> Result<
     for transition in TRANSITIONS {
         for load in LOADS {
             for edge in [Edge::Rise, Edge::Fall] {
-                for &state in &arc.states {
+                for state in arc.states_for(edge) {
                     if points.len() >= count {
                         points.truncate(count);
                         return Ok(points);

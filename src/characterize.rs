@@ -1,12 +1,12 @@
 use std::collections::HashMap;
 
-use crate::bench::{Bench, Breakpoints, Stimulus, IDLE_LOAD, POINTS_PER_EDGE};
+use crate::bench::{Bench, Breakpoints, Start, Stimulus, IDLE_LOAD, POINTS_PER_EDGE, START_TOLERANCE};
 use crate::error::{Context, Result};
 use crate::fail;
 use crate::liberty::table::Table;
 use crate::logic::{classify, Arc, TruthTable};
 use crate::measure::{self, Thresholds, Trace, FIXED};
-use crate::model::{Edge, PinCapacitance};
+use crate::model::{Edge, PinCapacitance, TimingType};
 use crate::pool::Simulator;
 use crate::protocol::{Observation, Point};
 
@@ -109,8 +109,8 @@ pub enum Refined {
 
 // CHARACTERISER
 
-/// Input, output, output edge, state, and the bits of transition, load and points per edge.
-type PointKey = (String, String, Edge, u32, u64, u64, u64);
+/// Input, output, timing type, output edge, state, and the bits of transition, load and points per edge.
+type PointKey = (String, String, TimingType, Edge, u32, u64, u64, u64);
 
 /// One cell's bench and simulator at one corner.
 pub struct Characterizer<'a, 'b> {
@@ -125,7 +125,9 @@ pub struct Characterizer<'a, 'b> {
     pub points_per_edge: f64,
     /// Simulate every point again and store nothing, as the step test does.
     pub bypass_cache: bool,
-    estimates: HashMap<(String, String, Edge, u32), Estimate>,
+    /// Capacitance of each three-state output with its driver off, which its load index includes.
+    pub own_capacitance: HashMap<String, PinCapacitance>,
+    estimates: HashMap<(String, String, TimingType, Edge, u32), Estimate>,
     observations: HashMap<PointKey, Observation>,
 }
 
@@ -138,6 +140,7 @@ impl<'a, 'b> Characterizer<'a, 'b> {
             estimate_transition,
             points_per_edge: POINTS_PER_EDGE,
             bypass_cache: false,
+            own_capacitance: HashMap::new(),
             estimates: HashMap::new(),
             observations: HashMap::new(),
         }
@@ -164,7 +167,7 @@ impl<'a, 'b> Characterizer<'a, 'b> {
         TruthTable::new(cell.inputs.clone(), cell.outputs.clone(), rows)
     }
 
-    /// Stimulus of one side state of an arc, with its window from that state's estimate.
+    /// Stimulus of one side state of an arc at a load index, with its window from that state's estimate.
     pub fn stimulus_at(
         &mut self,
         arc: &Arc,
@@ -173,11 +176,47 @@ impl<'a, 'b> Characterizer<'a, 'b> {
         transition: f64,
         load: f64,
     ) -> Result<Stimulus> {
-        let window = self.estimate(arc, output_edge, state)?.window(load);
-        Ok(self.stimulus(arc, output_edge, state, transition, load, window))
+        let external = self.external_load(arc, output_edge, load)?;
+        let window = self.estimate(arc, output_edge, state)?.window(external);
+        Ok(self.stimulus(arc, output_edge, state, transition, external, window))
     }
 
-    fn stimulus(
+    /// The load a stimulus attaches for a load index. A three-state output's index is the whole
+    /// net's capacitance, its own pin's included, because OpenSTA adds that pin to the net (design
+    /// review R1); a disable run holds the output at VDD/2 and takes the smallest load.
+    pub fn external_load(&self, arc: &Arc, output_edge: Edge, load: f64) -> Result<f64> {
+        if arc.timing_type == TimingType::ThreeStateDisable {
+            return Ok(MIN_LOAD);
+        }
+        let Some(own) = self.own_capacitance.get(&arc.output) else {
+            return Ok(load);
+        };
+        let own = match output_edge {
+            Edge::Rise => own.rise,
+            Edge::Fall => own.fall,
+        };
+        if load - own < MIN_LOAD * (1.0 - 1e-9) {
+            fail!(
+                "a load index of {:.4} fF leaves less than {:.2} fF beside {}'s own {:.4} fF",
+                load * 1e15,
+                MIN_LOAD * 1e15,
+                arc.output,
+                own * 1e15
+            );
+        }
+        Ok(load - own)
+    }
+
+    /// Smallest load index of an output's tables.
+    pub fn smallest_load(&self, output: &str) -> f64 {
+        match self.own_capacitance.get(output) {
+            Some(own) => MIN_LOAD + own.capacitance(),
+            None => MIN_LOAD,
+        }
+    }
+
+    /// Stimulus that attaches `load` itself to the measured output.
+    pub fn stimulus(
         &self,
         arc: &Arc,
         output_edge: Edge,
@@ -186,9 +225,14 @@ impl<'a, 'b> Characterizer<'a, 'b> {
         load: f64,
         window: (f64, f64),
     ) -> Stimulus {
+        let start = match arc.timing_type {
+            TimingType::Combinational => Start::Driven,
+            TimingType::ThreeStateEnable => Start::Rail { high: output_edge == Edge::Fall },
+            TimingType::ThreeStateDisable => Start::Probe,
+        };
         Stimulus {
             input: arc.input.clone(),
-            edge: arc.sense.input_edge(output_edge),
+            edge: arc.input_edge(output_edge),
             state,
             transition,
             output: Some(arc.output.clone()),
@@ -196,6 +240,7 @@ impl<'a, 'b> Characterizer<'a, 'b> {
             settle: window.0,
             output_ramp: window.1,
             points_per_edge: self.points_per_edge,
+            start,
         }
     }
 
@@ -215,12 +260,12 @@ impl<'a, 'b> Characterizer<'a, 'b> {
     pub fn passes(&mut self, stimulus: &Stimulus, charge: bool) -> Result<(Vec<Point>, Observation)> {
         let stop = self.bench.stop(stimulus);
         let coarse = Stimulus { points_per_edge: FIRST_PASS_SHARE * stimulus.points_per_edge, ..stimulus.clone() };
-        let first = self.bench.transient(&coarse, charge, &Breakpoints::none());
+        let first = self.bench.transient(&coarse, charge, &Breakpoints::none())?;
         let observation = self.run(&first)?;
         let mut breakpoints = self.bench.breakpoints(&observation, stimulus, stop)?;
         let mut points = vec![first];
         while points.len() < MAX_PASSES {
-            let point = self.bench.transient(stimulus, charge, &breakpoints);
+            let point = self.bench.transient(stimulus, charge, &breakpoints)?;
             let observation = self.run(&point)?;
             points.push(point);
             let measured = self.bench.breakpoints(&observation, stimulus, stop)?;
@@ -240,14 +285,33 @@ impl<'a, 'b> Characterizer<'a, 'b> {
         }
     }
 
-    /// Delay and transition of an arc's edge in an observation, at the given thresholds.
-    fn read(&self, observation: &Observation, arc: &Arc, output_edge: Edge, thresholds: &Thresholds) -> Result<Timing> {
+    /// Delay and transition of an arc's edge in an observation, at the given thresholds. An enable
+    /// fails where its output was not at its starting rail when the input ramp started (design
+    /// review R3). A disable's delay ends where the driver's current has fallen to half, and its
+    /// transition is zero.
+    pub fn read(
+        &self,
+        observation: &Observation,
+        arc: &Arc,
+        output_edge: Edge,
+        thresholds: &Thresholds,
+    ) -> Result<Timing> {
         let levels = &self.bench.levels_pct;
         let input = Trace::from_reading(&observation.readings[0], levels, &arc.input)?;
+        let input_edge = arc.input_edge(output_edge);
+        if arc.timing_type == TimingType::ThreeStateDisable {
+            let (_, released) = self.bench.release(observation, false)?;
+            let start = input.last(thresholds.input(input_edge), input_edge)?;
+            return Ok(Timing { delay: released - start, transition: 0.0 });
+        }
+        if arc.timing_type == TimingType::ThreeStateEnable {
+            let level = measure::number(observation, self.bench.start_probe(false), "the output's starting level")?;
+            check_start(level, output_edge, self.bench.vdd()).context(|| arc.output.clone())?;
+        }
         let output =
             Trace::from_reading(&observation.readings[self.bench.output_probe(&arc.output)], levels, &arc.output)?;
         Ok(Timing {
-            delay: measure::delay(&input, arc.sense.input_edge(output_edge), &output, output_edge, thresholds)?,
+            delay: measure::delay(&input, input_edge, &output, output_edge, thresholds)?,
             transition: measure::transition(&output, output_edge, thresholds)?,
         })
     }
@@ -256,24 +320,28 @@ impl<'a, 'b> Characterizer<'a, 'b> {
     /// both at the fixed thresholds. Each state has its own, because the states of one arc can
     /// differ by a stage: fa_1's A to SUM with CIN high waits for the carry.
     pub fn estimate(&mut self, arc: &Arc, output_edge: Edge, state: u32) -> Result<Estimate> {
-        let key = (arc.input.clone(), arc.output.clone(), output_edge, state);
+        let key = (arc.input.clone(), arc.output.clone(), arc.timing_type, output_edge, state);
         if let Some(estimate) = self.estimates.get(&key) {
             return Ok(*estimate);
         }
         let window = ESTIMATE_WINDOW * (1.8 / self.bench.vdd()).powi(2);
+        let what = || format!("estimate of {} in state {state:#b}", describe(arc, output_edge));
         let mut points = Vec::new();
         for load in ESTIMATE_LOADS {
             // An expected output ramp of a tenth of the window keeps these long runs short;
             // the second pass still puts its points across the output edge.
             let stimulus =
                 self.stimulus(arc, output_edge, state, self.estimate_transition, load, (window, window / 10.0));
-            let observation = self
-                .observe(&stimulus, false)
-                .context(|| format!("estimate of {} in state {state:#b}", describe(arc, output_edge)))?;
-            let timing = self
-                .read(&observation, arc, output_edge, &FIXED)
-                .context(|| format!("estimate of {} in state {state:#b}", describe(arc, output_edge)))?;
-            points.push((load, timing.delay, FIXED.ramp_duration(timing.transition, output_edge)));
+            let observation = self.observe(&stimulus, false).context(what)?;
+            let timing = self.read(&observation, arc, output_edge, &FIXED).context(what)?;
+            let ramp = match arc.timing_type {
+                TimingType::ThreeStateDisable => {
+                    let (early, late) = self.bench.release(&observation, false).context(what)?;
+                    Bench::release_span(early, late)
+                }
+                _ => FIXED.ramp_duration(timing.transition, output_edge),
+            };
+            points.push((load, timing.delay, ramp));
         }
         let line = |first: (f64, f64), second: (f64, f64)| {
             let slope = (second.1 - first.1) / (second.0 - first.0);
@@ -298,13 +366,15 @@ impl<'a, 'b> Characterizer<'a, 'b> {
         load: f64,
         thresholds: &Thresholds,
     ) -> Result<Timing> {
+        let external = self.external_load(arc, output_edge, load)?;
         let key = (
             arc.input.clone(),
             arc.output.clone(),
+            arc.timing_type,
             output_edge,
             state,
             transition.to_bits(),
-            load.to_bits(),
+            external.to_bits(),
             self.points_per_edge.to_bits(),
         );
         let what = || {
@@ -319,7 +389,7 @@ impl<'a, 'b> Characterizer<'a, 'b> {
             Some(observation) => observation.clone(),
             None => {
                 let estimate = self.estimate(arc, output_edge, state)?;
-                let stimulus = self.stimulus(arc, output_edge, state, transition, load, estimate.window(load));
+                let stimulus = self.stimulus(arc, output_edge, state, transition, external, estimate.window(external));
                 let observation = self.observe(&stimulus, false).context(what)?;
                 if !self.bypass_cache {
                     self.observations.insert(key, observation.clone());
@@ -340,7 +410,7 @@ impl<'a, 'b> Characterizer<'a, 'b> {
         thresholds: &Thresholds,
     ) -> Result<Timing> {
         let mut timings = Vec::new();
-        for state in arc.states.clone() {
+        for state in arc.states_for(output_edge) {
             timings.push(self.timing(arc, output_edge, state, transition, load, thresholds)?);
         }
         worst(&timings)
@@ -350,11 +420,17 @@ impl<'a, 'b> Characterizer<'a, 'b> {
 
     /// Largest load at which every arc, edge and side state keeps its output transition, at the
     /// fixed thresholds and at both ends of the transition axis, within the maximum.
+    /// A disable has no output transition and takes no part.
     pub fn max_capacitance(&mut self, arcs: &[Arc], transitions: (f64, f64), max_transition: f64) -> Result<f64> {
         let mut cases = Vec::new();
+        let mut smallest = MIN_LOAD;
         for (position, arc) in arcs.iter().enumerate() {
+            if arc.timing_type == TimingType::ThreeStateDisable {
+                continue;
+            }
+            smallest = smallest.max(self.smallest_load(&arc.output));
             for edge in [Edge::Rise, Edge::Fall] {
-                for &state in &arc.states {
+                for state in arc.states_for(edge) {
                     for transition in [transitions.0, transitions.1] {
                         cases.push((position, edge, state, transition));
                     }
@@ -362,6 +438,7 @@ impl<'a, 'b> Characterizer<'a, 'b> {
             }
         }
         largest_load(
+            smallest,
             cases.len(),
             |case, load| {
                 let (position, edge, state, transition) = cases[case];
@@ -412,7 +489,7 @@ impl<'a, 'b> Characterizer<'a, 'b> {
         }
         for arc in from_pin {
             for edge in [Edge::Rise, Edge::Fall] {
-                for state in arc.states.clone() {
+                for state in arc.states_for(edge) {
                     let (after, ramp) = self.estimate(arc, edge, state)?.window(IDLE_LOAD);
                     settle = settle.max(after);
                     output_ramp = output_ramp.max(ramp);
@@ -433,6 +510,7 @@ impl<'a, 'b> Characterizer<'a, 'b> {
                     settle,
                     output_ramp,
                     points_per_edge: self.points_per_edge,
+                    start: Start::Driven,
                 };
                 let observation = self.observe(&stimulus, true)?;
                 let integral = measure::number(&observation, self.bench.charge_probe(), "the input charge")?;
@@ -450,6 +528,69 @@ impl<'a, 'b> Characterizer<'a, 'b> {
         }
         Ok(PinCapacitance { rise: largest[0], fall: largest[1] })
     }
+
+    /// Capacitance of a three-state output with its driver off: the charge its own source
+    /// delivers through the probe resistance over each edge, less the idle load's, over the
+    /// swing; the largest over every input vector that floats it. The window is the longest of
+    /// its enable arcs', because the driver's inner nodes follow the output through the devices
+    /// that the input holds on.
+    pub fn output_capacitance(
+        &mut self,
+        output: &str,
+        arcs: &[Arc],
+        floating: &[u32],
+        transition: f64,
+    ) -> Result<PinCapacitance> {
+        let cell = self.bench.cell;
+        if floating.is_empty() {
+            fail!("output {output} of {} never floats", cell.name);
+        }
+        let mut settle = 0.0f64;
+        for arc in arcs.iter().filter(|arc| arc.output == output && arc.timing_type == TimingType::ThreeStateEnable) {
+            for edge in [Edge::Rise, Edge::Fall] {
+                for state in arc.states_for(edge) {
+                    settle = settle.max(self.estimate(arc, edge, state)?.window(IDLE_LOAD).0);
+                }
+            }
+        }
+        if settle == 0.0 {
+            fail!("output {output} of {} has no enable arc to take a window from", cell.name);
+        }
+
+        let mut largest = [0.0f64; 2];
+        for (position, edge) in [Edge::Rise, Edge::Fall].into_iter().enumerate() {
+            for &state in floating {
+                let point = self.bench.output_charge(output, edge, state, transition, settle, self.points_per_edge);
+                let observation = self.run(&point)?;
+                let integral = measure::number(&observation, 0, "the output charge")?;
+                let swing = match edge {
+                    Edge::Rise => self.bench.vdd(),
+                    Edge::Fall => -self.bench.vdd(),
+                };
+                let capacitance = -integral / swing - IDLE_LOAD;
+                if capacitance.is_nan() || capacitance <= 0.0 {
+                    fail!("{output} {} in state {state:#b} gives a capacitance of {capacitance} F", edge.word());
+                }
+                largest[position] = largest[position].max(capacitance);
+            }
+        }
+        Ok(PinCapacitance { rise: largest[0], fall: largest[1] })
+    }
+}
+
+/// An enabled output must start within START_TOLERANCE of the supply from the rail it leaves.
+pub fn check_start(level: f64, output_edge: Edge, vdd: f64) -> Result<()> {
+    let rail = match output_edge {
+        Edge::Rise => 0.0,
+        Edge::Fall => vdd,
+    };
+    if !((level - rail).abs() <= START_TOLERANCE * vdd) {
+        fail!(
+            "the output sat at {level:.4} V when the input ramp started, not within {}% of its starting rail at {rail} V",
+            100.0 * START_TOLERANCE
+        );
+    }
+    Ok(())
 }
 
 /// Load at which the worst case is chosen before the bisection.
@@ -464,6 +605,7 @@ pub const PROBE_LOAD: f64 = 64.0 * MIN_LOAD;
 /// because at its lower end every case was simulated within the maximum and at its upper end
 /// a chosen case exceeds it.
 pub fn largest_load(
+    smallest: f64,
     count: usize,
     mut transition_at: impl FnMut(usize, f64) -> Result<f64>,
     max_transition: f64,
@@ -487,8 +629,11 @@ pub fn largest_load(
 
     let mut chosen = vec![worst_of(&mut transition_at, &mut (0..count), PROBE_LOAD)?.0];
     loop {
-        let found =
-            bisect_load(|load| Ok(worst_of(&mut transition_at, &mut chosen.iter().copied(), load)?.1), max_transition)?;
+        let found = bisect_load(
+            smallest,
+            |load| Ok(worst_of(&mut transition_at, &mut chosen.iter().copied(), load)?.1),
+            max_transition,
+        )?;
         let (case, transition) = worst_of(&mut transition_at, &mut (0..count), found)?;
         if transition <= max_transition {
             return Ok(found);
@@ -497,10 +642,14 @@ pub fn largest_load(
     }
 }
 
-/// Largest load, from MIN_LOAD up, at which `transition_at` stays at or below `max_transition`,
+/// Largest load, from `smallest` up, at which `transition_at` stays at or below `max_transition`,
 /// bracketed to BISECTION_RATIO; the lower end of the bracket is returned.
-pub fn bisect_load(mut transition_at: impl FnMut(f64) -> Result<f64>, max_transition: f64) -> Result<f64> {
-    let at_least = transition_at(MIN_LOAD)?;
+pub fn bisect_load(
+    smallest: f64,
+    mut transition_at: impl FnMut(f64) -> Result<f64>,
+    max_transition: f64,
+) -> Result<f64> {
+    let at_least = transition_at(smallest)?;
     if at_least > max_transition {
         fail!(
             "the output transition at the smallest load is {:.1} ps, above the maximum of {:.1} ps",
@@ -508,8 +657,8 @@ pub fn bisect_load(mut transition_at: impl FnMut(f64) -> Result<f64>, max_transi
             max_transition * 1e12
         );
     }
-    let mut low = MIN_LOAD;
-    let mut high = 8.0 * MIN_LOAD;
+    let mut low = smallest;
+    let mut high = 8.0 * smallest;
     let mut rounds = 0;
     while transition_at(high)? <= max_transition {
         low = high;
@@ -735,6 +884,18 @@ mod tests {
     }
 
     #[test]
+    fn an_enabled_output_starts_within_one_percent_of_the_other_rail() {
+        // 1% of 1.2 V is 12 mV.
+        assert!(check_start(0.0119, Edge::Rise, 1.2).is_ok());
+        assert!(check_start(0.0121, Edge::Rise, 1.2).is_err());
+        assert!(check_start(1.1881, Edge::Fall, 1.2).is_ok());
+        assert!(check_start(1.1879, Edge::Fall, 1.2).is_err());
+        // A rising output that starts high has swapped rails.
+        assert!(check_start(1.2, Edge::Rise, 1.2).is_err());
+        assert!(check_start(f64::NAN, Edge::Rise, 1.2).is_err());
+    }
+
+    #[test]
     fn miss_ratio_limits() {
         // 2.5% of 100 ps is 2.5 ps
         assert!(miss_ratio(100e-12, 97.6e-12) < 1.0);
@@ -785,26 +946,45 @@ mod tests {
     fn bisection_brackets_the_load_of_the_maximum_transition() {
         // 10 ps plus 10 ps per fF reaches 1 ns at 99 fF.
         let line = |load: f64| Ok(10e-12 + load * 1e4);
-        let found = bisect_load(line, 1e-9).unwrap();
+        let found = bisect_load(MIN_LOAD, line, 1e-9).unwrap();
         assert!(found <= 99e-15 && found * BISECTION_RATIO > 99e-15, "{found}");
+    }
+
+    #[test]
+    fn bisection_starts_at_the_smallest_load_it_is_given() {
+        // A three-state output's axis starts above its own capacitance: 3.25 fF here.
+        let mut smallest_asked = f64::INFINITY;
+        let found = bisect_load(
+            3.25e-15,
+            |load| {
+                smallest_asked = smallest_asked.min(load);
+                Ok(10e-12 + load * 1e4)
+            },
+            1e-9,
+        )
+        .unwrap();
+        assert_eq!(smallest_asked, 3.25e-15);
+        assert!(found <= 99e-15 && found * BISECTION_RATIO > 99e-15, "{found}");
+        // 0.5 fF would pass, 3.25 fF does not.
+        assert!(bisect_load(3.25e-15, |load| Ok(if load > 1e-15 { 1.1e-9 } else { 0.5e-9 }), 1e-9).is_err());
     }
 
     #[test]
     fn bisection_fails_when_the_smallest_load_is_already_too_slow() {
         // 1.001 ns at the smallest load against a maximum of 1 ns.
-        let error = bisect_load(|_| Ok(1.001e-9), 1e-9).unwrap_err();
+        let error = bisect_load(MIN_LOAD, |_| Ok(1.001e-9), 1e-9).unwrap_err();
         assert!(error.0.contains("smallest load"), "{error}");
-        assert!(bisect_load(|_| Ok(0.999e-9), 1e-9).is_err());
+        assert!(bisect_load(MIN_LOAD, |_| Ok(0.999e-9), 1e-9).is_err());
     }
 
     #[test]
     fn bisection_fails_when_the_maximum_is_never_reached() {
-        assert!(bisect_load(|load| Ok(load * 1e-6), 1e-9).is_err());
+        assert!(bisect_load(MIN_LOAD, |load| Ok(load * 1e-6), 1e-9).is_err());
     }
 
     #[test]
     fn bisection_passes_on_a_failing_measure() {
-        assert!(bisect_load(|_| Err(crate::error!("no crossing")), 1e-9).is_err());
+        assert!(bisect_load(MIN_LOAD, |_| Err(crate::error!("no crossing")), 1e-9).is_err());
     }
 
     /// Two cases whose transitions cross at 20 fF: the first is worse below, the second above.
@@ -819,7 +999,7 @@ mod tests {
     fn the_largest_load_holds_for_the_worst_case_in_either_order() {
         // The probe load of 32 fF chooses the steeper case, which reaches 1 ns at 80 fF.
         for order in [[0, 1], [1, 0]] {
-            let found = largest_load(2, |case, load| crossing_cases(order[case], load), 1e-9).unwrap();
+            let found = largest_load(MIN_LOAD, 2, |case, load| crossing_cases(order[case], load), 1e-9).unwrap();
             assert!(found <= 80e-15 && found * BISECTION_RATIO > 80e-15, "{order:?}: {found}");
         }
     }
@@ -836,7 +1016,7 @@ mod tests {
                 })
             };
             // The first case alone would allow 25 fF.
-            let found = largest_load(2, cases, 330e-12).unwrap();
+            let found = largest_load(MIN_LOAD, 2, cases, 330e-12).unwrap();
             assert!(cases(0, found).unwrap() <= 330e-12 && cases(1, found).unwrap() <= 330e-12, "{found}");
             assert!(found > 12.5e-15 && found <= 13e-15 + 1e-18, "{order:?}: {found}");
         }
@@ -844,10 +1024,10 @@ mod tests {
 
     #[test]
     fn the_largest_load_fails_without_cases_or_on_a_failing_measure() {
-        assert!(largest_load(0, crossing_cases, 1e-9).is_err());
-        assert!(largest_load(2, |_, _| Err(crate::error!("no crossing")), 1e-9).is_err());
+        assert!(largest_load(MIN_LOAD, 0, crossing_cases, 1e-9).is_err());
+        assert!(largest_load(MIN_LOAD, 2, |_, _| Err(crate::error!("no crossing")), 1e-9).is_err());
         // Just past the maximum at the smallest load.
-        assert!(largest_load(2, |case, load| Ok(1.001e-9 + case as f64 * 1e-12 + load), 1e-9).is_err());
+        assert!(largest_load(MIN_LOAD, 2, |case, load| Ok(1.001e-9 + case as f64 * 1e-12 + load), 1e-9).is_err());
     }
 
     #[test]

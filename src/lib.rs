@@ -15,5 +15,6 @@ pub mod pool;
 pub mod protocol;
 pub mod report;
 pub mod spice;
+pub mod tristate;
 pub mod verilog;
 pub mod worker;

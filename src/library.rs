@@ -10,7 +10,7 @@ use crate::fail;
 use crate::kit::{Cell, Kit};
 use crate::liberty::header::Header;
 use crate::liberty::table::Table;
-use crate::logic::Arc;
+use crate::logic::{Arc, TruthTable};
 use crate::measure::{level_set, Thresholds, FIXED};
 use crate::model::{
     CellModel, Direction, Edge, HeaderValue, LibraryModel, PinCapacitance, PinModel, TimingModel, TimingType,
@@ -205,15 +205,17 @@ impl<'a> Shared<'a> {
     }
 }
 
-/// Characteriser of one cell at one corner, with its simulator in slot `slot`.
+/// Characteriser of one cell at one corner, with its simulator in slot `slot` and holds on the
+/// three-state outputs `held`.
 pub fn characterizer<'a, 'b>(
     context: &'b Shared<'a>,
     cell: &'a Cell,
     corner: &'a Corner,
     slot: usize,
     job: &str,
+    held: Vec<String>,
 ) -> Result<Characterizer<'a, 'b>> {
-    let bench = Bench { cell, corner, levels_pct: context.levels_pct.clone() };
+    let bench = Bench { cell, corner, levels_pct: context.levels_pct.clone(), held };
     let deck = bench.deck(context.kit)?;
     let mut simulator = Simulator::new(context.engine, slot, job, deck)?;
     simulator.label = format!("{} at {}", cell.name, corner.name);
@@ -225,14 +227,28 @@ pub fn characterizer<'a, 'b>(
 pub fn characterize_cell(context: &Shared, cell: &Cell, plan: &CornerPlan, slot: usize) -> Result<CellOutcome> {
     let started = Instant::now();
     let job = format!("{}.{}", cell.name, plan.corner.name);
-    let mut characterizer = characterizer(context, cell, &plan.corner, slot, &job)?;
+    let mut characterizer = characterizer(context, cell, &plan.corner, slot, &job, Vec::new())?;
     characterizer.estimate_transition = plan.speed.fastest_transition;
 
     let truth = characterizer.truth_table()?;
-    let arcs = truth.arcs();
+    let held = three_state_outputs(cell, &truth)?;
+    let mut earlier = Counts::default();
+    if !held.is_empty() {
+        // A cell with three-state outputs is simulated on a deck with their holds from here on.
+        earlier = characterizer.simulator.counts;
+        drop(characterizer);
+        characterizer = self::characterizer(context, cell, &plan.corner, slot, &job, held.clone())?;
+        characterizer.estimate_transition = plan.speed.fastest_transition;
+    }
+    let arcs = all_arcs(&truth)?;
+    for output in &held {
+        let own = characterizer.output_capacitance(output, &arcs, &truth.floating(output)?, plan.transitions[0])?;
+        characterizer.own_capacitance.insert(output.clone(), own);
+    }
     let ends = (plan.transitions[0], plan.max_transition);
     let max_capacitance = characterizer.max_capacitance(&arcs, ends, plan.max_transition)?;
-    let loads = geometric(MIN_LOAD, max_capacitance, GRID_POINTS)?;
+    let smallest = cell.outputs.iter().map(|output| characterizer.smallest_load(output)).fold(MIN_LOAD, f64::max);
+    let loads = geometric(smallest, max_capacitance, GRID_POINTS)?;
 
     let mut tables = Vec::new();
     let mut summaries = Vec::new();
@@ -289,10 +305,12 @@ pub fn characterize_cell(context: &Shared, cell: &Cell, plan: &CornerPlan, slot:
     }
 
     characterizer.simulator.finish();
+    let mut counts = characterizer.simulator.counts;
+    counts += earlier;
     let summary = CellSummary {
         cell: cell.name.clone(),
         corner: plan.corner.name.clone(),
-        counts: characterizer.simulator.counts,
+        counts,
         max_capacitance,
         tables: summaries,
         seconds: started.elapsed().as_secs_f64(),
@@ -309,20 +327,31 @@ pub fn characterize_cell(context: &Shared, cell: &Cell, plan: &CornerPlan, slot:
             }
             let rise = pair[0].as_ref().unwrap();
             let fall = pair[1].as_ref().unwrap();
+            // A disable has no output edge: its transitions are a scalar zero, as the kit's are.
+            let transition = |table: &Table| -> Result<Table> {
+                match arc.timing_type {
+                    TimingType::ThreeStateDisable => Ok(Table::scalar(0.0)),
+                    _ => context.units.table(table),
+                }
+            };
             timing.push(TimingModel {
                 related_pin: arc.input.clone(),
                 sense: arc.sense,
-                timing_type: TimingType::Combinational,
+                timing_type: arc.timing_type,
                 cell_rise: Some(context.units.table(&rise.delay)?),
                 cell_fall: Some(context.units.table(&fall.delay)?),
-                rise_transition: Some(context.units.table(&rise.transition)?),
-                fall_transition: Some(context.units.table(&fall.transition)?),
+                rise_transition: Some(transition(&rise.transition)?),
+                fall_transition: Some(transition(&fall.transition)?),
             });
         }
+        let own = characterizer.own_capacitance.get(output).map(|own| PinCapacitance {
+            rise: own.rise / context.units.capacitance,
+            fall: own.fall / context.units.capacitance,
+        });
         pins.push(PinModel {
             name: output.clone(),
             direction: Direction::Output,
-            capacitance: None,
+            capacitance: own,
             related_power_pin: power.clone(),
             related_ground_pin: ground.clone(),
             function: Some(truth.function(output)?),
@@ -334,6 +363,24 @@ pub fn characterize_cell(context: &Shared, cell: &Cell, plan: &CornerPlan, slot:
     }
     let model = CellModel { name: cell.name.clone(), area: cell.area, pg_pins: cell.pg_pins(), pins };
     Ok(CellOutcome::Written(model, summary))
+}
+
+/// Outputs that float under some input vector.
+pub fn three_state_outputs(cell: &Cell, truth: &TruthTable) -> Result<Vec<String>> {
+    let mut held = Vec::new();
+    for output in &cell.outputs {
+        if truth.three_state(output)?.is_some() {
+            held.push(output.clone());
+        }
+    }
+    Ok(held)
+}
+
+/// Combinational arcs, then three-state ones.
+pub fn all_arcs(truth: &TruthTable) -> Result<Vec<Arc>> {
+    let mut arcs = truth.arcs();
+    arcs.extend(truth.three_state_arcs()?);
+    Ok(arcs)
 }
 
 // LIBRARIES
@@ -382,7 +429,7 @@ pub fn characterize(
         |slot, name| -> Result<(Speed, Counts)> {
             let corner = config.corner(name)?;
             let job = format!("speed.{}.{}", speed_cell.name, name);
-            let mut characterizer = characterizer(&context, &speed_cell, corner, slot, &job)?;
+            let mut characterizer = characterizer(&context, &speed_cell, corner, slot, &job, Vec::new())?;
             characterizer.simulator.label = format!("speed reference {} at {name}", speed_cell.name);
             let arcs = characterizer.truth_table()?.arcs();
             let speed = Speed {
@@ -596,11 +643,21 @@ pub fn point(
     let shared = Shared::new(kit, engine, &kit.header()?)?;
     let cell = kit.cell(cell)?;
     let corner = config.corner(corner)?;
-    let mut characterizer = characterizer(&shared, &cell, corner, 0, "point")?;
+    let mut characterizer = characterizer(&shared, &cell, corner, 0, "point", Vec::new())?;
+    let truth = characterizer.truth_table()?;
+    let held = three_state_outputs(&cell, &truth)?;
+    if !held.is_empty() {
+        drop(characterizer);
+        characterizer = self::characterizer(&shared, &cell, corner, 0, "point", held.clone())?;
+        for output in &held {
+            let transition = characterizer.estimate_transition;
+            let own =
+                characterizer.output_capacitance(output, &all_arcs(&truth)?, &truth.floating(output)?, transition)?;
+            characterizer.own_capacitance.insert(output.clone(), own);
+        }
+    }
     characterizer.points_per_edge = points_per_edge;
-    let arcs: Vec<Arc> = characterizer
-        .truth_table()?
-        .arcs()
+    let arcs: Vec<Arc> = all_arcs(&truth)?
         .into_iter()
         .filter(|candidate| candidate.input == arc.0 && candidate.output == arc.1)
         .collect();
@@ -611,7 +668,7 @@ pub fn point(
     for &transition in transitions {
         for &load in loads {
             for candidate in &arcs {
-                for state in candidate.states.clone() {
+                for state in candidate.states_for(edge) {
                     let timing = characterizer.timing(candidate, edge, state, transition, load, &shared.thresholds)?;
                     lines.push(format!(
                         "{} state {state:#b} at {:.4} ps {:.4} fF: delay {:.4} ps, transition {:.4} ps",

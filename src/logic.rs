@@ -1,6 +1,6 @@
 use crate::error::Result;
 use crate::fail;
-use crate::model::Sense;
+use crate::model::{Edge, Sense, TimingType};
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub enum Level {
@@ -42,8 +42,33 @@ pub struct Arc {
     pub input: String,
     pub output: String,
     pub sense: Sense,
+    pub timing_type: TimingType,
     /// Input vectors, with the switching input's bit clear, under which the input moves the output.
     pub states: Vec<u32>,
+    /// The output edge each state serves in a three-state group, None where a state serves both.
+    pub edges: Vec<Option<Edge>>,
+}
+
+impl Arc {
+    /// States that give this output edge.
+    pub fn states_for(&self, edge: Edge) -> Vec<u32> {
+        self.states
+            .iter()
+            .zip(&self.edges)
+            .filter(|(_, serves)| serves.is_none_or(|serves| serves == edge))
+            .map(|(state, _)| *state)
+            .collect()
+    }
+
+    /// The input edge that gives this output edge. Both edges of a three-state group come from
+    /// one input edge, the rising one where the group is positive_unate.
+    pub fn input_edge(&self, output: Edge) -> Edge {
+        match (self.timing_type, self.sense) {
+            (TimingType::Combinational, sense) => sense.input_edge(output),
+            (_, Sense::PositiveUnate) => Edge::Rise,
+            (_, Sense::NegativeUnate) => Edge::Fall,
+        }
+    }
 }
 
 impl TruthTable {
@@ -90,6 +115,11 @@ impl TruthTable {
         Ok(Some(sum_of_products(&self.inputs, &floating, &[])))
     }
 
+    /// Input vectors under which an output floats.
+    pub fn floating(&self, output: &str) -> Result<Vec<u32>> {
+        Ok(self.vectors(self.output_index(output)?, Level::Floating))
+    }
+
     fn vectors(&self, column: usize, level: Level) -> Vec<u32> {
         (0..self.rows.len() as u32).filter(|&vector| self.rows[vector as usize][column] == level).collect()
     }
@@ -113,12 +143,77 @@ impl TruthTable {
                         })
                         .collect();
                     if !states.is_empty() {
-                        arcs.push(Arc { input: input.clone(), output: output.clone(), sense, states });
+                        let edges = vec![None; states.len()];
+                        arcs.push(Arc {
+                            input: input.clone(),
+                            output: output.clone(),
+                            sense,
+                            timing_type: TimingType::Combinational,
+                            states,
+                            edges,
+                        });
                     }
                 }
             }
         }
         arcs
+    }
+
+    /// Three-state arcs: for each input that switches an output between driven and floating, an
+    /// enable group and a disable group. A state's output edge is the driven level it enables to
+    /// (cell_rise is Z to 1) or disables from (cell_rise is 0 to Z), as Liberty has it.
+    pub fn three_state_arcs(&self) -> Result<Vec<Arc>> {
+        let mut arcs = Vec::new();
+        for (column, output) in self.outputs.iter().enumerate() {
+            for (bit, input) in self.inputs.iter().enumerate() {
+                let mut states = Vec::new();
+                let mut levels = Vec::new();
+                let mut floats_high = Vec::new();
+                for vector in (0..self.rows.len() as u32).filter(|vector| vector & (1 << bit) == 0) {
+                    let low = self.rows[vector as usize][column];
+                    let high = self.rows[(vector | 1 << bit) as usize][column];
+                    let (driven, floating_when_high) = match (low, high) {
+                        (Level::Floating, Level::Floating) => continue,
+                        (Level::Floating, driven) => (driven, false),
+                        (driven, Level::Floating) => (driven, true),
+                        _ => continue,
+                    };
+                    states.push(vector);
+                    levels.push(driven);
+                    floats_high.push(floating_when_high);
+                }
+                if states.is_empty() {
+                    continue;
+                }
+                if floats_high.iter().any(|&high| high != floats_high[0]) {
+                    fail!("{input} of {output} disables it from both of its levels, which UPTIC does not handle");
+                }
+                let edge_of = |level: &Level, enable: bool| match (level, enable) {
+                    (Level::High, true) | (Level::Low, false) => Some(Edge::Rise),
+                    _ => Some(Edge::Fall),
+                };
+                // Where the output floats with the input high, a falling input enables it.
+                let (enable_sense, disable_sense) = if floats_high[0] {
+                    (Sense::NegativeUnate, Sense::PositiveUnate)
+                } else {
+                    (Sense::PositiveUnate, Sense::NegativeUnate)
+                };
+                for (timing_type, sense, enable) in [
+                    (TimingType::ThreeStateEnable, enable_sense, true),
+                    (TimingType::ThreeStateDisable, disable_sense, false),
+                ] {
+                    arcs.push(Arc {
+                        input: input.clone(),
+                        output: output.clone(),
+                        sense,
+                        timing_type,
+                        states: states.clone(),
+                        edges: levels.iter().map(|level| edge_of(level, enable)).collect(),
+                    });
+                }
+            }
+        }
+        Ok(arcs)
     }
 }
 
@@ -298,6 +393,53 @@ mod tests {
         let table = TruthTable::new(names(&["A", "TE_B"]), names(&["Z"]), rows).unwrap();
         assert_eq!(table.function("Z").unwrap(), "!A");
         assert_eq!(table.three_state("Z").unwrap().as_deref(), Some("TE_B"));
+    }
+
+    #[test]
+    fn three_state_groups_pair_each_state_with_its_edge() {
+        // Z = A while TE_B is low: A low disables from 0 (cell_rise) and enables to 0 (cell_fall).
+        let rows = vec![vec![Low], vec![High], vec![Floating], vec![Floating]];
+        let table = TruthTable::new(names(&["A", "TE_B"]), names(&["Z"]), rows).unwrap();
+        assert_eq!(table.arcs().len(), 1);
+        let arcs = table.three_state_arcs().unwrap();
+        assert_eq!(arcs.len(), 2);
+        let (enable, disable) = (&arcs[0], &arcs[1]);
+        assert_eq!((enable.timing_type, enable.sense), (TimingType::ThreeStateEnable, Sense::NegativeUnate));
+        assert_eq!((disable.timing_type, disable.sense), (TimingType::ThreeStateDisable, Sense::PositiveUnate));
+        assert_eq!(enable.states_for(Edge::Rise), vec![1]);
+        assert_eq!(enable.states_for(Edge::Fall), vec![0]);
+        assert_eq!(disable.states_for(Edge::Rise), vec![0]);
+        assert_eq!(disable.states_for(Edge::Fall), vec![1]);
+        assert_eq!(enable.input_edge(Edge::Rise), Edge::Fall);
+        assert_eq!(enable.input_edge(Edge::Fall), Edge::Fall);
+        assert_eq!(disable.input_edge(Edge::Fall), Edge::Rise);
+    }
+
+    #[test]
+    fn an_active_high_enable_gives_the_other_senses() {
+        // Z = !A while EN is high, floating while it is low.
+        let rows = vec![vec![Floating], vec![Floating], vec![High], vec![Low]];
+        let table = TruthTable::new(names(&["A", "EN"]), names(&["Z"]), rows).unwrap();
+        let arcs = table.three_state_arcs().unwrap();
+        assert_eq!(arcs[0].sense, Sense::PositiveUnate);
+        assert_eq!(arcs[1].sense, Sense::NegativeUnate);
+        assert_eq!(arcs[0].states_for(Edge::Rise), vec![0]);
+        assert_eq!(arcs[0].input_edge(Edge::Fall), Edge::Rise);
+    }
+
+    #[test]
+    fn a_control_that_floats_the_output_from_both_sides_fails() {
+        // B floats Z when high with A low, and when low with A high.
+        let rows = vec![vec![Low], vec![Floating], vec![Floating], vec![High]];
+        let table = TruthTable::new(names(&["A", "B"]), names(&["Z"]), rows).unwrap();
+        assert!(table.three_state_arcs().is_err());
+    }
+
+    #[test]
+    fn a_combinational_table_has_no_three_state_arcs() {
+        let rows = vec![vec![High], vec![High], vec![High], vec![Low]];
+        let table = TruthTable::new(names(&["A", "B"]), names(&["Y"]), rows).unwrap();
+        assert!(table.three_state_arcs().unwrap().is_empty());
     }
 
     #[test]

@@ -1,4 +1,4 @@
-use std::path::PathBuf;
+use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
 use clap::{Parser, Subcommand};
@@ -55,6 +55,9 @@ enum Command {
     Pending {
         #[arg(default_value = "signoff/pending")]
         file: PathBuf,
+        /// Signoff's report of the last run, whose spec rows stand in for 'tool:' rows.
+        #[arg(long, default_value = "build/signoff/uptic/report.json")]
+        report: PathBuf,
     },
     /// Write error histograms per arc class from signoff's report.
     Report {
@@ -65,6 +68,11 @@ enum Command {
         lib: PathBuf,
         #[arg(long, default_value = "reports")]
         out: PathBuf,
+    },
+    /// Run one of the project's own signoff benches at one corner and print its figure.
+    Bench {
+        #[command(subcommand)]
+        bench: OwnBench,
     },
     /// Simulate one arc at one point and print delay and transition of each side state.
     #[command(hide = true)]
@@ -104,6 +112,36 @@ enum Command {
     },
 }
 
+#[derive(Subcommand)]
+enum OwnBench {
+    /// Three-state tables against direct runs with the output loaded by the index less its own capacitance.
+    Tristate {
+        /// Corner; SIGNOFF_CORNER when not given.
+        #[arg(long)]
+        corner: Option<String>,
+        #[arg(long, default_value = "uptic.toml")]
+        config: PathBuf,
+        #[arg(long, default_value = "build")]
+        build: PathBuf,
+    },
+}
+
+/// The corner a bench is asked for, or the one signoff runs it at.
+fn bench_corner(corner: Option<String>) -> Result<String> {
+    match corner.or_else(|| std::env::var("SIGNOFF_CORNER").ok()) {
+        Some(corner) if !corner.is_empty() => Ok(corner),
+        _ => uptic::fail!("no --corner given and SIGNOFF_CORNER is not set"),
+    }
+}
+
+/// Where a bench writes its account: signoff's folder for the run, or the build folder.
+fn bench_report(build: &Path, name: &str, corner: &str) -> PathBuf {
+    match std::env::var_os("SIGNOFF_DIR") {
+        Some(folder) => PathBuf::from(folder).join(format!("{name}.{corner}.md")),
+        None => build.join("bench").join(format!("{name}.{corner}.md")),
+    }
+}
+
 fn main() -> ExitCode {
     match run(Arguments::parse()) {
         Ok(()) => ExitCode::SUCCESS,
@@ -135,10 +173,32 @@ fn run(arguments: Arguments) -> Result<()> {
             print!("{}", report.table());
             Ok(())
         }
-        Command::Pending { file } => {
+        Command::Bench { bench: OwnBench::Tristate { corner, config, build } } => {
+            let corner = bench_corner(corner)?;
+            let config = Config::read(&config)?;
+            let kit = locate(&config)?;
+            let work = build.join("bench").join(format!("tristate.{corner}"));
+            let engine = Engine::new(&std::env::current_exe()?, &work, &work.join("cache"))?;
+            let library_file = library::library_path(&build, &corner);
+            let checks = uptic::tristate::run(&config, &kit, &engine, &corner, &library_file)?;
+            let command = format!("uptic bench tristate --corner {corner}");
+            let text = uptic::tristate::report(&corner, &checks, &command)?;
+            let report = bench_report(&build, "tristate", &corner);
+            std::fs::create_dir_all(report.parent().unwrap())?;
+            std::fs::write(&report, &text).context(|| format!("writing {}", report.display()))?;
+            eprint!("{text}");
+            println!("ratio = {:.4}", uptic::tristate::worst(&checks)?.ratio);
+            Ok(())
+        }
+        Command::Pending { file, report } => {
             let text = std::fs::read_to_string(&file).context(|| format!("reading {}", file.display()))?;
             print!("{text}");
-            let rows = uptic::pending::check(&text)?;
+            // A missing report leaves every 'tool:' row unadmitted, which fails below.
+            let spec = match std::fs::read_to_string(&report) {
+                Ok(json) => Some(uptic::pending::spec_results(&json).context(|| report.display().to_string())?),
+                Err(_) => None,
+            };
+            let rows = uptic::pending::check(&text, spec.as_deref())?;
             println!("{} pending rows; none is an accuracy gate", rows.len());
             Ok(())
         }

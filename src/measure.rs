@@ -46,6 +46,26 @@ pub fn integral(time: &[f64], values: &[f64], from: f64, to: f64) -> Result<f64>
     Ok(sum)
 }
 
+/// Last time after `at` at which the magnitude of `values` falls to `share` of its magnitude at
+/// `at`, linearly interpolated; the disable delay's end with a share of one half.
+pub fn release(time: &[f64], values: &[f64], at: f64, share: f64) -> Result<f64> {
+    let before = value_at(time, values, at)?.abs();
+    if !(before > 0.0 && before.is_finite()) || !(share > 0.0 && share < 1.0) {
+        fail!("no release from a magnitude of {before} at {at} s to a share of {share}");
+    }
+    let level = share * before;
+    let start = time.partition_point(|&point| point < at);
+    let Some(last_above) = (start..time.len()).rev().find(|&i| values[i].abs() > level) else {
+        fail!("the magnitude is below {level} right after {at} s");
+    };
+    if last_above + 1 == time.len() {
+        fail!("the magnitude is still above {share} of its value at {at} s when the waveform ends");
+    }
+    let (high, low) = (values[last_above].abs(), values[last_above + 1].abs());
+    let fraction = (high - level) / (high - low);
+    Ok(time[last_above] + fraction * (time[last_above + 1] - time[last_above]))
+}
+
 /// Value at `at`, linearly interpolated.
 pub fn value_at(time: &[f64], values: &[f64], at: f64) -> Result<f64> {
     if time.is_empty() || time.len() != values.len() {
@@ -292,6 +312,29 @@ pub fn number(observation: &Observation, index: usize, what: &str) -> Result<f64
 
 #[cfg(test)]
 mod tests {
+
+    #[test]
+    fn release_finds_the_last_fall_to_its_share_in_either_sign() {
+        // 100 uA until 1 ns, then a line to zero at 2 ns: 10% is reached at 1.9 ns.
+        let time = [0.0, 0.5e-9, 1e-9, 1.5e-9, 2e-9, 3e-9];
+        let current = [100e-6, 100e-6, 100e-6, 50e-6, 0.0, 0.0];
+        assert!((release(&time, &current, 0.2e-9, 0.1).unwrap() - 1.9e-9).abs() < 1e-18);
+        let sunk: Vec<f64> = current.iter().map(|value| -value).collect();
+        assert!((release(&time, &sunk, 0.2e-9, 0.1).unwrap() - 1.9e-9).abs() < 1e-18);
+        // A bump back above the level after a first fall moves the release to the last fall.
+        let bumped = [100e-6, 5e-6, 100e-6, 50e-6, 0.0, 0.0];
+        assert!((release(&time, &bumped, 0.0, 0.1).unwrap() - 1.9e-9).abs() < 1e-18);
+    }
+
+    #[test]
+    fn release_fails_without_a_fall_or_a_current() {
+        let time = [0.0, 1e-9, 2e-9];
+        assert!(release(&time, &[100e-6, 100e-6, 95e-6], 0.0, 0.1).is_err());
+        assert!(release(&time, &[0.0, 0.0, 0.0], 0.0, 0.1).is_err());
+        assert!(release(&time, &[100e-6, 50e-6, 0.0], 3e-9, 0.1).is_err());
+        assert!(release(&time, &[100e-6, 50e-6, 0.0], 0.0, 1.0).is_err());
+    }
+
     use super::*;
 
     fn kit_thresholds(derate: f64) -> Thresholds {

@@ -19,6 +19,8 @@ pub enum Probe {
     Integral { vector: String, from: f64, to: f64 },
     /// A vector's value at a time (an operating point has one value).
     Value { vector: String, time: f64 },
+    /// Last time at which a vector's magnitude falls to a share of its magnitude at `time`.
+    Release { vector: String, time: f64, share: f64 },
 }
 
 #[derive(Debug, Clone, Copy, PartialEq, Serialize, Deserialize)]

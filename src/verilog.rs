@@ -139,8 +139,8 @@ fn three_state_path(enable: &[&TimingModel], disable: &[&TimingModel], place: &i
     };
     let to_one = delay(&enable.cell_rise, place)?;
     let to_zero = delay(&enable.cell_fall, place)?;
-    let from_zero = delay(&disable.cell_rise, place)?;
-    let from_one = delay(&disable.cell_fall, place)?;
+    let from_zero = disable_delay(&disable.cell_rise, place)?;
+    let from_one = disable_delay(&disable.cell_fall, place)?;
 
     // TE_B alone never moves Z between the rails, so t01 and t10 serve no real edge. They repeat
     // the enable delays, the ones that end on a rail, rather than leave a zero.
@@ -157,6 +157,24 @@ fn delay(table: &Option<Table>, place: &impl Fn() -> String) -> Result<String> {
         fail!("{} has a middle delay of {value} ns, which a specify path cannot hold", place());
     }
     Ok(format!("{value:.4}"))
+}
+
+/// A disable's middle entry, or zero where that entry is negative, as a pull-up released by the
+/// enable pin directly gives at slow inputs. Zero is the nearest delay a path can hold, and it
+/// lies within the table's range while some entry is not negative; a table of negative entries
+/// alone fails.
+fn disable_delay(table: &Option<Table>, place: &impl Fn() -> String) -> Result<String> {
+    let Some(found) = table else {
+        fail!("{} has no delay table", place());
+    };
+    let middle = found.values[(found.values.len() - 1) / 2][(found.values[0].len() - 1) / 2];
+    if middle.is_finite() && middle < 0.0 {
+        if !found.values.iter().flatten().any(|&value| value >= 0.0) {
+            fail!("{} has a disable table with no delay of zero or more, which a specify path cannot hold", place());
+        }
+        return Ok(format!("{:.4}", 0.0));
+    }
+    delay(table, place)
 }
 
 /// A Liberty function over the cell's pins as a Verilog expression.
@@ -338,7 +356,7 @@ mod tests {
     }
 
     #[test]
-    fn a_negative_middle_disable_delay_fails_and_zero_passes() {
+    fn a_negative_middle_disable_delay_is_written_as_zero() {
         let mut cell = ebufn();
         let disable = cell.pins[2].timing[2].cell_fall.as_mut().unwrap();
         // Negative entries away from the middle, as at slow inputs, are not written.
@@ -348,11 +366,25 @@ mod tests {
         assert!(text.contains("(TE_B => Z) = (0.3110, 0.4110, 0.5110, 0.3110, 0.0000, 0.4110);"), "{text}");
 
         cell.pins[2].timing[2].cell_fall.as_mut().unwrap().values[1][1] = -0.0001;
+        let text = write(&cell, "tt_025C_1v20", "uptic characterize").unwrap();
+        assert!(text.contains("(TE_B => Z) = (0.3110, 0.4110, 0.5110, 0.3110, 0.0000, 0.4110);"), "{text}");
+    }
+
+    #[test]
+    fn a_disable_table_of_negative_entries_alone_fails() {
+        let mut cell = ebufn();
+        let disable = cell.pins[2].timing[2].cell_fall.as_mut().unwrap();
+        for row in disable.values.iter_mut() {
+            for value in row.iter_mut() {
+                *value = -0.001;
+            }
+        }
         let message = write(&cell, "tt_025C_1v20", "uptic characterize").unwrap_err().0;
-        assert!(
-            message.contains("Z of sky130_fd_sc_hd__ebufn_2, from TE_B has a middle delay of -0.0001"),
-            "{message}"
-        );
+        assert!(message.contains("no delay of zero or more"), "{message}");
+        // An enable delay that is negative still fails.
+        let mut cell = ebufn();
+        cell.pins[2].timing[1].cell_rise.as_mut().unwrap().values[1][1] = -0.0001;
+        assert!(write(&cell, "tt_025C_1v20", "uptic characterize").is_err());
     }
 
     #[test]

@@ -132,6 +132,10 @@ fn read(session: &Session, time: Option<&[f64]>, probe: &Probe) -> Result<Readin
             let values = session.vector(vector)?;
             Ok(Reading::Number(measure::value_at(time, &values, *at)?))
         }
+        (Probe::Release { vector, time: at, share }, Some(time)) => {
+            let values = session.vector(vector)?;
+            Ok(Reading::Number(measure::release(time, &values, *at, *share)?))
+        }
         (Probe::Value { vector, .. }, None) => {
             let values = session.vector(vector)?;
             if values.len() != 1 {

@@ -2,14 +2,14 @@ use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
-use uptic::bench::{Bench, Breakpoints, Stimulus, Train};
+use uptic::bench::{Bench, Breakpoints, Start, Stimulus, Train};
 use uptic::characterize::Characterizer;
 use uptic::config::Corner;
 use uptic::kit::{Cell, Kit};
 use uptic::library::fo4;
 use uptic::logic::Level;
 use uptic::measure::{level_set, Thresholds};
-use uptic::model::{Edge, Sense};
+use uptic::model::{Edge, Sense, TimingType};
 use uptic::pool::{Engine, Simulator, Worker};
 use uptic::spice::deck::{number, render};
 
@@ -42,7 +42,7 @@ fn thresholds(kit: &Kit) -> Thresholds {
 }
 
 fn bench<'a>(kit: &Kit, cell: &'a Cell, corner: &'a Corner) -> Bench<'a> {
-    Bench { cell, corner, levels_pct: level_set(&thresholds(kit).percentages()) }
+    Bench { cell, corner, levels_pct: level_set(&thresholds(kit).percentages()), held: Vec::new() }
 }
 
 fn characterizer<'a, 'b>(kit: &Kit, engine: &'b Engine, cell: &'a Cell, corner: &'a Corner) -> Characterizer<'a, 'b> {
@@ -133,6 +133,7 @@ fn a_point_gives_the_same_numbers_in_a_fresh_worker_and_after_other_points() {
                     settle: 2e-9,
                     output_ramp: 200e-12,
                     points_per_edge: 40.0,
+                    start: Start::Driven,
                 };
                 let breakpoints = if trains {
                     let train = Train::across(60e-12, 1.5e-9, 40.0);
@@ -140,7 +141,7 @@ fn a_point_gives_the_same_numbers_in_a_fresh_worker_and_after_other_points() {
                 } else {
                     Breakpoints::none()
                 };
-                bench.transient(&stimulus, charge, &breakpoints)
+                bench.transient(&stimulus, charge, &breakpoints).unwrap()
             })
             .collect();
 
@@ -444,5 +445,38 @@ fn truth_tables_and_side_states_follow_each_cells_documented_function() {
         expected.sort();
         assert_eq!(found, expected, "{name}");
     }
+    std::fs::remove_dir_all(&folder).unwrap();
+}
+
+#[test]
+fn ebufn_2_floats_while_te_b_is_high_and_has_its_three_state_groups() {
+    let kit = kit();
+    let corner = corner(1.2);
+    let folder = folder("truth-table-ebufn");
+    let engine = engine(&folder);
+    let cell = kit.cell("sky130_fd_sc_hd__ebufn_2").unwrap();
+    let mut characterizer = characterizer(&kit, &engine, &cell, &corner);
+    let table = characterizer.truth_table().unwrap();
+    characterizer.simulator.finish();
+
+    // Bit 0 is A and bit 1 is TE_B, in the netlist's order.
+    assert_eq!(cell.inputs, ["A", "TE_B"]);
+    let levels: Vec<Level> = table.rows.iter().map(|row| row[0]).collect();
+    assert_eq!(levels, [Level::Low, Level::High, Level::Floating, Level::Floating]);
+    assert_eq!(table.function("Z").unwrap(), "A");
+    assert_eq!(table.three_state("Z").unwrap().as_deref(), Some("TE_B"));
+
+    let arcs = table.three_state_arcs().unwrap();
+    let found: Vec<(TimingType, Sense, Vec<u32>, Vec<u32>)> = arcs
+        .iter()
+        .map(|arc| (arc.timing_type, arc.sense, arc.states_for(Edge::Rise), arc.states_for(Edge::Fall)))
+        .collect();
+    assert_eq!(
+        found,
+        [
+            (TimingType::ThreeStateEnable, Sense::NegativeUnate, vec![0b01], vec![0b00]),
+            (TimingType::ThreeStateDisable, Sense::PositiveUnate, vec![0b00], vec![0b01]),
+        ]
+    );
     std::fs::remove_dir_all(&folder).unwrap();
 }
