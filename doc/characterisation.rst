@@ -1,7 +1,8 @@
 Characterisation notes
 ======================
 
-These notes say how UPTIC characterises a cell and what the seven combinational cells measured.
+These notes say how UPTIC characterises a cell and what the seven combinational cells and the
+three-state buffer ebufn_2 measured.
 The figures below come from the runs named with each table.
 
 Method
@@ -58,6 +59,36 @@ and 20% and 80% for slews (design review R24). These set the input ramps, the es
 each window, the speed reference, max_capacitance and the refinement checks. The written tables
 come from the same crossings at the header's thresholds. A header whose output or slew thresholds
 differ from these is refused. Its input thresholds may differ, and then only the tables change.
+
+Three-state cells
+-----------------
+
+An output that the 100 kohm pull moves to within 10% of VDD/2 floats, and the vectors where it
+floats give its ``three_state`` condition. For ebufn_2 that is TE_B. Each input that switches an
+output between driven and floating gives an enable group and a disable group. TE_B enables Z as
+it falls (negative_unate) and disables it as it rises (positive_unate). Each side state serves
+one edge: A high gives the enable's cell_rise (Z to 1) and the disable's cell_fall (1 to Z), A low
+the others, as Liberty and the kit's tables have them.
+
+- A cell with a three-state output runs on a deck that adds a hold to that output: a conductance
+  of 10 mS to a level source, switched by a control source. Other cells' decks are unchanged.
+- An enable starts Z at the other rail through the hold, which is released from 10 ps to 20 ps,
+  30 ps before the input ramp starts. Nothing is attached to Z during the edge but its load. The
+  run fails where Z is not within 1% of the supply of its rail when the ramp starts (design
+  review R3).
+- A disable holds Z at VDD/2 through 1 mohm and reads the current of that source. The delay runs
+  from the input's threshold crossing to where the driver's current has last fallen to half its
+  value before the edge (R34). It does not depend on the load, so the table repeats each row
+  along the load axis, and the transitions are a scalar zero, as the kit's are.
+- Z's capacitance is measured with the driver off, for every vector that floats Z: Z is ramped
+  from its pull source through 1 mohm, and the charge that source delivers, less that of the
+  1 fF idle load, over the swing is the capacitance, per edge and the largest over the vectors.
+- The load index of Z's tables is the whole net's capacitance, Z's own included, because OpenSTA
+  adds the driver pin's capacitance of the output edge to its net (R1). A run attaches the index
+  less ``rise_capacitance`` for a rising Z and less ``fall_capacitance`` for a falling one, and
+  the load axis starts 0.5 fF above the larger of the two.
+- In the Verilog model the enable and disable groups make one six-delay path from TE_B. A
+  negative middle disable entry is written as zero (R36).
 
 Reruns and the cache
 --------------------

@@ -23,10 +23,17 @@ Findings of the design review
      - ebufn_2 A to Z at light load is read 2.75 fF too heavy, because OpenSTA adds Z's own pin
        capacitance to the net.
      - serious
-     - Not built yet: ebufn_2 is not characterised. Its load index will be the total net
-       capacitance and its bench will load Z with the index less Z's capacitance.
-     - Not built yet: spec row tristate and a lightly loaded ebufn_2 path case (pending row
-       ``ebufn:benches``).
+     - Built: the load index of a three-state output is the whole net's capacitance, Z's own
+       included, and the bench loads Z with the index less Z's capacitance for that edge
+       (``rise_capacitance`` for cell_rise and rise_transition, ``fall_capacitance`` for the
+       others), because OpenSTA takes the driver pin's capacitance of the output edge. The axis
+       starts at 0.5 fF more than Z's larger capacitance. Signoff's arcs deck loads Z with the
+       index itself, so 21 of its 32 ebufn_2 delay and slew items differ by Z's share and stand in
+       ``signoff/pending`` as 'tool:' rows with the figures seen.
+     - Spec row ``tristate`` (every combinational and enable table of ebufn_2 against direct runs
+       on its grid points and at the centres of its grid cells, with Z's capacitance read from
+       the written Liberty); ``tests/paths.rs`` on the path case ``ebufn_light``, where OpenSTA's
+       ``report_net`` gives Z 2.506 fF of its net's 5.04 fF at tt_025C_1v20.
    * - R2
      - inv_1 in the 20% library crosses 20% before its input does, so a crossing searched only
        after the input's would be missed, and the SDF would hold a negative IOPATH.
@@ -39,15 +46,21 @@ Findings of the design review
    * - R3
      - ebufn_2 enable and disable benches with pulls that fight a weak driver at 1.2 V.
      - serious
-     - Not built yet: ebufn_2 is not characterised.
-     - Not built yet: spec row disable (``ebufn:benches``).
+     - Built: an enable starts Z at the other rail through a 10 mS hold that is released 30 ps
+       before the input ramp, and the run fails where Z is not within 1% of that rail when the
+       ramp starts. A disable holds Z at VDD/2 through 1 mohm and reads the driver's current, so
+       nothing fights the driver. The share at which the disable ends is one half (R34).
+     - ``characterize::tests::an_enabled_output_starts_within_one_percent_of_the_other_rail``;
+       ``bench::tests`` on the hold and the probe; signoff arcs on the enable items, whose decks
+       also start Z at the other rail; spec row ``disable`` (a second method, R35).
    * - R4
      - Charge over swing and an AC capacitance differ by 10% on correct data.
      - serious
-     - Built in part: pin capacitance is charge over swing per edge, the largest over every state
-       of the other inputs. The second fixture of the same definition comes with ebufn_2.
-     - signoff arcs, capacitance items (inv_1 A at 1.8 V: 2.055 fF ours, 2.054 to 2.057 fF
-       signoff's ngspice); spec row capacitance pending (``ebufn:benches``).
+     - Built: pin capacitance is charge over swing per edge, the largest over every state of the
+       other inputs, and Z's is measured the same way with the driver off. The second fixture
+       charges the pin through 10 kohm from a step and integrates the resistor's current.
+     - Spec row ``capacitance`` (every input of every cell and Z of ebufn_2); signoff arcs,
+       capacitance items.
    * - R5
      - A net with no resistance gives 0/0 in the pi formulas; a mesh is not a tree.
      - minor
@@ -317,6 +330,42 @@ Findings while building
      - The bench runs Yosys with TMPDIR unset and under a time-out of 300 s, which fails the
        bench.
      - No test: the hang was seen while the bench was written and is not reproduced by any test.
+   * - R34
+     - ebufn_2's disable from a high Z (cell_fall) with the end at 10% of the driver's current, as
+       planned: the table could not follow the delay along the transition axis at 16 points. It
+       missed by -6.05% (1.88 ps) at 33.3 ps at 1.8 V and by -47.0% (31.3 ps) at 149.7 ps at 1.2 V
+       in a run of ``uptic characterize`` on both corners with the share at 10%, before commit
+       132a0fd. After the enable devices are off, the driver's inner node between them and the
+       output devices still sends current into Z, near 10% of the current before the edge at
+       1.2 V, and the input edge couples current in through the gate overlap while it lasts.
+       Which of these last crosses 10% changes along the axis, and the delay jumps.
+     - serious
+     - The disable ends where the driver's current has fallen to half its value before the edge,
+       the library's own delay threshold, well above that tail. Both disable tables are then
+       written at both corners, with 7 to 11 points on the transition axis.
+     - ``make libs`` (every ebufn_2 table written at both corners); spec row ``disable``.
+   * - R35
+     - The planned second method for the disable delay (Z floating on its load at the driven
+       level, a 1 uA sink, the start of the drift found by extrapolating its slope back) finds
+       the start of the drift 0.5 to 1.7 ns after the probe's figure. The TE_B edge kicks Z by
+       0.07 to 0.2 V through the enable devices' gate overlap, which a 1 uA sink takes hundreds
+       of ps to undo, and at 1.2 V the off driver's leakage is comparable to 1 uA.
+     - serious
+     - The second method is a sense-resistor fixture in its own deck and ngspice process: Z is
+       tied to VDD/2 through 100 ohm, and the disable ends where Z's offset from VDD/2 has fallen
+       to the same share of its value before the edge. It is compared at both ends of the
+       transition axis, where the two edges differ most. Between them the delay from a high Z
+       passes through zero, where a relative error has no meaning.
+     - Spec row ``disable``; ``tests/cases/disable/`` holds the deck of the drift method.
+   * - R36
+     - A specify path cannot hold a negative delay, and ebufn_2's disable from a high Z has a
+       negative middle entry at 1.2 V (-46.6 ps).
+     - minor
+     - The Verilog writer writes a negative middle disable entry as zero, the nearest delay a
+       path can hold, which lies within the table's range while some entry is not negative. A
+       disable table of negative entries alone fails.
+     - ``verilog::tests::a_negative_middle_disable_delay_is_written_as_zero`` and
+       ``a_disable_table_of_negative_entries_alone_fails``.
 
 Cases of the second review of the plan
 --------------------------------------
