@@ -347,15 +347,17 @@ Findings while building
    * - R35
      - The planned second method for the disable delay (Z floating on its load at the driven
        level, a 1 uA sink, the start of the drift found by extrapolating its slope back) finds
-       the start of the drift 0.5 to 1.7 ns after the probe's figure. The TE_B edge kicks Z by
-       0.07 to 0.2 V through the enable devices' gate overlap, which a 1 uA sink takes hundreds
-       of ps to undo, and at 1.2 V the off driver's leakage is comparable to 1 uA.
+       the start of the drift 0.58 to 1.09 ns after the planned probe's figure of 30 to 92 ps
+       (``ngspice -b`` on ``tests/cases/disable/drift.sp``, 10 ps input, 5 fF, both edges at 1.8 V
+       and 1.2 V). The TE_B edge kicks Z by 63 to 118 mV through the enable devices' gate
+       overlap, which a 1 uA sink takes hundreds of ps to undo.
      - serious
      - The second method is a sense-resistor fixture in its own deck and ngspice process: Z is
        tied to VDD/2 through 100 ohm, and the disable ends where Z's offset from VDD/2 has fallen
        to the same share of its value before the edge. It is compared at both ends of the
        transition axis, where the two edges differ most. Between them the delay from a high Z
-       passes through zero, where a relative error has no meaning.
+       passes through zero, where a relative error has no meaning. At 1.8 V the delay from a low
+       Z also falls to 3.1 ps at the slow end, where the two methods lie 14.7% apart.
      - Spec row ``disable``; ``tests/cases/disable/`` holds the deck of the drift method.
    * - R36
      - A specify path cannot hold a negative delay, and ebufn_2's disable from a high Z has a

@@ -3,6 +3,7 @@ pub mod benchmark;
 pub mod cache;
 pub mod characterize;
 pub mod config;
+pub mod disable;
 pub mod error;
 pub mod kit;
 pub mod liberty;

@@ -124,6 +124,23 @@ enum OwnBench {
         #[arg(long, default_value = "build")]
         build: PathBuf,
     },
+    /// Disable delays of three-state outputs against a second fixture, a 100 ohm sense resistor
+    /// to VDD/2. Prints the figure error_pct on stdout and its table on stderr.
+    Disable {
+        /// Default: SIGNOFF_CORNER.
+        #[arg(long)]
+        corner: Option<String>,
+        #[arg(long, default_value = "uptic.toml")]
+        config: PathBuf,
+        #[arg(long, default_value = "build")]
+        build: PathBuf,
+        /// One ngspice run per case, each with its own window, to check the shared run's time steps.
+        #[arg(long, hide = true)]
+        separate: bool,
+        /// Time steps over the fastest ramp.
+        #[arg(long, hide = true, default_value_t = 40.0)]
+        points_per_ramp: f64,
+    },
 }
 
 /// The corner a bench is asked for, or the one signoff runs it at.
@@ -188,6 +205,39 @@ fn run(arguments: Arguments) -> Result<()> {
             std::fs::write(&report, &text).context(|| format!("writing {}", report.display()))?;
             eprint!("{text}");
             println!("ratio = {:.4}", uptic::tristate::worst(&checks)?.ratio);
+            Ok(())
+        }
+        Command::Bench { bench: OwnBench::Disable { corner, config, build, separate, points_per_ramp } } => {
+            let corner = uptic::disable::corner_name(corner, std::env::var("SIGNOFF_CORNER").ok())?;
+            let config = Config::read(&config)?;
+            let kit = locate(&config)?;
+            let folder = match std::env::var_os("SIGNOFF_DIR") {
+                Some(folder) if !folder.is_empty() => PathBuf::from(folder),
+                _ => build.join("bench"),
+            };
+            let mut command = format!("uptic bench disable --corner {corner} --build {}", build.display());
+            if separate {
+                command.push_str(" --separate");
+            }
+            if points_per_ramp != 40.0 {
+                command.push_str(&format!(" --points-per-ramp {points_per_ramp}"));
+            }
+            let outcome = uptic::disable::run(&uptic::disable::Request {
+                corner: config.corner(&corner)?,
+                kit: &kit,
+                library: &library::library_path(&build, &corner),
+                folder: &folder,
+                command: &command,
+                separate,
+                points_per_ramp,
+            })?;
+            eprint!("{}", outcome.table);
+            eprintln!(
+                "not gated: largest |library - fixture| over every transition point = {:.1} ps",
+                outcome.largest_difference * 1e12
+            );
+            eprintln!("wrote {}", outcome.report.display());
+            println!("{}", uptic::disable::figure_line(outcome.error_pct));
             Ok(())
         }
         Command::Pending { file, report } => {
