@@ -1,4 +1,5 @@
 pub mod bench;
+pub mod benches;
 pub mod benchmark;
 pub mod cache;
 pub mod characterize;

@@ -1,0 +1,1115 @@
+use std::collections::BTreeMap;
+use std::fmt::Write as _;
+use std::path::Path;
+use std::process::Command;
+
+use crate::config::Corner;
+use crate::error::{Context, Result};
+use crate::kit::{Cell, Kit};
+use crate::liberty::parser::{self, Group};
+use crate::model::Edge;
+use crate::spice::deck;
+use crate::{error, fail};
+
+pub const FIXTURES: &str = include_str!("../../decks/capacitance.sp");
+
+/// Resistor between the step source and the pin.
+pub const SERIES_RESISTANCE: f64 = 10e3;
+
+/// Load on every output other than the pin, as in the library's definition.
+pub const OUTPUT_LOAD: f64 = 1e-15;
+
+const STEP_START: f64 = 10e-12;
+const STEP_END: f64 = 11e-12;
+const STOP: f64 = 10e-9;
+const TIME_STEP: f64 = 200e-12;
+
+/// Each source current charges its own integrator capacitor, so a volt on it is a fC delivered.
+const INTEGRATOR: f64 = 1e-15;
+
+/// Gives the integrator a path in the operating point. A pin that leaks there starts the
+/// integrator at its current times this resistor, so the charge is taken from that start.
+/// The integrator loses 10 ppm of its charge by the end.
+const INTEGRATOR_LEAK: f64 = 1e12;
+
+/// The charge is also taken here, and the pin has settled if it moves by less than SETTLED_PCT
+/// after. A stacked node behind a weak device takes up to 5 ns at 1.2 V, and then creeps in
+/// subthreshold, moving the charge by up to 1% per decade of time.
+const EARLY: f64 = 5e-9;
+const SETTLED_PCT: f64 = 1.0;
+
+// LIBRARY
+
+#[derive(Debug, Clone, PartialEq)]
+pub enum Role {
+    Input,
+    /// A three-state output, measured with the driver off under its condition.
+    ThreeState(String),
+}
+
+/// A pin's capacitances in farads.
+#[derive(Debug, Clone, PartialEq)]
+pub struct LibraryPin {
+    pub name: String,
+    pub role: Role,
+    pub rise: f64,
+    pub fall: f64,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct LibraryCell {
+    pub name: String,
+    pub pins: Vec<LibraryPin>,
+}
+
+/// Every input pin and every three-state output of every cell, with its capacitances.
+pub fn read_library(text: &str) -> Result<Vec<LibraryCell>> {
+    let library = parser::parse(text)?;
+    if library.kind != "library" {
+        fail!("the top-level group is {}, not library", library.kind);
+    }
+    let unit = capacitance_unit(&library)?;
+
+    let mut cells = Vec::new();
+    for cell in library.groups("cell") {
+        let name = only_argument(cell, "cell")?;
+        let mut pins = Vec::new();
+        for pin in cell.groups("pin") {
+            let pin_name = only_argument(pin, "pin")?;
+            let place = || format!("pin {pin_name} of {name}");
+            let Some(direction) = pin.simple("direction") else {
+                fail!("{} has no direction", place());
+            };
+            let role = match (direction.text(), pin.simple("three_state")) {
+                ("input", _) => Role::Input,
+                ("output" | "inout", Some(condition)) => Role::ThreeState(condition.text().to_string()),
+                _ => continue,
+            };
+            let rise = farads(pin, "rise_capacitance", unit).context(place)?;
+            let fall = farads(pin, "fall_capacitance", unit).context(place)?;
+            pins.push(LibraryPin { name: pin_name, role, rise, fall });
+        }
+        if !pins.iter().any(|pin| pin.role == Role::Input) {
+            fail!("cell {name} has no input pin");
+        }
+        cells.push(LibraryCell { name, pins });
+    }
+    if cells.is_empty() {
+        fail!("the library has no cell");
+    }
+    Ok(cells)
+}
+
+fn only_argument(group: &Group, kind: &str) -> Result<String> {
+    match group.args.as_slice() {
+        [name] => Ok(name.clone()),
+        args => fail!("a {kind} group has the arguments {args:?}, not one name"),
+    }
+}
+
+/// Farads per capacitance unit of the library.
+fn capacitance_unit(library: &Group) -> Result<f64> {
+    let Some(values) = library.complex("capacitive_load_unit") else {
+        fail!("the library has no capacitive_load_unit");
+    };
+    let [number, unit] = values else {
+        fail!("capacitive_load_unit has {} values, not two", values.len());
+    };
+    let number: f64 = number.text().trim().parse().map_err(|_| error!("capacitive_load_unit has a garbled number"))?;
+    let scale = match unit.text().to_ascii_lowercase().as_str() {
+        "ff" => 1e-15,
+        "pf" => 1e-12,
+        other => fail!("capacitive_load_unit names {other}, which is neither ff nor pf"),
+    };
+    if !(number.is_finite() && number > 0.0) {
+        fail!("capacitive_load_unit has the number {number}");
+    }
+    Ok(number * scale)
+}
+
+fn farads(pin: &Group, attribute: &str, unit: f64) -> Result<f64> {
+    let Some(value) = pin.simple(attribute) else {
+        fail!("no {attribute}");
+    };
+    match value.text().trim().parse::<f64>() {
+        Ok(number) if number.is_finite() && number > 0.0 => Ok(number * unit),
+        _ => fail!("{attribute} has the value '{}'", value.text()),
+    }
+}
+
+// FIXTURES
+
+/// One pin of one cell charged over one edge, with every other input held.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Fixture {
+    pub cell: String,
+    pub pin: String,
+    pub edge: Edge,
+    /// Level of each other input, in the netlist's order.
+    pub held: Vec<(String, bool)>,
+}
+
+/// Every fixture of a pin: both edges in each state of the other inputs. A three-state output
+/// is measured only in the states where its condition holds.
+pub fn pin_fixtures(cell: &Cell, pin: &LibraryPin) -> Result<Vec<Fixture>> {
+    let others: Vec<&String> = match pin.role {
+        Role::Input if cell.inputs.contains(&pin.name) => {
+            cell.inputs.iter().filter(|name| **name != pin.name).collect()
+        }
+        Role::ThreeState(_) if cell.outputs.contains(&pin.name) => cell.inputs.iter().collect(),
+        _ => fail!("{} of the Liberty is no {} of the netlist's {}", pin.name, role_word(&pin.role), cell.name),
+    };
+
+    let mut states = Vec::new();
+    for vector in 0..1u32 << others.len() {
+        let held: Vec<(String, bool)> =
+            others.iter().enumerate().map(|(bit, name)| (name.to_string(), vector & (1 << bit) != 0)).collect();
+        if let Role::ThreeState(condition) = &pin.role {
+            if !holds(condition, &held).context(|| format!("three_state of {} of {}", pin.name, cell.name))? {
+                continue;
+            }
+        }
+        states.push(held);
+    }
+    if states.is_empty() {
+        fail!("the three_state condition of {} of {} holds in no state", pin.name, cell.name);
+    }
+
+    let mut fixtures = Vec::new();
+    for edge in [Edge::Rise, Edge::Fall] {
+        for held in &states {
+            fixtures.push(Fixture { cell: cell.name.clone(), pin: pin.name.clone(), edge, held: held.clone() });
+        }
+    }
+    Ok(fixtures)
+}
+
+/// Every fixture of a cell; each input of the netlist must have its pin in the Liberty.
+pub fn cell_fixtures(cell: &Cell, library_cell: &LibraryCell) -> Result<Vec<Fixture>> {
+    for input in &cell.inputs {
+        if !library_cell.pins.iter().any(|pin| pin.name == *input && pin.role == Role::Input) {
+            fail!("input {input} of {} has no input pin in the Liberty", cell.name);
+        }
+    }
+    let mut fixtures = Vec::new();
+    for pin in &library_cell.pins {
+        fixtures.extend(pin_fixtures(cell, pin)?);
+    }
+    Ok(fixtures)
+}
+
+fn role_word(role: &Role) -> &'static str {
+    match role {
+        Role::Input => "input",
+        Role::ThreeState(_) => "output",
+    }
+}
+
+/// What the deck needs besides the cells: the models line (or a comment without models), the
+/// corner's name, process, temperature and supply.
+pub struct Circuit {
+    pub models: String,
+    pub corner: String,
+    pub process: String,
+    pub temp: f64,
+    pub vdd: f64,
+}
+
+impl Circuit {
+    pub fn new(kit: &Kit, corner: &Corner) -> Circuit {
+        Circuit {
+            models: format!(".lib \"{}\" {}", kit.models.display(), corner.process),
+            corner: corner.name.clone(),
+            process: corner.process.clone(),
+            temp: corner.temp,
+            vdd: corner.vdd,
+        }
+    }
+}
+
+/// One deck holding every fixture as its own instance, measured by fixture number.
+pub fn deck(circuit: &Circuit, cells: &[Cell], fixtures: &[Fixture]) -> Result<String> {
+    let mut subcircuits = String::new();
+    for cell in cells {
+        subcircuits.push_str(&cell.subcircuit);
+        subcircuits.push('\n');
+    }
+
+    let mut lines = String::new();
+    let mut saves = String::new();
+    let mut measures = String::new();
+    for (number, fixture) in fixtures.iter().enumerate() {
+        let Some(cell) = cells.iter().find(|cell| cell.name == fixture.cell) else {
+            fail!("fixture {number} names {}, which the deck does not hold", fixture.cell);
+        };
+        let _ =
+            writeln!(lines, "* {number}: {} {} {}, {}", cell.name, fixture.pin, fixture.edge.word(), state(fixture));
+
+        let mut ports = Vec::new();
+        let mut loads = Vec::new();
+        for port in &cell.ports {
+            if *port == fixture.pin {
+                ports.push(format!("p{number}"));
+            } else if let Some(supply) = cell.supplies.iter().find(|supply| supply.pin == *port) {
+                ports.push(if supply.power { "vdd" } else { "0" }.to_string());
+            } else if let Some((_, high)) = fixture.held.iter().find(|(name, _)| name == port) {
+                ports.push(if *high { "vdd" } else { "0" }.to_string());
+            } else if cell.outputs.contains(port) {
+                let node = format!("o{number}_{}", loads.len());
+                loads.push(format!("c{node} {node} 0 {}", deck::number(OUTPUT_LOAD)));
+                ports.push(node);
+            } else {
+                fail!("port {port} of {} is neither held, supplied nor loaded in fixture {number}", cell.name);
+            }
+        }
+        let _ = writeln!(lines, "x{number} {} {}", ports.join(" "), cell.name);
+
+        let (from, to) = match fixture.edge {
+            Edge::Rise => (0.0, circuit.vdd),
+            Edge::Fall => (circuit.vdd, 0.0),
+        };
+        let _ = writeln!(lines, "r{number} d{number} p{number} {}", deck::number(SERIES_RESISTANCE));
+        let _ = writeln!(
+            lines,
+            "v{number} d{number} 0 pwl(0 {} {} {} {} {})",
+            deck::number(from),
+            deck::number(STEP_START),
+            deck::number(from),
+            deck::number(STEP_END),
+            deck::number(to)
+        );
+        for load in loads {
+            let _ = writeln!(lines, "{load}");
+        }
+
+        let _ = writeln!(lines, "f{number} 0 q{number} v{number} 1");
+        let _ = writeln!(lines, "cq{number} q{number} 0 {}", deck::number(INTEGRATOR));
+        let _ = writeln!(lines, "rq{number} q{number} 0 {}", deck::number(INTEGRATOR_LEAK));
+
+        let _ = writeln!(saves, ".save v(q{number})");
+        for (name, end) in [("start", 0.0), ("early", EARLY), ("charge", STOP)] {
+            let _ = writeln!(measures, ".meas tran {name}{number} find v(q{number}) at={}", deck::number(end));
+        }
+    }
+
+    let values = BTreeMap::from([
+        ("corner", circuit.corner.clone()),
+        ("process", circuit.process.clone()),
+        ("temp", circuit.temp.to_string()),
+        ("models", circuit.models.clone()),
+        ("subcircuits", subcircuits),
+        ("vdd", deck::number(circuit.vdd)),
+        ("fixtures", lines),
+        ("time_step", deck::number(TIME_STEP)),
+        ("stop", deck::number(STOP)),
+        ("saves", saves),
+        ("measures", measures),
+    ]);
+    deck::render(FIXTURES, &values)
+}
+
+/// Held levels as "B=1 C=0", or "none".
+pub fn state(fixture: &Fixture) -> String {
+    if fixture.held.is_empty() {
+        return "none".to_string();
+    }
+    let levels: Vec<String> =
+        fixture.held.iter().map(|(name, high)| format!("{name}={}", if *high { 1 } else { 0 })).collect();
+    levels.join(" ")
+}
+
+// THREE-STATE CONDITION
+
+#[derive(Debug, Clone, PartialEq)]
+enum Token {
+    Name(String),
+    Not,
+    Invert,
+    And,
+    Xor,
+    Or,
+    Open,
+    Close,
+}
+
+/// Value of a Liberty boolean expression, such as "!A&B | C'", with the named pins at the given
+/// levels. Inversion binds first, then ^, then AND (&, * or a blank), then OR (| or +).
+pub fn holds(expression: &str, levels: &[(String, bool)]) -> Result<bool> {
+    let mut tokens = Vec::new();
+    let mut rest = expression;
+    while let Some(character) = rest.chars().next() {
+        let token = match character {
+            '!' => Token::Not,
+            '\'' => Token::Invert,
+            '&' | '*' => Token::And,
+            '^' => Token::Xor,
+            '|' | '+' => Token::Or,
+            '(' => Token::Open,
+            ')' => Token::Close,
+            blank if blank.is_whitespace() => {
+                rest = &rest[blank.len_utf8()..];
+                continue;
+            }
+            _ => {
+                let length = rest.find(|next: char| !parser::is_name_character(next)).unwrap_or(rest.len());
+                if length == 0 {
+                    fail!("'{expression}' holds the character '{character}'");
+                }
+                tokens.push(Token::Name(rest[..length].to_string()));
+                rest = &rest[length..];
+                continue;
+            }
+        };
+        tokens.push(token);
+        rest = &rest[character.len_utf8()..];
+    }
+
+    let mut reader = Reader { tokens: &tokens, position: 0, levels };
+    let value = reader.any()?;
+    if reader.position != tokens.len() {
+        fail!("'{expression}' has more after its end, at token {}", reader.position + 1);
+    }
+    Ok(value)
+}
+
+struct Reader<'a> {
+    tokens: &'a [Token],
+    position: usize,
+    levels: &'a [(String, bool)],
+}
+
+impl Reader<'_> {
+    fn next_is(&self, token: &Token) -> bool {
+        self.tokens.get(self.position) == Some(token)
+    }
+
+    fn any(&mut self) -> Result<bool> {
+        let mut value = self.all()?;
+        while self.next_is(&Token::Or) {
+            self.position += 1;
+            value |= self.all()?;
+        }
+        Ok(value)
+    }
+
+    fn all(&mut self) -> Result<bool> {
+        let mut value = self.either()?;
+        loop {
+            match self.tokens.get(self.position) {
+                Some(Token::And) => self.position += 1,
+                Some(Token::Name(_) | Token::Not | Token::Open) => {}
+                _ => return Ok(value),
+            }
+            value &= self.either()?;
+        }
+    }
+
+    fn either(&mut self) -> Result<bool> {
+        let mut value = self.unary()?;
+        while self.next_is(&Token::Xor) {
+            self.position += 1;
+            value ^= self.unary()?;
+        }
+        Ok(value)
+    }
+
+    fn unary(&mut self) -> Result<bool> {
+        if self.next_is(&Token::Not) {
+            self.position += 1;
+            return Ok(!self.unary()?);
+        }
+        let mut value = self.primary()?;
+        while self.next_is(&Token::Invert) {
+            self.position += 1;
+            value = !value;
+        }
+        Ok(value)
+    }
+
+    fn primary(&mut self) -> Result<bool> {
+        let token = self.tokens.get(self.position).cloned();
+        self.position += 1;
+        match token {
+            Some(Token::Name(name)) if name == "1" => Ok(true),
+            Some(Token::Name(name)) if name == "0" => Ok(false),
+            Some(Token::Name(name)) => match self.levels.iter().find(|(pin, _)| *pin == name) {
+                Some((_, high)) => Ok(*high),
+                None => fail!("{name} is no held input"),
+            },
+            Some(Token::Open) => {
+                let value = self.any()?;
+                if !self.next_is(&Token::Close) {
+                    fail!("a '(' is not closed");
+                }
+                self.position += 1;
+                Ok(value)
+            }
+            Some(other) => fail!("expected a pin or '(' at token {}, found {other:?}", self.position),
+            None => fail!("the expression ends too early"),
+        }
+    }
+}
+
+// NGSPICE
+
+/// Runs `program -b` on the deck in the folder, which is also its HOME, and returns what it printed.
+pub fn simulate(program: &str, folder: &Path, text: &str) -> Result<String> {
+    std::fs::create_dir_all(folder).context(|| format!("creating {}", folder.display()))?;
+    // The kit's own ngspice setup asks for the first two settings.
+    std::fs::write(folder.join(".spiceinit"), "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")?;
+    std::fs::write(folder.join("fixtures.sp"), text)?;
+
+    let output = Command::new(program)
+        .args(["-b", "fixtures.sp"])
+        .current_dir(folder)
+        .env("HOME", folder)
+        .output()
+        .context(|| format!("starting {program}"))?;
+    let printed = String::from_utf8_lossy(&output.stdout).to_string();
+    let complained = String::from_utf8_lossy(&output.stderr).to_string();
+    std::fs::write(folder.join("fixtures.out"), format!("{printed}{complained}"))?;
+
+    if !output.status.success() {
+        fail!("{program} ended with {}; see {}", output.status, folder.join("fixtures.out").display());
+    }
+    let errors: Vec<&str> =
+        printed.lines().chain(complained.lines()).filter(|line| line.trim_start().starts_with("Error")).collect();
+    if !errors.is_empty() {
+        fail!("{program} reported {}", errors.join(" | "));
+    }
+    Ok(printed)
+}
+
+/// Charge delivered by a fixture's source, and how far it moved over the end of the run.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Charge {
+    pub delivered: f64,
+    pub drift_pct: f64,
+}
+
+/// Charge of each fixture from the `.meas` lines of its run.
+pub fn charges(printed: &str, count: usize) -> Result<Vec<Charge>> {
+    let mut found: BTreeMap<String, f64> = BTreeMap::new();
+    for line in printed.lines() {
+        let Some((name, rest)) = line.split_once('=') else {
+            continue;
+        };
+        let name = name.trim();
+        let numbered = ["start", "early", "charge"]
+            .iter()
+            .any(|word| name.strip_prefix(word).is_some_and(|digits| digits.parse::<usize>().is_ok()));
+        if !numbered {
+            continue;
+        }
+        let value = match rest.split_whitespace().collect::<Vec<&str>>().as_slice() {
+            [value] => value.parse::<f64>().ok().filter(|value| value.is_finite()),
+            _ => None,
+        };
+        let Some(value) = value else {
+            fail!("garbled measure line '{}'", line.trim());
+        };
+        if found.insert(name.to_string(), value).is_some() {
+            fail!("measure {name} is printed twice");
+        }
+    }
+
+    let mut charges = Vec::with_capacity(count);
+    for number in 0..count {
+        let mut reading = |name: &str| -> Result<f64> {
+            let name = format!("{name}{number}");
+            match found.remove(&name) {
+                Some(volts) => Ok(volts),
+                None => fail!("measure {name} is missing"),
+            }
+        };
+        let start = reading("start")?;
+        let early = reading("early")?;
+        let end = reading("charge")?;
+        // The integrator takes the source current, which flows into the source's positive node,
+        // so the charge delivered to the pin is its negative.
+        let delivered = -(end - start) * INTEGRATOR;
+        let early = -(early - start) * INTEGRATOR;
+        if delivered == 0.0 {
+            fail!("fixture {number} took no charge");
+        }
+        let drift_pct = 100.0 * (delivered - early).abs() / delivered.abs();
+        if drift_pct > SETTLED_PCT {
+            fail!(
+                "fixture {number} has not settled: its charge moved from {early:e} C to {delivered:e} C after {EARLY:e} s"
+            );
+        }
+        charges.push(Charge { delivered, drift_pct });
+    }
+    if let Some(name) = found.keys().next() {
+        fail!("measure {name} belongs to no fixture");
+    }
+    Ok(charges)
+}
+
+/// Charge over swing; the charge of a falling edge is negative.
+pub fn capacitance(charge: f64, edge: Edge, vdd: f64) -> Result<f64> {
+    let swing = match edge {
+        Edge::Rise => vdd,
+        Edge::Fall => -vdd,
+    };
+    let capacitance = charge / swing;
+    if !(capacitance.is_finite() && capacitance > 0.0) {
+        fail!("a charge of {charge} C over {swing} V gives {capacitance} F");
+    }
+    Ok(capacitance)
+}
+
+// COMPARISON
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Row {
+    pub cell: String,
+    pub pin: String,
+    pub edge: Edge,
+    pub library: f64,
+    pub fixture: f64,
+    /// The state that gave the fixture's figure, and how far its charge moved over the end of the run.
+    pub state: String,
+    pub drift_pct: f64,
+    pub error_pct: f64,
+}
+
+/// 100 |library - fixture| / fixture.
+pub fn error_pct(library: f64, fixture: f64) -> Result<f64> {
+    if !(library.is_finite() && fixture.is_finite() && fixture > 0.0) {
+        fail!("cannot compare {library} F with a fixture figure of {fixture} F");
+    }
+    Ok(100.0 * (library - fixture).abs() / fixture)
+}
+
+/// Index of the largest capacitance, the first of equal ones.
+pub fn largest(capacitances: &[f64]) -> Result<usize> {
+    let mut best: Option<usize> = None;
+    for (index, value) in capacitances.iter().enumerate() {
+        if !value.is_finite() {
+            fail!("capacitance {index} is {value}");
+        }
+        if best.map_or(true, |best| *value > capacitances[best]) {
+            best = Some(index);
+        }
+    }
+    best.ok_or_else(|| error!("no capacitance to choose from"))
+}
+
+/// The row with the largest error, the first of equal ones.
+pub fn worst(rows: &[Row]) -> Result<&Row> {
+    let mut worst: Option<&Row> = None;
+    for row in rows {
+        if !row.error_pct.is_finite() {
+            fail!("{} {} {} has an error of {}", row.cell, row.pin, row.edge.word(), row.error_pct);
+        }
+        if worst.map_or(true, |worst| row.error_pct > worst.error_pct) {
+            worst = Some(row);
+        }
+    }
+    worst.ok_or_else(|| error!("no pin to compare"))
+}
+
+/// One row per pin and edge: the library's figure against the largest over its fixtures.
+pub fn compare(
+    library: &[LibraryCell],
+    fixtures: &[Fixture],
+    capacitances: &[f64],
+    drifts_pct: &[f64],
+) -> Result<Vec<Row>> {
+    if fixtures.len() != capacitances.len() || fixtures.len() != drifts_pct.len() {
+        fail!("{} fixtures, {} capacitances and {} drifts", fixtures.len(), capacitances.len(), drifts_pct.len());
+    }
+    let mut rows = Vec::new();
+    for cell in library {
+        for pin in &cell.pins {
+            for edge in [Edge::Rise, Edge::Fall] {
+                let chosen: Vec<usize> = (0..fixtures.len())
+                    .filter(|&index| {
+                        let fixture = &fixtures[index];
+                        fixture.cell == cell.name && fixture.pin == pin.name && fixture.edge == edge
+                    })
+                    .collect();
+                if chosen.is_empty() {
+                    fail!("{} {} {} has no fixture", cell.name, pin.name, edge.word());
+                }
+                let values: Vec<f64> = chosen.iter().map(|&index| capacitances[index]).collect();
+                let best = chosen[largest(&values)?];
+                let library = match edge {
+                    Edge::Rise => pin.rise,
+                    Edge::Fall => pin.fall,
+                };
+                let fixture = capacitances[best];
+                rows.push(Row {
+                    cell: cell.name.clone(),
+                    pin: pin.name.clone(),
+                    edge,
+                    library,
+                    fixture,
+                    state: state(&fixtures[best]),
+                    drift_pct: drifts_pct[best],
+                    error_pct: error_pct(library, fixture)?,
+                });
+            }
+        }
+    }
+    Ok(rows)
+}
+
+// BENCH
+
+#[derive(Debug)]
+pub struct Comparison {
+    pub corner: String,
+    pub rows: Vec<Row>,
+    /// Over every fixture, not only those that give a row.
+    pub largest_drift_pct: f64,
+}
+
+/// Reads the corner's Liberty, simulates every fixture in one ngspice run in `folder`, and
+/// compares.
+pub fn run(kit: &Kit, corner: &Corner, liberty: &Path, folder: &Path) -> Result<Comparison> {
+    let text = std::fs::read_to_string(liberty).context(|| format!("reading {}", liberty.display()))?;
+    let library = read_library(&text).context(|| liberty.display().to_string())?;
+
+    let mut cells = Vec::new();
+    let mut fixtures = Vec::new();
+    for library_cell in &library {
+        let cell = kit.cell(&library_cell.name)?;
+        fixtures.extend(cell_fixtures(&cell, library_cell)?);
+        cells.push(cell);
+    }
+
+    let text = deck(&Circuit::new(kit, corner), &cells, &fixtures)?;
+    let printed = simulate("ngspice", folder, &text)?;
+    let charges = charges(&printed, fixtures.len())?;
+    let capacitances: Vec<f64> = fixtures
+        .iter()
+        .zip(&charges)
+        .map(|(fixture, charge)| capacitance(charge.delivered, fixture.edge, corner.vdd))
+        .collect::<Result<_>>()?;
+    let drifts_pct: Vec<f64> = charges.iter().map(|charge| charge.drift_pct).collect();
+    let rows = compare(&library, &fixtures, &capacitances, &drifts_pct)?;
+    let largest_drift_pct = drifts_pct.iter().fold(0.0f64, |largest, drift| largest.max(*drift));
+    Ok(Comparison { corner: corner.name.clone(), rows, largest_drift_pct })
+}
+
+impl Comparison {
+    pub fn worst(&self) -> Result<&Row> {
+        worst(&self.rows)
+    }
+
+    /// Markdown table of every pin and edge, in fF.
+    pub fn table(&self) -> String {
+        let mut text = String::from(
+            "| cell | pin | edge | library (fF) | fixture (fF) | fixture's state | drift (%) | error (%) |\n|---|---|---|---|---|---|---|---|\n",
+        );
+        for row in &self.rows {
+            let _ = writeln!(
+                text,
+                "| {} | {} | {} | {:.4} | {:.4} | {} | {:.2} | {:.2} |",
+                row.cell,
+                row.pin,
+                row.edge.word(),
+                row.library * 1e15,
+                row.fixture * 1e15,
+                row.state,
+                row.drift_pct,
+                row.error_pct
+            );
+        }
+        text
+    }
+
+    pub fn markdown(&self, command: &str) -> Result<String> {
+        let worst = self.worst()?;
+        let mut text = format!("# Pin capacitance against a second fixture at {}\n\n", self.corner);
+        let _ = writeln!(text, "Made by `{command}`.\n");
+        let _ = writeln!(
+            text,
+            "Each pin is charged through 10 kohm from a step to full swing, with every other output on 1 fF. \
+             The charge is taken {:.0} ns into the run, and the fixture's figure is the charge over the swing, \
+             the largest over the states of the other inputs. \
+             Drift is how far that fixture's charge moved over the last {:.0} ns; \
+             the largest drift of any fixture is {:.2}%.\n",
+            STOP * 1e9,
+            (STOP - EARLY) * 1e9,
+            self.largest_drift_pct
+        );
+        text.push_str(&self.table());
+        let _ = writeln!(text);
+        let _ = writeln!(
+            text,
+            "The worst error is {:.2}% at {} {} {}.",
+            worst.error_pct,
+            worst.cell,
+            worst.pin,
+            worst.edge.word()
+        );
+        Ok(text)
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::kit::Supply;
+
+    const LIBERTY: &str = include_str!("../../tests/cases/capacitance/two_cells.lib");
+
+    fn supplies() -> Vec<Supply> {
+        vec![
+            Supply { pin: "VGND".to_string(), power: false, body: false },
+            Supply { pin: "VPWR".to_string(), power: true, body: false },
+        ]
+    }
+
+    fn cell(name: &str, inputs: &[&str], outputs: &[&str], subcircuit: &str) -> Cell {
+        let names = |list: &[&str]| -> Vec<String> { list.iter().map(|name| name.to_string()).collect() };
+        let mut ports = names(inputs);
+        ports.extend(["VGND".to_string(), "VPWR".to_string()]);
+        ports.extend(names(outputs));
+        Cell {
+            name: name.to_string(),
+            ports,
+            subcircuit: subcircuit.to_string(),
+            inputs: names(inputs),
+            outputs: names(outputs),
+            supplies: supplies(),
+            area: 1.0,
+        }
+    }
+
+    fn enable_buffer() -> Cell {
+        cell("sky130_fd_sc_hd__ebufn_2", &["A", "TE_B"], &["Z"], "")
+    }
+
+    fn input(name: &str) -> LibraryPin {
+        LibraryPin { name: name.to_string(), role: Role::Input, rise: 1e-15, fall: 1e-15 }
+    }
+
+    fn row(pin: &str, error_pct: f64) -> Row {
+        Row {
+            cell: "sky130_fd_sc_hd__nand2_1".to_string(),
+            pin: pin.to_string(),
+            edge: Edge::Rise,
+            library: 1e-15,
+            fixture: 1e-15,
+            state: "none".to_string(),
+            drift_pct: 0.0,
+            error_pct,
+        }
+    }
+
+    fn levels(pairs: &[(&str, bool)]) -> Vec<(String, bool)> {
+        pairs.iter().map(|(name, high)| (name.to_string(), *high)).collect()
+    }
+
+    fn circuit() -> Circuit {
+        Circuit {
+            models: "* no models".to_string(),
+            corner: "hand".to_string(),
+            process: "tt".to_string(),
+            temp: 25.0,
+            vdd: 1.2,
+        }
+    }
+
+    fn folder(name: &str) -> std::path::PathBuf {
+        let folder = std::env::temp_dir().join(format!("uptic-capacitance-{name}-{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&folder);
+        folder
+    }
+
+    // LIBRARY
+
+    #[test]
+    fn library_gives_inputs_and_three_state_outputs_in_farads() {
+        let cells = read_library(LIBERTY).unwrap();
+        assert_eq!(cells.len(), 2);
+        assert_eq!(
+            cells[0].pins,
+            vec![LibraryPin { name: "A".to_string(), role: Role::Input, rise: 2.1e-15, fall: 2e-15 }]
+        );
+        let names: Vec<&str> = cells[1].pins.iter().map(|pin| pin.name.as_str()).collect();
+        assert_eq!(names, ["A", "TE_B", "Z"]);
+        let z = &cells[1].pins[2];
+        assert_eq!(z.role, Role::ThreeState("TE_B".to_string()));
+        assert!((z.rise - 2.8e-15).abs() < 1e-24 && (z.fall - 2.7e-15).abs() < 1e-24);
+    }
+
+    #[test]
+    fn missing_pin_capacitance_fails_naming_the_pin() {
+        let cut = LIBERTY.replacen("            fall_capacitance : 0.0016000000;\n", "", 1);
+        let error = read_library(&cut).unwrap_err();
+        assert!(
+            error.0.contains("pin A of sky130_fd_sc_hd__ebufn_2") && error.0.contains("fall_capacitance"),
+            "{error}"
+        );
+
+        let cut = LIBERTY.replace("            rise_capacitance : 0.0028000000;\n", "");
+        assert!(read_library(&cut).unwrap_err().0.contains("pin Z"));
+    }
+
+    #[test]
+    fn garbled_or_unusable_values_fail() {
+        for (from, to) in [
+            ("rise_capacitance : 0.0021000000", "rise_capacitance : 0.00x21"),
+            ("rise_capacitance : 0.0021000000", "rise_capacitance : -0.0021"),
+            ("rise_capacitance : 0.0021000000", "rise_capacitance : 0"),
+            ("capacitive_load_unit(1.0000000000, \"pf\")", "capacitive_load_unit(1.0000000000, \"nf\")"),
+            ("capacitive_load_unit(1.0000000000, \"pf\");", ""),
+            ("library (\"capacitance_test\") {", "library (\"capacitance_test\") {{"),
+        ] {
+            assert!(LIBERTY.contains(from));
+            assert!(read_library(&LIBERTY.replacen(from, to, 1)).is_err(), "{to}");
+        }
+    }
+
+    #[test]
+    fn missing_liberty_file_fails() {
+        let kit = Kit {
+            name: "sky130A".to_string(),
+            library: "sky130_fd_sc_hd".to_string(),
+            netlist: "none".into(),
+            lef: "none".into(),
+            header: "none".into(),
+            models: "none".into(),
+        };
+        let corner = Corner { name: "hand".to_string(), process: "tt".to_string(), vdd: 1.2, temp: 25.0 };
+        let missing = folder("missing").join("uptic__hand.lib");
+        let error = run(&kit, &corner, &missing, &folder("missing")).unwrap_err();
+        assert!(error.0.contains("uptic__hand.lib"), "{error}");
+    }
+
+    #[test]
+    fn netlist_input_without_a_liberty_pin_fails() {
+        let library = LibraryCell { name: "sky130_fd_sc_hd__nand2_1".to_string(), pins: vec![input("A")] };
+        let nand = cell("sky130_fd_sc_hd__nand2_1", &["A", "B"], &["Y"], "");
+        let error = cell_fixtures(&nand, &library).unwrap_err();
+        assert!(error.0.contains("input B"), "{error}");
+    }
+
+    // FIXTURES
+
+    #[test]
+    fn an_input_is_measured_in_every_state_of_the_others() {
+        let nand = cell("sky130_fd_sc_hd__o21ai_1", &["A1", "A2", "B1"], &["Y"], "");
+        let fixtures = pin_fixtures(&nand, &input("A2")).unwrap();
+        assert_eq!(fixtures.len(), 8);
+        assert_eq!(fixtures[0].held, levels(&[("A1", false), ("B1", false)]));
+        assert_eq!(fixtures[3].held, levels(&[("A1", true), ("B1", true)]));
+        assert_eq!(fixtures[3].edge, Edge::Rise);
+        assert_eq!(fixtures[4].edge, Edge::Fall);
+    }
+
+    #[test]
+    fn a_three_state_output_is_measured_where_its_condition_holds() {
+        let z = LibraryPin { name: "Z".to_string(), role: Role::ThreeState("TE_B".to_string()), rise: 1.0, fall: 1.0 };
+        let fixtures = pin_fixtures(&enable_buffer(), &z).unwrap();
+        assert_eq!(fixtures.len(), 4);
+        assert!(fixtures.iter().all(|fixture| fixture.held.contains(&("TE_B".to_string(), true))));
+
+        let never = LibraryPin { role: Role::ThreeState("TE_B & !TE_B".to_string()), ..z };
+        assert!(pin_fixtures(&enable_buffer(), &never).unwrap_err().0.contains("holds in no state"));
+    }
+
+    #[test]
+    fn deck_drives_the_pin_holds_the_others_and_loads_the_outputs() {
+        let fixture = Fixture {
+            cell: "sky130_fd_sc_hd__ebufn_2".to_string(),
+            pin: "A".to_string(),
+            edge: Edge::Fall,
+            held: levels(&[("TE_B", true)]),
+        };
+        let text = deck(&circuit(), &[enable_buffer()], &[fixture]).unwrap();
+        assert!(text.contains("\nx0 p0 vdd 0 vdd o0_0 sky130_fd_sc_hd__ebufn_2\n"), "{text}");
+        assert!(text.contains("\nr0 d0 p0 1e4\n"), "{text}");
+        assert!(text.contains("\nv0 d0 0 pwl(0 1.2e0 1e-11 1.2e0 1.1e-11 0e0)\n"), "{text}");
+        assert!(text.contains("\nco0_0 o0_0 0 1e-15\n"), "{text}");
+        assert!(text.contains("\n.meas tran charge0 find v(q0) at=1e-8\n"), "{text}");
+    }
+
+    // THREE-STATE CONDITION
+
+    #[test]
+    fn conditions_follow_liberty_precedence() {
+        let at = |a: bool, b: bool, c: bool| levels(&[("A", a), ("B", b), ("C", c)]);
+        let cases = [
+            ("A", at(true, false, false), true),
+            ("!A", at(true, false, false), false),
+            ("A'", at(false, false, false), true),
+            ("!A&B | C'", at(false, true, true), true),
+            ("!A&B | C'", at(true, true, true), false),
+            ("A | B & C", at(false, true, false), false),
+            ("(A | B) & C", at(true, false, true), true),
+            ("A B", at(true, true, false), true),
+            ("A B", at(true, false, false), false),
+            ("A ^ B * C", at(true, false, false), false),
+            ("A + 1", at(false, false, false), true),
+        ];
+        for (expression, levels, expected) in cases {
+            assert_eq!(holds(expression, &levels).unwrap(), expected, "{expression} at {levels:?}");
+        }
+    }
+
+    #[test]
+    fn garbled_conditions_fail() {
+        let held = levels(&[("A", true)]);
+        for expression in ["", "A &", "(A", "A )", "X", "A # A", "!"] {
+            assert!(holds(expression, &held).is_err(), "{expression}");
+        }
+    }
+
+    // MEASURES
+
+    fn printed(count: usize) -> String {
+        let mut text = String::from("Doing analysis at TEMP = 25.000000 and TNOM = 27.000000\n");
+        for number in 0..count {
+            text.push_str(&format!("start{number}             =  1.000000e+00\n"));
+            text.push_str(&format!("early{number}             =  -1.399000e+00\n"));
+            text.push_str(&format!("charge{number}            =  -1.400000e+00\n"));
+        }
+        text.push_str("Total analysis time (seconds) = 0.0108578\n");
+        text
+    }
+
+    #[test]
+    fn measures_give_the_charge_delivered() {
+        let charges = charges(&printed(2), 2).unwrap();
+        assert_eq!(charges.len(), 2);
+        assert!((charges[1].delivered - 2.4e-15).abs() < 1e-24);
+        assert!((charges[1].drift_pct - 100.0 * 0.001 / 2.4).abs() < 1e-9);
+    }
+
+    #[test]
+    fn missing_garbled_doubled_or_stray_measures_fail() {
+        let good = printed(2);
+        for (from, to) in [
+            ("charge1            =  -1.400000e+00\n", ""),
+            ("early0             =  -1.399000e+00\n", ""),
+            ("start1             =  1.000000e+00\n", ""),
+            ("-1.400000e+00\n", "failed\n"),
+            ("-1.400000e+00\n", "-1.4e+00 from= 0\n"),
+            ("-1.400000e+00\n", "nan\n"),
+            ("-1.400000e+00\n", "\n"),
+            ("early1 ", "early2 "),
+            ("charge0 ", "charge1 "),
+        ] {
+            assert!(good.contains(from));
+            assert!(charges(&good.replacen(from, to, 1), 2).is_err(), "{to:?}");
+        }
+    }
+
+    #[test]
+    fn a_charge_that_still_moves_fails() {
+        let inside = printed(1).replace("-1.399000e+00", &format!("{:e}", 1.0 - 2.4 * (1.0 - 0.0099)));
+        assert!(charges(&inside, 1).is_ok());
+        let past = printed(1).replace("-1.399000e+00", &format!("{:e}", 1.0 - 2.4 * (1.0 - 0.0101)));
+        assert!(charges(&past, 1).unwrap_err().0.contains("has not settled"));
+    }
+
+    #[test]
+    fn capacitance_takes_the_sign_of_the_edge() {
+        assert!((capacitance(2.4e-15, Edge::Rise, 1.2).unwrap() - 2e-15).abs() < 1e-24);
+        assert!((capacitance(-2.4e-15, Edge::Fall, 1.2).unwrap() - 2e-15).abs() < 1e-24);
+        assert!(capacitance(2.4e-15, Edge::Fall, 1.2).is_err());
+    }
+
+    // COMPARISON
+
+    #[test]
+    fn error_just_past_and_just_inside_five_percent() {
+        assert!(error_pct(1.0501e-15, 1e-15).unwrap() > 5.0);
+        assert!(error_pct(1.0499e-15, 1e-15).unwrap() < 5.0);
+        assert!(error_pct(0.9499e-15, 1e-15).unwrap() > 5.0);
+        assert!(error_pct(0.9501e-15, 1e-15).unwrap() < 5.0);
+        assert!((error_pct(1.05e-15, 1e-15).unwrap() - 5.0).abs() < 1e-9);
+        assert!(error_pct(1e-15, 0.0).is_err());
+    }
+
+    #[test]
+    fn worst_is_picked_in_both_orders() {
+        let rows = [row("A", 2.0), row("B", 4.0)];
+        assert_eq!(worst(&rows).unwrap().pin, "B");
+        let rows = [row("B", 4.0), row("A", 2.0)];
+        assert_eq!(worst(&rows).unwrap().pin, "B");
+        assert!(worst(&[]).is_err());
+    }
+
+    #[test]
+    fn largest_state_is_picked_in_both_orders() {
+        let library = [LibraryCell { name: "sky130_fd_sc_hd__nand2_1".to_string(), pins: vec![input("A")] }];
+        let nand = cell("sky130_fd_sc_hd__nand2_1", &["A", "B"], &["Y"], "");
+        let fixtures = pin_fixtures(&nand, &input("A")).unwrap();
+        let states: Vec<String> = fixtures.iter().map(state).collect();
+        assert_eq!(states, ["B=0", "B=1", "B=0", "B=1"]);
+        for (capacitances, chosen) in
+            [([1.0e-15, 1.1e-15, 0.9e-15, 1.2e-15], "B=1"), ([1.1e-15, 1.0e-15, 1.2e-15, 0.9e-15], "B=0")]
+        {
+            let rows = compare(&library, &fixtures, &capacitances, &[0.0; 4]).unwrap();
+            assert_eq!(rows.len(), 2);
+            assert_eq!(rows[0].state, chosen);
+            assert_eq!(rows[1].state, chosen);
+            assert!((rows[0].fixture - 1.1e-15).abs() < 1e-24 && (rows[1].fixture - 1.2e-15).abs() < 1e-24);
+        }
+    }
+
+    // NGSPICE
+
+    /// Capacitance of pin A of a one-pin subcircuit, rising and falling.
+    fn measured(name: &str, subcircuit: &str) -> Vec<f64> {
+        let capacitor = cell(name, &["A"], &[], subcircuit);
+        let library = LibraryCell { name: name.to_string(), pins: vec![input("A")] };
+        let fixtures = cell_fixtures(&capacitor, &library).unwrap();
+        let text = deck(&circuit(), &[capacitor], &fixtures).unwrap();
+        let run = folder(name);
+        let printed = simulate("ngspice", &run, &text).unwrap();
+        std::fs::remove_dir_all(&run).unwrap();
+        let charges = charges(&printed, fixtures.len()).unwrap();
+        fixtures
+            .iter()
+            .zip(&charges)
+            .map(|(fixture, charge)| capacitance(charge.delivered, fixture.edge, 1.2).unwrap())
+            .collect()
+    }
+
+    #[test]
+    fn a_plain_capacitor_gives_its_value() {
+        let farads = measured("capacitor", ".subckt capacitor A VGND VPWR\nc1 A VGND 2f\n.ends");
+        assert_eq!(farads.len(), 2);
+        for value in farads {
+            assert!((value / 2e-15 - 1.0).abs() < 0.005, "{value} F");
+        }
+    }
+
+    #[test]
+    fn a_leaking_pin_gives_its_capacitance() {
+        // 12 pA flows in the operating point and adds 0.005% over the run.
+        let farads = measured("leaking", ".subckt leaking A VGND VPWR\nc1 A VGND 2f\nr1 A VPWR 1e11\n.ends");
+        for value in farads {
+            assert!((value / 2e-15 - 1.0).abs() < 0.005, "{value} F");
+        }
+    }
+
+    #[test]
+    fn a_failed_ngspice_run_fails() {
+        let missing = cell("capacitor_2f", &["A"], &[], "* no subcircuit");
+        let library = LibraryCell { name: "capacitor_2f".to_string(), pins: vec![input("A")] };
+        let fixtures = cell_fixtures(&missing, &library).unwrap();
+        let text = deck(&circuit(), &[missing], &fixtures).unwrap();
+        let run = folder("failed");
+        let error = simulate("ngspice", &run, &text).unwrap_err();
+        std::fs::remove_dir_all(&run).unwrap();
+        assert!(error.0.contains("ended with"), "{error}");
+    }
+
+    #[test]
+    fn an_ngspice_error_with_a_clean_exit_fails() {
+        let text = "* late measure\nv1 a 0 1\nr1 a 0 1k\n.tran 1p 1n\n.meas tran late find v(a) at=2n\n.end\n";
+        let run = folder("late");
+        let error = simulate("ngspice", &run, text).unwrap_err();
+        std::fs::remove_dir_all(&run).unwrap();
+        assert!(error.0.contains("reported"), "{error}");
+    }
+}
