@@ -3,6 +3,7 @@ use std::process::ExitCode;
 
 use clap::{Parser, Subcommand};
 
+use uptic::benches::capacitance;
 use uptic::config::Config;
 use uptic::error::{Context, Result};
 use uptic::kit::Kit;
@@ -116,6 +117,17 @@ enum Command {
 enum OwnBench {
     /// Three-state tables against direct runs with the output loaded by the index less its own capacitance.
     Tristate {
+        /// Corner; SIGNOFF_CORNER when not given.
+        #[arg(long)]
+        corner: Option<String>,
+        #[arg(long, default_value = "uptic.toml")]
+        config: PathBuf,
+        #[arg(long, default_value = "build")]
+        build: PathBuf,
+    },
+    /// Pin capacitances of a written Liberty against a second fixture, the pin charged through
+    /// 10 kohm from a step.
+    Capacitance {
         /// Corner; SIGNOFF_CORNER when not given.
         #[arg(long)]
         corner: Option<String>,
@@ -238,6 +250,26 @@ fn run(arguments: Arguments) -> Result<()> {
             );
             eprintln!("wrote {}", outcome.report.display());
             println!("{}", uptic::disable::figure_line(outcome.error_pct));
+            Ok(())
+        }
+        Command::Bench { bench: OwnBench::Capacitance { corner, config, build } } => {
+            let corner = bench_corner(corner)?;
+            let config = Config::read(&config)?;
+            let corner = config.corner(&corner)?.clone();
+            let kit = locate(&config)?;
+            let report = bench_report(&build, "capacitance", &corner.name);
+            let folder = report.with_extension("");
+            let liberty = library::library_path(&build, &corner.name);
+            let comparison = capacitance::run(&kit, &corner, &liberty, &folder)?;
+            let worst = comparison.worst()?;
+
+            let command = format!("uptic bench capacitance --corner {} --build {}", corner.name, build.display());
+            std::fs::write(&report, comparison.markdown(&command)?)
+                .context(|| format!("writing {}", report.display()))?;
+            eprint!("{}", comparison.table());
+            eprintln!("wrote {}", report.display());
+            // Signoff names the figure capacitance.error_pct after the bench.
+            println!("error_pct = {:.3}", worst.error_pct);
             Ok(())
         }
         Command::Pending { file, report } => {
