@@ -488,7 +488,7 @@ pub struct Charge {
 }
 
 /// Charge of each fixture from the `.meas` lines of its run.
-pub fn charges(printed: &str, count: usize) -> Result<Vec<Charge>> {
+pub fn charges(printed: &str, fixtures: &[Fixture]) -> Result<Vec<Charge>> {
     let mut found: BTreeMap<String, f64> = BTreeMap::new();
     for line in printed.lines() {
         let Some((name, rest)) = line.split_once('=') else {
@@ -513,8 +513,8 @@ pub fn charges(printed: &str, count: usize) -> Result<Vec<Charge>> {
         }
     }
 
-    let mut charges = Vec::with_capacity(count);
-    for number in 0..count {
+    let mut charges = Vec::with_capacity(fixtures.len());
+    for (number, fixture) in fixtures.iter().enumerate() {
         let mut reading = |name: &str| -> Result<f64> {
             let name = format!("{name}{number}");
             match found.remove(&name) {
@@ -535,7 +535,14 @@ pub fn charges(printed: &str, count: usize) -> Result<Vec<Charge>> {
         let drift_pct = 100.0 * (delivered - early).abs() / delivered.abs();
         if drift_pct > SETTLED_PCT {
             fail!(
-                "fixture {number} has not settled: its charge moved from {early:e} C to {delivered:e} C after {EARLY:e} s"
+                "fixture {number} ({} {} {}, {}) has not settled: its charge moved by {drift_pct:.2}% after {} ns, from {:.4} fC to {:.4} fC",
+                fixture.cell,
+                fixture.pin,
+                fixture.edge.word(),
+                state(fixture),
+                EARLY * 1e9,
+                early * 1e15,
+                delivered * 1e15
             );
         }
         charges.push(Charge { delivered, drift_pct });
@@ -682,7 +689,7 @@ pub fn run(kit: &Kit, corner: &Corner, liberty: &Path, folder: &Path) -> Result<
 
     let text = deck(&Circuit::new(kit, corner), &cells, &fixtures)?;
     let printed = simulate("ngspice", folder, &text)?;
-    let charges = charges(&printed, fixtures.len())?;
+    let charges = charges(&printed, &fixtures)?;
     let capacitances: Vec<f64> = fixtures
         .iter()
         .zip(&charges)
@@ -974,9 +981,19 @@ mod tests {
         text
     }
 
+    fn some_fixtures(count: usize) -> Vec<Fixture> {
+        let fixture = Fixture {
+            cell: "sky130_fd_sc_hd__inv_1".to_string(),
+            pin: "A".to_string(),
+            edge: Edge::Rise,
+            held: Vec::new(),
+        };
+        vec![fixture; count]
+    }
+
     #[test]
     fn measures_give_the_charge_delivered() {
-        let charges = charges(&printed(2), 2).unwrap();
+        let charges = charges(&printed(2), &some_fixtures(2)).unwrap();
         assert_eq!(charges.len(), 2);
         assert!((charges[1].delivered - 2.4e-15).abs() < 1e-24);
         assert!((charges[1].drift_pct - 100.0 * 0.001 / 2.4).abs() < 1e-9);
@@ -997,16 +1014,17 @@ mod tests {
             ("charge0 ", "charge1 "),
         ] {
             assert!(good.contains(from));
-            assert!(charges(&good.replacen(from, to, 1), 2).is_err(), "{to:?}");
+            assert!(charges(&good.replacen(from, to, 1), &some_fixtures(2)).is_err(), "{to:?}");
         }
     }
 
     #[test]
     fn a_charge_that_still_moves_fails() {
         let inside = printed(1).replace("-1.399000e+00", &format!("{:e}", 1.0 - 2.4 * (1.0 - 0.0099)));
-        assert!(charges(&inside, 1).is_ok());
+        assert!(charges(&inside, &some_fixtures(1)).is_ok());
         let past = printed(1).replace("-1.399000e+00", &format!("{:e}", 1.0 - 2.4 * (1.0 - 0.0101)));
-        assert!(charges(&past, 1).unwrap_err().0.contains("has not settled"));
+        let error = charges(&past, &some_fixtures(1)).unwrap_err();
+        assert!(error.0.contains("sky130_fd_sc_hd__inv_1 A rise, none) has not settled"), "{error}");
     }
 
     #[test]
@@ -1066,7 +1084,7 @@ mod tests {
         let run = folder(name);
         let printed = simulate("ngspice", &run, &text).unwrap();
         std::fs::remove_dir_all(&run).unwrap();
-        let charges = charges(&printed, fixtures.len()).unwrap();
+        let charges = charges(&printed, &fixtures).unwrap();
         fixtures
             .iter()
             .zip(&charges)
