@@ -405,6 +405,113 @@ figure that signoff does not simulate again:
      - a model with one operator changed gives mismatches; a Liberty without inv_1 and nand2_1
        gives a Yosys error
 
+Pin capacitance bench
+---------------------
+
+``uptic bench capacitance --corner NAME`` checks the pin capacitances of a written Liberty with a
+second fixture of the same definition, because signoff holds pin capacitance only within a
+factor of 1.35. It reads every cell of the corner's library with our parser and takes
+``rise_capacitance`` and ``fall_capacitance`` of every input and of every output that has a
+``three_state`` condition. It shares no code with the characteriser's benches.
+
+- Each pin is charged through 10 kohm from a step to full swing, 0 to VDD for rise and VDD to 0
+  for fall, with a 1 ps edge at 10 ps.
+- The other inputs are held at every vector, and for a three-state output at every vector where
+  its condition holds. Every other output carries 1 fF.
+- A current-controlled source copies the step source's current into a 1 fF integrator, which is
+  read at 0, 5 and 10 ns. The charge from 0 to 10 ns over the swing is the capacitance, and a
+  pin's figure per edge is the largest over its vectors.
+- All fixtures of a corner are instances of one circuit, run by one ``ngspice -b`` with one
+  thread; the seven cells make 284 instances. A failed measure, a missing or garbled line, an
+  ngspice error or a non-zero exit fails the bench.
+- The bench prints ``error_pct``, the worst of |library - fixture| / fixture over every pin and
+  edge. Signoff names it ``capacitance.error_pct``, and the spec row holds it to 5% at the two
+  corners that have a library.
+
+Two details of the fixture are not obvious.
+
+- We integrate in the circuit because ngspice's step control ignores a pin's charge, whose whole
+  size is below the charge tolerance of 1e-14 C. Integrating the stored current afterwards with
+  ``.meas integ`` gave 1.895 fF for a plain 2 fF capacitor at a 10 ps step limit. The integrator
+  uses the circuit's own integration formula and keeps the charge whatever the step.
+- The integrator's 1 Tohm path to ground starts it at a leaking pin's current times 1 Tohm, 5.7 V
+  for ebufn_2's Z with the driver off at 1.2 V. The charge is therefore taken from the value at
+  0 ns.
+
+A fixture fails if its charge moves by more than 1%, a fifth of the row's bound, between 5 ns and
+10 ns. Our first version read the charge at 2 ns and allowed 0.1% after 1 ns, and fa_1's CIN
+falling with A and B low moved 5.6%. Seven such fixtures at 1.2 V, run to 1 us, settle in a fast
+part that ends by about 5 ns and then creep by 0.4% to 1% of the charge per decade of time, as a
+stacked node behind a device that has turned weak moves on in subthreshold. The largest drift of
+any fixture of the seven cells is 0.51% at tt_025C_1v80 and 0.63% at tt_025C_1v20.
+
+.. list-table::
+   :header-rows: 1
+
+   * - check of the fixture
+     - result
+   * - a plain 2 fF capacitor (unit test)
+     - 1.99998 fF at both edges, bound 0.5%
+   * - the same capacitor leaking 12 pA to VDD through 100 Gohm (unit test)
+     - 2.00008 fF at both edges
+   * - a 10 ps step limit instead of 200 ps, tt_025C_1v20
+     - the largest change of a fixture's figure is 0.006%, one unit of the table's last digit
+
+The seven cells, from ``taskset -c 2,3 target/release/uptic bench capacitance --corner CORNER``
+at commit e4e05bc on the libraries of the build of commit ad5b6a5 (its tt_025C_1v20 library
+equals the sample committed there). Each entry is the cell's worst pin and edge:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - tt_025C_1v80
+     - tt_025C_1v20
+   * - inv_1
+     - A fall, 0.13%
+     - A fall, 0.22%
+   * - buf_8
+     - A rise, 0.05%
+     - A fall, 0.17%
+   * - nand2_1
+     - B fall, 0.47%
+     - B fall, 0.66%
+   * - mux2i_1
+     - A0 fall, 0.37%
+     - S fall, 1.04%
+   * - a2bb2o_2
+     - B1 fall, 0.60%
+     - B1 rise, 0.75%
+   * - o311ai_1
+     - A1 fall, 1.08%
+     - B1 fall, 0.70%
+   * - fa_1
+     - CIN fall, 0.83%
+     - A fall, 1.22%
+
+``signoff sim signoff/uptic.toml capacitance`` at the same commit gives "met: 1.221 % (at most
+5) at tt_025C_1v20; 2 values from 1.084 to 1.221" in 48 s, both corners at once on two cores.
+One corner took 31 to 45 s and 2.3 GB in our runs, of which ngspice's analysis took 12 to 17 s
+and reading the models and expanding the 284 instances the rest.
+
+The largest differences at 1.2 V come from the window. The library integrates until the outputs
+settle and the fixture to 10 ns. fa_1's A falling at 1.2 V with B and CIN high gives 3.3681 fF by
+0.5 ns, 3.3814 fF by 0.7 ns and 3.4208 fF by 10 ns, and the library holds 3.3791 fF. mux2i_1's S
+falling at 1.2 V passes the library's 3.4958 fF between 0.5 and 0.7 ns in the same way. o311ai_1's
+A1 falling at 1.8 V does not fit: the library's 1.9985 fF lies above the fixture's charge in every
+state at every time up to 10 ns, 1.9770 fF at most. We have not traced it. The ramp input and the
+trapezoidal integral of the stored current are the differences left between the two methods.
+
+ebufn_2 is not in these libraries. On the sample committed at commit e993ea4, which holds it,
+the bench fails at tt_025C_1v20: Z falling with A and TE_B high moves 1.41% between 5 and 10 ns.
+Read from that run's measures, every ebufn_2 pin and edge lies within 1.14% of the library (Z
+rising 0.05%, Z falling 0.55%). That fixture alone, run to 1 us, creeps by 3.7% from 5 to 50 ns
+and by 2.7% per decade after. Z's pull-up is two devices in series, one driven from A and one
+from TE_B. With TE_B high the second is off, and the node between them follows Z down through
+the first until that device reaches threshold, and then moves on in subthreshold. No window
+settles it. We leave the 1% as it is, so the row fails at tt_025C_1v20 with ebufn_2 until we
+decide how a pin whose charge creeps is judged.
+
 Engine benchmark
 ----------------
 
