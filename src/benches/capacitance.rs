@@ -32,11 +32,11 @@ const INTEGRATOR: f64 = 1e-15;
 /// The integrator loses 10 ppm of its charge by the end.
 const INTEGRATOR_LEAK: f64 = 1e12;
 
-/// The charge is also taken here, and the pin has settled if it moves by less than SETTLED_PCT
-/// after. A stacked node behind a weak device takes up to 5 ns at 1.2 V, and then creeps in
-/// subthreshold, moving the charge by up to 1% per decade of time.
+/// The charge is also taken here, and the library's figure must hold against the fixture at both
+/// readings. A stacked node behind a weak device takes up to 5 ns at 1.2 V and then creeps in
+/// subthreshold, so a charge need not settle: ebufn_2's Z falling with its driver off moved by
+/// 1.41% from 5 ns to 10 ns at 1.2 V, and by 3.7% from 5 ns to 50 ns (design review R37).
 const EARLY: f64 = 5e-9;
-const SETTLED_PCT: f64 = 1.0;
 
 // LIBRARY
 
@@ -484,6 +484,8 @@ pub fn simulate(program: &str, folder: &Path, text: &str) -> Result<String> {
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct Charge {
     pub delivered: f64,
+    /// Charge delivered by EARLY.
+    pub early: f64,
     pub drift_pct: f64,
 }
 
@@ -514,7 +516,7 @@ pub fn charges(printed: &str, fixtures: &[Fixture]) -> Result<Vec<Charge>> {
     }
 
     let mut charges = Vec::with_capacity(fixtures.len());
-    for (number, fixture) in fixtures.iter().enumerate() {
+    for number in 0..fixtures.len() {
         let mut reading = |name: &str| -> Result<f64> {
             let name = format!("{name}{number}");
             match found.remove(&name) {
@@ -533,19 +535,7 @@ pub fn charges(printed: &str, fixtures: &[Fixture]) -> Result<Vec<Charge>> {
             fail!("fixture {number} took no charge");
         }
         let drift_pct = 100.0 * (delivered - early).abs() / delivered.abs();
-        if drift_pct > SETTLED_PCT {
-            fail!(
-                "fixture {number} ({} {} {}, {}) has not settled: its charge moved by {drift_pct:.2}% after {} ns, from {:.4} fC to {:.4} fC",
-                fixture.cell,
-                fixture.pin,
-                fixture.edge.word(),
-                state(fixture),
-                EARLY * 1e9,
-                early * 1e15,
-                delivered * 1e15
-            );
-        }
-        charges.push(Charge { delivered, drift_pct });
+        charges.push(Charge { delivered, early, drift_pct });
     }
     if let Some(name) = found.keys().next() {
         fail!("measure {name} belongs to no fixture");
@@ -578,6 +568,9 @@ pub struct Row {
     /// The state that gave the fixture's figure, and how far its charge moved over the end of the run.
     pub state: String,
     pub drift_pct: f64,
+    /// The fixture's figure at EARLY, the largest over the states then.
+    pub fixture_early: f64,
+    /// The larger error of the two readings.
     pub error_pct: f64,
 }
 
@@ -617,15 +610,11 @@ pub fn worst(rows: &[Row]) -> Result<&Row> {
     worst.ok_or_else(|| error!("no pin to compare"))
 }
 
-/// One row per pin and edge: the library's figure against the largest over its fixtures.
-pub fn compare(
-    library: &[LibraryCell],
-    fixtures: &[Fixture],
-    capacitances: &[f64],
-    drifts_pct: &[f64],
-) -> Result<Vec<Row>> {
-    if fixtures.len() != capacitances.len() || fixtures.len() != drifts_pct.len() {
-        fail!("{} fixtures, {} capacitances and {} drifts", fixtures.len(), capacitances.len(), drifts_pct.len());
+/// One row per pin and edge: the library's figure against the largest over its fixtures, at the
+/// end of the run and at EARLY, the error being the larger of the two.
+pub fn compare(library: &[LibraryCell], fixtures: &[Fixture], capacitances: &[f64], early: &[f64]) -> Result<Vec<Row>> {
+    if fixtures.len() != capacitances.len() || fixtures.len() != early.len() {
+        fail!("{} fixtures, {} capacitances and {} early ones", fixtures.len(), capacitances.len(), early.len());
     }
     let mut rows = Vec::new();
     for cell in library {
@@ -642,11 +631,14 @@ pub fn compare(
                 }
                 let values: Vec<f64> = chosen.iter().map(|&index| capacitances[index]).collect();
                 let best = chosen[largest(&values)?];
+                let values_early: Vec<f64> = chosen.iter().map(|&index| early[index]).collect();
+                let best_early = chosen[largest(&values_early)?];
                 let library = match edge {
                     Edge::Rise => pin.rise,
                     Edge::Fall => pin.fall,
                 };
                 let fixture = capacitances[best];
+                let fixture_early = early[best_early];
                 rows.push(Row {
                     cell: cell.name.clone(),
                     pin: pin.name.clone(),
@@ -654,8 +646,9 @@ pub fn compare(
                     library,
                     fixture,
                     state: state(&fixtures[best]),
-                    drift_pct: drifts_pct[best],
-                    error_pct: error_pct(library, fixture)?,
+                    drift_pct: 100.0 * (fixture - early[best]).abs() / fixture,
+                    fixture_early,
+                    error_pct: error_pct(library, fixture)?.max(error_pct(library, fixture_early)?),
                 });
             }
         }
@@ -695,9 +688,13 @@ pub fn run(kit: &Kit, corner: &Corner, liberty: &Path, folder: &Path) -> Result<
         .zip(&charges)
         .map(|(fixture, charge)| capacitance(charge.delivered, fixture.edge, corner.vdd))
         .collect::<Result<_>>()?;
-    let drifts_pct: Vec<f64> = charges.iter().map(|charge| charge.drift_pct).collect();
-    let rows = compare(&library, &fixtures, &capacitances, &drifts_pct)?;
-    let largest_drift_pct = drifts_pct.iter().fold(0.0f64, |largest, drift| largest.max(*drift));
+    let early: Vec<f64> = fixtures
+        .iter()
+        .zip(&charges)
+        .map(|(fixture, charge)| capacitance(charge.early, fixture.edge, corner.vdd))
+        .collect::<Result<_>>()?;
+    let rows = compare(&library, &fixtures, &capacitances, &early)?;
+    let largest_drift_pct = charges.iter().fold(0.0f64, |largest, charge| largest.max(charge.drift_pct));
     Ok(Comparison { corner: corner.name.clone(), rows, largest_drift_pct })
 }
 
@@ -709,16 +706,17 @@ impl Comparison {
     /// Markdown table of every pin and edge, in fF.
     pub fn table(&self) -> String {
         let mut text = String::from(
-            "| cell | pin | edge | library (fF) | fixture (fF) | fixture's state | drift (%) | error (%) |\n|---|---|---|---|---|---|---|---|\n",
+            "| cell | pin | edge | library (fF) | fixture at 5 ns (fF) | fixture (fF) | fixture's state | drift (%) | error (%) |\n|---|---|---|---|---|---|---|---|---|\n",
         );
         for row in &self.rows {
             let _ = writeln!(
                 text,
-                "| {} | {} | {} | {:.4} | {:.4} | {} | {:.2} | {:.2} |",
+                "| {} | {} | {} | {:.4} | {:.4} | {:.4} | {} | {:.2} | {:.2} |",
                 row.cell,
                 row.pin,
                 row.edge.word(),
                 row.library * 1e15,
+                row.fixture_early * 1e15,
                 row.fixture * 1e15,
                 row.state,
                 row.drift_pct,
@@ -735,12 +733,12 @@ impl Comparison {
         let _ = writeln!(
             text,
             "Each pin is charged through 10 kohm from a step to full swing, with every other output on 1 fF. \
-             The charge is taken {:.0} ns into the run, and the fixture's figure is the charge over the swing, \
-             the largest over the states of the other inputs. \
-             Drift is how far that fixture's charge moved over the last {:.0} ns; \
-             the largest drift of any fixture is {:.2}%.\n",
+             The charge is taken {:.0} ns and {:.0} ns into the run, and the fixture's figure is the charge over the swing, \
+             the largest over the states of the other inputs. The error is the larger of the two readings'. \
+             Drift is how far the chosen fixture's charge moved between them, \
+             and the largest drift of any fixture is {:.2}%.\n",
+            EARLY * 1e9,
             STOP * 1e9,
-            (STOP - EARLY) * 1e9,
             self.largest_drift_pct
         );
         text.push_str(&self.table());
@@ -804,6 +802,7 @@ mod tests {
             fixture: 1e-15,
             state: "none".to_string(),
             drift_pct: 0.0,
+            fixture_early: 1e-15,
             error_pct,
         }
     }
@@ -1019,12 +1018,28 @@ mod tests {
     }
 
     #[test]
-    fn a_charge_that_still_moves_fails() {
-        let inside = printed(1).replace("-1.399000e+00", &format!("{:e}", 1.0 - 2.4 * (1.0 - 0.0099)));
-        assert!(charges(&inside, &some_fixtures(1)).is_ok());
-        let past = printed(1).replace("-1.399000e+00", &format!("{:e}", 1.0 - 2.4 * (1.0 - 0.0101)));
-        let error = charges(&past, &some_fixtures(1)).unwrap_err();
-        assert!(error.0.contains("sky130_fd_sc_hd__inv_1 A rise, none) has not settled"), "{error}");
+    fn a_charge_that_still_moves_is_kept_with_its_drift() {
+        let moving = printed(1).replace("-1.399000e+00", &format!("{:e}", 1.0 - 2.4 * (1.0 - 0.0141)));
+        let charges = charges(&moving, &some_fixtures(1)).unwrap();
+        assert!((charges[0].drift_pct - 1.41).abs() < 1e-9, "{}", charges[0].drift_pct);
+    }
+
+    #[test]
+    fn the_error_is_the_worse_of_the_two_readings_in_either_order() {
+        let library = [LibraryCell { name: "sky130_fd_sc_hd__nand2_1".to_string(), pins: vec![input("A")] }];
+        let nand = cell("sky130_fd_sc_hd__nand2_1", &["A", "B"], &["Y"], "");
+        let fixtures = pin_fixtures(&nand, &input("A")).unwrap();
+        let end = [1.0e-15, 1.0e-15, 1.0e-15, 1.0e-15];
+        // The library's rise of 1 fF is 4.9% above 0.953 fF and 5.1% above 0.9515 fF.
+        let inside = [0.953e-15, 0.953e-15, 0.953e-15, 0.953e-15];
+        let past = [0.9515e-15, 0.9515e-15, 0.9515e-15, 0.9515e-15];
+        let rows = compare(&library, &fixtures, &end, &inside).unwrap();
+        assert!(rows[0].error_pct < 5.0 && rows[0].error_pct > 4.9, "{}", rows[0].error_pct);
+        let rows = compare(&library, &fixtures, &end, &past).unwrap();
+        assert!(rows[0].error_pct > 5.0, "{}", rows[0].error_pct);
+        let rows = compare(&library, &fixtures, &past, &end).unwrap();
+        assert!(rows[0].error_pct > 5.0, "{}", rows[0].error_pct);
+        assert!(compare(&library, &fixtures, &end, &end[..3]).is_err());
     }
 
     #[test]
@@ -1065,7 +1080,7 @@ mod tests {
         for (capacitances, chosen) in
             [([1.0e-15, 1.1e-15, 0.9e-15, 1.2e-15], "B=1"), ([1.1e-15, 1.0e-15, 1.2e-15, 0.9e-15], "B=0")]
         {
-            let rows = compare(&library, &fixtures, &capacitances, &[0.0; 4]).unwrap();
+            let rows = compare(&library, &fixtures, &capacitances, &capacitances).unwrap();
             assert_eq!(rows.len(), 2);
             assert_eq!(rows[0].state, chosen);
             assert_eq!(rows[1].state, chosen);
