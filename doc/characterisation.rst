@@ -334,8 +334,11 @@ simulation time fell from 5,383 s to 3,674 s for both corners together, and fa_1
 Signoff
 -------
 
-``signoff run signoff/uptic.toml`` on the libraries and Verilog models of that run, in the
-working tree of commit f59e0b0 with the committed sample rebuilt from them:
+``signoff run signoff/uptic.toml`` in the working tree after commit 8af9514, on the libraries
+that ``uptic characterize`` wrote at commit 132a0fd (the seven combinational cells from the cache
+of the run above, ebufn_2 simulated), with the committed sample rebuilt from them. The verdict
+was SIGNOFF OPEN, open only on the 21 ebufn_2 arcs items that ``signoff/pending`` lists as 'tool:'
+rows (design review R1).
 
 .. list-table::
    :header-rows: 1
@@ -343,26 +346,36 @@ working tree of commit f59e0b0 with the committed sample rebuilt from them:
    * - item
      - result
    * - kit median at tt_025C_1v80, plain netlists
-     - 11.61% of 6,790 entries (at most 25%)
-   * - arcs, seven cells at both corners
-     - 454 of 454 items pass (grid point, between point, capacitance)
-   * - worst arc error against signoff's ngspice at tt_025C_1v80
-     - o311ai_1 B1 to Y falling delay at 81.87 ps and 20.98 fF: 229.6 ps against 171.1 to
-       219.9 ps over signoff's side states, +4.40% (0.88 of 5%)
-   * - worst arc error against signoff's ngspice at tt_025C_1v20
-     - fa_1 B to SUM (negative_unate) rising delay at 26.38 ps and 7.914 fF: 1408 ps against
-       1254 to 1368 ps, +2.89% (0.58 of 5%)
+     - 11.87% of 7,238 entries (at most 25%)
+   * - arcs, eight cells at both corners
+     - 469 of 490 items pass; the other 21 are ebufn_2 items at light load, 5.1% to 42.4% below
+       signoff's ngspice, which loads Z with the load index itself
+   * - worst arc error of the seven combinational cells against signoff's ngspice
+     - o311ai_1 B1 to Y falling delay at tt_025C_1v80, +4.40% (0.88 of 5%); fa_1 B to SUM
+       (negative_unate) rising delay at tt_025C_1v20, +2.89%, as in the run before
+   * - ebufn_2 items that pass
+     - 13 items, from -1.06% to -4.79%, every one below signoff's ngspice
    * - logic
-     - 32 of 32 items pass with the Verilog models
+     - 36 of 36 items pass with the Verilog models
    * - spec row ``files``
-     - 0 Yosys errors, unmapped cells and Icarus mismatches over 32,768 vectors at both corners
+     - 0 Yosys errors, unmapped cells and Icarus mismatches at both corners
+   * - spec row ``tristate``
+     - 0.495 of 5% or 2 ps at tt_025C_1v80, 0.462 at tt_025C_1v20
+   * - spec row ``disable``
+     - 14.67% at tt_025C_1v80 (bound 20%), 0.51% at tt_025C_1v20
+   * - spec row ``capacitance``
+     - 3.90% at tt_025C_1v80 (bound 5%), 1.22% at tt_025C_1v20
    * - planted fault ``threshold_attribute``
-     - caught by a2bb2o_2's A1_N to X falling delay at 1.8 V (+17.7%); the copy simulated 0
-       points and took 78,004 from the cache; 62 s
-   * - rebuilt
-     - the sample and the seven Verilog models equal the fresh build
-   * - liberty
-     - open only on ebufn_2, listed in ``signoff/pending``
+     - caught by a2bb2o_2's A1_N to X falling delay at 1.8 V (+17.7%); 79 s
+   * - rebuilt and liberty
+     - the sample and the eight Verilog models equal the fresh build; 64 of 64 liberty items
+
+We checked the R1 explanation on three of the 21 items with ``uptic point`` at the item's load
+plus Z's own capacitance of the output edge. It gives 138.82 ps and 91.31 ps for A to Z rising at
+tt_025C_1v80 (81.87 ps, 6.72 fF), where signoff's ngspice gives 138.9 ps and 91.39 ps. For the
+enable to a high Z at tt_025C_1v20 (9.406 ps, 18.96 fF) it gives 701.8 ps and 843.4 ps against
+696.5 ps and 844.2 ps, and for the enable to a low Z at tt_025C_1v80 (1034 ps, 3.674 fF) 316.2 ps
+and 39.89 ps against 310.9 ps and 41.01 ps.
 
 Both worst items lie above the slowest side state that signoff simulated. For o311ai_1 at that
 point, ``uptic point`` gives 227.3 ps with A1 alone high, 217.6 ps with A2 alone high and 169.0
@@ -372,7 +385,9 @@ pass.
 
 ``uptic report`` draws the errors of every arc class against signoff's ngspice and against the
 kit's tables from that signoff run into ``reports/arcs.md``, with an SVG per corner. Against
-ngspice, the medians of the classes lie between -0.38% and -0.02%.
+ngspice, the medians of the combinational classes lie between -0.42% and -0.02%. The enable
+classes hold two items each, and their medians of -3.10% to -37.85% come from the 'tool:' items
+and Z's own capacitance.
 
 Second simulations
 ------------------
@@ -438,12 +453,13 @@ Two details of the fixture are not obvious.
   for ebufn_2's Z with the driver off at 1.2 V. The charge is therefore taken from the value at
   0 ns.
 
-A fixture fails if its charge moves by more than 1%, a fifth of the row's bound, between 5 ns and
-10 ns. Our first version read the charge at 2 ns and allowed 0.1% after 1 ns, and fa_1's CIN
-falling with A and B low moved 5.6%. Seven such fixtures at 1.2 V, run to 1 us, settle in a fast
-part that ends by about 5 ns and then creep by 0.4% to 1% of the charge per decade of time, as a
-stacked node behind a device that has turned weak moves on in subthreshold. The largest drift of
-any fixture of the seven cells is 0.51% at tt_025C_1v80 and 0.63% at tt_025C_1v20.
+The library's figure must hold against the fixture at both readings, 5 ns and 10 ns, and a pin's
+error is the larger of the two (design review R37). Our first version read the charge at 2 ns and
+failed a fixture whose charge moved by more than 0.1% after 1 ns, and fa_1's CIN falling with A
+and B low moved 5.6%. Seven such fixtures at 1.2 V, run to 1 us, settle in a fast part that ends
+by about 5 ns and then creep by 0.4% to 1% of the charge per decade of time, as a stacked node
+behind a device that has turned weak moves on in subthreshold. ebufn_2's Z falling with its
+driver off creeps more, by 1.41% from 5 ns to 10 ns at 1.2 V and by 3.7% from 5 ns to 50 ns.
 
 .. list-table::
    :header-rows: 1
@@ -502,15 +518,15 @@ A1 falling at 1.8 V does not fit: the library's 1.9985 fF lies above the fixture
 state at every time up to 10 ns, 1.9770 fF at most. We have not traced it. The ramp input and the
 trapezoidal integral of the stored current are the differences left between the two methods.
 
-ebufn_2 is not in these libraries. On the sample committed at commit e993ea4, which holds it,
-the bench fails at tt_025C_1v20: Z falling with A and TE_B high moves 1.41% between 5 and 10 ns.
-Read from that run's measures, every ebufn_2 pin and edge lies within 1.14% of the library (Z
-rising 0.05%, Z falling 0.55%). That fixture alone, run to 1 us, creeps by 3.7% from 5 to 50 ns
-and by 2.7% per decade after. Z's pull-up is two devices in series, one driven from A and one
-from TE_B. With TE_B high the second is off, and the node between them follows Z down through
-the first until that device reaches threshold, and then moves on in subthreshold. No window
-settles it. We leave the 1% as it is, so the row fails at tt_025C_1v20 with ebufn_2 until we
-decide how a pin whose charge creeps is judged.
+ebufn_2 is not in these libraries. On the libraries written at commit 132a0fd, which hold it,
+``uptic bench capacitance`` at commit 8af9514 gives a worst error of 3.90% at tt_025C_1v80 and
+1.22% at tt_025C_1v20 (fa_1 A falling, as above). ebufn_2's worst pin is Z falling at both
+corners: at 1.8 V the library holds 2.9434 fF against 3.0420 fF at 5 ns and 3.0628 fF at 10 ns,
+and at 1.2 V 2.5063 fF against 2.5052 fF and 2.5200 fF. Z's pull-up is two devices in series,
+one driven from A and one from TE_B. With TE_B high the second is off, and the node between them
+follows Z down through the first until that device reaches threshold, and then moves on in
+subthreshold. The library's window ends earlier than the fixture's, so its figure lies below
+both readings at 1.8 V.
 
 Engine benchmark
 ----------------

@@ -368,6 +368,19 @@ Findings while building
        disable table of negative entries alone fails.
      - ``verilog::tests::a_negative_middle_disable_delay_is_written_as_zero`` and
        ``a_disable_table_of_negative_entries_alone_fails``.
+   * - R37
+     - The capacitance bench first failed any fixture whose charge moved by more than 1% between
+       5 ns and 10 ns. ebufn_2's Z falling with its driver off moves by 1.41% there at 1.2 V and
+       keeps creeping (3.7% from 5 ns to 50 ns): the node between Z's two series pull-up devices
+       follows Z down until the device on Z reaches threshold and then moves on in subthreshold.
+       No window settles it, and the bench could give no figure.
+     - serious
+     - The fixture's charge is read at 5 ns and at 10 ns and the library's figure must hold against
+       both, the error being the larger. A creeping charge thus counts in the figure instead of
+       stopping the bench. We chose this after seeing the failure; the row's bound of 5% is
+       unchanged.
+     - ``benches::capacitance::tests::the_error_is_the_worse_of_the_two_readings_in_either_order``;
+       spec row ``capacitance`` (3.90% at tt_025C_1v80 on Z falling, 1.22% at tt_025C_1v20).
 
 Cases of the second review of the plan
 --------------------------------------
