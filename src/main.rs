@@ -113,39 +113,36 @@ enum Command {
     },
 }
 
+/// Where a bench runs: the corner, the configuration and the build folder that holds the libraries.
+#[derive(clap::Args)]
+struct BenchPlace {
+    /// Corner; SIGNOFF_CORNER when not given.
+    #[arg(long)]
+    corner: Option<String>,
+    #[arg(long, default_value = "uptic.toml")]
+    config: PathBuf,
+    #[arg(long, default_value = "build")]
+    build: PathBuf,
+}
+
 #[derive(Subcommand)]
 enum OwnBench {
     /// Three-state tables against direct runs with the output loaded by the index less its own capacitance.
     Tristate {
-        /// Corner; SIGNOFF_CORNER when not given.
-        #[arg(long)]
-        corner: Option<String>,
-        #[arg(long, default_value = "uptic.toml")]
-        config: PathBuf,
-        #[arg(long, default_value = "build")]
-        build: PathBuf,
+        #[command(flatten)]
+        place: BenchPlace,
     },
     /// Pin capacitances of a written Liberty against a second fixture, the pin charged through
     /// 10 kohm from a step.
     Capacitance {
-        /// Corner; SIGNOFF_CORNER when not given.
-        #[arg(long)]
-        corner: Option<String>,
-        #[arg(long, default_value = "uptic.toml")]
-        config: PathBuf,
-        #[arg(long, default_value = "build")]
-        build: PathBuf,
+        #[command(flatten)]
+        place: BenchPlace,
     },
     /// Disable delays of three-state outputs against a second fixture, a 100 ohm sense resistor
     /// to VDD/2. Prints the figure error_pct on stdout and its table on stderr.
     Disable {
-        /// Default: SIGNOFF_CORNER.
-        #[arg(long)]
-        corner: Option<String>,
-        #[arg(long, default_value = "uptic.toml")]
-        config: PathBuf,
-        #[arg(long, default_value = "build")]
-        build: PathBuf,
+        #[command(flatten)]
+        place: BenchPlace,
         /// One ngspice run per case, each with its own window, to check the shared run's time steps.
         #[arg(long, hide = true)]
         separate: bool,
@@ -202,7 +199,7 @@ fn run(arguments: Arguments) -> Result<()> {
             print!("{}", report.table());
             Ok(())
         }
-        Command::Bench { bench: OwnBench::Tristate { corner, config, build } } => {
+        Command::Bench { bench: OwnBench::Tristate { place: BenchPlace { corner, config, build } } } => {
             let corner = bench_corner(corner)?;
             let config = Config::read(&config)?;
             let kit = locate(&config)?;
@@ -219,7 +216,9 @@ fn run(arguments: Arguments) -> Result<()> {
             println!("ratio = {:.4}", uptic::tristate::worst(&checks)?.ratio);
             Ok(())
         }
-        Command::Bench { bench: OwnBench::Disable { corner, config, build, separate, points_per_ramp } } => {
+        Command::Bench {
+            bench: OwnBench::Disable { place: BenchPlace { corner, config, build }, separate, points_per_ramp },
+        } => {
             let corner = uptic::disable::corner_name(corner, std::env::var("SIGNOFF_CORNER").ok())?;
             let config = Config::read(&config)?;
             let kit = locate(&config)?;
@@ -252,7 +251,7 @@ fn run(arguments: Arguments) -> Result<()> {
             println!("{}", uptic::disable::figure_line(outcome.error_pct));
             Ok(())
         }
-        Command::Bench { bench: OwnBench::Capacitance { corner, config, build } } => {
+        Command::Bench { bench: OwnBench::Capacitance { place: BenchPlace { corner, config, build } } } => {
             let corner = bench_corner(corner)?;
             let config = Config::read(&config)?;
             let corner = config.corner(&corner)?.clone();
