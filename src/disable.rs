@@ -1286,8 +1286,8 @@ mod tests {
         }
     }
 
-    /// The probe-method figures of the lead engineer's prototype, in ps: 0 to Z and 1 to Z at the
-    /// first and last input transition, at 1.8 V and at 1.2 V.
+    /// Test numbers shaped like disable delays, in ps: 0 to Z and 1 to Z at the first and last
+    /// input transition, at 1.8 V and at 1.2 V, from the probe method with its end at 10%.
     const PROTOTYPE: [([f64; 2], [f64; 2]); 2] = [([28.9, 56.2], [34.5, -108.5]), ([59.8, 1075.6], [91.9, -1755.6])];
 
     #[test]

@@ -1,4 +1,4 @@
-/* Test input for the capacitance bench's unit tests, written by hand. It is not a characterised
+/* Test input for the capacitance bench's unit tests, written for them and not generated. It is not a characterised
    library: its capacitances are round numbers. */
 library ("capacitance_test") {
     delay_model : "table_lookup";

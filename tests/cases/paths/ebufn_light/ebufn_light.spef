@@ -1,4 +1,4 @@
-// A hand-written test input with short wires and small lumped capacitances, not an extraction.
+// A test input written for the path tests, with short wires and small lumped capacitances, not an extraction.
 *SPEF "IEEE 1481-1998"
 *DESIGN "ebufn_light"
 *DATE ""
