@@ -828,7 +828,19 @@ fn axis_miss(
 }
 
 pub fn describe(arc: &Arc, edge: Edge) -> String {
-    format!("{} to {} ({}, output {})", arc.input, arc.output, arc.sense.liberty(), edge.word())
+    match arc.timing_type {
+        TimingType::Combinational => {
+            format!("{} to {} ({}, output {})", arc.input, arc.output, arc.sense.liberty(), edge.word())
+        }
+        kind => format!(
+            "{} to {} ({}, {}, output {})",
+            arc.input,
+            arc.output,
+            kind.liberty(),
+            arc.sense.liberty(),
+            edge.word()
+        ),
+    }
 }
 
 fn table(transitions: &[f64], loads: &[f64], grid: &[Vec<Timing>], pick: impl Fn(&Timing) -> f64) -> Result<Table> {
