@@ -206,20 +206,20 @@ fn run(arguments: Arguments) -> Result<()> {
             let work = build.join("bench").join(format!("tristate.{corner}"));
             let engine = Engine::new(&std::env::current_exe()?, &work, &work.join("cache"))?;
             let library_file = library::library_path(&build, &corner);
-            let checks = uptic::tristate::run(&config, &kit, &engine, &corner, &library_file)?;
+            let checks = uptic::benches::tristate::run(&config, &kit, &engine, &corner, &library_file)?;
             let command = format!("uptic bench tristate --corner {corner}");
-            let text = uptic::tristate::report(&corner, &checks, &command)?;
+            let text = uptic::benches::tristate::report(&corner, &checks, &command)?;
             let report = bench_report(&build, "tristate", &corner);
             std::fs::create_dir_all(report.parent().unwrap())?;
             std::fs::write(&report, &text).context(|| format!("writing {}", report.display()))?;
             eprint!("{text}");
-            println!("ratio = {:.4}", uptic::tristate::worst(&checks)?.ratio);
+            println!("ratio = {:.4}", uptic::benches::tristate::worst(&checks)?.ratio);
             Ok(())
         }
         Command::Bench {
             bench: OwnBench::Disable { place: BenchPlace { corner, config, build }, separate, points_per_ramp },
         } => {
-            let corner = uptic::disable::corner_name(corner, std::env::var("SIGNOFF_CORNER").ok())?;
+            let corner = uptic::benches::disable::corner_name(corner, std::env::var("SIGNOFF_CORNER").ok())?;
             let config = Config::read(&config)?;
             let kit = locate(&config)?;
             let folder = match std::env::var_os("SIGNOFF_DIR") {
@@ -233,7 +233,7 @@ fn run(arguments: Arguments) -> Result<()> {
             if points_per_ramp != 40.0 {
                 command.push_str(&format!(" --points-per-ramp {points_per_ramp}"));
             }
-            let outcome = uptic::disable::run(&uptic::disable::Request {
+            let outcome = uptic::benches::disable::run(&uptic::benches::disable::Request {
                 corner: config.corner(&corner)?,
                 kit: &kit,
                 library: &library::library_path(&build, &corner),
@@ -248,7 +248,7 @@ fn run(arguments: Arguments) -> Result<()> {
                 outcome.largest_difference * 1e12
             );
             eprintln!("wrote {}", outcome.report.display());
-            println!("{}", uptic::disable::figure_line(outcome.error_pct));
+            println!("{}", uptic::benches::disable::figure_line(outcome.error_pct));
             Ok(())
         }
         Command::Bench { bench: OwnBench::Capacitance { place: BenchPlace { corner, config, build } } } => {

@@ -1,8 +1,8 @@
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
+use uptic::benches::disable::{self, error_figure, read_library, rows, Request, BOUND_PCT};
 use uptic::config::Corner;
-use uptic::disable::{self, error_figure, read_library, rows, Request, BOUND_PCT};
 use uptic::kit::Kit;
 
 // SETTING UP

@@ -1,1 +1,3 @@
 pub mod capacitance;
+pub mod disable;
+pub mod tristate;

@@ -17,7 +17,7 @@ use crate::spice::deck::{self, number, render};
 use crate::spice::session::is_error;
 use crate::{error, fail};
 
-pub const DECK: &str = include_str!("../decks/disable.sp");
+pub const DECK: &str = include_str!("../../decks/disable.sp");
 
 /// The library's definition: the driver's current has fallen to this share of its value before the edge.
 pub const REMAINING_SHARE: f64 = crate::bench::RELEASE_SHARE;
@@ -936,7 +936,7 @@ mod tests {
     use super::*;
     use crate::kit::Supply;
 
-    const LIBERTY: &str = include_str!("../tests/cases/disable/ebufn_2.tt_025C_1v80.lib");
+    const LIBERTY: &str = include_str!("../../tests/cases/disable/ebufn_2.tt_025C_1v80.lib");
 
     fn levels(pairs: &[(&str, bool)]) -> BTreeMap<String, bool> {
         pairs.iter().map(|(name, level)| (name.to_string(), *level)).collect()
