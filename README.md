@@ -41,7 +41,7 @@ The crates are clap, nom, nalgebra, serde, toml and sha2, all as the plan names 
 
 | path | holds |
 |---|---|
-| `src/` | the characteriser: kit reading, Liberty parser and writer, the ngspice binding, worker pool and cache, logic, measurement and characterisation |
+| `src/` | the characteriser: kit reading, Liberty parser and writer, the ngspice binding, worker pool and cache, logic, measurement and characterisation; the own benches in `src/benches/` |
 | `decks/` | SPICE deck templates |
 | `uptic.toml` | cells and corners |
 | `signoff/` | the signoff configuration, the locked limits and the pending list |
