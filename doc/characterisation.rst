@@ -140,7 +140,7 @@ Speed reference and tables
 
 From ``characterize.md`` of each corner, written by ``taskset -c 2,3 make libs`` with two
 workers in a clean clone of commit f59e0b0, from an empty ``build/``. Other jobs ran on other
-cores of the machine meanwhile. The tables of this run are those of the committed sample.
+cores of the machine meanwhile. The seven cells' tables of this run are those of the committed sample.
 
 .. list-table::
    :header-rows: 1
@@ -330,6 +330,41 @@ ms for fa_1. Against a run of the same seven cells with two workers before the c
 review R30 and R31 (commit 406f5d2 with the fixes of R28 and R29 in the working tree),
 simulation time fell from 5,383 s to 3,674 s for both corners together, and fa_1's runs from
 10,400 to 9,335 at 1.8 V.
+
+ebufn_2 joined in the CI run of commit 4e0d030 (two workers, ``taskset -c 0,1``, an empty cache).
+Its ``characterize.md`` gives the rows below, and the seven other cells' libraries of that run
+equal those of the run above. Every ebufn_2 table was written at both corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - max_capacitance (fF)
+     - Z rise and fall capacitance (fF)
+     - tables
+     - sizes
+     - runs simulated
+     - time points
+     - simulation (s)
+     - wall (s)
+   * - tt_025C_1v80
+     - 137.57
+     - 3.174, 2.943
+     - 6
+     - 7x7 to 10x9
+     - 1,535
+     - 429,495
+     - 73.6
+     - 96.6
+   * - tt_025C_1v20
+     - 111.38
+     - 2.726, 2.506
+     - 6
+     - 7x7 to 10x8
+     - 1,282
+     - 369,141
+     - 70.4
+     - 94.9
 
 Signoff
 -------
@@ -652,10 +687,16 @@ Whole ``.ci/run`` runs on clean clones, restricted to two cores with ``taskset -
      - 128
      - 95
      - 46 min 18 s
+   * - 4e0d030, eight cells and the three own benches
+     - 530
+     - 2,250
+     - 286
+     - 104
+     - 51 min 6 s
 
 The faults check builds the patched copy and measures it from the cache; at ad5b6a5 the copy
 simulated 0 points and took 78,004 from the cache. An earlier run on commit 003333f took 6 min
 11 s on another machine. The plan's target is 35 min on two cores and its limit 60 min. The seven
-cells' libraries alone take 36.6 min of the run, so the target is missed; ``signoff/pending``
-lists it as ``budget:ci-time``. The libraries this CI run wrote equal those of the run in the
+cells' libraries alone take 36.6 min of the run, and the eight cells' 37.5 min at 4e0d030, so
+the target is missed; ``signoff/pending`` lists it as ``budget:ci-time``. The libraries this CI run wrote equal those of the run in the
 tables above, byte for byte at both corners.
