@@ -389,7 +389,7 @@ rows (design review R1).
      - o311ai_1 B1 to Y falling delay at tt_025C_1v80, +4.40% (0.88 of 5%); fa_1 B to SUM
        (negative_unate) rising delay at tt_025C_1v20, +2.89%, as in the run before
    * - ebufn_2 items that pass
-     - 13 items, from -1.06% to -4.79%, every one below signoff's ngspice
+     - 11 delay and slew items, from -1.06% to -4.79%, every one below signoff's ngspice
    * - logic
      - 36 of 36 items pass with the Verilog models
    * - spec row ``files``
