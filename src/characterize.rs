@@ -7,7 +7,7 @@ use crate::liberty::table::Table;
 use crate::logic::{classify, Arc, TruthTable};
 use crate::measure::{self, Thresholds, Trace, FIXED};
 use crate::model::{Edge, PinCapacitance, TimingType};
-use crate::pool::Simulator;
+use crate::pool::{Pass, Purpose, Simulator};
 use crate::protocol::{Observation, Point};
 
 // METHOD
@@ -149,6 +149,8 @@ impl<'a, 'b> Characterizer<'a, 'b> {
     /// Truth table from operating points over every input vector.
     pub fn truth_table(&mut self) -> Result<TruthTable> {
         let cell = self.bench.cell;
+        self.simulator.purpose = Purpose::Truth;
+        self.simulator.pass = Pass::Single;
         let mut rows = Vec::new();
         for vector in 0..1u32 << cell.inputs.len() {
             let pulled = self.simulator.run(&self.bench.operating_point(vector, true))?;
@@ -261,12 +263,16 @@ impl<'a, 'b> Characterizer<'a, 'b> {
         let stop = self.bench.stop(stimulus);
         let coarse = Stimulus { points_per_edge: FIRST_PASS_SHARE * stimulus.points_per_edge, ..stimulus.clone() };
         let first = self.bench.transient(&coarse, charge, &Breakpoints::none())?;
+        self.simulator.pass = Pass::Coarse;
         let observation = self.run(&first)?;
         let mut breakpoints = self.bench.breakpoints(&observation, stimulus, stop)?;
         let mut points = vec![first];
         while points.len() < MAX_PASSES {
             let point = self.bench.transient(stimulus, charge, &breakpoints)?;
-            let observation = self.run(&point)?;
+            self.simulator.pass = if points.len() == 1 { Pass::Measuring } else { Pass::Repeated };
+            let observation = self.run(&point);
+            self.simulator.pass = Pass::Single;
+            let observation = observation?;
             points.push(point);
             let measured = self.bench.breakpoints(&observation, stimulus, stop)?;
             if breakpoints.settled(&measured) {
@@ -326,6 +332,7 @@ impl<'a, 'b> Characterizer<'a, 'b> {
         }
         let window = ESTIMATE_WINDOW * (1.8 / self.bench.vdd()).powi(2);
         let what = || format!("estimate of {} in state {state:#b}", describe(arc, output_edge));
+        let purpose = std::mem::replace(&mut self.simulator.purpose, Purpose::Estimate);
         let mut points = Vec::new();
         for load in ESTIMATE_LOADS {
             // An expected output ramp of a tenth of the window keeps these long runs short;
@@ -343,6 +350,7 @@ impl<'a, 'b> Characterizer<'a, 'b> {
             };
             points.push((load, timing.delay, ramp));
         }
+        self.simulator.purpose = purpose;
         let line = |first: (f64, f64), second: (f64, f64)| {
             let slope = (second.1 - first.1) / (second.0 - first.0);
             (first.1 - slope * first.0, slope.max(0.0))
@@ -437,6 +445,7 @@ impl<'a, 'b> Characterizer<'a, 'b> {
                 }
             }
         }
+        self.simulator.purpose = Purpose::MaxCapacitance;
         largest_load(
             smallest,
             cases.len(),
@@ -453,8 +462,14 @@ impl<'a, 'b> Characterizer<'a, 'b> {
     /// Tables of the library's thresholds on axes refined at the fixed thresholds, so that
     /// the points simulated do not depend on the header.
     pub fn refine(&mut self, arc: &Arc, edge: Edge, transitions: &[f64], loads: &[f64]) -> Result<Refined> {
-        let judged =
-            refine(|transition, load| self.worst_timing(arc, edge, transition, load, &FIXED), transitions, loads)?;
+        let judged = refine(
+            |transition, load, purpose| {
+                self.simulator.purpose = purpose;
+                self.worst_timing(arc, edge, transition, load, &FIXED)
+            },
+            transitions,
+            loads,
+        )?;
         let Refined::Tables(judged) = judged else {
             return Ok(judged);
         };
@@ -497,6 +512,7 @@ impl<'a, 'b> Characterizer<'a, 'b> {
             }
         }
 
+        self.simulator.purpose = Purpose::Capacitance;
         let mut largest = [0.0f64; 2];
         for (position, edge) in [Edge::Rise, Edge::Fall].into_iter().enumerate() {
             for state in (0..1u32 << cell.inputs.len()).filter(|vector| vector & (1 << bit) == 0) {
@@ -557,6 +573,8 @@ impl<'a, 'b> Characterizer<'a, 'b> {
             fail!("output {output} of {} has no enable arc to take a window from", cell.name);
         }
 
+        self.simulator.purpose = Purpose::Capacitance;
+        self.simulator.pass = Pass::Single;
         let mut largest = [0.0f64; 2];
         for (position, edge) in [Edge::Rise, Edge::Fall].into_iter().enumerate() {
             for &state in floating {
@@ -711,14 +729,16 @@ fn grid(
 /// Tables of one arc and edge, refined until interpolation holds at every check point, or
 /// the miss that remains when no axis may grow.
 pub fn refine(
-    mut measure: impl FnMut(f64, f64) -> Result<Timing>,
+    mut measure: impl FnMut(f64, f64, Purpose) -> Result<Timing>,
     transitions: &[f64],
     loads: &[f64],
 ) -> Result<Refined> {
     let mut transitions = transitions.to_vec();
     let mut loads = loads.to_vec();
+    let mut round_purpose = Purpose::Grid;
     loop {
-        let values = grid(&mut measure, &transitions, &loads)?;
+        let values = grid(&mut |x, y| measure(x, y, round_purpose), &transitions, &loads)?;
+        round_purpose = Purpose::Inserted;
         let delay = table(&transitions, &loads, &values, |timing| timing.delay)?;
         let transition = table(&transitions, &loads, &values, |timing| timing.transition)?;
 
@@ -727,7 +747,7 @@ pub fn refine(
         let mut worst_check = 0.0f64;
         let points = check_points(&transitions, &loads);
         for &(x, y, i, j) in &points {
-            let simulated = measure(x, y)?;
+            let simulated = measure(x, y, Purpose::Check)?;
             let interpolated = Timing { delay: delay.lookup(x, y)?, transition: transition.lookup(x, y)? };
             let ratio = miss_ratio(simulated.delay, interpolated.delay)
                 .max(miss_ratio(simulated.transition, interpolated.transition));
@@ -746,8 +766,9 @@ pub fn refine(
         let mut new_loads: Vec<(usize, f64)> = Vec::new();
         for miss in &misses {
             let (i, j) = miss.cell;
-            let along_transition = axis_miss(&mut measure, &values, &transitions, &loads, miss, true)?;
-            let along_load = axis_miss(&mut measure, &values, &transitions, &loads, miss, false)?;
+            let mut check = |x, y| measure(x, y, Purpose::Check);
+            let along_transition = axis_miss(&mut check, &values, &transitions, &loads, miss, true)?;
+            let along_load = axis_miss(&mut check, &values, &transitions, &loads, miss, false)?;
             let (want_transition, want_load) = if along_transition > 1.0 || along_load > 1.0 {
                 (along_transition > 1.0, along_load > 1.0)
             } else {
@@ -1064,7 +1085,7 @@ mod tests {
         let surface = |slew: f64, load: f64| {
             Ok(Timing { delay: 20e-12 + 0.3 * slew + 4e3 * load + 1e13 * slew * load, transition: 10e-12 + 8e3 * load })
         };
-        match refine(surface, &transitions, &loads).unwrap() {
+        match refine(|x, y, _| surface(x, y), &transitions, &loads).unwrap() {
             Refined::Tables(tables) => {
                 assert_eq!(tables.delay.index_1.len(), GRID_POINTS);
                 assert_eq!(tables.delay.index_2.len(), GRID_POINTS);
@@ -1084,7 +1105,7 @@ mod tests {
                 transition: 10e-12 + 6e3 * load + 0.1 * slew,
             })
         };
-        let Refined::Tables(tables) = refine(surface, &transitions, &loads).unwrap() else {
+        let Refined::Tables(tables) = refine(|x, y, _| surface(x, y), &transitions, &loads).unwrap() else {
             panic!("the curved surface missed");
         };
         assert!(tables.delay.index_1.len() > GRID_POINTS || tables.delay.index_2.len() > GRID_POINTS);
@@ -1108,7 +1129,7 @@ mod tests {
             let step = if slew > 0.3137e-9 { 50e-12 } else { 0.0 };
             Ok(Timing { delay: 100e-12 + 1e4 * load + step, transition: 20e-12 + 6e3 * load })
         };
-        match refine(surface, &transitions, &loads).unwrap() {
+        match refine(|x, y, _| surface(x, y), &transitions, &loads).unwrap() {
             Refined::Missed { ratio, error_ps, sizes, .. } => {
                 assert!(ratio > 1.0);
                 assert!(error_ps.abs() > 1.0);
@@ -1121,6 +1142,6 @@ mod tests {
     #[test]
     fn refinement_fails_on_a_failing_measure() {
         let (transitions, loads) = axes();
-        assert!(refine(|_, _| Err(crate::error!("no crossing")), &transitions, &loads).is_err());
+        assert!(refine(|_, _, _| Err(crate::error!("no crossing")), &transitions, &loads).is_err());
     }
 }

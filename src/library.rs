@@ -15,7 +15,7 @@ use crate::measure::{level_set, Thresholds, FIXED};
 use crate::model::{
     CellModel, Direction, Edge, HeaderValue, LibraryModel, PinCapacitance, PinModel, TimingModel, TimingType,
 };
-use crate::pool::{self, Counts, Engine, Simulator};
+use crate::pool::{self, Counts, Engine, Pass, Purpose, Simulator};
 
 /// Header attributes copied by name from the kit's Liberty.
 pub const HEADER_ATTRIBUTES: [&str; 16] = [
@@ -438,7 +438,9 @@ pub fn characterize(
                     .context(|| format!("fastest transition of {} at {name}", speed_cell.name))?,
             };
             characterizer.simulator.finish();
-            Ok((speed, characterizer.simulator.counts))
+            let mut counts = characterizer.simulator.counts;
+            counts.breakdown = counts.breakdown.as_purpose(Purpose::Speed);
+            Ok((speed, counts))
         },
     );
     let speeds: Vec<(Speed, Counts)> = speeds.into_iter().collect::<Result<_>>()?;
@@ -611,6 +613,43 @@ pub fn report(plan: &CornerPlan, outcomes: &[CellOutcome], reference_fo4: f64) -
             );
         }
     }
+    let _ = writeln!(text, "\n## Simulated runs by purpose and pass\n");
+    let _ = writeln!(
+        text,
+        "Time points of each pass are given with the runs of that pass in brackets. A coarse pass only places the breakpoints of the pass after it, and a single run is an operating point or a charge run of its own.\n"
+    );
+    let _ = writeln!(text, "| cell | purpose | runs | time points | coarse | measuring | repeated | single |");
+    let _ = writeln!(text, "|---|---|---|---|---|---|---|---|");
+    let mut rows: Vec<(String, Counts)> =
+        plan.speed_counts.iter().map(|(corner, counts)| (format!("speed reference at {corner}"), *counts)).collect();
+    rows.extend(outcomes.iter().map(|outcome| (outcome.summary().cell.clone(), outcome.summary().counts)));
+    rows.push(("all".to_string(), total));
+    for (cell, counts) in &rows {
+        for purpose in Purpose::ALL {
+            let tally = counts.breakdown.purpose(purpose);
+            if tally.runs == 0 {
+                continue;
+            }
+            let passes: Vec<String> = Pass::ALL[1..]
+                .iter()
+                .chain(&Pass::ALL[..1])
+                .map(|pass| {
+                    let tally = counts.breakdown.get(purpose, *pass);
+                    format!("{} ({})", tally.time_points, tally.runs)
+                })
+                .collect();
+            let _ = writeln!(
+                text,
+                "| {cell} | {} | {} | {} | {} |",
+                purpose.words(),
+                tally.runs,
+                tally.time_points,
+                passes.join(" | ")
+            );
+        }
+    }
+    let _ = writeln!(text);
+
     let left_out: Vec<&CellOutcome> =
         outcomes.iter().filter(|outcome| matches!(outcome, CellOutcome::LeftOut { .. })).collect();
     if !left_out.is_empty() {

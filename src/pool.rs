@@ -55,6 +55,137 @@ fn probe_version(program: &Path) -> Result<String> {
     Ok(version)
 }
 
+// BREAKDOWN
+
+/// What a simulated run was for.
+#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord)]
+pub enum Purpose {
+    Speed,
+    Truth,
+    Estimate,
+    Capacitance,
+    MaxCapacitance,
+    Grid,
+    Check,
+    Inserted,
+}
+
+impl Purpose {
+    pub const ALL: [Purpose; 8] = [
+        Purpose::Speed,
+        Purpose::Truth,
+        Purpose::Estimate,
+        Purpose::Capacitance,
+        Purpose::MaxCapacitance,
+        Purpose::Grid,
+        Purpose::Check,
+        Purpose::Inserted,
+    ];
+
+    pub fn words(&self) -> &'static str {
+        match self {
+            Purpose::Speed => "speed reference",
+            Purpose::Truth => "truth table",
+            Purpose::Estimate => "estimates",
+            Purpose::Capacitance => "pin capacitance",
+            Purpose::MaxCapacitance => "max_capacitance search",
+            Purpose::Grid => "grid points",
+            Purpose::Check => "check points",
+            Purpose::Inserted => "inserted points",
+        }
+    }
+}
+
+/// Which pass of a point a run was: a run of its own (an operating point or a charge run), the
+/// coarse pass that only places breakpoints, the first pass that measures, or one repeated after it.
+#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord)]
+pub enum Pass {
+    Single,
+    Coarse,
+    Measuring,
+    Repeated,
+}
+
+impl Pass {
+    pub const ALL: [Pass; 4] = [Pass::Single, Pass::Coarse, Pass::Measuring, Pass::Repeated];
+
+    pub fn word(&self) -> &'static str {
+        match self {
+            Pass::Single => "single",
+            Pass::Coarse => "coarse",
+            Pass::Measuring => "measuring",
+            Pass::Repeated => "repeated",
+        }
+    }
+}
+
+/// Runs and time points of the simulated runs of one purpose and pass.
+#[derive(Debug, Default, Clone, Copy, PartialEq)]
+pub struct Tally {
+    pub runs: usize,
+    pub time_points: usize,
+}
+
+impl std::ops::AddAssign for Tally {
+    fn add_assign(&mut self, other: Tally) {
+        self.runs += other.runs;
+        self.time_points += other.time_points;
+    }
+}
+
+/// Simulated runs by purpose and pass.
+#[derive(Debug, Default, Clone, Copy, PartialEq)]
+pub struct Breakdown {
+    tallies: [[Tally; 4]; 8],
+}
+
+impl Breakdown {
+    pub fn add(&mut self, purpose: Purpose, pass: Pass, time_points: usize) {
+        self.tallies[purpose as usize][pass as usize] += Tally { runs: 1, time_points };
+    }
+
+    pub fn get(&self, purpose: Purpose, pass: Pass) -> Tally {
+        self.tallies[purpose as usize][pass as usize]
+    }
+
+    pub fn purpose(&self, purpose: Purpose) -> Tally {
+        let mut sum = Tally::default();
+        for pass in Pass::ALL {
+            sum += self.get(purpose, pass);
+        }
+        sum
+    }
+
+    pub fn pass(&self, pass: Pass) -> Tally {
+        let mut sum = Tally::default();
+        for purpose in Purpose::ALL {
+            sum += self.get(purpose, pass);
+        }
+        sum
+    }
+}
+
+impl Breakdown {
+    /// The same runs, all counted under one purpose.
+    pub fn as_purpose(&self, purpose: Purpose) -> Breakdown {
+        let mut moved = Breakdown::default();
+        for pass in Pass::ALL {
+            moved.tallies[purpose as usize][pass as usize] = self.pass(pass);
+        }
+        moved
+    }
+}
+
+impl std::ops::AddAssign for Breakdown {
+    fn add_assign(&mut self, other: Breakdown) {
+        for purpose in Purpose::ALL {
+            for pass in Pass::ALL {
+                self.tallies[purpose as usize][pass as usize] += other.get(purpose, pass);
+            }
+        }
+    }
+}
+
 #[derive(Debug, Default, Clone, Copy)]
 pub struct Counts {
     pub simulated: usize,
@@ -63,6 +194,7 @@ pub struct Counts {
     pub time_points: usize,
     pub simulation_seconds: f64,
     pub load_seconds: f64,
+    pub breakdown: Breakdown,
 }
 
 impl std::ops::AddAssign for Counts {
@@ -73,6 +205,7 @@ impl std::ops::AddAssign for Counts {
         self.time_points += other.time_points;
         self.simulation_seconds += other.simulation_seconds;
         self.load_seconds += other.load_seconds;
+        self.breakdown += other.breakdown;
     }
 }
 
@@ -203,6 +336,9 @@ pub struct Simulator<'a> {
     pub label: String,
     throttle: Throttle,
     pub counts: Counts,
+    /// Purpose and pass under which the next simulated run is counted.
+    pub purpose: Purpose,
+    pub pass: Pass,
 }
 
 impl<'a> Simulator<'a> {
@@ -218,6 +354,8 @@ impl<'a> Simulator<'a> {
             label: log_name.to_string(),
             throttle: Throttle::new(Duration::from_secs(PROGRESS_SECONDS)),
             counts: Counts::default(),
+            purpose: Purpose::Grid,
+            pass: Pass::Single,
         })
     }
 
@@ -298,6 +436,7 @@ impl<'a> Simulator<'a> {
         let observation = self.worker.as_mut().unwrap().run(point)?;
         self.counts.simulated += 1;
         self.counts.time_points += observation.time_points;
+        self.counts.breakdown.add(self.purpose, self.pass, observation.time_points);
         self.counts.simulation_seconds += started.elapsed().as_secs_f64();
         Ok(observation)
     }
