@@ -1,12 +1,14 @@
 use std::collections::BTreeMap;
 
+use serde::{Deserialize, Serialize};
+
 use crate::config::Corner;
 use crate::error::Result;
 use crate::fail;
 use crate::kit::{Cell, Kit};
 use crate::measure::{Trace, FIXED};
 use crate::model::Edge;
-use crate::protocol::{Observation, Point, Probe};
+use crate::protocol::{Observation, Point, Probe, Reading};
 use crate::spice::deck::{self, alter_pwl, node, number};
 
 /// Time at which an input ramp starts; the operating point before it sets the state.
@@ -34,6 +36,10 @@ pub const START_TOLERANCE: f64 = 0.01;
 pub const RELEASE_SHARE: f64 = 0.5;
 /// Share at which the fall of the driver's current is taken to start, for breakpoints and windows.
 pub const FALL_START_SHARE: f64 = 0.9;
+/// Train intervals per time point of the step limit's count. Each corner of a train makes ngspice
+/// restart at a tenth of its step, so one interval takes about four time points, and half the
+/// intervals of the first design still give two to four time points where it gave one.
+pub const TRAIN_SHARE: f64 = 0.5;
 
 /// One cell's testbench at one corner.
 pub struct Bench<'a> {
@@ -46,7 +52,7 @@ pub struct Bench<'a> {
 }
 
 /// How the measured output starts.
-#[derive(Debug, Clone, Copy, PartialEq)]
+#[derive(Debug, Clone, Copy, PartialEq, Serialize, Deserialize)]
 pub enum Start {
     /// Wherever the input state drives it.
     Driven,
@@ -57,7 +63,7 @@ pub enum Start {
 }
 
 /// One switching event.
-#[derive(Debug, Clone, PartialEq)]
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
 pub struct Stimulus {
     pub input: String,
     pub edge: Edge,
@@ -67,6 +73,8 @@ pub struct Stimulus {
     pub transition: f64,
     /// The output that carries `load`; the others carry IDLE_LOAD.
     pub output: Option<String>,
+    /// The edge that output makes, where it makes one: not in a probe run.
+    pub output_edge: Option<Edge>,
     pub load: f64,
     /// Time after the ramp ends at which the transient stops.
     pub settle: f64,
@@ -223,7 +231,7 @@ impl<'a> Bench<'a> {
         commands.push(breakpoints.lead.command("vbreak_lead"));
         commands.push(breakpoints.edge.command("vbreak_edge"));
 
-        let stop = if charge { self.stop(stimulus) } else { self.stop(stimulus).min(breakpoints.end) };
+        let stop = if charge { self.stop(stimulus) } else { self.stop(stimulus).min(breakpoints.stop) };
         let max_step = ramp.max(stimulus.output_ramp) / stimulus.points_per_edge;
         commands.push(format!("tran {} {} 0 {}", number(max_step), number(stop), number(max_step)));
 
@@ -281,87 +289,117 @@ impl<'a> Bench<'a> {
         Point { commands, stop: Some(stop), probes }
     }
 
-    /// Breakpoints for the second pass, from the crossings of the first.
+    /// Edges of a pass as it measured them, or the reason it found none: the input must cross
+    /// every level of the set in its own direction, a measured output must have its last crossing
+    /// of every level in the direction of its last 50% crossing, and a probe run must reach both
+    /// releases of the driver current. Other outputs count only where they cross every level so.
+    pub fn edges(&self, observation: &Observation, stimulus: &Stimulus) -> Result<std::result::Result<Edges, String>> {
+        let input = Trace::from_reading(&observation.readings[0], &self.levels_pct, &stimulus.input)?;
+        for &level in &self.levels_pct {
+            let last = input.crossings[input.levels_pct.iter().position(|pct| *pct == level).unwrap()].last();
+            if last.map(|crossing| crossing.edge) != Some(stimulus.edge) {
+                return Ok(Err(format!(
+                    "{} never {}s through {level}% inside the stop time",
+                    stimulus.input,
+                    stimulus.edge.word()
+                )));
+            }
+        }
+
+        if stimulus.start == Start::Probe {
+            let position = self.start_probe(false);
+            let (Some(Reading::Number(early)), Some(Reading::Number(late))) =
+                (observation.readings.get(position), observation.readings.get(position + 1))
+            else {
+                return Ok(Err(
+                    "the driver current does not fall to half of its value before the edge inside the stop time"
+                        .to_string(),
+                ));
+            };
+            return Ok(Ok(Edges { outputs: Vec::new(), release: Some((*early, *late)) }));
+        }
+
+        let mut outputs = Vec::new();
+        for (position, output) in self.cell.outputs.iter().enumerate() {
+            let measured = stimulus.output.as_deref() == Some(output.as_str());
+            if stimulus.output.is_some() && !measured {
+                continue;
+            }
+            let trace = Trace::from_reading(&observation.readings[1 + position], &self.levels_pct, output)?;
+            let expected = if measured { stimulus.output_edge } else { None };
+            match output_edge(&trace, expected)? {
+                Some(edge) => outputs.push(edge),
+                None if measured => {
+                    return Ok(Err(format!("{output} has no whole edge through every level inside the stop time")))
+                }
+                None => {}
+            }
+        }
+        Ok(Ok(Edges { outputs, release: None }))
+    }
+
+    /// Breakpoints that a pass with these edges calls for.
     ///
     /// The step limit of the slower edge leaves too few time points on an output edge that is
-    /// much faster than a slow input ramp, and on the inner stages that switch before it. The
-    /// second pass therefore puts breakpoints from the input's 20% of swing to the measured
-    /// output's edge, and across that edge from two edges before its 20% crossing to half an
-    /// edge after its 80% crossing, an edge here being the 20% to 80% time over 0.6. The two
-    /// edges before hold the inner stage that drives the output: with half an edge, a2bb2o_2's X
-    /// rising under a 4.5 ns input at 1.2 V moved by 3% when the step limit was halved. The
-    /// spacing is a 40th of 1.6 edges, at 40 time points per edge. Other outputs are left out,
-    /// because a train across two outputs that switch apart at the spacing of the shorter edge
-    /// took up to 13,000 time points in one run. A run with no measured output takes every
-    /// output, with at most four times as many breakpoints as one edge. The pass stops one and a
-    /// half 10% to 90% edges after the last 90% crossing, because nothing after it is measured
-    /// and the settling time of the first pass is most of its length.
-    pub fn breakpoints(&self, first: &Observation, stimulus: &Stimulus, stop: f64) -> Result<Breakpoints> {
+    /// much faster than a slow input ramp, and on the inner stages that switch before it. A pass
+    /// therefore carries breakpoints from the input's 20% of swing to the measured output's edge,
+    /// and across that edge from two edges before its 20% crossing to half an edge after its 80%
+    /// crossing, an edge here being the 20% to 80% time over 0.6. The two edges before hold the
+    /// inner stage that drives the output: with half an edge, a2bb2o_2's X rising under a 4.5 ns
+    /// input at 1.2 V moved by 3% when the step limit was halved. The spacing is a 20th of 1.6
+    /// edges at 40 time points per edge (TRAIN_SHARE). Other outputs are left out, because a
+    /// train across two outputs that switch apart at the spacing of the shorter edge took up to
+    /// 13,000 time points in one run. A run with no measured output takes every output, with at
+    /// most four times as many breakpoints as one edge. Nothing after the last 90% crossing is
+    /// measured, so that crossing ends the pass, with the driver current's release in its place
+    /// in a probe run, but never before the input ramp has ended, so that the pass holds the
+    /// input's crossings at every level.
+    pub fn trains(&self, edges: &Edges, stimulus: &Stimulus, stop: f64) -> Breakpoints {
+        let ramp = FIXED.ramp_duration(stimulus.transition, stimulus.edge);
         let mut edge_start = f64::INFINITY;
         let mut edge_end = f64::NEG_INFINITY;
-        let mut end = f64::NEG_INFINITY;
+        let mut end = RAMP_START + ramp;
+        let mut longest = 0.0f64;
         let mut shortest = f64::INFINITY;
-        // A probe run has no output edge: its breakpoints cross the fall of the driver's current.
-        let released = match stimulus.start {
-            Start::Probe => Some(self.release(first, false)?),
-            _ => None,
-        };
-        if let Some((early, late)) = released {
+        if let Some((early, late)) = edges.release {
             let inner = Bench::release_span(early, late);
             edge_start = early.min(late) - 2.0 * inner;
             edge_end = early.max(late) + 0.5 * inner;
-            end = early.max(late) + 1.5 * inner;
+            end = end.max(early.max(late));
+            longest = inner;
             shortest = inner;
         }
-        for (position, output) in self.cell.outputs.iter().enumerate() {
-            if released.is_some() {
-                break;
-            }
-            if stimulus.output.as_ref().is_some_and(|measured| measured != output) {
-                continue;
-            }
-            let trace = Trace::from_reading(&first.readings[1 + position], &self.levels_pct, output)?;
-            let Some(direction) = trace.last_edge(50.0)? else { continue };
-            let (Ok(outer_first), Ok(outer_last)) = (trace.last(10.0, direction), trace.last(90.0, direction)) else {
-                continue;
-            };
-            let (Ok(inner_first), Ok(inner_last)) = (trace.last(20.0, direction), trace.last(80.0, direction)) else {
-                continue;
-            };
+        for &[outer_first, inner_first, inner_last, outer_last] in &edges.outputs {
             let outer = (outer_last - outer_first).abs() / 0.8;
             let inner = (inner_last - inner_first).abs() / 0.6;
             edge_start = edge_start.min(inner_first.min(inner_last) - 2.0 * inner);
             edge_end = edge_end.max(inner_first.max(inner_last) + 0.5 * inner);
-            end = end.max(outer_first.max(outer_last) + 1.5 * outer);
+            end = end.max(outer_first.max(outer_last));
+            longest = longest.max(outer);
             shortest = shortest.min(inner);
         }
+        let (end, pass_stop) = (end.min(stop), (end + 0.25 * longest).min(stop));
         if !edge_start.is_finite() {
-            return Ok(Breakpoints::none());
+            return Breakpoints { end, stop: pass_stop, ..Breakpoints::none() };
         }
         edge_start = edge_start.max(0.0);
         edge_end = edge_end.min(stop);
 
-        let input = Trace::from_reading(&first.readings[0], &self.levels_pct, &stimulus.input)?;
-        let lead_level = match stimulus.edge {
-            Edge::Rise => 20.0,
-            Edge::Fall => 80.0,
-        };
-        let lead_start = input.last(lead_level, stimulus.edge)?;
+        // A falling input crosses 80% where a rising one crosses 20%. No lead is finer than the
+        // edge train after it.
+        let lead_start = RAMP_START + 0.2 * ramp;
+        let intervals = TRAIN_SHARE * stimulus.points_per_edge;
+        let edge = Train::across(
+            edge_start,
+            edge_end,
+            (intervals * (edge_end - edge_start) / (1.6 * shortest)).min(4.0 * intervals),
+        );
         let lead = if lead_start < edge_start {
-            Train::across(lead_start, edge_start, stimulus.points_per_edge)
+            Train::across(lead_start, edge_start, intervals.min((edge_start - lead_start) / edge.spacing))
         } else {
             Train::off()
         };
-        Ok(Breakpoints {
-            lead,
-            edge: Train::across(
-                edge_start,
-                edge_end,
-                (stimulus.points_per_edge * (edge_end - edge_start) / (1.6 * shortest))
-                    .min(4.0 * stimulus.points_per_edge),
-            ),
-            end: end.min(stop),
-        })
+        Breakpoints { lead, edge, end, stop: pass_stop, width: shortest }
     }
 
     /// End time of the transient of a stimulus.
@@ -401,7 +439,7 @@ impl<'a> Bench<'a> {
 }
 
 /// A pulse train on an isolated node whose corners are breakpoints, evenly spaced over a window.
-#[derive(Debug, Clone, Copy, PartialEq)]
+#[derive(Debug, Clone, Copy, PartialEq, Serialize, Deserialize)]
 pub struct Train {
     pub start: f64,
     pub spacing: f64,
@@ -436,36 +474,82 @@ impl Train {
     }
 }
 
-#[derive(Debug, Clone, Copy, PartialEq)]
+#[derive(Debug, Clone, Copy, PartialEq, Serialize, Deserialize)]
 pub struct Breakpoints {
     pub lead: Train,
     pub edge: Train,
-    /// Where a later pass that measures no charge may stop: one and a half 10% to 90% edges
-    /// after the last 90% crossing.
+    /// Where the pass's edges call for it to run to: its last 90% crossing or release, and at
+    /// least the end of the input ramp.
     pub end: f64,
+    /// Where a pass placed by these edges and measuring no charge stops: a quarter of the longest
+    /// 10% to 90% edge after `end`.
+    pub stop: f64,
+    /// The shortest 20% to 80% edge over 0.6 that the trains follow, from which the spare of
+    /// their cover is taken.
+    pub width: f64,
 }
 
 impl Breakpoints {
-    /// Whether a pass run with these breakpoints needs no other: its edge train spans the train
-    /// that the pass's own edges call for, less a quarter edge at either end, and is at most
-    /// half as coarse again.
-    pub fn settled(&self, measured: &Breakpoints) -> bool {
-        if measured.edge.is_off() {
+    /// Whether a pass run with these breakpoints holds the trains that its own edges call for:
+    /// its edge train spans theirs less a quarter edge at either end and is at most half as
+    /// coarse again, and its lead train, or its edge train where it starts first, reaches back to
+    /// the start of theirs with the same spare and at most half as coarse again as their lead, or
+    /// as their edge train where that is the coarser.
+    pub fn covers(&self, own: &Breakpoints) -> bool {
+        if own.edge.is_off() {
             return true;
         }
         if self.edge.is_off() {
             return false;
         }
-        // A measured train spans 20% to 80%, two edges before and half an edge after: 3.1 edges.
-        let spare = 0.25 * (measured.edge.end - measured.edge.start) / 3.1;
-        self.edge.start <= measured.edge.start + spare
-            && self.edge.end >= measured.edge.end - spare
-            && self.edge.spacing <= 1.5 * measured.edge.spacing
+        let spare = 0.25 * own.width;
+        let edge = self.edge.start <= own.edge.start + spare
+            && self.edge.end >= own.edge.end - spare
+            && self.edge.spacing <= 1.5 * own.edge.spacing;
+        let lead_spacing = 1.5 * own.lead.spacing.max(own.edge.spacing);
+        let lead = own.lead.is_off()
+            || (self.edge.start <= own.lead.start + spare && self.edge.spacing <= lead_spacing)
+            || (!self.lead.is_off() && self.lead.start <= own.lead.start + spare && self.lead.spacing <= lead_spacing);
+        edge && lead
     }
 
     pub fn none() -> Breakpoints {
-        Breakpoints { lead: Train::off(), edge: Train::off(), end: f64::INFINITY }
+        Breakpoints { lead: Train::off(), edge: Train::off(), end: f64::INFINITY, stop: f64::INFINITY, width: f64::NAN }
     }
+}
+
+/// Crossings that place a pass's breakpoints, measured by a pass or predicted for one.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Edges {
+    /// Each switching output's crossings of 10%, 20%, 80% and 90% of the swing, in the order
+    /// its edge meets them.
+    pub outputs: Vec<[f64; 4]>,
+    /// The driver current's fall to 90% and to half of its value before the edge, in a probe run.
+    pub release: Option<(f64, f64)>,
+}
+
+/// An output's last edge: its crossings of 10%, 20%, 80% and 90% in the order the edge meets
+/// them, where the last crossing of every recorded level goes the way of its last 50% crossing,
+/// and that way is the `expected` one where an edge is expected.
+fn output_edge(trace: &Trace, expected: Option<Edge>) -> Result<Option<[f64; 4]>> {
+    let Some(direction) = trace.last_edge(50.0)? else { return Ok(None) };
+    if expected.is_some_and(|edge| edge != direction) {
+        return Ok(None);
+    }
+    for (position, _) in trace.levels_pct.iter().enumerate() {
+        if trace.crossings[position].last().map(|crossing| crossing.edge) != Some(direction) {
+            return Ok(None);
+        }
+    }
+    let levels = match direction {
+        Edge::Rise => [10.0, 20.0, 80.0, 90.0],
+        Edge::Fall => [90.0, 80.0, 20.0, 10.0],
+    };
+    let mut times = [0.0; 4];
+    for (time, level) in times.iter_mut().zip(levels) {
+        *time = trace.last(level, direction)?;
+    }
+    Ok(Some(times))
 }
 
 fn source(pin: &str) -> String {
@@ -476,6 +560,8 @@ fn source(pin: &str) -> String {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::measure::LEVELS_PCT;
+    use crate::protocol::Crossing;
 
     fn buffer() -> Cell {
         Cell {
@@ -500,6 +586,7 @@ mod tests {
             state: 0b01,
             transition: 100e-12,
             output: Some("Z".to_string()),
+            output_edge: if start == Start::Probe { None } else { Some(Edge::Fall) },
             load: 2e-15,
             settle: 1e-9,
             output_ramp: 100e-12,
@@ -553,35 +640,208 @@ mod tests {
         assert!((Bench::release_span(100e-12, 140e-12) - 100e-12).abs() < 1e-18);
     }
 
-    fn with_edge(start: f64, end: f64, count: f64) -> Breakpoints {
-        Breakpoints { lead: Train::off(), edge: Train::across(start, end, count), end: f64::INFINITY }
+    // COVER OF TRAINS
+
+    fn trains(lead: Option<(f64, f64, f64)>, edge: (f64, f64, f64)) -> Breakpoints {
+        Breakpoints {
+            lead: lead.map_or(Train::off(), |(start, end, count)| Train::across(start, end, count)),
+            edge: Train::across(edge.0, edge.1, edge.2),
+            end: 2e-9,
+            stop: 2e-9,
+            width: 100e-12,
+        }
     }
 
-    // A measured train over 310 ps is an edge of 100 ps, so a quarter edge of 25 ps is spare.
-    fn measured() -> Breakpoints {
-        with_edge(1000e-12, 1310e-12, 40.0)
-    }
-
-    #[test]
-    fn breakpoints_settle_with_a_quarter_edge_to_spare_either_side() {
-        assert!(with_edge(1024e-12, 1286e-12, 40.0).settled(&measured()));
-        assert!(!with_edge(1026e-12, 1310e-12, 40.0).settled(&measured()));
-        assert!(!with_edge(1000e-12, 1284e-12, 40.0).settled(&measured()));
-    }
-
-    #[test]
-    fn breakpoints_settle_at_most_half_as_coarse_again() {
-        // Against a measured spacing of 7.75 ps, 11.48 ps settles and 11.92 ps does not.
-        assert!(with_edge(1000e-12, 1310e-12, 27.0).settled(&measured()));
-        assert!(!with_edge(1000e-12, 1310e-12, 26.0).settled(&measured()));
-        // A wide train of the right spacing also settles.
-        assert!(with_edge(500e-12, 2000e-12, 1500.0 / 7.0).settled(&measured()));
+    // An edge of 100 ps calls for 310 ps of edge train in 40 intervals of 7.75 ps after a lead
+    // of 500 ps in 20 intervals of 25 ps. A quarter edge of 25 ps is spare.
+    fn own() -> Breakpoints {
+        trains(Some((500e-12, 1000e-12, 20.0)), (1000e-12, 1310e-12, 40.0))
     }
 
     #[test]
-    fn a_pass_without_an_edge_train_settles_only_where_no_edge_was_measured() {
-        assert!(Breakpoints::none().settled(&Breakpoints::none()));
-        assert!(measured().settled(&Breakpoints::none()));
-        assert!(!Breakpoints::none().settled(&measured()));
+    fn an_edge_train_covers_with_a_quarter_edge_to_spare_at_either_end() {
+        assert!(trains(Some((500e-12, 1024e-12, 20.0)), (1024e-12, 1310e-12, 40.0)).covers(&own()));
+        assert!(!trains(Some((500e-12, 1026e-12, 20.0)), (1026e-12, 1310e-12, 40.0)).covers(&own()));
+        assert!(trains(Some((500e-12, 1000e-12, 20.0)), (1000e-12, 1286e-12, 40.0)).covers(&own()));
+        assert!(!trains(Some((500e-12, 1000e-12, 20.0)), (1000e-12, 1284e-12, 40.0)).covers(&own()));
+    }
+
+    #[test]
+    fn a_train_covers_at_most_half_as_coarse_again() {
+        // Against an edge spacing of 7.75 ps, 11.48 ps covers and 11.92 ps does not.
+        assert!(trains(Some((500e-12, 1000e-12, 20.0)), (1000e-12, 1310e-12, 27.0)).covers(&own()));
+        assert!(!trains(Some((500e-12, 1000e-12, 20.0)), (1000e-12, 1310e-12, 26.0)).covers(&own()));
+        // Against a lead spacing of 25 ps, 35.7 ps covers and 38.5 ps does not.
+        assert!(trains(Some((500e-12, 1000e-12, 14.0)), (1000e-12, 1310e-12, 40.0)).covers(&own()));
+        assert!(!trains(Some((500e-12, 1000e-12, 13.0)), (1000e-12, 1310e-12, 40.0)).covers(&own()));
+    }
+
+    #[test]
+    fn a_lead_or_an_edge_train_must_reach_back_to_the_start_of_the_lead() {
+        assert!(trains(Some((524e-12, 1000e-12, 20.0)), (1000e-12, 1310e-12, 40.0)).covers(&own()));
+        assert!(!trains(Some((526e-12, 1000e-12, 20.0)), (1000e-12, 1310e-12, 40.0)).covers(&own()));
+        // An edge train that starts first covers the lead at its own spacing.
+        assert!(trains(None, (524e-12, 1310e-12, 101.0)).covers(&own()));
+        assert!(!trains(None, (526e-12, 1310e-12, 101.0)).covers(&own()));
+        assert!(!trains(None, (1000e-12, 1310e-12, 40.0)).covers(&own()));
+    }
+
+    #[test]
+    fn a_pass_without_an_edge_train_covers_only_where_its_own_edges_call_for_none() {
+        assert!(Breakpoints::none().covers(&Breakpoints::none()));
+        assert!(own().covers(&Breakpoints::none()));
+        assert!(!Breakpoints::none().covers(&own()));
+    }
+
+    // EDGES OF A PASS
+
+    fn ramp(start: f64, end: f64, rising: bool) -> Vec<Vec<Crossing>> {
+        LEVELS_PCT
+            .iter()
+            .map(|pct| {
+                let share = if rising { pct / 100.0 } else { 1.0 - pct / 100.0 };
+                let edge = if rising { Edge::Rise } else { Edge::Fall };
+                vec![Crossing { time: start + share * (end - start), edge }]
+            })
+            .collect()
+    }
+
+    fn observation(input: Vec<Vec<Crossing>>, output: Vec<Vec<Crossing>>) -> Observation {
+        Observation { readings: vec![Reading::Crossings(input), Reading::Crossings(output)], time_points: 100 }
+    }
+
+    fn disable() -> Stimulus {
+        Stimulus { input: "TE_B".to_string(), edge: Edge::Rise, output_edge: None, ..enable(Start::Probe) }
+    }
+
+    #[test]
+    fn a_pass_gives_its_output_edge_in_the_order_the_edge_meets_the_levels() {
+        let (cell, corner) = (buffer(), corner());
+        let bench = Bench { cell: &cell, corner: &corner, levels_pct: LEVELS_PCT.to_vec(), held: Vec::new() };
+        // Z falls from 300 ps to 400 ps: 90% at 310 ps, 80% at 320 ps, 20% at 380 ps, 10% at 390 ps.
+        let found = bench
+            .edges(&observation(ramp(100e-12, 200e-12, false), ramp(300e-12, 400e-12, false)), &enable(Start::Driven))
+            .unwrap()
+            .unwrap();
+        assert_eq!(found.release, None);
+        let expected = [310e-12, 320e-12, 380e-12, 390e-12];
+        for (time, expected) in found.outputs[0].iter().zip(expected) {
+            assert!((time - expected).abs() < 1e-18, "{:?}", found.outputs);
+        }
+    }
+
+    #[test]
+    fn a_pass_finds_no_edge_where_a_level_is_missed_or_crossed_the_wrong_way_last() {
+        let (cell, corner) = (buffer(), corner());
+        let bench = Bench { cell: &cell, corner: &corner, levels_pct: LEVELS_PCT.to_vec(), held: Vec::new() };
+        let stimulus = enable(Start::Driven);
+        let input = || ramp(100e-12, 200e-12, false);
+        let output = || ramp(300e-12, 400e-12, false);
+
+        // The input ramp cut off before it reaches 10%.
+        let mut cut = input();
+        cut[0].clear();
+        let reason = bench.edges(&observation(cut, output()), &stimulus).unwrap().unwrap_err();
+        assert!(reason.contains("TE_B never falls through 10%"), "{reason}");
+
+        // The output stopped before 10%.
+        let mut short = output();
+        short[0].clear();
+        assert!(bench.edges(&observation(input(), short), &stimulus).unwrap().is_err());
+
+        // The output falls and comes back up through 10% at the end.
+        let mut bounced = output();
+        bounced[0].push(Crossing { time: 450e-12, edge: Edge::Rise });
+        assert!(bench.edges(&observation(input(), bounced), &stimulus).unwrap().is_err());
+
+        // A whole falling edge where a rising one is expected.
+        let rising = Stimulus { output_edge: Some(Edge::Rise), ..stimulus.clone() };
+        assert!(bench.edges(&observation(input(), output()), &rising).unwrap().is_err());
+
+        // A reading of the wrong kind is garbled, not a missed edge.
+        let garbled = Observation { readings: vec![Reading::Number(1.0), Reading::Number(1.0)], time_points: 1 };
+        assert!(bench.edges(&garbled, &stimulus).is_err());
+    }
+
+    #[test]
+    fn a_probe_pass_finds_its_edge_only_where_both_releases_are_reached() {
+        let (cell, corner) = (buffer(), corner());
+        let bench = Bench { cell: &cell, corner: &corner, levels_pct: LEVELS_PCT.to_vec(), held: Vec::new() };
+        let mut reached = observation(ramp(100e-12, 200e-12, true), Vec::new());
+        reached.readings.truncate(1);
+        reached.readings.push(Reading::Crossings(vec![Vec::new(); LEVELS_PCT.len()]));
+        let mut missed = reached.clone();
+        reached.readings.extend([Reading::Number(120e-12), Reading::Number(160e-12)]);
+        missed.readings.extend([Reading::Number(120e-12), Reading::Missing]);
+        let found = bench.edges(&reached, &disable()).unwrap().unwrap();
+        assert_eq!(found.release, Some((120e-12, 160e-12)));
+        assert!(bench.edges(&missed, &disable()).unwrap().is_err());
+    }
+
+    // TRAINS FROM EDGES
+
+    #[test]
+    fn trains_of_an_output_edge_by_hand() {
+        let (cell, corner) = (buffer(), corner());
+        let bench = Bench { cell: &cell, corner: &corner, levels_pct: LEVELS_PCT.to_vec(), held: Vec::new() };
+        // A 60 ps input ramp lasts 100 ps and crosses 80% falling at 70 ps. Z falls with 20% to 80%
+        // in 60 ps (an edge of 100 ps) and 10% to 90% in 80 ps (an outer edge of 100 ps).
+        let stimulus = Stimulus { transition: 60e-12, ..enable(Start::Driven) };
+        let edges = Edges { outputs: vec![[990e-12, 1000e-12, 1060e-12, 1070e-12]], release: None };
+        let found = bench.trains(&edges, &stimulus, 10e-9);
+        let close = |a: f64, b: f64| (a - b).abs() < 1e-18;
+        assert!(close(found.edge.start, 800e-12) && close(found.edge.end, 1110e-12), "{found:?}");
+        // 310 ps over 1.6 edges at 20 intervals each is 38.75, so 39 intervals.
+        assert!(close(found.edge.spacing, 310e-12 / 39.0), "{found:?}");
+        assert!(close(found.lead.start, 70e-12) && close(found.lead.end, 800e-12), "{found:?}");
+        assert!(close(found.lead.spacing, 730e-12 / 20.0), "{found:?}");
+        assert!(close(found.end, 1070e-12), "{found:?}");
+        assert!(close(found.stop, found.end + 25e-12), "{found:?}");
+        assert!(close(found.width, 100e-12));
+        // The full window bounds every time.
+        let short = bench.trains(&edges, &stimulus, 1e-9);
+        assert!(close(short.edge.end, 1e-9) && close(short.end, 1e-9) && close(short.stop, 1e-9));
+    }
+
+    #[test]
+    fn a_short_lead_is_no_finer_than_the_edge_train_after_it() {
+        let (cell, corner) = (buffer(), corner());
+        let bench = Bench { cell: &cell, corner: &corner, levels_pct: LEVELS_PCT.to_vec(), held: Vec::new() };
+        // The edge train of the hand case has a spacing of 7.95 ps; a lead of 50 ps from 70 ps to
+        // 120 ps takes 50 / 7.95 = 6.29, so 7 intervals instead of 20.
+        let stimulus = Stimulus { transition: 60e-12, ..enable(Start::Driven) };
+        let edges = Edges { outputs: vec![[310e-12, 320e-12, 380e-12, 390e-12]], release: None };
+        let found = bench.trains(&edges, &stimulus, 10e-9);
+        assert!((found.edge.start - 120e-12).abs() < 1e-18 && (found.edge.spacing - 310e-12 / 39.0).abs() < 1e-18);
+        assert!((found.lead.spacing - 50e-12 / 7.0).abs() < 1e-18, "{found:?}");
+    }
+
+    #[test]
+    fn a_lead_finer_than_its_edge_train_is_covered_at_the_edge_trains_spacing() {
+        // A lead of 40 ps in 4 intervals of 10 ps before an edge train of 20 ps spacing: a lead
+        // of 29 ps spacing covers it and one of 31 ps does not.
+        let own = trains(Some((500e-12, 540e-12, 4.0)), (540e-12, 1340e-12, 40.0));
+        let with_lead = |spacing: f64| Breakpoints {
+            lead: Train { start: 500e-12, spacing, pulses: 2, end: 560e-12 },
+            ..trains(None, (560e-12, 1340e-12, 39.0))
+        };
+        assert!(with_lead(29e-12).covers(&own));
+        assert!(!with_lead(31e-12).covers(&own));
+    }
+
+    #[test]
+    fn a_pass_runs_until_its_input_ramp_has_ended_however_early_the_driver_releases() {
+        let (cell, corner) = (buffer(), corner());
+        let bench = Bench { cell: &cell, corner: &corner, levels_pct: LEVELS_PCT.to_vec(), held: Vec::new() };
+        // An 817 ps input ramp lasts 1361.7 ps from 50 ps; the driver has released by 400 ps.
+        let stimulus = Stimulus { transition: 817e-12, ..disable() };
+        let edges = Edges { outputs: Vec::new(), release: Some((380e-12, 400e-12)) };
+        let found = bench.trains(&edges, &stimulus, 20e-9);
+        let ramp_end = RAMP_START + 817e-12 / 0.6;
+        assert!(found.end >= ramp_end && found.stop >= ramp_end, "{found:?}");
+        // A later release sets the end itself: 50 ps of span from 90% to half is a fall of 125 ps.
+        let late = Edges { outputs: Vec::new(), release: Some((1950e-12, 2e-9)) };
+        let found = bench.trains(&late, &stimulus, 20e-9);
+        assert!((found.end - 2e-9).abs() < 1e-18 && (found.stop - (2e-9 + 0.25 * 125e-12)).abs() < 1e-18, "{found:?}");
     }
 }

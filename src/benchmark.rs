@@ -205,7 +205,8 @@ fn points(characterizer: &mut Characterizer, arc: &Arc, count: usize) -> Result<
                         return Ok(points);
                     }
                     let stimulus = characterizer.stimulus_at(arc, edge, state, transition, load)?;
-                    points.extend(characterizer.passes(&stimulus, false)?.0);
+                    let placement = characterizer.placement(arc, edge, state, transition, stimulus.load)?;
+                    points.extend(characterizer.passes(&stimulus, false, Some(&placement))?.0);
                 }
             }
         }

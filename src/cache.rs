@@ -9,7 +9,7 @@ use crate::error::{Context, Result};
 use crate::protocol::{Observation, Point};
 
 /// Version of the measurement code; a change that alters what a point reads must raise it.
-pub const MEASURE_VERSION: u32 = 1;
+pub const MEASURE_VERSION: u32 = 2;
 
 /// Writes so far in this process, which keep two threads' temporary files apart.
 static WRITES: AtomicUsize = AtomicUsize::new(0);

@@ -1,6 +1,8 @@
 use std::collections::HashMap;
 
-use crate::bench::{Bench, Breakpoints, Start, Stimulus, IDLE_LOAD, POINTS_PER_EDGE, START_TOLERANCE};
+use crate::bench::{
+    Bench, Breakpoints, Edges, Start, Stimulus, IDLE_LOAD, POINTS_PER_EDGE, RAMP_START, START_TOLERANCE,
+};
 use crate::error::{Context, Result};
 use crate::fail;
 use crate::liberty::table::Table;
@@ -12,15 +14,18 @@ use crate::protocol::{Observation, Point};
 
 // METHOD
 
-/// Points on each axis of a new table, and the most refinement may reach. The plan's 12 could
-/// not hold inv_1's falling delay at 1.8 V, which bends with load under slow inputs; see the
-/// design review.
-pub const GRID_POINTS: usize = 7;
+/// Points on each axis of a new table, and the most refinement may reach. Tables grow along the
+/// transition axis far more than along load, so the load axis starts with one point fewer. The
+/// plan's 12 could not hold inv_1's falling delay at 1.8 V, which bends with load under slow
+/// inputs; see the design review.
+pub const TRANSITION_POINTS: usize = 7;
+pub const LOAD_POINTS: usize = 6;
 pub const MAX_POINTS: usize = 16;
-/// Share of the time points per edge that the first pass of a point uses.
+/// Share of the time points per edge of a pass over the full window, which only finds the edges.
 pub const FIRST_PASS_SHARE: f64 = 0.25;
-/// Passes a point may take before its breakpoints must have settled.
-pub const MAX_PASSES: usize = 4;
+/// Passes a point may take before one must be accepted: a coarse pass, a pass placed from it
+/// that misses its edge, one over the full window and one on its own crossings, and one more.
+pub const MAX_PASSES: usize = 5;
 /// Smallest load of every table, in farads.
 pub const MIN_LOAD: f64 = 0.5e-15;
 /// Refinement inserts a point where interpolation misses by more than half of signoff's 5% or 2 ps.
@@ -107,10 +112,377 @@ pub enum Refined {
     Missed { ratio: f64, error_pct: f64, error_ps: f64, at: (f64, f64), sizes: (usize, usize) },
 }
 
+// ACCEPTANCE
+
+/// What follows a pass that ran with given breakpoints and stop.
+#[derive(Debug, Clone, PartialEq)]
+pub enum Verdict {
+    Accepted,
+    /// Another pass with the breakpoints of this pass's own crossings.
+    OwnCrossings(Breakpoints),
+    /// Another pass over the full window, because this one found no edge; the reason says what it missed.
+    FullWindow(String),
+}
+
+/// A pass is accepted only where it found its own edge at every level it measures, its own end
+/// lies at or before the stop it ran with, and the trains it ran with cover those its own
+/// crossings call for with a quarter edge to spare (design review R38).
+pub fn verdict(ran: &Breakpoints, stop: f64, own: std::result::Result<Breakpoints, String>) -> Verdict {
+    match own {
+        Err(reason) => Verdict::FullWindow(reason),
+        Ok(own) if own.end <= stop && ran.covers(&own) => Verdict::Accepted,
+        Ok(own) => Verdict::OwnCrossings(own),
+    }
+}
+
+/// How a table point ran: its side state, transition and attached load, the passes it took, and
+/// the transition and load of the record its first pass was placed from (none for the estimate).
+#[derive(Debug, Clone, PartialEq)]
+pub struct Walked {
+    pub arc: String,
+    pub state: u32,
+    pub transition: f64,
+    pub load: f64,
+    pub passes: usize,
+    pub placed_from: Option<(f64, f64)>,
+}
+
+/// A measured point of one side state: transition, attached load, and its edge crossings less
+/// the input's 50% crossing, from which the breakpoints of a later point are placed.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Record {
+    pub transition: f64,
+    pub load: f64,
+    pub offsets: Vec<f64>,
+}
+
+/// Shares of the swing, in the order an edge meets them, of the offsets of a record of an output
+/// edge, and of a release (its fall to 90% and to half).
+const EDGE_SHARES: [f64; 4] = [0.1, 0.2, 0.8, 0.9];
+const RELEASE_SHARES: [f64; 2] = [0.1, 0.5];
+
+/// Offsets of a table point's edges from the input's 50% crossing: its measured output's edge or its release.
+pub fn offsets(edges: &Edges, input_half: f64) -> Result<Vec<f64>> {
+    let times: Vec<f64> = match (&edges.release, edges.outputs.as_slice()) {
+        (Some((early, late)), _) => vec![*early, *late],
+        (None, [edge]) => edge.to_vec(),
+        _ => fail!("a table point's pass must hold one output edge or one release, not {edges:?}"),
+    };
+    Ok(times.iter().map(|time| time - input_half).collect())
+}
+
+/// The record nearest a point by the sum of the logarithmic distances on both axes, the first
+/// measured of those as near.
+pub fn nearest(records: &[Record], transition: f64, load: f64) -> Option<usize> {
+    let distance = |record: &Record| (transition / record.transition).ln().abs() + (load / record.load).ln().abs();
+    (0..records.len()).min_by(|&a, &b| distance(&records[a]).total_cmp(&distance(&records[b])))
+}
+
+fn edges_at(offsets: &[f64], release: bool, input_half: f64) -> Edges {
+    let times: Vec<f64> = offsets.iter().map(|offset| offset + input_half).collect();
+    if release {
+        Edges { outputs: Vec::new(), release: Some((times[0], times[1])) }
+    } else {
+        Edges { outputs: vec![[times[0], times[1], times[2], times[3]]], release: None }
+    }
+}
+
+/// Offsets of a point from a side state's estimate: its delay at the load, and its edge as a
+/// straight ramp of the estimated full-swing time around it.
+pub fn estimated_offsets(estimate: &Estimate, load: f64, release: bool) -> Vec<f64> {
+    let delay = Estimate::at(estimate.delay, load);
+    let ramp = Estimate::at(estimate.ramp, load);
+    let shares: &[f64] = if release { &RELEASE_SHARES } else { &EDGE_SHARES };
+    shares.iter().map(|share| delay + (share - 0.5) * ramp).collect()
+}
+
+/// Offsets of a point at `transition` and `load` from the records of its side state, in the
+/// order they were measured.
+///
+/// Where records lie on both lines through the point, the nearest on each and the record at
+/// their other corner give it by a parallelogram: a row of the walk takes its step in transition
+/// from the load before it. Where records lie on one line only, the two best on it give it by a
+/// straight line, preferring a pair on either side of the point and then the nearest, and a load
+/// line with one record takes the estimate's slopes. A point on no line, as a check point is, is
+/// carried from the nearest record along each axis by the slope to the best other record on that
+/// record's lines, with the cross term where the fourth corner is recorded too. Distances are
+/// logarithmic, and ties go to the record measured first, so that a rerun places every point the
+/// same way.
+pub fn predicted_offsets(
+    records: &[Record],
+    estimate: &Estimate,
+    transition: f64,
+    load: f64,
+    release: bool,
+) -> Option<Vec<f64>> {
+    let by_load = |record: &&Record| record.load;
+    let by_transition = |record: &&Record| record.transition;
+    let same_transition: Vec<&Record> = records.iter().filter(|record| record.transition == transition).collect();
+    let same_load: Vec<&Record> = records.iter().filter(|record| record.load == load).collect();
+    if let Some(itself) = same_transition.iter().find(|record| record.load == load) {
+        return Some(itself.offsets.clone());
+    }
+
+    // INSIDE A CELL
+    if let Some(offsets) = inside_a_cell(records, transition, load) {
+        return Some(offsets);
+    }
+
+    // PARALLELOGRAM
+    let near_load = closest(&same_transition, by_load, load);
+    let near_transition = closest(&same_load, by_transition, transition);
+    if let (Some(across), Some(along)) = (near_load, near_transition) {
+        let corner = records.iter().find(|record| record.transition == along.transition && record.load == across.load);
+        if let Some(corner) = corner {
+            return Some(
+                (0..corner.offsets.len())
+                    .map(|index| across.offsets[index] + along.offsets[index] - corner.offsets[index])
+                    .collect(),
+            );
+        }
+    }
+
+    // ONE LINE
+    let distance = |from: f64, to: f64| (to / from).ln().abs();
+    let load_line_nearer = match (near_load, near_transition) {
+        (Some(across), Some(along)) => distance(across.load, load) <= distance(along.transition, transition),
+        (Some(_), None) => true,
+        (None, _) => false,
+    };
+    if load_line_nearer {
+        let first = near_load?;
+        return Some(match pair(&same_transition, first, by_load, load) {
+            Some(second) => line(first, second, by_load, load),
+            None => {
+                let shares: &[f64] = if release { &RELEASE_SHARES } else { &EDGE_SHARES };
+                let dc = load - first.load;
+                first
+                    .offsets
+                    .iter()
+                    .zip(shares)
+                    .map(|(offset, share)| offset + (estimate.delay.1 + (share - 0.5) * estimate.ramp.1) * dc)
+                    .collect()
+            }
+        });
+    }
+    if let Some(first) = near_transition {
+        return Some(match pair(&same_load, first, by_transition, transition) {
+            Some(second) => line(first, second, by_transition, transition),
+            None => first.offsets.clone(),
+        });
+    }
+
+    // NO LINE
+    let near = &records[nearest(records, transition, load)?];
+    let on_near_load: Vec<&Record> = records.iter().filter(|record| record.load == near.load).collect();
+    let on_near_transition: Vec<&Record> =
+        records.iter().filter(|record| record.transition == near.transition).collect();
+    let along_transition = pair(&on_near_load, near, by_transition, transition);
+    let along_load = pair(&on_near_transition, near, by_load, load);
+    let mut offsets = near.offsets.clone();
+    let (dt, dc) = (transition - near.transition, load - near.load);
+    if let Some(other) = along_transition {
+        for (offset, (far, here)) in offsets.iter_mut().zip(other.offsets.iter().zip(&near.offsets)) {
+            *offset += (far - here) / (other.transition - near.transition) * dt;
+        }
+    }
+    match along_load {
+        Some(other) => {
+            for (offset, (far, here)) in offsets.iter_mut().zip(other.offsets.iter().zip(&near.offsets)) {
+                *offset += (far - here) / (other.load - near.load) * dc;
+            }
+        }
+        None => {
+            let shares: &[f64] = if release { &RELEASE_SHARES } else { &EDGE_SHARES };
+            for (offset, share) in offsets.iter_mut().zip(shares) {
+                *offset += (estimate.delay.1 + (share - 0.5) * estimate.ramp.1) * dc;
+            }
+        }
+    }
+    if let (Some(across), Some(up)) = (along_transition, along_load) {
+        let corner = records.iter().find(|record| record.transition == across.transition && record.load == up.load);
+        if let Some(corner) = corner {
+            let area = (across.transition - near.transition) * (up.load - near.load);
+            for (index, offset) in offsets.iter_mut().enumerate() {
+                let twist = corner.offsets[index] - across.offsets[index] - up.offsets[index] + near.offsets[index];
+                *offset += twist / area * dt * dc;
+            }
+        }
+    }
+    Some(offsets)
+}
+
+/// Offsets inside the tightest recorded cell around a point that lies on neither of its lines,
+/// by bilinear interpolation of its four corners; the three nearest recorded values on either
+/// side of each axis are tried.
+fn inside_a_cell(records: &[Record], transition: f64, load: f64) -> Option<Vec<f64>> {
+    let sides = |values: Vec<f64>, target: f64| {
+        let mut below: Vec<f64> = values.iter().copied().filter(|value| *value < target).collect();
+        let mut above: Vec<f64> = values.iter().copied().filter(|value| *value > target).collect();
+        below.sort_by(|a, b| b.total_cmp(a));
+        above.sort_by(|a, b| a.total_cmp(b));
+        below.dedup();
+        above.dedup();
+        below.truncate(3);
+        above.truncate(3);
+        (below, above)
+    };
+    let (low_transitions, high_transitions) =
+        sides(records.iter().map(|record| record.transition).collect(), transition);
+    let (low_loads, high_loads) = sides(records.iter().map(|record| record.load).collect(), load);
+    let at = |t: f64, c: f64| records.iter().find(|record| record.transition == t && record.load == c);
+    let mut best: Option<(f64, [&Record; 4])> = None;
+    for &t0 in &low_transitions {
+        for &t1 in &high_transitions {
+            for &c0 in &low_loads {
+                for &c1 in &high_loads {
+                    let (Some(a), Some(b), Some(c), Some(d)) = (at(t0, c0), at(t0, c1), at(t1, c0), at(t1, c1)) else {
+                        continue;
+                    };
+                    let size = (t1 / t0).ln() + (c1 / c0).ln();
+                    if best.as_ref().is_none_or(|(smallest, _)| size < *smallest) {
+                        best = Some((size, [a, b, c, d]));
+                    }
+                }
+            }
+        }
+    }
+    let (_, [a, b, c, d]) = best?;
+    let u = (transition - a.transition) / (c.transition - a.transition);
+    let v = (load - a.load) / (b.load - a.load);
+    Some(
+        (0..a.offsets.len())
+            .map(|index| {
+                (1.0 - u) * (1.0 - v) * a.offsets[index]
+                    + (1.0 - u) * v * b.offsets[index]
+                    + u * (1.0 - v) * c.offsets[index]
+                    + u * v * d.offsets[index]
+            })
+            .collect(),
+    )
+}
+
+/// The record of a line nearest `target` on a logarithmic axis, the first measured of those as near.
+fn closest<'a>(line: &[&'a Record], coordinate: impl Fn(&&Record) -> f64, target: f64) -> Option<&'a Record> {
+    line.iter()
+        .min_by(|a, b| (target / coordinate(a)).ln().abs().total_cmp(&(target / coordinate(b)).ln().abs()))
+        .copied()
+}
+
+/// The best record of a line to draw a straight line from `first` to `target` with: one on the
+/// other side of the target, and then the nearest to it.
+fn pair<'a>(
+    line: &[&'a Record],
+    first: &Record,
+    coordinate: impl Fn(&&Record) -> f64,
+    target: f64,
+) -> Option<&'a Record> {
+    let from = coordinate(&first);
+    let score = |record: &&Record| {
+        let between = (target - from) * (coordinate(record) - target) >= 0.0;
+        (!between, (target / coordinate(record)).ln().abs())
+    };
+    line.iter()
+        .filter(|record| coordinate(record) != from)
+        .min_by(|a, b| {
+            let (a, b) = (score(a), score(b));
+            a.0.cmp(&b.0).then(a.1.total_cmp(&b.1))
+        })
+        .copied()
+}
+
+/// Offsets on the straight line through two records of one line, at `target`.
+fn line(first: &Record, second: &Record, coordinate: impl Fn(&&Record) -> f64, target: f64) -> Vec<f64> {
+    let (from, to) = (coordinate(&first), coordinate(&second));
+    first
+        .offsets
+        .iter()
+        .zip(&second.offsets)
+        .map(|(here, far)| here + (far - here) / (to - from) * (target - from))
+        .collect()
+}
+
+// PRUNING
+
+/// The grid cell around a check run: its lower and upper transition, and its lower and upper load.
+pub type Around = [f64; 4];
+
+/// Where check runs may leave out side states.
+#[derive(Debug, Clone, PartialEq)]
+pub enum Pruning {
+    /// Every state at every check run.
+    Off,
+    /// Left out in the named groups, which a recorded study covers at this corner.
+    Groups(std::collections::BTreeSet<String>),
+    /// Every state at every check run, recording what leaving them out would have changed.
+    Study,
+}
+
+impl Pruning {
+    /// Whether the check runs of a group judge which states to leave out.
+    pub fn covers(&self, group: &str) -> bool {
+        match self {
+            Pruning::Off => false,
+            Pruning::Groups(groups) => groups.contains(group),
+            Pruning::Study => true,
+        }
+    }
+}
+
+/// What the rule would have left out at one check run, and how far the worst of the states kept
+/// lies from the worst of all, as a ratio to the refinement bound.
+#[derive(Debug, Clone, PartialEq)]
+pub struct StudyEntry {
+    pub group: String,
+    pub edge: Edge,
+    pub at: (f64, f64),
+    pub states: usize,
+    pub left_out: usize,
+    pub ratio: f64,
+}
+
+/// A study covers a group where the worst of the states kept lies within a tenth of the
+/// refinement bound of the worst of all states at every check run of the group.
+pub const STUDY_SHARE: f64 = 0.1;
+/// Margin, as a share of the refinement bound, by which a state must lie below the slowest at
+/// each grid point around a check run to be left out there.
+pub const PRUNE_MARGIN: f64 = 1.0;
+
+/// Name of a timing group, the same at both output edges.
+pub fn group(arc: &Arc) -> String {
+    match arc.timing_type {
+        TimingType::Combinational => format!("{} to {} ({})", arc.input, arc.output, arc.sense.liberty()),
+        kind => format!("{} to {} ({}, {})", arc.input, arc.output, kind.liberty(), arc.sense.liberty()),
+    }
+}
+
+/// For each side state, from its timings at the four grid points around a check run, whether
+/// the run leaves it out: where at each of the four it lies below the slowest state by more
+/// than PRUNE_MARGIN of the refinement bound of the slowest, in delay and in transition both.
+pub fn left_out(at_corners: &[Vec<Timing>]) -> Result<Vec<bool>> {
+    let Some(first) = at_corners.first() else { fail!("no grid point around a check run") };
+    if at_corners.len() != 4 || at_corners.iter().any(|timings| timings.len() != first.len() || timings.is_empty()) {
+        fail!("a check run needs every state at each of its four grid points");
+    }
+    let mut out = vec![true; first.len()];
+    for timings in at_corners {
+        let slowest = worst(timings)?;
+        for (state, timing) in timings.iter().enumerate() {
+            let below = |value: f64, slowest: f64| value < slowest && miss_ratio(slowest, value) > PRUNE_MARGIN;
+            if !(below(timing.delay, slowest.delay) && below(timing.transition, slowest.transition)) {
+                out[state] = false;
+            }
+        }
+    }
+    Ok(out)
+}
+
 // CHARACTERISER
 
 /// Input, output, timing type, output edge, state, and the bits of transition, load and points per edge.
 type PointKey = (String, String, TimingType, Edge, u32, u64, u64, u64);
+/// Input, output, timing type, output edge and state.
+type StateKey = (String, String, TimingType, Edge, u32);
 
 /// One cell's bench and simulator at one corner.
 pub struct Characterizer<'a, 'b> {
@@ -127,8 +499,15 @@ pub struct Characterizer<'a, 'b> {
     pub bypass_cache: bool,
     /// Capacitance of each three-state output with its driver off, which its load index includes.
     pub own_capacitance: HashMap<String, PinCapacitance>,
-    estimates: HashMap<(String, String, TimingType, Edge, u32), Estimate>,
+    estimates: HashMap<StateKey, Estimate>,
     observations: HashMap<PointKey, Observation>,
+    /// Measured edges of every side state, in the order its points were measured.
+    records: HashMap<StateKey, Vec<Record>>,
+    /// Where check runs leave out side states, and what a study run recorded.
+    pub pruning: Pruning,
+    pub study: Vec<StudyEntry>,
+    /// Every table point simulated, in the order of the walk.
+    pub walk: Vec<Walked>,
 }
 
 impl<'a, 'b> Characterizer<'a, 'b> {
@@ -143,6 +522,10 @@ impl<'a, 'b> Characterizer<'a, 'b> {
             own_capacitance: HashMap::new(),
             estimates: HashMap::new(),
             observations: HashMap::new(),
+            records: HashMap::new(),
+            pruning: Pruning::Off,
+            study: Vec::new(),
+            walk: Vec::new(),
         }
     }
 
@@ -238,6 +621,7 @@ impl<'a, 'b> Characterizer<'a, 'b> {
             state,
             transition,
             output: Some(arc.output.clone()),
+            output_edge: if start == Start::Probe { None } else { Some(output_edge) },
             load,
             settle: window.0,
             output_ramp: window.1,
@@ -246,41 +630,87 @@ impl<'a, 'b> Characterizer<'a, 'b> {
         }
     }
 
-    /// Runs a stimulus until its breakpoints settle: the first pass finds where the outputs
-    /// switch, and each later one puts time points across those edges, which the step limit of
-    /// the slower edge alone misses. The last pass gives the measurement.
-    pub fn observe(&mut self, stimulus: &Stimulus, charge: bool) -> Result<Observation> {
-        Ok(self.passes(stimulus, charge)?.1)
+    /// Runs a stimulus until a pass is accepted, and gives that pass's observation. The first
+    /// pass is placed by `placement` where given, and runs over the full window otherwise.
+    pub fn observe(&mut self, stimulus: &Stimulus, charge: bool, placement: Option<&Edges>) -> Result<Observation> {
+        Ok(self.passes(stimulus, charge, placement)?.1)
     }
 
-    /// Points of every pass of a stimulus, and the observation of the last.
+    /// Points of every pass of a stimulus, and the observation and edges of the accepted one.
     ///
-    /// The first pass has a quarter of the time points on the slower edge. It only has to find
-    /// where the outputs switch. Where it misjudges an edge, as a fast output under a slow input
-    /// can be, the edge its successor measures calls for other breakpoints, and one more pass
-    /// runs with those (design review R30).
-    pub fn passes(&mut self, stimulus: &Stimulus, charge: bool) -> Result<(Vec<Point>, Observation)> {
+    /// A placed pass runs with the breakpoints of the edges it is placed from and stops a
+    /// quarter edge after they end. It is accepted or followed by another pass (see `verdict`):
+    /// one on its own crossings, or, where it found no edge, one over the full window with no
+    /// breakpoints, whose crossings place the pass after it. A pass that is not accepted is never
+    /// read. With nothing to place it from, the first pass runs over the full window with a
+    /// quarter of the time points on the slower edge and only places the next.
+    pub fn passes(
+        &mut self,
+        stimulus: &Stimulus,
+        charge: bool,
+        placement: Option<&Edges>,
+    ) -> Result<(Vec<Point>, Observation, Edges)> {
         let stop = self.bench.stop(stimulus);
-        let coarse = Stimulus { points_per_edge: FIRST_PASS_SHARE * stimulus.points_per_edge, ..stimulus.clone() };
-        let first = self.bench.transient(&coarse, charge, &Breakpoints::none())?;
-        self.simulator.pass = Pass::Coarse;
-        let observation = self.run(&first)?;
-        let mut breakpoints = self.bench.breakpoints(&observation, stimulus, stop)?;
-        let mut points = vec![first];
+        let mut next = placement.map(|edges| self.bench.trains(edges, stimulus, stop));
+        let mut points = Vec::new();
         while points.len() < MAX_PASSES {
-            let point = self.bench.transient(stimulus, charge, &breakpoints)?;
-            self.simulator.pass = if points.len() == 1 { Pass::Measuring } else { Pass::Repeated };
+            let (point, ran, ran_stop) = match next {
+                Some(breakpoints) => {
+                    let ran_stop = if charge { stop } else { stop.min(breakpoints.stop) };
+                    (self.bench.transient(stimulus, charge, &breakpoints)?, Some(breakpoints), ran_stop)
+                }
+                None => {
+                    let coarse =
+                        Stimulus { points_per_edge: FIRST_PASS_SHARE * stimulus.points_per_edge, ..stimulus.clone() };
+                    (self.bench.transient(&coarse, charge, &Breakpoints::none())?, None, stop)
+                }
+            };
+            self.simulator.pass = match (&ran, points.is_empty()) {
+                (None, _) => Pass::Coarse,
+                (Some(_), true) => Pass::Measuring,
+                (Some(_), false) => Pass::Repeated,
+            };
             let observation = self.run(&point);
             self.simulator.pass = Pass::Single;
             let observation = observation?;
             points.push(point);
-            let measured = self.bench.breakpoints(&observation, stimulus, stop)?;
-            if breakpoints.settled(&measured) {
-                return Ok((points, observation));
+            let edges = self.bench.edges(&observation, stimulus)?;
+            let own = edges.clone().map(|edges| self.bench.trains(&edges, stimulus, stop));
+
+            let Some(ran) = ran else {
+                match own {
+                    Ok(own) => next = Some(own),
+                    Err(reason) => fail!("{reason}"),
+                }
+                continue;
+            };
+            match verdict(&ran, ran_stop, own) {
+                Verdict::Accepted => return Ok((points, observation, edges.unwrap())),
+                Verdict::OwnCrossings(own) => next = Some(own),
+                Verdict::FullWindow(reason) if ran_stop >= stop => fail!("{reason}"),
+                Verdict::FullWindow(_) => next = Some(Breakpoints::none()),
             }
-            breakpoints = measured;
         }
-        fail!("the breakpoints of an edge had not settled after {MAX_PASSES} passes")
+        fail!("no pass of a point was accepted in {MAX_PASSES} passes")
+    }
+
+    /// Edges that place the first pass of a table point: predicted from the side state's points
+    /// measured so far, or from its estimate before the first.
+    pub fn placement(
+        &mut self,
+        arc: &Arc,
+        output_edge: Edge,
+        state: u32,
+        transition: f64,
+        external: f64,
+    ) -> Result<Edges> {
+        let estimate = self.estimate(arc, output_edge, state)?;
+        let release = arc.timing_type == TimingType::ThreeStateDisable;
+        let key = (arc.input.clone(), arc.output.clone(), arc.timing_type, output_edge, state);
+        let records = self.records.get(&key).map(Vec::as_slice).unwrap_or(&[]);
+        let offsets = predicted_offsets(records, &estimate, transition, external, release)
+            .unwrap_or_else(|| estimated_offsets(&estimate, external, release));
+        Ok(edges_at(&offsets, release, input_half(transition, arc.input_edge(output_edge))))
     }
 
     fn run(&mut self, point: &Point) -> Result<Observation> {
@@ -339,7 +769,7 @@ impl<'a, 'b> Characterizer<'a, 'b> {
             // the second pass still puts its points across the output edge.
             let stimulus =
                 self.stimulus(arc, output_edge, state, self.estimate_transition, load, (window, window / 10.0));
-            let observation = self.observe(&stimulus, false).context(what)?;
+            let observation = self.observe(&stimulus, false, None).context(what)?;
             let timing = self.read(&observation, arc, output_edge, &FIXED).context(what)?;
             let ramp = match arc.timing_type {
                 TimingType::ThreeStateDisable => {
@@ -398,8 +828,27 @@ impl<'a, 'b> Characterizer<'a, 'b> {
             None => {
                 let estimate = self.estimate(arc, output_edge, state)?;
                 let stimulus = self.stimulus(arc, output_edge, state, transition, external, estimate.window(external));
-                let observation = self.observe(&stimulus, false).context(what)?;
+                let placement = self.placement(arc, output_edge, state, transition, external)?;
+                let state_key = (key.0.clone(), key.1.clone(), key.2, key.3, key.4);
+                let records = self.records.get(&state_key).map(Vec::as_slice).unwrap_or(&[]);
+                let placed_from = nearest(records, transition, external)
+                    .map(|index| (records[index].transition, records[index].load));
+                let (points, observation, edges) = self.passes(&stimulus, false, Some(&placement)).context(what)?;
+                self.walk.push(Walked {
+                    arc: describe(arc, output_edge),
+                    state,
+                    transition,
+                    load: external,
+                    passes: points.len(),
+                    placed_from,
+                });
                 if !self.bypass_cache {
+                    let record = Record {
+                        transition,
+                        load: external,
+                        offsets: offsets(&edges, input_half(transition, stimulus.edge))?,
+                    };
+                    self.records.entry(state_key).or_default().push(record);
                     self.observations.insert(key, observation.clone());
                 }
                 observation
@@ -422,6 +871,71 @@ impl<'a, 'b> Characterizer<'a, 'b> {
             timings.push(self.timing(arc, output_edge, state, transition, load, thresholds)?);
         }
         worst(&timings)
+    }
+
+    /// Worst timing at a check run, at the fixed thresholds. In a group that the pruning study
+    /// covers, a side state that lies more than the margin below the slowest state at each of
+    /// the four grid points around the check run, in delay and in transition, is left out
+    /// (design review R40). A study run simulates every state and records what leaving them out
+    /// would have changed.
+    pub fn check_timing(
+        &mut self,
+        arc: &Arc,
+        output_edge: Edge,
+        transition: f64,
+        load: f64,
+        around: Around,
+    ) -> Result<Timing> {
+        let states = arc.states_for(output_edge);
+        if !self.pruning.covers(&group(arc)) || states.len() < 2 {
+            return self.worst_timing(arc, output_edge, transition, load, &FIXED);
+        }
+
+        // STATES AT THE GRID POINTS AROUND
+        let [transition_low, transition_high, load_low, load_high] = around;
+        let mut at_corners = Vec::new();
+        for (corner_transition, corner_load) in [
+            (transition_low, load_low),
+            (transition_low, load_high),
+            (transition_high, load_low),
+            (transition_high, load_high),
+        ] {
+            let mut timings = Vec::new();
+            for &state in &states {
+                timings.push(self.timing(arc, output_edge, state, corner_transition, corner_load, &FIXED)?);
+            }
+            at_corners.push(timings);
+        }
+        let left = left_out(&at_corners)?;
+
+        // CHECK RUN
+        let mut kept = Vec::new();
+        let mut all = Vec::new();
+        for (&state, &out) in states.iter().zip(&left) {
+            if out && !matches!(self.pruning, Pruning::Study) {
+                continue;
+            }
+            let timing = self.timing(arc, output_edge, state, transition, load, &FIXED)?;
+            all.push(timing);
+            if !out {
+                kept.push(timing);
+            }
+        }
+        let worst_kept = worst(&kept)?;
+        if matches!(self.pruning, Pruning::Study) {
+            let worst_all = worst(&all)?;
+            self.study.push(StudyEntry {
+                group: group(arc),
+                edge: output_edge,
+                at: (transition, load),
+                states: states.len(),
+                left_out: left.iter().filter(|out| **out).count(),
+                ratio: miss_ratio(worst_all.delay, worst_kept.delay)
+                    .max(miss_ratio(worst_all.transition, worst_kept.transition)),
+            });
+            return Ok(worst_all);
+        }
+        Ok(worst_kept)
     }
 
     // MAX CAPACITANCE
@@ -463,9 +977,12 @@ impl<'a, 'b> Characterizer<'a, 'b> {
     /// the points simulated do not depend on the header.
     pub fn refine(&mut self, arc: &Arc, edge: Edge, transitions: &[f64], loads: &[f64]) -> Result<Refined> {
         let judged = refine(
-            |transition, load, purpose| {
+            |transition, load, purpose, around| {
                 self.simulator.purpose = purpose;
-                self.worst_timing(arc, edge, transition, load, &FIXED)
+                match around {
+                    Some(around) => self.check_timing(arc, edge, transition, load, around),
+                    None => self.worst_timing(arc, edge, transition, load, &FIXED),
+                }
             },
             transitions,
             loads,
@@ -522,13 +1039,15 @@ impl<'a, 'b> Characterizer<'a, 'b> {
                     state,
                     transition,
                     output: None,
+                    output_edge: None,
                     load: IDLE_LOAD,
                     settle,
                     output_ramp,
                     points_per_edge: self.points_per_edge,
                     start: Start::Driven,
                 };
-                let observation = self.observe(&stimulus, true)?;
+                let placement = self.charge_placement(arcs, pin, edge, state, transition)?;
+                let observation = self.observe(&stimulus, true, Some(&placement))?;
                 let integral = measure::number(&observation, self.bench.charge_probe(), "the input charge")?;
                 let swing = match edge {
                     Edge::Rise => self.bench.vdd(),
@@ -543,6 +1062,23 @@ impl<'a, 'b> Characterizer<'a, 'b> {
             }
         }
         Ok(PinCapacitance { rise: largest[0], fall: largest[1] })
+    }
+
+    /// Edges of a charge run from the estimates of the combinational arcs that the input's edge
+    /// moves in this state, each at the idle load; none where the state moves no output.
+    fn charge_placement(&mut self, arcs: &[Arc], pin: &str, edge: Edge, state: u32, transition: f64) -> Result<Edges> {
+        let mut outputs = Vec::new();
+        for arc in arcs.iter().filter(|arc| arc.input == pin && arc.timing_type == TimingType::Combinational) {
+            for output_edge in [Edge::Rise, Edge::Fall] {
+                if arc.input_edge(output_edge) != edge || !arc.states_for(output_edge).contains(&state) {
+                    continue;
+                }
+                let estimate = self.estimate(arc, output_edge, state)?;
+                let offsets = estimated_offsets(&estimate, IDLE_LOAD, false);
+                outputs.extend(edges_at(&offsets, false, input_half(transition, edge)).outputs);
+            }
+        }
+        Ok(Edges { outputs, release: None })
     }
 
     /// Capacitance of a three-state output with its driver off: the charge its own source
@@ -609,6 +1145,11 @@ pub fn check_start(level: f64, output_edge: Edge, vdd: f64) -> Result<()> {
         );
     }
     Ok(())
+}
+
+/// Time at which a stimulus's input ramp crosses half the swing.
+pub fn input_half(transition: f64, input_edge: Edge) -> f64 {
+    RAMP_START + 0.5 * FIXED.ramp_duration(transition, input_edge)
 }
 
 /// Load at which the worst case is chosen before the bisection.
@@ -729,7 +1270,7 @@ fn grid(
 /// Tables of one arc and edge, refined until interpolation holds at every check point, or
 /// the miss that remains when no axis may grow.
 pub fn refine(
-    mut measure: impl FnMut(f64, f64, Purpose) -> Result<Timing>,
+    mut measure: impl FnMut(f64, f64, Purpose, Option<Around>) -> Result<Timing>,
     transitions: &[f64],
     loads: &[f64],
 ) -> Result<Refined> {
@@ -737,7 +1278,7 @@ pub fn refine(
     let mut loads = loads.to_vec();
     let mut round_purpose = Purpose::Grid;
     loop {
-        let values = grid(&mut |x, y| measure(x, y, round_purpose), &transitions, &loads)?;
+        let values = grid(&mut |x, y| measure(x, y, round_purpose, None), &transitions, &loads)?;
         round_purpose = Purpose::Inserted;
         let delay = table(&transitions, &loads, &values, |timing| timing.delay)?;
         let transition = table(&transitions, &loads, &values, |timing| timing.transition)?;
@@ -746,8 +1287,9 @@ pub fn refine(
         let mut misses = Vec::new();
         let mut worst_check = 0.0f64;
         let points = check_points(&transitions, &loads);
+        let around = |i: usize, j: usize| Some([transitions[i], transitions[i + 1], loads[j], loads[j + 1]]);
         for &(x, y, i, j) in &points {
-            let simulated = measure(x, y, Purpose::Check)?;
+            let simulated = measure(x, y, Purpose::Check, around(i, j))?;
             let interpolated = Timing { delay: delay.lookup(x, y)?, transition: transition.lookup(x, y)? };
             let ratio = miss_ratio(simulated.delay, interpolated.delay)
                 .max(miss_ratio(simulated.transition, interpolated.transition));
@@ -764,21 +1306,31 @@ pub fn refine(
         misses.sort_by(|a, b| b.ratio.partial_cmp(&a.ratio).unwrap());
         let mut new_transitions: Vec<(usize, f64)> = Vec::new();
         let mut new_loads: Vec<(usize, f64)> = Vec::new();
+        // The transition axis is probed first, because tables grow along it far more often than
+        // along load. A miss whose transition interval gets a point needs no load probe this
+        // round: the new cells are checked again in the next one.
         for miss in &misses {
             let (i, j) = miss.cell;
-            let mut check = |x, y| measure(x, y, Purpose::Check);
-            let along_transition = axis_miss(&mut check, &values, &transitions, &loads, miss, true)?;
-            let along_load = axis_miss(&mut check, &values, &transitions, &loads, miss, false)?;
-            let (want_transition, want_load) = if along_transition > 1.0 || along_load > 1.0 {
-                (along_transition > 1.0, along_load > 1.0)
-            } else {
-                (along_transition >= along_load, along_load > along_transition)
+            let transition_planned = new_transitions.iter().any(|(interval, _)| *interval == i);
+            let load_planned = new_loads.iter().any(|(interval, _)| *interval == j);
+            let mut check = |x, y| measure(x, y, Purpose::Probe, around(i, j));
+            let along_transition = match transition_planned {
+                true => None,
+                false => Some(axis_miss(&mut check, &values, &transitions, &loads, miss, true)?),
             };
-            if want_transition && !new_transitions.iter().any(|(interval, _)| *interval == i) {
+            if along_transition.is_some_and(|ratio| ratio > 1.0) {
                 new_transitions.push((i, miss.at.0));
+                continue;
             }
-            if want_load && !new_loads.iter().any(|(interval, _)| *interval == j) {
-                new_loads.push((j, miss.at.1));
+            let along_load = match load_planned {
+                true => None,
+                false => Some(axis_miss(&mut check, &values, &transitions, &loads, miss, false)?),
+            };
+            match (along_transition, along_load) {
+                (_, Some(load)) if load > 1.0 => new_loads.push((j, miss.at.1)),
+                (Some(transition), Some(load)) if transition >= load => new_transitions.push((i, miss.at.0)),
+                (Some(_), Some(_)) => new_loads.push((j, miss.at.1)),
+                _ => {}
             }
         }
 
@@ -973,6 +1525,227 @@ mod tests {
         assert!((light - 320e-12).abs() < 1e-15);
     }
 
+    // ACCEPTANCE
+
+    fn ran() -> Breakpoints {
+        Breakpoints {
+            lead: crate::bench::Train::off(),
+            edge: crate::bench::Train::across(1000e-12, 1310e-12, 40.0),
+            end: 1.5e-9,
+            stop: 1.6e-9,
+            width: 100e-12,
+        }
+    }
+
+    #[test]
+    fn a_pass_is_accepted_only_where_it_found_its_edge_ran_long_enough_and_its_trains_cover() {
+        assert_eq!(verdict(&ran(), 1.6e-9, Ok(ran())), Verdict::Accepted);
+        // No edge at some level.
+        let missed = verdict(&ran(), 1.6e-9, Err("Y never falls through 10% inside the stop time".to_string()));
+        assert_eq!(missed, Verdict::FullWindow("Y never falls through 10% inside the stop time".to_string()));
+        // Its own end just inside and just past the stop it ran with.
+        let ending = |end: f64| Breakpoints { end, ..ran() };
+        assert_eq!(verdict(&ran(), 1.6e-9, Ok(ending(1.6e-9))), Verdict::Accepted);
+        assert_eq!(verdict(&ran(), 1.6e-9, Ok(ending(1.6001e-9))), Verdict::OwnCrossings(ending(1.6001e-9)));
+        // Trains that cover its own with the quarter edge to spare, and just not.
+        let moved = |start: f64| Breakpoints { edge: crate::bench::Train::across(start, 1310e-12, 40.0), ..ran() };
+        assert_eq!(verdict(&ran(), 1.6e-9, Ok(moved(976e-12))), Verdict::Accepted);
+        assert_eq!(verdict(&ran(), 1.6e-9, Ok(moved(974e-12))), Verdict::OwnCrossings(moved(974e-12)));
+    }
+
+    // PRUNING
+
+    /// Four grid points of two states: the first at `first` each time, the second `below`
+    /// margins lower in delay and transition, except at the grid point `odd`, where it lies
+    /// `odd_below` margins lower.
+    fn corners(first: f64, below: f64, odd: usize, odd_below: f64, swap: bool) -> Vec<Vec<Timing>> {
+        (0..4)
+            .map(|corner| {
+                let share = PRUNE_MARGIN * if corner == odd { odd_below } else { below };
+                let slowest = at(first, first);
+                let other = at(first * (1.0 - REFINE_SHARE * share), first * (1.0 - REFINE_SHARE * share));
+                if swap {
+                    vec![other, slowest]
+                } else {
+                    vec![slowest, other]
+                }
+            })
+            .collect()
+    }
+
+    #[test]
+    fn a_state_below_the_slowest_by_more_than_the_margin_everywhere_is_left_out_in_either_order() {
+        // 200 ps: the bound is 5 ps, and the margin PRUNE_MARGIN of it.
+        assert_eq!(left_out(&corners(200e-12, 1.01, 0, 1.01, false)).unwrap(), vec![false, true]);
+        assert_eq!(left_out(&corners(200e-12, 1.01, 0, 1.01, true)).unwrap(), vec![true, false]);
+    }
+
+    #[test]
+    fn a_state_within_the_margin_at_one_grid_point_is_kept_in_either_order() {
+        for odd in 0..4 {
+            assert_eq!(left_out(&corners(200e-12, 2.0, odd, 0.99, false)).unwrap(), vec![false, false]);
+            assert_eq!(left_out(&corners(200e-12, 2.0, odd, 0.99, true)).unwrap(), vec![false, false]);
+        }
+        // Below 40 ps the 1 ps floor is the bound, so the margin is PRUNE_MARGIN times 1 ps.
+        let small = |below: f64| vec![vec![at(20e-12, 20e-12), at(20e-12 - below, 20e-12 - below)]; 4];
+        assert_eq!(left_out(&small(1.02 * PRUNE_MARGIN * 1e-12)).unwrap(), vec![false, true]);
+        assert_eq!(left_out(&small(0.98 * PRUNE_MARGIN * 1e-12)).unwrap(), vec![false, false]);
+    }
+
+    #[test]
+    fn a_state_slower_in_transition_at_one_grid_point_is_kept() {
+        let mut grid = corners(200e-12, 2.0, 0, 2.0, false);
+        grid[2][1].transition = 201e-12;
+        assert_eq!(left_out(&grid).unwrap(), vec![false, false]);
+    }
+
+    #[test]
+    fn pruning_needs_every_state_at_four_grid_points() {
+        let grid = corners(200e-12, 2.0, 0, 2.0, false);
+        assert!(left_out(&grid[..3]).is_err());
+        assert!(left_out(&[]).is_err());
+        let mut ragged = grid.clone();
+        ragged[3].pop();
+        assert!(left_out(&ragged).is_err());
+    }
+
+    #[test]
+    fn a_group_that_no_study_covers_keeps_every_state() {
+        let covered = Pruning::Groups(["B1 to Y (negative_unate)".to_string()].into());
+        assert!(covered.covers("B1 to Y (negative_unate)"));
+        assert!(!covered.covers("C1 to Y (negative_unate)"));
+        assert!(!Pruning::Off.covers("B1 to Y (negative_unate)"));
+        assert!(Pruning::Study.covers("C1 to Y (negative_unate)"));
+    }
+
+    #[test]
+    fn a_study_covers_a_group_only_where_every_check_run_keeps_the_worst_within_a_tenth_of_the_bound() {
+        let entry = |group: &str, ratio: f64| StudyEntry {
+            group: group.to_string(),
+            edge: Edge::Rise,
+            at: (1e-10, 1e-15),
+            states: 2,
+            left_out: 1,
+            ratio,
+        };
+        let study = [entry("A", 0.0), entry("A", 0.1), entry("B", 0.0), entry("B", 0.1001)];
+        let covered = crate::library::covered_groups(&study);
+        assert_eq!(covered, ["A".to_string()].into());
+        let reversed: Vec<StudyEntry> = study.iter().rev().cloned().collect();
+        assert_eq!(crate::library::covered_groups(&reversed), covered);
+    }
+
+    // PLACEMENT
+
+    fn record(transition: f64, load: f64, offsets: &[f64]) -> Record {
+        Record { transition, load, offsets: offsets.to_vec() }
+    }
+
+    /// An offset that is bilinear in transition and load, with every corner of a cell different.
+    fn bilinear(transition: f64, load: f64) -> f64 {
+        10e-12 + 0.3 * transition + 2e3 * load + 4e12 * transition * load
+    }
+
+    fn on_grid(transitions: &[f64], loads: &[f64]) -> Vec<Record> {
+        let mut records = Vec::new();
+        for &transition in transitions {
+            for &load in loads {
+                records.push(record(transition, load, &[bilinear(transition, load), 2.0 * bilinear(transition, load)]));
+            }
+        }
+        records
+    }
+
+    const FLAT: Estimate = Estimate { delay: (0.0, 0.0), ramp: (0.0, 0.0) };
+
+    #[test]
+    fn a_point_inside_recorded_corners_is_placed_bilinearly_off_the_grid_and_in_the_last_interval() {
+        let transitions = [10e-12, 40e-12, 160e-12];
+        let loads = [1e-15, 5e-15, 20e-15];
+        let records = on_grid(&transitions, &loads);
+        for (transition, load) in [(25e-12, 2.2e-15), (130e-12, 3e-15), (20e-12, 17e-15), (150e-12, 19e-15)] {
+            let placed = predicted_offsets(&records, &FLAT, transition, load, true).unwrap();
+            let expected = bilinear(transition, load);
+            assert!((placed[0] - expected).abs() < 1e-6 * expected, "{transition} {load}: {placed:?} {expected}");
+            assert!((placed[1] - 2.0 * expected).abs() < 2e-6 * expected);
+        }
+    }
+
+    /// An offset that is a sum of a part in transition and a part in load.
+    fn additive(transition: f64, load: f64) -> f64 {
+        10e-12 + 0.3 * transition + 0.2 * (transition * 1e10).powi(2) * 1e-12 + 2e3 * load
+    }
+
+    #[test]
+    fn a_point_with_records_on_both_its_lines_is_placed_by_a_parallelogram_in_either_order() {
+        let point = |transition: f64, load: f64| {
+            record(transition, load, &[additive(transition, load), 3.0 * additive(transition, load)])
+        };
+        let records = vec![point(10e-12, 1e-15), point(10e-12, 4e-15), point(40e-12, 1e-15), point(90e-12, 30e-15)];
+        for order in [records.clone(), records.iter().rev().cloned().collect()] {
+            let placed = predicted_offsets(&order, &FLAT, 40e-12, 4e-15, true).unwrap();
+            let expected = additive(40e-12, 4e-15);
+            assert!((placed[0] - expected).abs() < 1e-9 * expected, "{placed:?} {expected}");
+            assert!((placed[1] - 3.0 * expected).abs() < 3e-9 * expected, "{placed:?}");
+        }
+        // A recorded point is placed on itself.
+        assert_eq!(predicted_offsets(&records, &FLAT, 90e-12, 30e-15, true).unwrap(), records[3].offsets);
+    }
+
+    #[test]
+    fn a_point_between_records_on_a_line_takes_the_record_on_its_other_side() {
+        // Offsets 1, 2 and 6 at transitions 1, 2 and 4: at 3 the line from 2 to 4 gives 4, the
+        // one from 2 back to 1 would give 3.
+        let records = vec![record(1.0, 1.0, &[1.0, 1.0]), record(2.0, 1.0, &[2.0, 2.0]), record(4.0, 1.0, &[6.0, 6.0])];
+        let placed = predicted_offsets(&records, &FLAT, 2.9, 1.0, true).unwrap();
+        assert!((placed[0] - 3.8).abs() < 1e-12, "{placed:?}");
+        let reversed: Vec<Record> = records.iter().rev().cloned().collect();
+        let placed = predicted_offsets(&reversed, &FLAT, 2.9, 1.0, true).unwrap();
+        assert!((placed[0] - 3.8).abs() < 1e-12, "{placed:?}");
+    }
+
+    #[test]
+    fn a_load_line_with_one_record_takes_the_estimates_slopes() {
+        // 2 ps per fF of delay and 4 ps per fF of ramp: 3 fF more moves an edge's 10% crossing by
+        // 6 ps - 0.4 x 12 ps and its 90% crossing by 6 ps + 0.4 x 12 ps.
+        let estimate = Estimate { delay: (50e-12, 2e3), ramp: (30e-12, 4e3) };
+        let records = vec![record(100e-12, 1e-15, &[100e-12, 110e-12, 170e-12, 180e-12])];
+        let placed = predicted_offsets(&records, &estimate, 100e-12, 4e-15, false).unwrap();
+        let expected = [101.2e-12, 112.4e-12, 179.6e-12, 190.8e-12];
+        for (offset, expected) in placed.iter().zip(expected) {
+            assert!((offset - expected).abs() < 1e-18, "{placed:?}");
+        }
+        // No record at all places nothing; the estimate itself does then.
+        assert_eq!(predicted_offsets(&[], &estimate, 100e-12, 4e-15, false), None);
+        let estimated = estimated_offsets(&estimate, 10e-15, true);
+        // A delay of 70 ps with a fall of 70 ps: 90% at 42 ps and half at 70 ps.
+        assert!((estimated[0] - 42e-12).abs() < 1e-18 && (estimated[1] - 70e-12).abs() < 1e-18, "{estimated:?}");
+    }
+
+    #[test]
+    fn the_nearest_record_places_the_point_and_of_two_as_near_the_first_measured() {
+        // At (2, 2) the record at (1, 2) lies nearer than the one at (4, 3), in either order.
+        let records = vec![record(1.0, 2.0, &[5.0, 5.0]), record(4.0, 3.0, &[9.0, 9.0])];
+        assert_eq!(predicted_offsets(&records, &FLAT, 2.0, 2.0, true).unwrap(), vec![5.0, 5.0]);
+        let reversed: Vec<Record> = records.iter().rev().cloned().collect();
+        assert_eq!(predicted_offsets(&reversed, &FLAT, 2.0, 2.0, true).unwrap(), vec![5.0, 5.0]);
+        // (1, 1) and (4, 4) lie as far from (2, 2) on logarithmic axes and share no line.
+        let tied = vec![record(1.0, 1.0, &[5.0, 5.0]), record(4.0, 4.0, &[9.0, 9.0])];
+        assert_eq!(predicted_offsets(&tied, &FLAT, 2.0, 2.0, true).unwrap(), vec![5.0, 5.0]);
+        let reversed: Vec<Record> = tied.iter().rev().cloned().collect();
+        assert_eq!(predicted_offsets(&reversed, &FLAT, 2.0, 2.0, true).unwrap(), vec![9.0, 9.0]);
+    }
+
+    #[test]
+    fn a_table_points_edges_become_offsets_from_its_input_and_back() {
+        let edges = Edges { outputs: vec![[1.0e-9, 1.1e-9, 1.7e-9, 1.8e-9]], release: None };
+        let offsets = offsets(&edges, 0.5e-9).unwrap();
+        assert_eq!(edges_at(&offsets, false, 0.5e-9), edges);
+        let two = Edges { outputs: vec![[1.0e-9; 4], [2.0e-9; 4]], release: None };
+        assert!(super::offsets(&two, 0.5e-9).is_err());
+        assert!(super::offsets(&Edges { outputs: Vec::new(), release: None }, 0.5e-9).is_err());
+    }
+
     // BISECTION AND FIXED POINT
 
     #[test]
@@ -1076,7 +1849,7 @@ mod tests {
     // REFINEMENT
 
     fn axes() -> (Vec<f64>, Vec<f64>) {
-        (geometric(5e-12, 1.5e-9, GRID_POINTS).unwrap(), geometric(MIN_LOAD, 100e-15, GRID_POINTS).unwrap())
+        (geometric(5e-12, 1.5e-9, TRANSITION_POINTS).unwrap(), geometric(MIN_LOAD, 100e-15, LOAD_POINTS).unwrap())
     }
 
     #[test]
@@ -1085,10 +1858,10 @@ mod tests {
         let surface = |slew: f64, load: f64| {
             Ok(Timing { delay: 20e-12 + 0.3 * slew + 4e3 * load + 1e13 * slew * load, transition: 10e-12 + 8e3 * load })
         };
-        match refine(|x, y, _| surface(x, y), &transitions, &loads).unwrap() {
+        match refine(|x, y, _, _| surface(x, y), &transitions, &loads).unwrap() {
             Refined::Tables(tables) => {
-                assert_eq!(tables.delay.index_1.len(), GRID_POINTS);
-                assert_eq!(tables.delay.index_2.len(), GRID_POINTS);
+                assert_eq!(tables.delay.index_1.len(), TRANSITION_POINTS);
+                assert_eq!(tables.delay.index_2.len(), LOAD_POINTS);
                 assert!(tables.worst_check < 1e-6, "{}", tables.worst_check);
             }
             Refined::Missed { .. } => panic!("a bilinear surface missed"),
@@ -1105,10 +1878,10 @@ mod tests {
                 transition: 10e-12 + 6e3 * load + 0.1 * slew,
             })
         };
-        let Refined::Tables(tables) = refine(|x, y, _| surface(x, y), &transitions, &loads).unwrap() else {
+        let Refined::Tables(tables) = refine(|x, y, _, _| surface(x, y), &transitions, &loads).unwrap() else {
             panic!("the curved surface missed");
         };
-        assert!(tables.delay.index_1.len() > GRID_POINTS || tables.delay.index_2.len() > GRID_POINTS);
+        assert!(tables.delay.index_1.len() > TRANSITION_POINTS || tables.delay.index_2.len() > LOAD_POINTS);
         let (x, y) = (&tables.delay.index_1, &tables.delay.index_2);
         for i in 0..x.len() - 1 {
             for j in 0..y.len() - 1 {
@@ -1129,7 +1902,7 @@ mod tests {
             let step = if slew > 0.3137e-9 { 50e-12 } else { 0.0 };
             Ok(Timing { delay: 100e-12 + 1e4 * load + step, transition: 20e-12 + 6e3 * load })
         };
-        match refine(|x, y, _| surface(x, y), &transitions, &loads).unwrap() {
+        match refine(|x, y, _, _| surface(x, y), &transitions, &loads).unwrap() {
             Refined::Missed { ratio, error_ps, sizes, .. } => {
                 assert!(ratio > 1.0);
                 assert!(error_ps.abs() > 1.0);
@@ -1142,6 +1915,6 @@ mod tests {
     #[test]
     fn refinement_fails_on_a_failing_measure() {
         let (transitions, loads) = axes();
-        assert!(refine(|_, _, _| Err(crate::error!("no crossing")), &transitions, &loads).is_err());
+        assert!(refine(|_, _, _, _| Err(crate::error!("no crossing")), &transitions, &loads).is_err());
     }
 }

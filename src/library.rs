@@ -3,8 +3,11 @@ use std::path::{Path, PathBuf};
 use std::time::Instant;
 
 use crate::bench::Bench;
-use crate::characterize::{describe, fixed_point, geometric, Characterizer, Refined, GRID_POINTS, MIN_LOAD};
-use crate::config::{Config, Corner};
+use crate::characterize::{
+    describe, fixed_point, geometric, group, Characterizer, Pruning, Refined, StudyEntry, LOAD_POINTS, MIN_LOAD,
+    STUDY_SHARE, TRANSITION_POINTS,
+};
+use crate::config::{Config, Corner, PrunedGroups};
 use crate::error::{Context, Result};
 use crate::fail;
 use crate::kit::{Cell, Kit};
@@ -152,6 +155,8 @@ pub struct CellSummary {
     pub max_capacitance: f64,
     pub tables: Vec<TableSummary>,
     pub seconds: f64,
+    /// What leaving out side states would have changed at each check run, in a study run.
+    pub study: Vec<StudyEntry>,
 }
 
 #[derive(Debug, Clone)]
@@ -223,8 +228,14 @@ pub fn characterizer<'a, 'b>(
     Ok(Characterizer::new(bench, simulator, context.thresholds, estimate_transition))
 }
 
-/// Characterises one cell at one corner.
-pub fn characterize_cell(context: &Shared, cell: &Cell, plan: &CornerPlan, slot: usize) -> Result<CellOutcome> {
+/// Characterises one cell at one corner, with check runs pruned as `pruning` says.
+pub fn characterize_cell(
+    context: &Shared,
+    cell: &Cell,
+    plan: &CornerPlan,
+    slot: usize,
+    pruning: Pruning,
+) -> Result<CellOutcome> {
     let started = Instant::now();
     let job = format!("{}.{}", cell.name, plan.corner.name);
     let mut characterizer = characterizer(context, cell, &plan.corner, slot, &job, Vec::new())?;
@@ -241,6 +252,14 @@ pub fn characterize_cell(context: &Shared, cell: &Cell, plan: &CornerPlan, slot:
         characterizer.estimate_transition = plan.speed.fastest_transition;
     }
     let arcs = all_arcs(&truth)?;
+    if let Pruning::Groups(groups) = &pruning {
+        for name in groups {
+            if !arcs.iter().any(|arc| &group(arc) == name && arc.states.len() >= 2) {
+                fail!("the pruning file names {name}, which is no group of two or more side states of {}", cell.name);
+            }
+        }
+    }
+    characterizer.pruning = pruning;
     for output in &held {
         let own = characterizer.output_capacitance(output, &arcs, &truth.floating(output)?, plan.transitions[0])?;
         characterizer.own_capacitance.insert(output.clone(), own);
@@ -248,7 +267,7 @@ pub fn characterize_cell(context: &Shared, cell: &Cell, plan: &CornerPlan, slot:
     let ends = (plan.transitions[0], plan.max_transition);
     let max_capacitance = characterizer.max_capacitance(&arcs, ends, plan.max_transition)?;
     let smallest = cell.outputs.iter().map(|output| characterizer.smallest_load(output)).fold(MIN_LOAD, f64::max);
-    let loads = geometric(smallest, max_capacitance, GRID_POINTS)?;
+    let loads = geometric(smallest, max_capacitance, LOAD_POINTS)?;
 
     let mut tables = Vec::new();
     let mut summaries = Vec::new();
@@ -314,6 +333,7 @@ pub fn characterize_cell(context: &Shared, cell: &Cell, plan: &CornerPlan, slot:
         max_capacitance,
         tables: summaries,
         seconds: started.elapsed().as_secs_f64(),
+        study: std::mem::take(&mut characterizer.study),
     };
     if !misses.is_empty() {
         return Ok(CellOutcome::LeftOut { summary, misses });
@@ -401,7 +421,8 @@ pub fn library_path(build: &Path, corner: &str) -> PathBuf {
     build.join("lib").join(corner).join(format!("uptic__{corner}.lib"))
 }
 
-/// Characterises every cell at the named corners and writes one library per corner.
+/// Characterises every cell at the named corners and writes one library per corner. A pruning
+/// study simulates every side state at every check run and writes the groups it covers.
 pub fn characterize(
     config: &Config,
     corners: &[String],
@@ -409,8 +430,10 @@ pub fn characterize(
     header: &Header,
     engine: &Engine,
     workers: usize,
+    study: bool,
 ) -> Result<Characterized> {
     let context = Shared::new(kit, engine, header)?;
+    let pruned = config.pruned_groups()?;
     let default_max_transition = header.number("default_max_transition")? * context.units.time;
 
     // SPEED OF EACH CORNER
@@ -463,7 +486,7 @@ pub fn characterize(
             corner: config.corner(name)?.clone(),
             speed,
             max_transition,
-            transitions: geometric(speed.fastest_transition, max_transition, GRID_POINTS)?,
+            transitions: geometric(speed.fastest_transition, max_transition, TRANSITION_POINTS)?,
             speed_counts,
         });
     }
@@ -477,8 +500,15 @@ pub fn characterize(
         (cell.outputs.len() * cell.inputs.len()) << cell.inputs.len()
     };
     let outcomes = pool::map(workers, &jobs, weight, |slot, &(corner, cell)| {
-        characterize_cell(&context, &cells[cell], &plans[corner], slot)
-            .context(|| format!("{} at {}", cells[cell].name, plans[corner].corner.name))
+        let (cell, plan) = (&cells[cell], &plans[corner]);
+        let groups = pruned.of(&plan.corner.name, &cell.name);
+        let pruning = match (study, groups.is_empty()) {
+            (true, _) => Pruning::Study,
+            (false, true) => Pruning::Off,
+            (false, false) => Pruning::Groups(groups),
+        };
+        characterize_cell(&context, cell, plan, slot, pruning)
+            .context(|| format!("{} at {}", cell.name, plan.corner.name))
     });
     let mut outcomes = outcomes.into_iter();
 
@@ -520,6 +550,22 @@ pub fn characterize(
         results.push(CornerResult { plan, library, outcomes: corner_outcomes });
     }
 
+    // PRUNING STUDY
+    if study {
+        let mut covered = PrunedGroups::default();
+        for result in &results {
+            for outcome in &result.outcomes {
+                let summary = outcome.summary();
+                covered.insert(&summary.corner, &summary.cell, covered_groups(&summary.study));
+            }
+        }
+        let command = format!(
+            "uptic characterize --pruning-study {}",
+            corners.iter().map(|corner| format!("--corner {corner}")).collect::<Vec<_>>().join(" ")
+        );
+        std::fs::write(engine.build.join("pruning.toml"), covered.write(&command))?;
+    }
+
     // VERILOG MODELS
     let default_corner = &config.characterize.default_corner;
     if let Some(result) = results.iter().find(|result| &result.plan.corner.name == default_corner) {
@@ -550,6 +596,16 @@ fn write_verilog(build: &Path, result: &CornerResult) -> Result<()> {
         }
     }
     Ok(())
+}
+
+/// Groups whose every check run kept the worst within a tenth of the refinement bound.
+pub fn covered_groups(study: &[StudyEntry]) -> std::collections::BTreeSet<String> {
+    let mut groups = std::collections::BTreeSet::new();
+    for entry in study {
+        groups.insert(entry.group.clone());
+    }
+    groups.retain(|name| study.iter().filter(|entry| &entry.group == name).all(|entry| entry.ratio <= STUDY_SHARE));
+    groups
 }
 
 /// Short Markdown account of one corner's run.
@@ -649,6 +705,39 @@ pub fn report(plan: &CornerPlan, outcomes: &[CellOutcome], reference_fo4: f64) -
         }
     }
     let _ = writeln!(text);
+
+    if outcomes.iter().any(|outcome| !outcome.summary().study.is_empty()) {
+        let _ = writeln!(text, "## Pruning study\n");
+        let _ = writeln!(
+            text,
+            "Every side state ran at every check run. A group is covered where at each of its check runs the worst of the states that the rule keeps lies within {STUDY_SHARE} of the refinement bound of the worst of all.\n"
+        );
+        let _ = writeln!(text, "| cell | group | check runs | states | runs leaving states out | states left out | worst kept against all / bound | covered |");
+        let _ = writeln!(text, "|---|---|---|---|---|---|---|---|");
+        for outcome in outcomes {
+            let summary = outcome.summary();
+            let covered = covered_groups(&summary.study);
+            let mut names: Vec<&String> = summary.study.iter().map(|entry| &entry.group).collect();
+            names.dedup();
+            names.sort();
+            names.dedup();
+            for name in names {
+                let entries: Vec<&StudyEntry> = summary.study.iter().filter(|entry| &entry.group == name).collect();
+                let _ = writeln!(
+                    text,
+                    "| {} | {name} | {} | {} | {} | {} | {:.3} | {} |",
+                    summary.cell,
+                    entries.len(),
+                    entries[0].states,
+                    entries.iter().filter(|entry| entry.left_out > 0).count(),
+                    entries.iter().map(|entry| entry.left_out).sum::<usize>(),
+                    entries.iter().map(|entry| entry.ratio).fold(0.0, f64::max),
+                    if covered.contains(name) { "yes" } else { "no" }
+                );
+            }
+        }
+        let _ = writeln!(text);
+    }
 
     let left_out: Vec<&CellOutcome> =
         outcomes.iter().filter(|outcome| matches!(outcome, CellOutcome::LeftOut { .. })).collect();

@@ -36,6 +36,10 @@ enum Command {
         /// Cache folder, which several build folders may share. Default: BUILD/cache.
         #[arg(long)]
         cache: Option<PathBuf>,
+        /// Run every side state at every check run and write the groups where leaving states
+        /// out keeps the worst to BUILD/pruning.toml.
+        #[arg(long)]
+        pruning_study: bool,
     },
     /// Time the simulation engine on points of one arc of a cell: in one worker session, each in
     /// a fresh ngspice process, and by ngspice's own analysis time.
@@ -321,7 +325,7 @@ fn run(arguments: Arguments) -> Result<()> {
             }
             Ok(())
         }
-        Command::Characterize { config, corner, all, workers, build, cache } => {
+        Command::Characterize { config, corner, all, workers, build, cache, pruning_study } => {
             let config = Config::read(&config)?;
             let corners: Vec<String> = if all {
                 config.corners.iter().map(|corner| corner.name.clone()).collect()
@@ -339,7 +343,7 @@ fn run(arguments: Arguments) -> Result<()> {
             let cache = cache.unwrap_or_else(|| build.join("cache"));
             let engine = Engine::new(&program, &build, &cache)?;
             let workers = workers.unwrap_or(config.characterize.workers);
-            let run = library::characterize(&config, &corners, &kit, &header, &engine, workers)?;
+            let run = library::characterize(&config, &corners, &kit, &header, &engine, workers, pruning_study)?;
             println!("simulated {} points and took {} from the cache", run.counts.simulated, run.counts.cached);
             for result in &run.corners {
                 println!("wrote {}", result.library.display());

@@ -47,8 +47,9 @@ pub fn integral(time: &[f64], values: &[f64], from: f64, to: f64) -> Result<f64>
 }
 
 /// Last time after `at` at which the magnitude of `values` falls to `share` of its magnitude at
-/// `at`, linearly interpolated; the disable delay's end with a share of one half.
-pub fn release(time: &[f64], values: &[f64], at: f64, share: f64) -> Result<f64> {
+/// `at`, linearly interpolated; the disable delay's end with a share of one half. None where the
+/// magnitude is still above that share when the waveform ends, as in a pass that stopped early.
+pub fn release(time: &[f64], values: &[f64], at: f64, share: f64) -> Result<Option<f64>> {
     let before = value_at(time, values, at)?.abs();
     if !(before > 0.0 && before.is_finite()) || !(share > 0.0 && share < 1.0) {
         fail!("no release from a magnitude of {before} at {at} s to a share of {share}");
@@ -59,11 +60,11 @@ pub fn release(time: &[f64], values: &[f64], at: f64, share: f64) -> Result<f64>
         fail!("the magnitude is below {level} right after {at} s");
     };
     if last_above + 1 == time.len() {
-        fail!("the magnitude is still above {share} of its value at {at} s when the waveform ends");
+        return Ok(None);
     }
     let (high, low) = (values[last_above].abs(), values[last_above + 1].abs());
     let fraction = (high - level) / (high - low);
-    Ok(time[last_above] + fraction * (time[last_above + 1] - time[last_above]))
+    Ok(Some(time[last_above] + fraction * (time[last_above + 1] - time[last_above])))
 }
 
 /// Value at `at`, linearly interpolated.
@@ -318,18 +319,25 @@ mod tests {
         // 100 uA until 1 ns, then a line to zero at 2 ns: 10% is reached at 1.9 ns.
         let time = [0.0, 0.5e-9, 1e-9, 1.5e-9, 2e-9, 3e-9];
         let current = [100e-6, 100e-6, 100e-6, 50e-6, 0.0, 0.0];
-        assert!((release(&time, &current, 0.2e-9, 0.1).unwrap() - 1.9e-9).abs() < 1e-18);
+        assert!((release(&time, &current, 0.2e-9, 0.1).unwrap().unwrap() - 1.9e-9).abs() < 1e-18);
         let sunk: Vec<f64> = current.iter().map(|value| -value).collect();
-        assert!((release(&time, &sunk, 0.2e-9, 0.1).unwrap() - 1.9e-9).abs() < 1e-18);
+        assert!((release(&time, &sunk, 0.2e-9, 0.1).unwrap().unwrap() - 1.9e-9).abs() < 1e-18);
         // A bump back above the level after a first fall moves the release to the last fall.
         let bumped = [100e-6, 5e-6, 100e-6, 50e-6, 0.0, 0.0];
-        assert!((release(&time, &bumped, 0.0, 0.1).unwrap() - 1.9e-9).abs() < 1e-18);
+        assert!((release(&time, &bumped, 0.0, 0.1).unwrap().unwrap() - 1.9e-9).abs() < 1e-18);
     }
 
     #[test]
-    fn release_fails_without_a_fall_or_a_current() {
+    fn a_current_still_above_its_share_at_the_end_has_no_release() {
         let time = [0.0, 1e-9, 2e-9];
-        assert!(release(&time, &[100e-6, 100e-6, 95e-6], 0.0, 0.1).is_err());
+        assert_eq!(release(&time, &[100e-6, 100e-6, 95e-6], 0.0, 0.1).unwrap(), None);
+        assert_eq!(release(&time, &[100e-6, 60e-6, 11e-6], 0.0, 0.1).unwrap(), None);
+        assert!(release(&time, &[100e-6, 60e-6, 9e-6], 0.0, 0.1).unwrap().is_some());
+    }
+
+    #[test]
+    fn release_fails_without_a_current_or_a_share() {
+        let time = [0.0, 1e-9, 2e-9];
         assert!(release(&time, &[0.0, 0.0, 0.0], 0.0, 0.1).is_err());
         assert!(release(&time, &[100e-6, 50e-6, 0.0], 3e-9, 0.1).is_err());
         assert!(release(&time, &[100e-6, 50e-6, 0.0], 0.0, 1.0).is_err());

@@ -67,11 +67,12 @@ pub enum Purpose {
     MaxCapacitance,
     Grid,
     Check,
+    Probe,
     Inserted,
 }
 
 impl Purpose {
-    pub const ALL: [Purpose; 8] = [
+    pub const ALL: [Purpose; 9] = [
         Purpose::Speed,
         Purpose::Truth,
         Purpose::Estimate,
@@ -79,6 +80,7 @@ impl Purpose {
         Purpose::MaxCapacitance,
         Purpose::Grid,
         Purpose::Check,
+        Purpose::Probe,
         Purpose::Inserted,
     ];
 
@@ -91,6 +93,7 @@ impl Purpose {
             Purpose::MaxCapacitance => "max_capacitance search",
             Purpose::Grid => "grid points",
             Purpose::Check => "check points",
+            Purpose::Probe => "axis probes of a miss",
             Purpose::Inserted => "inserted points",
         }
     }
@@ -136,7 +139,7 @@ impl std::ops::AddAssign for Tally {
 /// Simulated runs by purpose and pass.
 #[derive(Debug, Default, Clone, Copy, PartialEq)]
 pub struct Breakdown {
-    tallies: [[Tally; 4]; 8],
+    tallies: [[Tally; 4]; 9],
 }
 
 impl Breakdown {

@@ -33,6 +33,8 @@ pub struct Crossing {
 pub enum Reading {
     Crossings(Vec<Vec<Crossing>>),
     Number(f64),
+    /// A release that the waveform does not reach.
+    Missing,
 }
 
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
@@ -76,6 +78,7 @@ mod tests {
             readings: vec![
                 Reading::Crossings(vec![times.iter().map(|&time| Crossing { time, edge: Edge::Fall }).collect()]),
                 Reading::Number(-2.4163319468775384e-15),
+                Reading::Missing,
             ],
             time_points: 3,
         });
@@ -91,10 +94,12 @@ mod tests {
                         levels.iter().flatten().map(|crossing| crossing.time.to_bits()).collect()
                     }
                     Reading::Number(number) => vec![number.to_bits()],
+                    Reading::Missing => Vec::new(),
                 })
                 .collect()
         };
         assert_eq!(bits(&back), bits(&sent));
+        assert_eq!(back.readings[2], Reading::Missing);
     }
 
     #[test]

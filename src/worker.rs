@@ -134,7 +134,10 @@ fn read(session: &Session, time: Option<&[f64]>, probe: &Probe) -> Result<Readin
         }
         (Probe::Release { vector, time: at, share }, Some(time)) => {
             let values = session.vector(vector)?;
-            Ok(Reading::Number(measure::release(time, &values, *at, *share)?))
+            Ok(match measure::release(time, &values, *at, *share)? {
+                Some(released) => Reading::Number(released),
+                None => Reading::Missing,
+            })
         }
         (Probe::Value { vector, .. }, None) => {
             let values = session.vector(vector)?;

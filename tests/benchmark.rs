@@ -28,5 +28,5 @@ fn two_points_of_inv_1_agree_in_the_session_and_in_fresh_processes() {
         assert!(point.session.time_points > 0);
         assert_eq!(point.session, point.fresh);
     }
-    assert_ne!(report.points[0].session, report.points[1].session, "the two passes ran the same deck");
+    assert_ne!(report.points[0].session, report.points[1].session, "the two points ran the same deck");
 }

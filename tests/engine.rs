@@ -3,11 +3,11 @@ use std::path::{Path, PathBuf};
 use std::process::Command;
 
 use uptic::bench::{Bench, Breakpoints, Start, Stimulus, Train};
-use uptic::characterize::Characterizer;
+use uptic::characterize::{geometric, Characterizer, Refined, LOAD_POINTS, MIN_LOAD, TRANSITION_POINTS};
 use uptic::config::Corner;
 use uptic::kit::{Cell, Kit};
 use uptic::library::fo4;
-use uptic::logic::Level;
+use uptic::logic::{Arc, Level};
 use uptic::measure::{level_set, Thresholds};
 use uptic::model::{Edge, Sense, TimingType};
 use uptic::pool::{Engine, Simulator, Worker};
@@ -129,6 +129,7 @@ fn a_point_gives_the_same_numbers_in_a_fresh_worker_and_after_other_points() {
                     state,
                     transition,
                     output: Some(cell.outputs[0].clone()),
+                    output_edge: None,
                     load,
                     settle: 2e-9,
                     output_ramp: 200e-12,
@@ -137,7 +138,13 @@ fn a_point_gives_the_same_numbers_in_a_fresh_worker_and_after_other_points() {
                 };
                 let breakpoints = if trains {
                     let train = Train::across(60e-12, 1.5e-9, 40.0);
-                    Breakpoints { lead: train, edge: Train::across(100e-12, 2e-9, 40.0), end: f64::INFINITY }
+                    Breakpoints {
+                        lead: train,
+                        edge: Train::across(100e-12, 2e-9, 40.0),
+                        end: f64::INFINITY,
+                        stop: f64::INFINITY,
+                        width: 100e-12,
+                    }
                 } else {
                     Breakpoints::none()
                 };
@@ -182,19 +189,171 @@ fn a_point_gives_the_same_numbers_in_a_fresh_worker_and_after_other_points() {
 /// Cases of the step test known to move by more than 0.5% or 0.1 ps, in the test's order.
 const STEP_MISSES: [&str; 0] = [];
 
+/// A case of the step test: the cell, the arc by input, output and sense, and the point.
+struct StepCase {
+    cell: &'static str,
+    input: &'static str,
+    output: &'static str,
+    sense: Sense,
+    edge: Edge,
+    state: u32,
+    transition: f64,
+    load: f64,
+}
+
+impl StepCase {
+    fn name(&self) -> String {
+        format!(
+            "{} {} to {} {} {} at {:.1} ps {:.2} fF",
+            self.cell,
+            self.input,
+            self.output,
+            self.sense.liberty(),
+            self.edge.word(),
+            self.transition * 1e12,
+            self.load * 1e15
+        )
+    }
+}
+
+/// Each case as the characteriser ran it and again with half the step limit and twice the
+/// breakpoints, past the cache, placed on its own crossings; the cases whose delay or transition
+/// moved by more than 0.5% or 0.1 ps, and the largest change over the bound.
+fn halve(characterizer: &mut Characterizer, arc: &Arc, cases: &[StepCase]) -> (Vec<String>, (f64, String)) {
+    let mut failures = Vec::new();
+    let mut largest = (0.0f64, String::new());
+    let library = characterizer.thresholds;
+    for case in cases {
+        let normal = characterizer.timing(arc, case.edge, case.state, case.transition, case.load, &library).unwrap();
+
+        // Both step limits on the same edges make two points with their own keys (design review R6).
+        let mut keys = Vec::new();
+        for points_per_edge in [40.0, 80.0] {
+            characterizer.points_per_edge = points_per_edge;
+            let stimulus = characterizer.stimulus_at(arc, case.edge, case.state, case.transition, case.load).unwrap();
+            let placement =
+                characterizer.placement(arc, case.edge, case.state, case.transition, stimulus.load).unwrap();
+            let stop = characterizer.bench.stop(&stimulus);
+            let trains = characterizer.bench.trains(&placement, &stimulus, stop);
+            let point = characterizer.bench.transient(&stimulus, false, &trains).unwrap();
+            keys.push(characterizer.simulator.key(&point).unwrap());
+        }
+        assert_ne!(keys[0], keys[1], "{}", case.name());
+
+        characterizer.points_per_edge = 80.0;
+        characterizer.bypass_cache = true;
+        let simulated = characterizer.simulator.counts.simulated;
+        let halved = characterizer.timing(arc, case.edge, case.state, case.transition, case.load, &library).unwrap();
+        assert!(
+            characterizer.simulator.counts.simulated > simulated,
+            "the halved run of {} came from the cache",
+            case.name()
+        );
+        characterizer.points_per_edge = 40.0;
+        characterizer.bypass_cache = false;
+        for (what, a, b) in
+            [("delay", normal.delay, halved.delay), ("transition", normal.transition, halved.transition)]
+        {
+            let share = (a - b).abs() / (0.005 * a.abs()).max(0.1e-12);
+            if share > largest.0 {
+                largest = (share, format!("{} {what}", case.name()));
+            }
+            if share > 1.0 {
+                eprintln!(
+                    "{} {what}: {:.3} ps with the step limit, {:.3} ps with half",
+                    case.name(),
+                    a * 1e12,
+                    b * 1e12
+                );
+                failures.push(format!("{} {what}", case.name()));
+            }
+        }
+    }
+    (failures, largest)
+}
+
+fn arc_of(characterizer: &mut Characterizer, input: &str, output: &str, sense: Sense) -> Arc {
+    let arcs = characterizer.truth_table().unwrap().arcs();
+    arcs.into_iter()
+        .find(|arc| arc.input == input && arc.output == output && arc.sense == sense)
+        .expect("the arc of the case")
+}
+
 #[test]
 fn halving_the_step_limit_moves_delay_and_transition_little() {
     let kit = kit();
     let corner = corner(1.2);
     let folder = folder("step");
     let engine = engine(&folder);
-    // Ends of the 1.2 V axes: transitions of 10 ps and 4.5 ns, the smallest load and one near
-    // max_capacitance, in each arc's first side state. fa_1's A to SUM with B high is the arc
-    // whose rising edge came out 5.6 times the bound apart with the breakpoints of the first
-    // method (design review R30).
+    let mut failures = Vec::new();
+    let mut largest = (0.0f64, String::new());
+
+    // TABLE WALKS
+    // inv_1 and buf_8 walk their tables as the characteriser does, on the 1.2 V transition axis
+    // from 9.41 ps to 4.5816 ns, and the cases are the last two loads of each table at both ends
+    // of its transition axis. Most such points run once, placed on a neighbour's edges (design
+    // review R41).
+    let transitions = geometric(9.41e-12, 4.5816e-9, TRANSITION_POINTS).unwrap();
+    let mut placed_on_neighbours = 0;
+    for (name, input, output, sense) in [
+        ("sky130_fd_sc_hd__inv_1", "A", "Y", Sense::NegativeUnate),
+        ("sky130_fd_sc_hd__buf_8", "A", "X", Sense::PositiveUnate),
+    ] {
+        let cell = kit.cell(name).unwrap();
+        let mut characterizer = characterizer(&kit, &engine, &cell, &corner);
+        characterizer.estimate_transition = transitions[0];
+        let arc = arc_of(&mut characterizer, input, output, sense);
+        let maximum = transitions[TRANSITION_POINTS - 1];
+        let largest_load = characterizer.max_capacitance(&[arc.clone()], (transitions[0], maximum), maximum).unwrap();
+        let loads = geometric(MIN_LOAD, largest_load, LOAD_POINTS).unwrap();
+        let mut cases = Vec::new();
+        for edge in [Edge::Rise, Edge::Fall] {
+            let Refined::Tables(tables) = characterizer.refine(&arc, edge, &transitions, &loads).unwrap() else {
+                panic!("{name} missed at 16 points");
+            };
+            let (axis, loads) = (&tables.delay.index_1, &tables.delay.index_2);
+            for transition in [axis[0], axis[axis.len() - 1]] {
+                for load in [loads[loads.len() - 2], loads[loads.len() - 1]] {
+                    cases.push(StepCase {
+                        cell: name,
+                        input,
+                        output,
+                        sense,
+                        edge,
+                        state: arc.states[0],
+                        transition,
+                        load,
+                    });
+                }
+            }
+        }
+        for case in &cases {
+            let walked = characterizer
+                .walk
+                .iter()
+                .find(|walked| {
+                    walked.transition == case.transition
+                        && walked.load == case.load
+                        && walked.arc.contains(case.edge.word())
+                })
+                .expect("every case was simulated in the walk");
+            if walked.passes == 1 && walked.placed_from.is_some_and(|from| from != (case.transition, case.load)) {
+                placed_on_neighbours += 1;
+            }
+        }
+        let (found, worst) = halve(&mut characterizer, &arc, &cases);
+        failures.extend(found);
+        if worst.0 > largest.0 {
+            largest = worst;
+        }
+    }
+    assert!(placed_on_neighbours > 0, "no case ran once on a neighbour's edges");
+
+    // ARCS AT THE ENDS OF THE AXES
+    // Transitions of 10 ps and 4.5 ns, the smallest load and one near max_capacitance, in each
+    // arc's first side state. fa_1's A to SUM with B high is the arc whose rising edge came out
+    // 5.6 times the bound apart with the breakpoints of the first method (design review R30).
     let samples = [
-        ("sky130_fd_sc_hd__inv_1", "A", "Y", Sense::NegativeUnate, 120e-15),
-        ("sky130_fd_sc_hd__buf_8", "A", "X", Sense::PositiveUnate, 1e-12),
         ("sky130_fd_sc_hd__fa_1", "A", "SUM", Sense::NegativeUnate, 40e-15),
         ("sky130_fd_sc_hd__fa_1", "A", "SUM", Sense::PositiveUnate, 40e-15),
         ("sky130_fd_sc_hd__fa_1", "B", "COUT", Sense::PositiveUnate, 40e-15),
@@ -202,77 +361,38 @@ fn halving_the_step_limit_moves_delay_and_transition_little() {
         ("sky130_fd_sc_hd__o311ai_1", "B1", "Y", Sense::NegativeUnate, 30e-15),
         ("sky130_fd_sc_hd__mux2i_1", "S", "Y", Sense::PositiveUnate, 50e-15),
     ];
-    let mut failures = Vec::new();
-    let mut largest = (0.0f64, String::new());
     for (name, input, output, sense, heavy) in samples {
         let cell = kit.cell(name).unwrap();
         let mut characterizer = characterizer(&kit, &engine, &cell, &corner);
-        let arcs = characterizer.truth_table().unwrap().arcs();
-        let arc = arcs
-            .iter()
-            .find(|arc| arc.input == input && arc.output == output && arc.sense == sense)
-            .expect("the arc of the sample");
+        let arc = arc_of(&mut characterizer, input, output, sense);
+        let mut cases = Vec::new();
         for transition in [10e-12, 4.5e-9] {
             for load in [0.5e-15, heavy] {
                 for edge in [Edge::Rise, Edge::Fall] {
-                    let state = arc.states[0];
-                    let library = characterizer.thresholds;
-                    let normal = characterizer.timing(arc, edge, state, transition, load, &library).unwrap();
-                    let stimulus = characterizer.stimulus_at(arc, edge, state, transition, load).unwrap();
-                    let normal_points = characterizer.passes(&stimulus, false).unwrap().0;
-
-                    characterizer.points_per_edge = 80.0;
-                    characterizer.bypass_cache = true;
-                    let simulated = characterizer.simulator.counts.simulated;
-                    let halved = characterizer.timing(arc, edge, state, transition, load, &library).unwrap();
-                    assert!(
-                        characterizer.simulator.counts.simulated >= simulated + 2,
-                        "the halved run came from the cache"
-                    );
-                    let stimulus = characterizer.stimulus_at(arc, edge, state, transition, load).unwrap();
-                    let halved_points = characterizer.passes(&stimulus, false).unwrap().0;
-                    characterizer.points_per_edge = 40.0;
-                    characterizer.bypass_cache = false;
-
-                    for (first, second) in normal_points.iter().zip(&halved_points) {
-                        assert_ne!(
-                            characterizer.simulator.key(first).unwrap(),
-                            characterizer.simulator.key(second).unwrap()
-                        );
-                    }
-                    for (what, a, b) in
-                        [("delay", normal.delay, halved.delay), ("transition", normal.transition, halved.transition)]
-                    {
-                        let share = (a - b).abs() / (0.005 * a.abs()).max(0.1e-12);
-                        if share > largest.0 {
-                            largest = (
-                                share,
-                                format!(
-                                    "{name} {what} {} at {:.0} ps {:.1} fF",
-                                    edge.word(),
-                                    transition * 1e12,
-                                    load * 1e15
-                                ),
-                            );
-                        }
-                        if (a - b).abs() > (0.005 * a.abs()).max(0.1e-12) {
-                            let case = format!(
-                                "{name} {input} to {output} {} {} at {:.0} ps {:.1} fF {what}",
-                                sense.liberty(),
-                                edge.word(),
-                                transition * 1e12,
-                                load * 1e15
-                            );
-                            eprintln!("{case}: {:.3} ps with the step limit, {:.3} ps with half", a * 1e12, b * 1e12);
-                            failures.push(case);
-                        }
-                    }
+                    cases.push(StepCase {
+                        cell: name,
+                        input,
+                        output,
+                        sense,
+                        edge,
+                        state: arc.states[0],
+                        transition,
+                        load,
+                    });
                 }
             }
         }
+        let (found, worst) = halve(&mut characterizer, &arc, &cases);
+        failures.extend(found);
+        if worst.0 > largest.0 {
+            largest = worst;
+        }
     }
     std::fs::remove_dir_all(&folder).unwrap();
-    eprintln!("largest change on halving the step limit: {:.2} of 0.5% or 0.1 ps, {}", largest.0, largest.1);
+    eprintln!(
+        "largest change on halving the step limit: {:.2} of 0.5% or 0.1 ps, {}; {placed_on_neighbours} table cases ran once on a neighbour's edges",
+        largest.0, largest.1
+    );
     // A case past the bound stays in the test, listed here and on signoff/pending, until it
     // passes and leaves both. None is listed now.
     let known: Vec<String> = STEP_MISSES.iter().map(|case| case.to_string()).collect();

@@ -71,7 +71,7 @@ fn characterize(
 ) -> uptic::error::Result<Characterized> {
     let kit = kit();
     let engine = Engine::new(program, build, cache).unwrap();
-    library::characterize(&config(), &[CORNER.to_string()], &kit, header, &engine, workers)
+    library::characterize(&config(), &[CORNER.to_string()], &kit, header, &engine, workers, false)
 }
 
 fn library_bytes(build: &Path) -> Vec<u8> {

@@ -213,7 +213,8 @@ fn direct(
     for state in arc.states_for(edge) {
         let window = characterizer.estimate(arc, edge, state)?.window(external);
         let stimulus = characterizer.stimulus(arc, edge, state, transition, external, window);
-        let observation = characterizer.observe(&stimulus, false)?;
+        let placement = characterizer.placement(arc, edge, state, transition, external)?;
+        let observation = characterizer.observe(&stimulus, false, Some(&placement))?;
         timings.push(characterizer.read(&observation, arc, edge, thresholds)?);
     }
     crate::characterize::worst(&timings)
