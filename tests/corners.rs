@@ -3,7 +3,7 @@ use std::path::{Path, PathBuf};
 use uptic::config::Corner;
 use uptic::kit::Kit;
 use uptic::library::{self, all_arcs, three_state_outputs, Shared};
-use uptic::model::{Edge, TimingType};
+use uptic::model::{Edge, Sense, TimingType};
 use uptic::pool::Engine;
 
 // SETTING UP
@@ -72,6 +72,7 @@ fn disable_at(point: &Point) {
         .timing(&arc, Edge::Fall, 0b1, point.transition, point.load, &shared.thresholds)
         .unwrap_or_else(|error| panic!("{error}"));
     assert!(timing.delay.is_finite(), "the disable delay is {}", timing.delay);
+    std::fs::remove_dir_all(&folder).unwrap();
 }
 
 // CORNERS
@@ -98,4 +99,33 @@ fn a_disable_that_releases_before_its_input_crosses_half_is_measured_at_tt_025c_
         transition: 1.534198111901543e-9,
         load: 2.971337401056352e-15,
     });
+}
+
+#[test]
+fn an_edge_that_a_pass_placed_from_a_coarse_pass_misses_is_found_over_the_full_window() {
+    // fa_1's SUM rising after B falls in 13.8 ns with CIN high, at tt_025C_1v00: the coarse pass
+    // put SUM's edge at 23.19 to 23.57 ns, and the pass placed from it stopped at 23.70 ns
+    // without a whole edge, every time (design review R44).
+    let kit = kit();
+    let header = kit.header().unwrap();
+    let corner = Corner { name: "tt_025C_1v00".to_string(), process: "tt".to_string(), vdd: 1.0, temp: 25.0 };
+    let folder = folder("full-window");
+    let engine = Engine::new(Path::new(env!("CARGO_BIN_EXE_uptic")), &folder, &folder.join("cache")).unwrap();
+    let shared = Shared::new(&kit, &engine, &header).unwrap();
+    let cell = kit.cell("sky130_fd_sc_hd__fa_1").unwrap();
+    let mut characterizer = library::characterizer(&shared, &cell, &corner, 0, "fa_1", Vec::new()).unwrap();
+    // Speed reference of the tt_025C_1v00 run of uptic characterize at commit 4fbd9d1.
+    characterizer.estimate_transition = 1.896634130653937e-11;
+    let arcs = characterizer.truth_table().unwrap().arcs();
+    let arc = arcs
+        .iter()
+        .find(|arc| arc.input == "B" && arc.output == "SUM" && arc.sense == Sense::NegativeUnate)
+        .expect("fa_1 has a negative_unate arc from B to SUM")
+        .clone();
+    // The last point of the transition axis of that corner, and the smallest load.
+    let timing = characterizer
+        .timing(&arc, Edge::Rise, 0b100, 13795.96e-12, 0.5e-15, &shared.thresholds)
+        .unwrap_or_else(|error| panic!("{error}"));
+    assert!(timing.delay > 0.0 && timing.transition > 0.0, "{timing:?}");
+    std::fs::remove_dir_all(&folder).unwrap();
 }
