@@ -388,7 +388,12 @@ impl<'a> Bench<'a> {
         // A falling input crosses 80% where a rising one crosses 20%. No lead is finer than the
         // edge train after it.
         let lead_start = RAMP_START + 0.2 * ramp;
-        let intervals = TRAIN_SHARE * stimulus.points_per_edge;
+        // A disable ends where a current falls through half, read between time points. ebufn_2's
+        // 0 to Z disable at 1.8 V and 1.5 ns, 3.1 ps long, moved by 0.076 ps on halving the step
+        // limit with half the intervals and by 0.012 ps with twice the count, so a release has
+        // twice the count; disables are few.
+        let share = if edges.release.is_some() { 2.0 } else { TRAIN_SHARE };
+        let intervals = share * stimulus.points_per_edge;
         let edge = Train::across(
             edge_start,
             edge_end,
@@ -843,5 +848,11 @@ mod tests {
         let late = Edges { outputs: Vec::new(), release: Some((1950e-12, 2e-9)) };
         let found = bench.trains(&late, &stimulus, 20e-9);
         assert!((found.end - 2e-9).abs() < 1e-18 && (found.stop - (2e-9 + 0.25 * 125e-12)).abs() < 1e-18, "{found:?}");
+        // A release has twice the count: 362.5 ps from 1700 ps over 1.6 falls at 80 each is 145
+        // intervals, or 146 where the rounding of the span lands above it; half the count would
+        // give 73.
+        assert!((found.edge.start - 1700e-12).abs() < 1e-18, "{found:?}");
+        let intervals = (362.5e-12 / found.edge.spacing).round();
+        assert!(intervals == 145.0 || intervals == 146.0, "{found:?}");
     }
 }
