@@ -9,7 +9,7 @@ module sky130_fd_sc_hd__buf_8 (X, A);
     assign X = A;
 
     specify
-        (A +=> X) = (0.2943, 0.6354);
+        (A +=> X) = (0.3171, 0.6153);
     endspecify
 endmodule
 `endcelldefine

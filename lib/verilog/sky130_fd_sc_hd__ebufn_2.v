@@ -10,8 +10,8 @@ module sky130_fd_sc_hd__ebufn_2 (Z, A, TE_B);
     assign Z = (TE_B) ? 1'bz : (A);
 
     specify
-        (A +=> Z) = (0.5242, 0.5228);
-        (TE_B => Z) = (0.5868, 0.4289, 0.1791, 0.5868, 0.0000, 0.4289);
+        (A +=> Z) = (0.6156, 0.4821);
+        (TE_B => Z) = (0.6755, 0.3881, 0.1791, 0.6755, 0.0000, 0.3881);
     endspecify
 endmodule
 `endcelldefine

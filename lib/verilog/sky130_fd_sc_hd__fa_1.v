@@ -13,15 +13,15 @@ module sky130_fd_sc_hd__fa_1 (COUT, SUM, A, B, CIN);
     assign SUM = (A&B&CIN) | (A&~B&~CIN) | (~A&B&~CIN) | (~A&~B&CIN);
 
     specify
-        (A +=> COUT) = (0.5120, 1.1260);
-        (B +=> COUT) = (0.5201, 1.1309);
-        (CIN +=> COUT) = (0.5109, 1.2660);
-        (posedge A => (SUM : A)) = (0.5536, 1.0261);
-        (negedge A => (SUM : A)) = (1.4817, 1.4249);
-        (posedge B => (SUM : B)) = (0.5479, 1.0950);
-        (negedge B => (SUM : B)) = (1.4796, 1.4009);
-        (posedge CIN => (SUM : CIN)) = (0.5396, 1.0729);
-        (negedge CIN => (SUM : CIN)) = (1.4001, 1.3598);
+        (A +=> COUT) = (0.4234, 1.0705);
+        (B +=> COUT) = (0.4316, 1.1483);
+        (CIN +=> COUT) = (0.4226, 1.2834);
+        (posedge A => (SUM : A)) = (0.4646, 1.0401);
+        (negedge A => (SUM : A)) = (1.3934, 1.3697);
+        (posedge B => (SUM : B)) = (0.4589, 1.1093);
+        (negedge B => (SUM : B)) = (1.3912, 1.3454);
+        (posedge CIN => (SUM : CIN)) = (0.4507, 1.0288);
+        (negedge CIN => (SUM : CIN)) = (1.3118, 1.3045);
     endspecify
 endmodule
 `endcelldefine

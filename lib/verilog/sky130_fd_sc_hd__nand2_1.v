@@ -10,8 +10,8 @@ module sky130_fd_sc_hd__nand2_1 (Y, A, B);
     assign Y = ~A | ~B;
 
     specify
-        (A -=> Y) = (0.4890, 0.3620);
-        (B -=> Y) = (0.6666, 0.4166);
+        (A -=> Y) = (0.6382, 0.3601);
+        (B -=> Y) = (0.6619, 0.4147);
     endspecify
 endmodule
 `endcelldefine
