@@ -26,14 +26,18 @@ We characterise each corner in two steps.
   transient's window (R29). max_capacitance is the load at which the worst output transition,
   over every arc, edge, state and both ends of the transition axis, reaches the maximum
   transition, bracketed to 2% by bisection on the worst case (R31). The tables start on
-  geometric axes of seven points, from the first transition to the maximum and from 0.5 fF to
-  max_capacitance, and are refined.
-- Every side state of an arc is simulated at every grid and check point, and a table entry is
-  the worst over them, delay and transition each its own maximum.
+  geometric axes of seven transitions, from the first to the maximum, and six loads, from 0.5 fF
+  to max_capacitance, and are refined.
+- Every side state of an arc is simulated at every grid point, and a table entry is the worst
+  over them, delay and transition each its own maximum.
 - Refinement compares every table with a simulation at the centre of each grid cell and three
   quarters into the last interval of each axis. Where the difference exceeds 2.5% or 1 ps it
-  inserts an index value on the axis that explains the miss, up to 16 points an axis. An arc that
+  probes the miss along the transition axis, and along the load axis where that does not explain
+  it, and inserts an index value on the axis that does, up to 16 points an axis. An arc that
   still misses is not written, and its cell is left out of the library with its measured miss.
+- A check run leaves out a side state that lies more than the refinement bound below the
+  slowest state at each of the four grid points around it, in delay and in transition, but only
+  in the groups that the pruning study covers at that corner (R40, and below).
 - Pin capacitance is the charge the input source delivers over an edge, until the outputs settle,
   over the swing, with 1 fF on every output, for each edge and the largest over every state of the
   other inputs.
@@ -43,16 +47,34 @@ We characterise each corner in two steps.
   positive_unate group and its fall delay from the negative_unate one, and a falling input the
   reverse. Each delay is the table entry at the middle index of both axes.
 
-Every timing point runs at least twice in ngspice (``method=gear reltol=1e-4``, KLU), with a
-step limit of the slower of the input ramp and the expected output ramp over 40. The first pass
-has a quarter of those time points and only finds where the outputs switch. The next adds
-breakpoints from the input's 20% of swing to the measured output's edge and across that edge,
-from two edges before its 20% crossing to half an edge after its 80% crossing, and stops after
-it (design review R14 and R30). If that pass's
-own edges call for a train a third finer or a quarter edge wider, one more pass runs with it,
-at most four in all. The last pass gives the measurement. The cache keeps the crossings of every output at 10% to 90% of
-the swing, and delays and transitions are taken from them afterwards with the header's
-thresholds.
+A table point runs once in ngspice (``method=gear reltol=1e-4``, KLU) wherever that pass can
+be placed from what is already known and is accepted (design review R38). The step limit is the
+slower of the input ramp and the expected output ramp over 40.
+
+- The pass carries breakpoints, as pulse trains on nodes of their own, from the input's 20% of
+  swing to the measured output's edge and across that edge, from two edges before its 20%
+  crossing to half an edge after its 80% crossing (R14, R30). A train interval is a 20th of 1.6
+  edges, and a lead train is never finer than the edge train after it (R42).
+- The pass stops a quarter edge after its last 90% crossing, and never before its input ramp
+  has ended (R43, R46).
+- The first point of a side state is placed from its estimate. Every later one is placed from
+  the edges of the state's points that the cell job measured before it: by bilinear
+  interpolation inside a recorded grid cell, by a parallelogram where records lie on both lines
+  through the point, and along one line otherwise. The walk order is fixed, so a rerun places
+  every point the same way.
+- A pass is accepted only where the input crosses every recorded level in its own direction, the
+  measured output's last crossing of every level goes its expected way (for a disable, the
+  driver current releases), its own end lies within the stop it ran with, and its trains cover
+  those that its own crossings call for with a quarter edge to spare. Otherwise a pass runs on
+  its own crossings, or over the full window without trains where it found no edge (R44). A pass
+  that is not accepted is never read and is never an error; five passes without one accepted
+  fail the point.
+- Estimates have nothing to place them from. Their first pass runs over the full window with a
+  quarter of the time points and only places the next. Pin capacitance runs are placed from the
+  estimates of the arcs that their input edge moves.
+
+The cache keeps the crossings of every output at 10% to 90% of the swing, and delays and
+transitions are taken from them afterwards with the header's thresholds.
 
 Every quantity that shapes a deck or chooses a point uses thresholds held in code: 50% for delays
 and 20% and 80% for slews (design review R24). These set the input ramps, the estimates behind
@@ -135,12 +157,227 @@ Three consecutive ``make libs`` in the working tree at commit 1f9c7e8, on two co
 
 Both libraries of the three runs have the same SHA-256.
 
+Runs and time points
+--------------------
+
+Every ``characterize.md`` gives, for each cell, the runs it simulated and their accepted time
+points by purpose and by pass. The purposes are the speed reference, the truth table, the
+estimates, pin capacitance, the max_capacitance search, the grid points of a table's first round,
+the check points of refinement, the probes of a miss along each axis, and the points of inserted
+index values. A coarse pass only places the pass after it. A measuring pass is the first placed
+pass of a point, which in the engine of fc949e9 always followed a coarse one. A repeated pass
+runs after a pass that was not accepted, and a single run is an operating point or a charge run
+of an output. Time points are deterministic, so each change
+below was judged on them first and on wall time second.
+
+The first table compares the engine of commit fc949e9 with this one. "Before" is the run of
+``uptic characterize --corner tt_025C_1v80 --corner tt_025C_1v20 --workers 6`` at commit 4fbd9d1,
+which only adds the counts to fc949e9 and wrote a tt_025C_1v20 library equal to fc949e9's sample
+to the byte. It counted the axis probes with the check points. "After" is the run of commit
+47ad2ec below. Each entry is runs / time points, the speed reference included at each corner (at tt_025C_1v20 also
+that of the reference corner).
+
+.. list-table::
+   :header-rows: 1
+
+   * - purpose
+     - tt_025C_1v80 before
+     - tt_025C_1v80 after
+     - tt_025C_1v20 before
+     - tt_025C_1v20 after
+   * - speed reference
+     - 48 / 13,061
+     - 39 / 9,975
+     - 96 / 26,631
+     - 77 / 19,668
+   * - truth table
+     - 148 / 148
+     - 148 / 148
+     - 148 / 148
+     - 148 / 148
+   * - estimates
+     - 483 / 129,789
+     - 483 / 80,670
+     - 489 / 130,500
+     - 489 / 80,610
+   * - pin capacitance
+     - 588 / 239,788
+     - 296 / 177,936
+     - 588 / 240,701
+     - 296 / 180,454
+   * - max_capacitance search
+     - 1,093 / 251,269
+     - 676 / 137,479
+     - 1,256 / 317,845
+     - 798 / 167,363
+   * - grid points
+     - 11,180 / 3,179,331
+     - 5,049 / 1,278,750
+     - 11,303 / 3,355,165
+     - 5,039 / 1,307,756
+   * - check points
+     - 26,150 / 6,761,610
+     - 8,540 / 1,875,886
+     - 23,915 / 6,774,494
+     - 8,348 / 1,959,950
+   * - axis probes of a miss
+     - with the check points
+     - 1,485 / 387,502
+     - with the check points
+     - 1,252 / 331,936
+   * - inserted points
+     - 1,506 / 346,051
+     - 1,746 / 361,199
+     - 1,862 / 477,350
+     - 1,377 / 317,543
+   * - all
+     - 41,196 / 10,921,047
+     - 18,462 / 4,309,545
+     - 39,657 / 11,322,834
+     - 17,824 / 4,365,428
+
+By pass:
+
+.. list-table::
+   :header-rows: 1
+
+   * - pass
+     - tt_025C_1v80 before
+     - tt_025C_1v80 after
+     - tt_025C_1v20 before
+     - tt_025C_1v20 after
+   * - coarse
+     - 20,443 / 1,770,728
+     - 244 / 33,311
+     - 19,499 / 1,682,382
+     - 248 / 33,020
+   * - measuring
+     - 20,443 / 9,044,886
+     - 17,304 / 4,050,403
+     - 19,499 / 9,321,112
+     - 16,613 / 4,091,013
+   * - repeated
+     - 154 / 93,445
+     - 758 / 214,159
+     - 499 / 303,212
+     - 803 / 225,643
+   * - single
+     - 156 / 11,988
+     - 156 / 11,672
+     - 160 / 16,128
+     - 160 / 15,752
+
+Before, the check points of refinement took 60% to 62% of the time points and the grid points 29%
+to 30%. Coarse passes took 15% to 16%, and a measuring pass averaged 442 time points at
+tt_025C_1v80 and 478 at tt_025C_1v20 against 87 and 86 of a coarse one, because every corner of
+a breakpoint train makes ngspice go on from a tenth of its step at order one (design review R42).
+
+The changes were measured one after another on both corners with six workers from an empty cache,
+in the working tree between commits 4fbd9d1 and 07e310c, and then at the commits named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - engine
+     - tt_025C_1v80 runs
+     - tt_025C_1v80 time points
+     - tt_025C_1v20 runs
+     - tt_025C_1v20 time points
+   * - commit fc949e9, counted at commit 4fbd9d1
+     - 41,196
+     - 10,921,047
+     - 39,657
+     - 11,322,834
+   * - one run per point, with the trains and stop of fc949e9
+     - 21,982
+     - 9,859,801
+     - 21,168
+     - 10,127,723
+   * - and half the train intervals, stopping half an edge after the last 90% crossing
+     - 21,891
+     - 5,837,447
+     - 20,985
+     - 5,910,206
+   * - commit 07e310c with every state at every check run, the pruning study below
+     - 20,069
+     - 4,656,370
+     - 19,128
+     - 4,673,889
+   * - the run of commit 47ad2ec below, with check runs pruned
+     - 18,462
+     - 4,309,545
+     - 17,824
+     - 4,365,428
+
+The steps between the third and the fourth row were the placement of check points inside a
+recorded cell and by parallelogram, a pass that ends at its last 90% crossing, six loads to start
+(R47), the transition axis probed first on a miss, and charge runs placed from the estimates.
+Leaving states out of check runs saved another 7% to 8%. tt_025C_1v00 took
+19,478 runs and 4,822,919 time points in the same run.
+
+Pruning study
+-------------
+
+``uptic characterize --pruning-study --corner tt_025C_1v80 --corner tt_025C_1v20 --corner
+tt_025C_1v00 --workers 6`` at commit 07e310c ran every side state at every check run, in the
+check points and the axis probes alike, and recorded at each what the rule would have left out.
+It wrote ``pruning.toml``, which is committed as it was written. A group is covered where at each
+of its check runs the worst of the states kept lies within a tenth of the refinement bound of
+the worst of all states (design review R40).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - groups of two or more states
+     - covered
+     - check runs
+     - runs that left a state out
+     - states left out
+     - worst kept against all, over the bound
+   * - tt_025C_1v80
+     - 17
+     - 17
+     - 3,771
+     - 839
+     - 2,811
+     - 0.000
+   * - tt_025C_1v20
+     - 17
+     - 17
+     - 3,487
+     - 751
+     - 1,979
+     - 0.000
+   * - tt_025C_1v00
+     - 17
+     - 17
+     - 3,969
+     - 862
+     - 2,578
+     - 0.000
+
+A ratio of zero means that no check run left out the state that was its worst. mux2i_1's S has
+one state in each of its groups, and inv_1, buf_8, nand2_1 and ebufn_2 have one in each of
+theirs, so none of them is pruned. o311ai_1's B1 and C1 groups, with seven states, gave the most:
+989 of the 1,979 states left out at tt_025C_1v20 were C1's. The study's runs are the fourth row of
+the table above at the first two corners, and 20,895 runs and 5,152,234 time points at
+tt_025C_1v00. ``tests/pruning.rs`` runs the study again on o311ai_1's C1, a2bb2o_2's A1_N and
+fa_1's B to SUM at 1.2 V, at three check runs each, both edges, and fails where the figure passes
+a tenth of the bound or the group is missing from ``pruning.toml``.
+
+A margin of half the refinement bound was tried first. The study of the working tree before
+commit 07e310c then left out the slowest state of fa_1's B to COUT at one check run at 1.2 V, 1.094
+bounds from the worst of all, so the margin is the whole bound (R48).
+
 Speed reference and tables
 --------------------------
 
-From ``characterize.md`` of each corner, written by ``taskset -c 2,3 make libs`` with two
-workers in a clean clone of commit f59e0b0, from an empty ``build/``. Other jobs ran on other
-cores of the machine meanwhile. The seven cells' tables of this run are those of the committed sample.
+From ``characterize.md`` of each corner, written by ``taskset -c 2,3 uptic characterize --corner
+tt_025C_1v80 --corner tt_025C_1v20 --corner tt_025C_1v00 --workers 2`` in a clean clone of commit
+47ad2ec, from an empty ``build/``. A clean clone ran ``.ci/run`` on two other cores meanwhile. Its
+tt_025C_1v80 and tt_025C_1v20 libraries are those of the committed sample and of the signoff run
+below, to the byte.
 
 .. list-table::
    :header-rows: 1
@@ -150,21 +387,29 @@ cores of the machine meanwhile. The seven cells' tables of this run are those of
      - maximum transition (ns)
      - first transition (ps)
    * - tt_025C_1v80
-     - 79.34
+     - 79.32
      - 1.5000
      - 4.47
    * - tt_025C_1v20
-     - 242.33
-     - 4.5816
+     - 242.23
+     - 4.5809
      - 9.41
+   * - tt_025C_1v00
+     - 729.49
+     - 13.7956
+     - 18.97
 
-Every cell was written at both corners; no arc missed at 16 points an axis.
+Every cell was written at tt_025C_1v80 and tt_025C_1v20, with no arc missing at 16 points an axis.
+At tt_025C_1v00 ebufn_2's disable with Z falling missed by -4.16% (-2.69 ps, 1.66 times the
+refinement bound) at 82.9 ps with 16 points on the transition axis, so ebufn_2 is left out of that
+library and ``signoff/pending`` lists it (design review R49).
 
 .. list-table::
    :header-rows: 1
 
    * - corner
      - cell
+     - written
      - max_capacitance (fF)
      - tables
      - sizes
@@ -174,261 +419,331 @@ Every cell was written at both corners; no arc missed at 16 points an axis.
      - wall (s)
    * - tt_025C_1v80
      - inv_1
+     - yes
      - 140.34
      - 2
-     - 11x12 to 14x16
-     - 1,717
-     - 410,299
-     - 15.6
-     - 23.5
+     - 11x11 to 15x14
+     - 853
+     - 185,536
+     - 6.1
+     - 12.2
    * - tt_025C_1v80
      - buf_8
+     - yes
      - 1122.74
      - 2
-     - 9x9 to 11x8
-     - 897
-     - 275,745
-     - 57.6
-     - 66.7
+     - 9x7 to 10x8
+     - 404
+     - 111,764
+     - 14.0
+     - 19.6
    * - tt_025C_1v80
      - nand2_1
+     - yes
      - 138.08
      - 4
-     - 11x11 to 12x15
-     - 2,786
-     - 651,578
-     - 35.3
-     - 42.0
+     - 11x10 to 14x13
+     - 1,392
+     - 286,403
+     - 11.7
+     - 17.8
    * - tt_025C_1v80
      - mux2i_1
+     - yes
      - 68.67
      - 8
-     - 7x7 to 12x10
-     - 5,182
-     - 1,178,865
-     - 136.9
-     - 145.8
+     - 7x6 to 12x10
+     - 2,428
+     - 474,789
+     - 55.0
+     - 63.5
    * - tt_025C_1v80
      - a2bb2o_2
+     - yes
      - 282.21
      - 8
-     - 7x7 to 9x7
-     - 5,820
-     - 1,822,278
-     - 306.6
-     - 316.6
+     - 7x6 to 9x6
+     - 2,708
+     - 754,514
+     - 67.0
+     - 71.4
    * - tt_025C_1v80
      - o311ai_1
-     - 44.29
+     - yes
+     - 43.57
      - 10
-     - 7x7 to 12x7
-     - 13,876
-     - 3,242,593
-     - 393.5
-     - 403.8
+     - 7x6 to 11x9
+     - 5,846
+     - 1,190,871
+     - 97.4
+     - 105.2
    * - tt_025C_1v80
      - fa_1
+     - yes
      - 140.34
      - 18
-     - 7x7 to 9x8
-     - 9,335
-     - 2,897,133
-     - 867.8
-     - 878.7
+     - 7x6 to 9x7
+     - 4,035
+     - 1,081,835
+     - 245.0
+     - 251.3
+   * - tt_025C_1v80
+     - ebufn_2
+     - yes
+     - 137.63
+     - 6
+     - 7x6 to 10x8
+     - 757
+     - 213,858
+     - 20.4
+     - 31.5
    * - tt_025C_1v20
      - inv_1
+     - yes
      - 127.31
      - 2
-     - 13x10 to 13x12
-     - 1,423
-     - 366,676
-     - 14.8
-     - 23.5
+     - 13x10 to 14x10
+     - 675
+     - 151,662
+     - 4.3
+     - 9.3
    * - tt_025C_1v20
      - buf_8
+     - yes
      - 1018.47
      - 2
-     - 8x7 to 9x7
-     - 598
-     - 184,206
-     - 42.4
-     - 50.1
+     - 9x6 to 8x7
+     - 315
+     - 84,903
+     - 11.8
+     - 16.9
    * - tt_025C_1v20
      - nand2_1
+     - yes
      - 125.26
      - 4
-     - 11x9 to 12x11
-     - 2,405
-     - 595,624
-     - 34.1
-     - 41.4
+     - 11x9 to 14x11
+     - 1,259
+     - 260,616
+     - 9.8
+     - 16.3
    * - tt_025C_1v20
      - mux2i_1
+     - yes
      - 54.70
      - 8
-     - 7x7 to 11x8
-     - 4,760
-     - 1,184,245
-     - 127.9
-     - 135.9
+     - 7x6 to 12x8
+     - 2,461
+     - 505,107
+     - 55.3
+     - 62.7
    * - tt_025C_1v20
      - a2bb2o_2
+     - yes
      - 251.87
      - 8
-     - 7x7 to 8x7
-     - 5,399
-     - 1,774,336
-     - 293.4
-     - 306.7
+     - 7x6 to 8x6
+     - 2,396
+     - 677,887
+     - 78.5
+     - 84.3
    * - tt_025C_1v20
      - o311ai_1
+     - yes
      - 33.60
      - 10
-     - 8x7 to 13x8
-     - 14,831
-     - 3,918,345
-     - 476.4
-     - 487.3
+     - 8x6 to 12x8
+     - 6,057
+     - 1,370,834
+     - 101.7
+     - 109.4
    * - tt_025C_1v20
      - fa_1
+     - yes
      - 125.26
      - 18
-     - 7x7 to 9x8
-     - 8,863
-     - 2,903,630
-     - 870.2
-     - 881.9
-
-A table size is transitions by loads, and ``sizes`` gives the smallest and largest of the
-cell's tables. Runs simulated are those of the cell's own job: every pass of every point, the
-estimates, bisection, refinement checks and capacitance runs. The speed reference simulated 48
-runs at each corner, counted in its own rows of ``characterize.md``.
-
-.. list-table::
-   :header-rows: 1
-
-   * - corner
-     - runs simulated, with the corner's speed reference
-     - time points
-     - simulation (s)
-     - cell jobs' wall over two workers (min)
-   * - tt_025C_1v80
-     - 39,661
-     - 10,491,552
-     - 1,813.7
-     - 15.6
+     - 7x6 to 9x7
+     - 3,978
+     - 1,113,894
+     - 250.5
+     - 257.2
    * - tt_025C_1v20
-     - 38,327
-     - 10,940,632
-     - 1,859.9
-     - 16.1
-
-Both corners ran together in one ``make libs`` of 33 min 36 s, with the build of ``uptic``. The
-time per corner is the sum of its cell jobs' wall time over the two workers; no corner was run
-alone. A run took 45.7 ms at 1.8 V and 48.5 ms at 1.2 V on average, from 9 ms for inv_1 to 98
-ms for fa_1. Against a run of the same seven cells with two workers before the changes of design
-review R30 and R31 (commit 406f5d2 with the fixes of R28 and R29 in the working tree),
-simulation time fell from 5,383 s to 3,674 s for both corners together, and fa_1's runs from
-10,400 to 9,335 at 1.8 V.
-
-ebufn_2 joined in the CI run of commit 4e0d030 (two workers, ``taskset -c 0,1``, an empty cache).
-Its ``characterize.md`` gives the rows below, and the seven other cells' libraries of that run
-equal those of the run above. Every ebufn_2 table was written at both corners.
-
-.. list-table::
-   :header-rows: 1
-
-   * - corner
-     - max_capacitance (fF)
-     - Z rise and fall capacitance (fF)
-     - tables
-     - sizes
-     - runs simulated
-     - time points
-     - simulation (s)
-     - wall (s)
-   * - tt_025C_1v80
-     - 137.57
-     - 3.174, 2.943
+     - ebufn_2
+     - yes
+     - 111.27
      - 6
-     - 7x7 to 10x9
-     - 1,535
-     - 429,495
-     - 73.6
-     - 96.6
-   * - tt_025C_1v20
-     - 111.38
-     - 2.726, 2.506
-     - 6
-     - 7x7 to 10x8
-     - 1,282
-     - 369,141
-     - 70.4
-     - 94.9
+     - 7x6 to 10x7
+     - 606
+     - 180,857
+     - 16.7
+     - 28.1
+   * - tt_025C_1v00
+     - inv_1
+     - yes
+     - 111.79
+     - 2
+     - 13x12 to 16x11
+     - 862
+     - 196,487
+     - 4.3
+     - 10.0
+   * - tt_025C_1v00
+     - buf_8
+     - yes
+     - 894.34
+     - 2
+     - 8x7 to 10x7
+     - 350
+     - 92,840
+     - 15.2
+     - 19.6
+   * - tt_025C_1v00
+     - nand2_1
+     - yes
+     - 111.79
+     - 4
+     - 12x8 to 14x11
+     - 1,378
+     - 294,225
+     - 10.4
+     - 16.3
+   * - tt_025C_1v00
+     - mux2i_1
+     - yes
+     - 46.50
+     - 8
+     - 7x6 to 13x8
+     - 2,723
+     - 587,293
+     - 55.5
+     - 63.0
+   * - tt_025C_1v00
+     - a2bb2o_2
+     - yes
+     - 224.80
+     - 8
+     - 7x6 to 8x6
+     - 2,583
+     - 731,044
+     - 75.4
+     - 82.0
+   * - tt_025C_1v00
+     - o311ai_1
+     - yes
+     - 28.10
+     - 10
+     - 8x6 to 12x9
+     - 7,158
+     - 1,669,234
+     - 122.1
+     - 129.0
+   * - tt_025C_1v00
+     - fa_1
+     - yes
+     - 111.79
+     - 18
+     - 7x6 to 8x7
+     - 3,672
+     - 1,024,481
+     - 255.3
+     - 262.2
+   * - tt_025C_1v00
+     - ebufn_2
+     - no
+     - 94.57
+     - 5
+     - 7x6 to 11x7
+     - 678
+     - 209,116
+     - 21.2
+     - 32.5
+
+A table size is transitions by loads, and ``sizes`` gives the smallest and largest of the cell's
+tables. Runs simulated are those of the cell's own job; the speed references are counted in their
+own rows of ``characterize.md``. The three corners took 15 min 8 s of wall time for
+``uptic characterize`` alone, against the plan's 28 min. The engine of commit fc949e9 took 37.5 min
+for the two corners of CI in the CI run of commit 4e0d030.
 
 Signoff
 -------
 
-``signoff run signoff/uptic.toml`` in the working tree after commit 8af9514, on the libraries
-that ``uptic characterize`` wrote at commit 132a0fd (the seven combinational cells from the cache
-of the run above, ebufn_2 simulated), with the committed sample rebuilt from them. The verdict
-was SIGNOFF OPEN, open only on the 21 ebufn_2 arcs items that ``signoff/pending`` lists as 'tool:'
-rows (design review R1).
+``signoff run signoff/uptic.toml`` in the working tree of commit 47ad2ec, on the libraries that
+its ``uptic characterize`` wrote, gave SIGNOFF OPEN, open only on the 25 ebufn_2 arcs items that
+``signoff/pending`` lists as 'tool:' rows (design review R1). The run before is the one of the
+working tree after commit 8af9514, on the libraries of commit 132a0fd, whose engine fc949e9
+kept.
 
 .. list-table::
    :header-rows: 1
 
    * - item
-     - result
-   * - kit median at tt_025C_1v80, plain netlists
-     - 11.87% of 7,238 entries (at most 25%)
-   * - arcs, eight cells at both corners
-     - 469 of 490 items pass; the other 21 are ebufn_2 items at light load, 5.1% to 42.4% below
-       signoff's ngspice, which loads Z with the load index itself
-   * - worst arc error of the seven combinational cells against signoff's ngspice
-     - o311ai_1 B1 to Y falling delay at tt_025C_1v80, +4.40% (0.88 of 5%); fa_1 B to SUM
-       (negative_unate) rising delay at tt_025C_1v20, +2.89%, as in the run before
-   * - ebufn_2 items that pass
-     - 11 delay and slew items, from -1.06% to -4.79%, every one below signoff's ngspice
-   * - logic
-     - 36 of 36 items pass with the Verilog models
+     - before
+     - commit 47ad2ec
+   * - kit median at tt_025C_1v80, plain netlists (at most 25%)
+     - 11.87% of 7,238 entries
+     - 11.07% of 6,740 entries
+   * - arcs items of the seven combinational cells
+     - 458 of 458 pass
+     - 458 of 458 pass
+   * - worst of them against signoff's ngspice
+     - o311ai_1 B1 to Y falling delay at tt_025C_1v80, +4.40%
+     - fa_1 B to SUM (negative_unate) rising delay at tt_025C_1v20, +3.25%
+   * - arcs items of ebufn_2
+     - 11 of 32 pass, the other 21 'tool:' rows
+     - 7 of 32 pass, the other 25 'tool:' rows
+   * - logic, rebuilt and liberty
+     - 36, 9 and 64 items pass
+     - 36, 9 and 64 items pass
    * - spec row ``files``
-     - 0 Yosys errors, unmapped cells and Icarus mismatches at both corners
-   * - spec row ``tristate``
-     - 0.495 of 5% or 2 ps at tt_025C_1v80, 0.462 at tt_025C_1v20
-   * - spec row ``disable``
-     - 14.67% at tt_025C_1v80 (bound 20%), 0.51% at tt_025C_1v20
-   * - spec row ``capacitance``
-     - 3.90% at tt_025C_1v80 (bound 5%), 1.22% at tt_025C_1v20
+     - 0
+     - 0
+   * - spec row ``tristate`` (at most 1)
+     - 0.495 at tt_025C_1v80, 0.462 at tt_025C_1v20
+     - 0.483 at tt_025C_1v80, 0.472 at tt_025C_1v20
+   * - spec row ``disable`` (at most 20%)
+     - 14.67% at tt_025C_1v80, 0.51% at tt_025C_1v20
+     - 13.87% at tt_025C_1v80, 0.53% at tt_025C_1v20
+   * - spec row ``capacitance`` (at most 5%)
+     - 3.90% at tt_025C_1v80, 1.22% at tt_025C_1v20
+     - 3.85% at tt_025C_1v80, 1.33% at tt_025C_1v20
    * - planted fault ``threshold_attribute``
-     - caught by a2bb2o_2's A1_N to X falling delay at 1.8 V (+17.7%); 79 s
-   * - rebuilt and liberty
-     - the sample and the eight Verilog models equal the fresh build; 64 of 64 liberty items
+     - caught, 79 s
+     - caught by a2bb2o_2's A1_N to X falling delay at 1.8 V, 40 s
 
-We checked the R1 explanation on three of the 21 items with ``uptic point`` at the item's load
+Signoff takes its grid point and its point between grid points from our index values, so with new
+indices it judges ebufn_2 at other loads. Every ebufn_2 item that fails lies where Z's own
+capacitance is a large share of the load index. We checked two of the new ones with ``uptic
+point`` at the item's load plus Z's capacitance of the output edge: A to Z falling at
+tt_025C_1v80 (392.4 ps, 5.631 fF) gives 265.27 ps and 41.31 ps where signoff's ngspice gives
+265.3 ps and 41.51 ps, and the enable to a high Z (304.1 ps, 13.64 fF) gives 255.69 ps and
+177.42 ps against 253.8 ps and 178 ps. The rows of the 21 items of the run before left the list
+with their points.
+
+In the run before, we checked the R1 explanation on three of the 21 items with ``uptic point`` at the item's load
 plus Z's own capacitance of the output edge. It gives 138.82 ps and 91.31 ps for A to Z rising at
 tt_025C_1v80 (81.87 ps, 6.72 fF), where signoff's ngspice gives 138.9 ps and 91.39 ps. For the
 enable to a high Z at tt_025C_1v20 (9.406 ps, 18.96 fF) it gives 701.8 ps and 843.4 ps against
 696.5 ps and 844.2 ps, and for the enable to a low Z at tt_025C_1v80 (1034 ps, 3.674 fF) 316.2 ps
 and 39.89 ps against 310.9 ps and 41.01 ps.
 
-Both worst items lie above the slowest side state that signoff simulated. For o311ai_1 at that
+In the run before, both worst items lay above the slowest side state that signoff simulated. For o311ai_1 at that
 point, ``uptic point`` gives 227.3 ps with A1 alone high, 217.6 ps with A2 alone high and 169.0
 ps with all three high (run on the libraries of the run before R30). Signoff's range ends near
 the second, so it did not run the state with A1 alone high, which our table holds. Both items
 pass.
 
 ``uptic report`` draws the errors of every arc class against signoff's ngspice and against the
-kit's tables from that signoff run into ``reports/arcs.md``, with an SVG per corner. Against
-ngspice, the medians of the combinational classes lie between -0.42% and -0.02%. The enable
-classes hold two items each, and their medians of -3.10% to -37.85% come from the 'tool:' items
-and Z's own capacitance.
+kit's tables from the signoff run of commit 47ad2ec into ``reports/arcs.md``, with an SVG per
+corner. Against ngspice, the medians of the combinational classes lie between -0.44% and -0.02%
+(-0.42% and -0.02% before). The enable classes hold two items each, and their medians come from
+the 'tool:' items and Z's own capacitance.
 
 Second simulations
 ------------------
 
-From ``cargo test --release --locked --test engine -- --nocapture`` at commit ad5b6a5, each a
-figure that signoff does not simulate again:
+From ``cargo test --release --locked --test engine -- --nocapture`` at commit 47ad2ec, each a
+figure that signoff does not simulate again (the truth tables and the mapping as at commit
+ad5b6a5):
 
 .. list-table::
    :header-rows: 1
@@ -437,16 +752,19 @@ figure that signoff does not simulate again:
      - ours
      - second simulation
    * - inv_1 FO4 delay at 1.2 V
-     - 242.33 ps
+     - 242.22 ps (242.33 ps at ad5b6a5)
      - 261.69 ps, stage three of a chain in which every stage drives four inputs (7.4% apart,
        bound 10%)
    * - inv_1 max_capacitance at 1.2 V with a 1 ns maximum
      - 27.202 fF
      - batch ngspice: 990.7 ps at that load and 1029.5 ps at 4% more
-   * - halving the step limit, eight arcs of six cells at 1.2 V, ends of both axes
+   * - halving the step limit at 1.2 V: inv_1 and buf_8 at the last two loads of their walked
+       tables and both ends of the transition axis, both edges, and six arcs of four other cells
+       at the ends of both axes
      - 
-     - largest change 0.47 of 0.5% or 0.1 ps (mux2i_1 S to Y, rising delay, 10 ps into 0.5 fF);
-       no case past the bound
+     - largest change 0.85 of 0.5% or 0.1 ps (a2bb2o_2 A1_N to X, X rising transition, 4.5 ns
+       into 0.5 fF); 16 of the 16 table cases had run once on a neighbour's edges; no case past
+       the bound (0.47 at ad5b6a5, with twice the train intervals)
    * - truth tables of nand2_1, mux2i_1, a2bb2o_2, o311ai_1 and fa_1 at 1.2 V
      - every row and every arc's count of side states
      - the kit's documented functions, written in the test
@@ -573,8 +891,8 @@ first N points of every pass of those stimuli.
 
 - Session: every point in one worker, as the characteriser sends it, with the cache bypassed.
   The figure is the wall time of the point's request to the worker. Before the first timed
-  point the worker has loaded the circuit and run the estimates and the first passes that place
-  the breakpoints. Its load time is given apart.
+  point the worker has loaded the circuit and run the estimates and every pass of the points once,
+  to find them. Its load time is given apart.
 - Fresh process: every point in its own ``ngspice -b``, in a run folder that is also its HOME.
   The folder holds a ``.spiceinit`` with the settings the worker sends before its circuit, and a
   deck made of the bench deck and a control block. The block sends the point's commands in
@@ -693,10 +1011,22 @@ Whole ``.ci/run`` runs on clean clones, restricted to two cores with ``taskset -
      - 286
      - 104
      - 51 min 6 s
+   * - 47ad2ec, one run per point and pruned check runs
+     - 380
+     - 641
+     - 199
+     - 75
+     - 20 min 20 s
 
 The faults check builds the patched copy and measures it from the cache; at ad5b6a5 the copy
 simulated 0 points and took 78,004 from the cache. An earlier run on commit 003333f took 6 min
 11 s on another machine. The plan's target is 35 min on two cores and its limit 60 min. The seven
-cells' libraries alone take 36.6 min of the run, and the eight cells' 37.5 min at 4e0d030, so
-the target is missed; ``signoff/pending`` lists it as ``budget:ci-time``. The libraries this CI run wrote equal those of the run in the
-tables above, byte for byte at both corners.
+cells' libraries alone took 36.6 min of the run, and the eight cells' 37.5 min at 4e0d030, so
+the target was missed until commit 47ad2ec.
+
+At 47ad2ec the clean clone ran on cores 0 and 1 while another clone characterised the three
+corners on cores 2 and 3 (``Speed reference and tables``). Of its 380 s of build and tests, 112 s
+were the two cargo builds and 266 s the test binaries: engine 126 s, rerun 44 s, pruning 37 s,
+corners 20 s, benchmark 17 s, disable 17 s, mapping 4 s, and acceptance, paths and the unit tests
+under 1 s each. The faults check's copy simulated 0 points and took 36,263 from the cache. The
+libraries this CI run wrote are those of the runs above, byte for byte at both corners.

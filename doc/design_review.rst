@@ -2,8 +2,9 @@ Design review table
 ===================
 
 We keep one row for each finding of the design review of the architecture (R1 to R13), for each
-finding of the later rounds once its part is built (R24), for each finding of our own while
-building it (R14 to R18 and R26 on), and for each case of the second review of the plan (S1 to S3). A row names the failing case, its severity, the fix or the reason for none, and the test
+finding of the later rounds once its part is built (R24, R38 to R41), for each finding of our own
+while building it (R14 to R18, R26 to R37 and R42 on), and for each case of the second review of
+the plan (S1 to S3). A row names the failing case, its severity, the fix or the reason for none, and the test
 or run that covers it. A finding whose part is not built yet says so; its rule stands in the reason
 of that part's row in ``signoff/pending``.
 
@@ -166,6 +167,61 @@ a row here with its part.
        ``a_header_with_another_output_threshold_is_refused``,
        ``measure::tests::an_output_or_slew_threshold_just_off_the_fixed_one_fails_naming_it``;
        the faults check's build log.
+   * - R38
+     - inv_1 rising at 1.2 V, 9.4 ps into 38.67 fF, placed on the trains of its point at 11.75
+       fF, stops before its output's 90% crossing; the settled test of the first engine would
+       have taken the pass that found no whole edge. An ebufn_2 disable placed from the estimate
+       of a fast input stops before the driver releases.
+     - serious
+     - Built: a table point runs once where it can be placed and accepted. Its first pass is
+       placed from the estimate of its side state before the state's first point, and after it
+       from the state's points measured earlier in the cell job's walk (bilinear inside a
+       recorded cell, a parallelogram where records lie on both lines through the point, a
+       straight line along one line). A pass is accepted only where the input crosses every
+       recorded level in its own direction, the measured output's last crossing of every level
+       goes its expected way or a disable's driver current releases, its own end lies within its
+       stop, and its trains cover those its own crossings call for with a quarter edge to spare.
+       Otherwise a pass runs on its own crossings, or over the full window where it found no
+       edge. A pass that is not accepted is never read and is never an error. Estimates start
+       over the full window with a quarter of the time points, as before.
+     - ``tests/acceptance.rs`` on recorded passes: the inv_1 case and the ebufn_2 disable are
+       rejected, and an accepted inv_1 pass is rejected just past each condition and accepted
+       just inside it (``record_the_passes`` writes the cases); ``bench::tests`` on edges, trains
+       and cover; ``characterize::tests`` on the verdict and the placement; the step test (R41).
+   * - R39
+     - One run per point and leaving states out of check runs save about 2.1 times, short of the
+       2.5 times the budget needs.
+     - serious
+     - Built: ``characterize.md`` breaks runs and time points down by purpose and pass, and the
+       cuts follow it. One run per point saved 10% of the time points, because a measuring pass
+       cost five times a coarse one (R42). Trains with half the intervals, a pass that ends at its
+       last 90% crossing, a load axis that starts with six points, the transition axis probed
+       first on a miss, placed charge runs and pruned check runs (R40) gave the rest: 4,309,545
+       and 4,365,428 time points at tt_025C_1v80 and tt_025C_1v20 at commit 47ad2ec, against
+       10,921,047 and 11,322,834.
+     - ``characterize.md`` of each corner; the runs and time points in
+       ``doc/characterisation.rst``; the 2-core ``.ci/run`` of 20 min 20 s there.
+   * - R40
+     - The pruning rule would act unproven on groups whose states no study compared, and mux2i_1
+       S has one state in each group.
+     - medium
+     - Built: ``uptic characterize --pruning-study`` runs every state at every check run and
+       writes ``pruning.toml`` with the groups of two or more states where, at every check run,
+       the worst of the states the rule keeps lies within a tenth of the refinement bound of the
+       worst of all. Only those groups, at the corners of the study, leave states out. A group of
+       one state is never pruned.
+     - ``characterize::tests`` on the rule and the coverage, with unequal values in both orders;
+       ``tests/pruning.rs`` runs the study again on three groups at 1.2 V; the study run in
+       ``doc/characterisation.rst``.
+   * - R41
+     - The step test ran each case in a fresh characteriser, so none was a point accepted in one
+       pass on a neighbour's edges.
+     - medium
+     - Built: the step test walks the tables of inv_1 and buf_8 at 1.2 V as the characteriser
+       does and takes the last two loads of each table at both ends of its transition axis, both
+       edges. It requires that some of them ran once on a neighbour's edges; the six arcs at the
+       ends of the axes stay in.
+     - ``halving_the_step_limit_moves_delay_and_transition_little``.
 
 Findings while building
 -----------------------
@@ -381,6 +437,90 @@ Findings while building
        unchanged.
      - ``benches::capacitance::tests::the_error_is_the_worse_of_the_two_readings_in_either_order``;
        spec row ``capacitance`` (3.90% at tt_025C_1v80 on Z falling, 1.22% at tt_025C_1v20).
+   * - R42
+     - One run per point alone saved 10% of the time points (9.86 and 10.13 million at
+       tt_025C_1v80 and tt_025C_1v20, against 10.92 and 11.32), because a measuring pass took
+       about 480 time points and a coarse pass about 80 (the breakdown run of commit 4fbd9d1).
+       Each corner of a pulse train is a breakpoint, after which ngspice goes on at order one
+       from a tenth of its step, so one train interval took about four time points where the
+       trains were counted at one: an inv_1 pass at 1.2 V, 300 ps into 10 fF with Y falling, took
+       418 time points with its trains and 89 without them (a probe of the working tree before
+       commit 07e310c; its script was not kept).
+     - serious
+     - Trains have half their intervals, a 20th of 1.6 edges, and a lead is never finer than the
+       edge train after it. Halving the lead as well moved a2bb2o_2's X rising under a 4.5 ns
+       input into 0.5 fF at 1.2 V by 1.30 times the step test's bound, and leaving out every
+       train no finer than the step limit moved it by 2.46 times, so neither was kept.
+     - ``halving_the_step_limit_moves_delay_and_transition_little``;
+       ``bench::tests::trains_of_an_output_edge_by_hand`` and
+       ``a_short_lead_is_no_finer_than_the_edge_train_after_it``.
+   * - R43
+     - A pass placed exactly at the end that its own edges called for was never accepted. Its
+       crossings move by femtoseconds with its stop time, so each pass ended a hair before its
+       own end: the FO4 run of inv_1 at 1.8 V, 20 ps into 8.226 fF, stopped with no pass accepted
+       in four.
+     - serious
+     - A placed pass stops a quarter of its longest 10% to 90% edge after the end its edges call
+       for, the same spare as the cover of its trains.
+     - ``bench::tests::trains_of_an_output_edge_by_hand``; ``characterize::tests`` on the
+       verdict; the characterisation of every corner.
+   * - R44
+     - fa_1's SUM rising after B falls in 13.8 ns with CIN high (0.5 fF, tt_025C_1v00): the coarse
+       pass put SUM's edge at 23.19 to 23.57 ns, the pass placed from it stopped at 23.70 ns
+       without a whole edge, and going back to the coarse pass gave the same crossings, so the
+       run stopped with no pass accepted.
+     - serious
+     - A placed pass that finds no edge is followed by a pass over the full window with the whole
+       step limit and no trains, whose crossings place the next. A coarse pass runs only where
+       nothing places the first.
+     - ``tests/corners.rs``, ``an_edge_that_a_pass_placed_from_a_coarse_pass_misses_is_found_over_the_full_window``,
+       which fails with a coarse pass in its place.
+   * - R45
+     - A disable run that stopped before the driver released failed its worker: the release
+       probe was an error, so a pass that had to run again over the full window stopped the cell.
+     - serious
+     - The probe reads a release that the waveform does not reach as missing, and such a pass is
+       one that found no edge.
+     - ``measure::tests::a_current_still_above_its_share_at_the_end_has_no_release``;
+       ``bench::tests::a_probe_pass_finds_its_edge_only_where_both_releases_are_reached``.
+   * - R46
+     - ebufn_2's disable with Z falling from state 0b1 stopped the run at ss_n40C_1v28 (817.14 ps,
+       "TE_B never rises through 50% inside the stop time") and at tt_025C_1v00 (1534.20 ps). The
+       measuring pass ended one and a half release spans after the release, and where the driver
+       releases early in a slow input ramp that came before the input's own 50% crossing.
+     - serious
+     - A pass never ends before its input ramp has ended, and it is accepted only where the input
+       crosses every recorded level. ebufn_2 then characterised at ss_n40C_1v28 with every table
+       written (a run of commit 07e310c with a configuration of that corner outside the project).
+     - ``tests/corners.rs`` at both corners, which failed at commit 4fbd9d1 with the messages of
+       the runs; ``bench::tests::a_pass_runs_until_its_input_ramp_has_ended_however_early_the_driver_releases``.
+   * - R47
+     - With five loads to start, buf_8's falling transition at 1.8 V, 1.5 ns into 310 fF, read
+       193.2 ps from its table where ``uptic point`` gives 184.4 ps, 4.8% off. Its last load
+       interval, 163 fF to 1123 fF, passed the check at its centre while its bend lay near its
+       lower end. Signoff's between items lie at the arithmetic centres of grid cells (801.7 ps
+       and 17.39 fF in ebufn_2's A to Z item at 1.8 V are the centres of its intervals), where
+       our checks lie too, so no signoff item would see such an error.
+     - medium
+     - The load axis starts with six points, not five; the same point then reads 187.9 ps, 1.9%
+       off. Refinement still checks only centres and the last intervals, so an error between them
+       stays possible where a bend lies near one end of a long interval.
+     - No test checks points off the centres.
+   * - R48
+     - A pruning margin of half the refinement bound left out the slowest state of fa_1's B to
+       COUT at one check run at 1.2 V, 1.094 bounds from the worst of all (the study run of the
+       working tree before commit 07e310c).
+     - medium
+     - The margin is the whole refinement bound. The study would have left that group out.
+     - The study run in ``doc/characterisation.rst``; ``characterize::tests`` on the rule.
+   * - R49
+     - ebufn_2's disable with Z falling at tt_025C_1v00 misses by -4.16% (-2.69 ps, 1.66 times the
+       refinement bound) at 82.9 ps with 16 points on the transition axis (the three-corner run of
+       commit 47ad2ec), so ebufn_2 is left out of the 1.0 V library.
+     - medium
+     - Not fixed. The corner is not in CI or signoff yet, and ``signoff/pending`` lists the cell
+       with its miss.
+     - ``characterize.md`` of tt_025C_1v00.
 
 Cases of the second review of the plan
 --------------------------------------

@@ -80,7 +80,7 @@ pub struct Stimulus {
     pub settle: f64,
     /// Expected full-swing time of the output edge, for the step limit.
     pub output_ramp: f64,
-    /// Time points on the slower edge; the second pass's breakpoints scale with it.
+    /// Time points on the slower edge; the breakpoint trains scale with it.
     pub points_per_edge: f64,
     pub start: Start,
 }

@@ -766,7 +766,7 @@ impl<'a, 'b> Characterizer<'a, 'b> {
         let mut points = Vec::new();
         for load in ESTIMATE_LOADS {
             // An expected output ramp of a tenth of the window keeps these long runs short;
-            // the second pass still puts its points across the output edge.
+            // the pass placed from the coarse one still puts its points across the output edge.
             let stimulus =
                 self.stimulus(arc, output_edge, state, self.estimate_transition, load, (window, window / 10.0));
             let observation = self.observe(&stimulus, false, None).context(what)?;
