@@ -192,8 +192,8 @@ const STEP_MISSES: [&str; 0] = [];
 /// A case of the step test: the cell, the arc by input, output and sense, and the point.
 struct StepCase {
     cell: &'static str,
-    input: &'static str,
-    output: &'static str,
+    input: String,
+    output: String,
     sense: Sense,
     edge: Edge,
     state: u32,
@@ -202,6 +202,20 @@ struct StepCase {
 }
 
 impl StepCase {
+    /// The case of an arc's first side state at one point.
+    fn of(cell: &'static str, arc: &Arc, edge: Edge, transition: f64, load: f64) -> StepCase {
+        StepCase {
+            cell,
+            input: arc.input.clone(),
+            output: arc.output.clone(),
+            sense: arc.sense,
+            edge,
+            state: arc.states[0],
+            transition,
+            load,
+        }
+    }
+
     fn name(&self) -> String {
         format!(
             "{} {} to {} {} {} at {:.1} ps {:.2} fF",
@@ -314,16 +328,7 @@ fn halving_the_step_limit_moves_delay_and_transition_little() {
             let (axis, loads) = (&tables.delay.index_1, &tables.delay.index_2);
             for transition in [axis[0], axis[axis.len() - 1]] {
                 for load in [loads[loads.len() - 2], loads[loads.len() - 1]] {
-                    cases.push(StepCase {
-                        cell: name,
-                        input,
-                        output,
-                        sense,
-                        edge,
-                        state: arc.states[0],
-                        transition,
-                        load,
-                    });
+                    cases.push(StepCase::of(name, &arc, edge, transition, load));
                 }
             }
         }
@@ -369,16 +374,7 @@ fn halving_the_step_limit_moves_delay_and_transition_little() {
         for transition in [10e-12, 4.5e-9] {
             for load in [0.5e-15, heavy] {
                 for edge in [Edge::Rise, Edge::Fall] {
-                    cases.push(StepCase {
-                        cell: name,
-                        input,
-                        output,
-                        sense,
-                        edge,
-                        state: arc.states[0],
-                        transition,
-                        load,
-                    });
+                    cases.push(StepCase::of(name, &arc, edge, transition, load));
                 }
             }
         }
