@@ -491,7 +491,7 @@ Findings while building
      - serious
      - A pass never ends before its input ramp has ended, and it is accepted only where the input
        crosses every recorded level. ebufn_2 then characterised at ss_n40C_1v28 with every table
-       written (a run of commit 07e310c with a configuration of that corner outside the project).
+       written (a run of commit 30fe1fd with a configuration of that corner outside the project).
      - ``tests/corners.rs`` at both corners, which failed at commit 4fbd9d1 with the messages of
        the runs; ``bench::tests::a_pass_runs_until_its_input_ramp_has_ended_however_early_the_driver_releases``.
    * - R47
