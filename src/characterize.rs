@@ -26,8 +26,10 @@ pub const FIRST_PASS_SHARE: f64 = 0.25;
 /// Passes a point may take before one must be accepted: a coarse pass, a pass placed from it
 /// that misses its edge, one over the full window and one on its own crossings, and one more.
 pub const MAX_PASSES: usize = 5;
-/// Smallest load of every table, in farads.
-pub const MIN_LOAD: f64 = 0.5e-15;
+/// Smallest load of every table, in farads. A lookup outside an index is an error, and Ceff of a
+/// strongly shielded net falls to about 0.3 fF (buf_8 at 1.2 V behind 20 kohm to one inv_1), so
+/// the axis starts well below it (design review R20).
+pub const MIN_LOAD: f64 = 0.1e-15;
 /// Refinement inserts a point where interpolation misses by more than half of signoff's 5% or 2 ps.
 pub const REFINE_SHARE: f64 = 0.025;
 pub const REFINE_FLOOR: f64 = 1e-12;
@@ -1153,7 +1155,7 @@ pub fn input_half(transition: f64, input_edge: Edge) -> f64 {
 }
 
 /// Load at which the worst case is chosen before the bisection.
-pub const PROBE_LOAD: f64 = 64.0 * MIN_LOAD;
+pub const PROBE_LOAD: f64 = 32e-15;
 
 /// Largest load at which the worst of `count` cases keeps its transition within `max_transition`,
 /// bracketed as by `bisect_load`.
@@ -1494,9 +1496,9 @@ mod tests {
 
     #[test]
     fn geometric_axis_ends_exactly() {
-        let axis = geometric(0.5e-15, 100e-15, 7).unwrap();
+        let axis = geometric(MIN_LOAD, 100e-15, 7).unwrap();
         assert_eq!(axis.len(), 7);
-        assert_eq!(axis[0], 0.5e-15);
+        assert_eq!(axis[0], 0.1e-15);
         assert_eq!(axis[6], 100e-15);
         let ratio = axis[1] / axis[0];
         assert!((axis[4] / axis[3] - ratio).abs() < 1e-9);

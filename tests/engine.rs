@@ -186,8 +186,12 @@ fn a_point_gives_the_same_numbers_in_a_fresh_worker_and_after_other_points() {
     assert_eq!(compared, 4 * 3 + 2);
 }
 
-/// Cases of the step test known to move by more than 0.5% or 0.1 ps, in the test's order.
-const STEP_MISSES: [&str; 0] = [];
+/// Cases of the step test known to move by more than 0.5% or 0.1 ps, in the test's order. Both
+/// came with the load axis's start at 0.1 fF (design review R20).
+const STEP_MISSES: [&str; 2] = [
+    "sky130_fd_sc_hd__a2bb2o_2 A1_N to X negative_unate rise at 4500.0 ps 0.10 fF transition",
+    "sky130_fd_sc_hd__mux2i_1 S to Y positive_unate rise at 10.0 ps 0.10 fF delay",
+];
 
 /// A case of the step test: the cell, the arc by input, output and sense, and the point.
 struct StepCase {
@@ -372,7 +376,7 @@ fn halving_the_step_limit_moves_delay_and_transition_little() {
         let arc = arc_of(&mut characterizer, input, output, sense);
         let mut cases = Vec::new();
         for transition in [10e-12, 4.5e-9] {
-            for load in [0.5e-15, heavy] {
+            for load in [MIN_LOAD, heavy] {
                 for edge in [Edge::Rise, Edge::Fall] {
                     cases.push(StepCase::of(name, &arc, edge, transition, load));
                 }
@@ -389,8 +393,8 @@ fn halving_the_step_limit_moves_delay_and_transition_little() {
         "largest change on halving the step limit: {:.2} of 0.5% or 0.1 ps, {}; {placed_on_neighbours} table cases ran once on a neighbour's edges",
         largest.0, largest.1
     );
-    // A case past the bound stays in the test, listed here and on signoff/pending, until it
-    // passes and leaves both. None is listed now.
+    // A case past the bound stays in the test, listed here and on signoff/pending
+    // (step:light-load), until it passes and leaves both.
     let known: Vec<String> = STEP_MISSES.iter().map(|case| case.to_string()).collect();
     assert_eq!(failures, known, "the cases past the bound differ from the listed misses");
 }
