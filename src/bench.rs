@@ -241,7 +241,14 @@ impl<'a> Bench<'a> {
             probes.push(Probe::Crossings { vector: node(pin), levels: levels.clone() });
         }
         if charge {
-            probes.push(Probe::Integral { vector: format!("v{}#branch", node(&stimulus.input)), from: 0.0, to: stop });
+            // The charge to the header's delay threshold is read from one integral per recorded
+            // level, so that a header with another input threshold finds every point in the cache.
+            let source = format!("v{}#branch", node(&stimulus.input));
+            probes.push(Probe::Integral { vector: source.clone(), from: 0.0, to: stop });
+            for &level in &self.levels_pct {
+                let to = input_crossing(stimulus.transition, stimulus.edge, level);
+                probes.push(Probe::Integral { vector: source.clone(), from: 0.0, to });
+            }
         }
         match (measured, stimulus.start) {
             (Some(pin), Start::Rail { .. }) => probes.push(Probe::Value { vector: node(pin), time: RAMP_START }),
@@ -417,14 +424,26 @@ impl<'a> Bench<'a> {
         1 + self.cell.outputs.iter().position(|pin| pin == output).expect("output of this cell")
     }
 
+    /// Position of the input source's charge over the whole run of a charge run.
     pub fn charge_probe(&self) -> usize {
         1 + self.cell.outputs.len()
+    }
+
+    /// Position of the input source's charge up to the input ramp's crossing of a recorded level.
+    pub fn threshold_charge_probe(&self, level_pct: f64) -> Result<usize> {
+        match self.levels_pct.iter().position(|level| (level - level_pct).abs() < 1e-9) {
+            Some(position) => Ok(self.charge_probe() + 1 + position),
+            None => {
+                fail!("no charge run integrates to {level_pct}%, which is not among the levels {:?}", self.levels_pct)
+            }
+        }
     }
 
     /// Position of the start level of the measured output, or of the first of its two release
     /// times: the current's fall to 90% and to half of its value before the edge.
     pub fn start_probe(&self, charge: bool) -> usize {
-        1 + self.cell.outputs.len() + usize::from(charge)
+        let charges = if charge { 1 + self.levels_pct.len() } else { 0 };
+        1 + self.cell.outputs.len() + charges
     }
 
     /// The driver current's fall to 90% and to half in a probe run.
@@ -441,6 +460,15 @@ impl<'a> Bench<'a> {
     pub fn release_span(early: f64, late: f64) -> f64 {
         (late - early).abs() / (FALL_START_SHARE - RELEASE_SHARE)
     }
+}
+
+/// Time at which an input ramp of a stimulus crosses `level_pct` of the swing.
+pub fn input_crossing(transition: f64, input_edge: Edge, level_pct: f64) -> f64 {
+    let share = match input_edge {
+        Edge::Rise => level_pct / 100.0,
+        Edge::Fall => 1.0 - level_pct / 100.0,
+    };
+    RAMP_START + share * FIXED.ramp_duration(transition, input_edge)
 }
 
 /// A pulse train on an isolated node whose corners are breakpoints, evenly spaced over a window.
@@ -637,6 +665,34 @@ mod tests {
         assert!(bench.transient(&enable(Start::Rail { high: true }), false, &Breakpoints::none()).is_err());
         assert!(bench.transient(&enable(Start::Probe), false, &Breakpoints::none()).is_err());
         assert!(bench.transient(&enable(Start::Driven), false, &Breakpoints::none()).is_ok());
+    }
+
+    #[test]
+    fn a_charge_run_integrates_to_the_end_and_to_each_levels_crossing_of_the_input_ramp() {
+        let (cell, corner) = (buffer(), corner());
+        let bench = Bench { cell: &cell, corner: &corner, levels_pct: vec![20.0, 50.0], held: Vec::new() };
+        // A 60 ps ramp lasts 100 ps from 50 ps. It crosses half at 100 ps both ways, and 20%
+        // rising at 70 ps and falling at 130 ps.
+        for (edge, twenty) in [(Edge::Rise, 70e-12), (Edge::Fall, 130e-12)] {
+            let stimulus = Stimulus {
+                input: "A".to_string(),
+                edge,
+                transition: 60e-12,
+                output: None,
+                output_edge: None,
+                ..enable(Start::Driven)
+            };
+            let point = bench.transient(&stimulus, true, &Breakpoints::none()).unwrap();
+            let to = |position: usize| match &point.probes[position] {
+                Probe::Integral { vector, from, to } if vector == "va#branch" && *from == 0.0 => *to,
+                other => panic!("{other:?}"),
+            };
+            assert_eq!(to(bench.charge_probe()), point.stop.unwrap());
+            assert!((to(bench.threshold_charge_probe(20.0).unwrap()) - twenty).abs() < 1e-18, "{edge:?}");
+            assert!((to(bench.threshold_charge_probe(50.0).unwrap()) - 100e-12).abs() < 1e-18, "{edge:?}");
+            assert_eq!(bench.start_probe(true), point.probes.len());
+        }
+        assert!(bench.threshold_charge_probe(45.0).is_err());
     }
 
     #[test]

@@ -1008,9 +1008,16 @@ impl<'a, 'b> Characterizer<'a, 'b> {
 
     // PIN CAPACITANCE
 
-    /// Charge the input source delivers over each edge, until the outputs settle, over the swing;
-    /// the largest over every state of the other inputs.
+    /// Full-swing capacitance of an input; see `input_charge`.
     pub fn capacitance(&mut self, pin: &str, arcs: &[Arc], transition: f64) -> Result<PinCapacitance> {
+        Ok(self.input_charge(pin, arcs, transition)?.capacitance)
+    }
+
+    /// Charge the input source delivers over each edge, until the outputs settle, over the swing,
+    /// and the charge it has delivered when its ramp crosses the library's delay threshold of
+    /// that edge, over the voltage from the rail to the threshold; each the largest over every
+    /// state of the other inputs.
+    pub fn input_charge(&mut self, pin: &str, arcs: &[Arc], transition: f64) -> Result<InputCharge> {
         let cell = self.bench.cell;
         let Some(bit) = cell.inputs.iter().position(|input| input == pin) else {
             fail!("{pin} is not an input of {}", cell.name);
@@ -1032,8 +1039,12 @@ impl<'a, 'b> Characterizer<'a, 'b> {
         }
 
         self.simulator.purpose = Purpose::Capacitance;
+        let vdd = self.bench.vdd();
         let mut largest = [0.0f64; 2];
+        let mut largest_to_threshold = [0.0f64; 2];
         for (position, edge) in [Edge::Rise, Edge::Fall].into_iter().enumerate() {
+            let threshold = self.thresholds.input(edge);
+            let threshold_probe = self.bench.threshold_charge_probe(threshold)?;
             for state in (0..1u32 << cell.inputs.len()).filter(|vector| vector & (1 << bit) == 0) {
                 let stimulus = Stimulus {
                     input: pin.to_string(),
@@ -1050,20 +1061,19 @@ impl<'a, 'b> Characterizer<'a, 'b> {
                 };
                 let placement = self.charge_placement(arcs, pin, edge, state, transition)?;
                 let observation = self.observe(&stimulus, true, Some(&placement))?;
+                let what = || format!("{pin} {} in state {state:#b}", edge.word());
                 let integral = measure::number(&observation, self.bench.charge_probe(), "the input charge")?;
-                let swing = match edge {
-                    Edge::Rise => self.bench.vdd(),
-                    Edge::Fall => -self.bench.vdd(),
-                };
-                // ngspice's source current flows into its positive node, so charge delivered is its negative.
-                let capacitance = -integral / swing;
-                if capacitance.is_nan() || capacitance <= 0.0 {
-                    fail!("{pin} {} in state {state:#b} gives a capacitance of {capacitance} F", edge.word());
-                }
+                let early = measure::number(&observation, threshold_probe, "the input charge to the delay threshold")?;
+                let capacitance = charge_capacitance(integral, edge, full_swing(edge), vdd).context(what)?;
+                let to_threshold = charge_capacitance(early, edge, threshold, vdd).context(what)?;
                 largest[position] = largest[position].max(capacitance);
+                largest_to_threshold[position] = largest_to_threshold[position].max(to_threshold);
             }
         }
-        Ok(PinCapacitance { rise: largest[0], fall: largest[1] })
+        Ok(InputCharge {
+            capacitance: PinCapacitance { rise: largest[0], fall: largest[1] },
+            to_threshold: PinCapacitance { rise: largest_to_threshold[0], fall: largest_to_threshold[1] },
+        })
     }
 
     /// Edges of a charge run from the estimates of the combinational arcs that the input's edge
@@ -1132,6 +1142,41 @@ impl<'a, 'b> Characterizer<'a, 'b> {
         }
         Ok(PinCapacitance { rise: largest[0], fall: largest[1] })
     }
+}
+
+/// Capacitance of an input per edge over the full swing, and to the library's delay threshold of
+/// the edge, both in farads.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct InputCharge {
+    pub capacitance: PinCapacitance,
+    pub to_threshold: PinCapacitance,
+}
+
+/// Level an input ramp ends at, in percent of the swing.
+pub fn full_swing(edge: Edge) -> f64 {
+    match edge {
+        Edge::Rise => 100.0,
+        Edge::Fall => 0.0,
+    }
+}
+
+/// Capacitance that took the charge an input source delivered while its ramp moved from its rail
+/// to `reached_pct` of the swing: that charge over the voltage moved. ngspice's source current
+/// flows into its positive node, so the charge delivered is the negative of its integral.
+pub fn charge_capacitance(integral: f64, edge: Edge, reached_pct: f64, vdd: f64) -> Result<f64> {
+    let rail = match edge {
+        Edge::Rise => 0.0,
+        Edge::Fall => vdd,
+    };
+    let swing = reached_pct / 100.0 * vdd - rail;
+    let capacitance = -integral / swing;
+    if !(capacitance.is_finite() && capacitance > 0.0) {
+        fail!(
+            "a {} to {reached_pct}% gives a capacitance of {capacitance} F from a charge integral of {integral} C",
+            edge.word()
+        );
+    }
+    Ok(capacitance)
 }
 
 /// An enabled output must start within START_TOLERANCE of the supply from the rail it leaves.
@@ -1635,6 +1680,50 @@ mod tests {
         assert_eq!(covered, ["A".to_string()].into());
         let reversed: Vec<StudyEntry> = study.iter().rev().cloned().collect();
         assert_eq!(crate::library::covered_groups(&reversed), covered);
+    }
+
+    // PIN CAPACITANCE
+
+    /// Current of an input source whose pin takes 1 fF + 2 fF x v / VDD at 1.2 V, under a 60 ps
+    /// ramp that lasts 100 ps from RAMP_START; it is straight in time along the ramp.
+    fn pin_current(edge: Edge) -> (Vec<f64>, Vec<f64>) {
+        let vdd = 1.2;
+        let (from, to) = match edge {
+            Edge::Rise => (0.0, vdd),
+            Edge::Fall => (vdd, 0.0),
+        };
+        let slope = (to - from) / 100e-12;
+        let current = |volts: f64| -(1e-15 + 2e-15 * volts / vdd) * slope;
+        let end = RAMP_START + 100e-12;
+        let time = vec![0.0, RAMP_START, RAMP_START, end, end, 300e-12];
+        let values = vec![0.0, 0.0, current(from), current(to), 0.0, 0.0];
+        (time, values)
+    }
+
+    #[test]
+    fn the_charge_to_the_delay_threshold_by_hand() {
+        // Rising to p of the swing the pin takes (1 + p) fF on average, and falling to p, (2 + p)
+        // fF. Over the whole swing it takes 2 fF either way.
+        let (vdd, transition) = (1.2, 60e-12);
+        for (edge, at_half, at_forty) in [(Edge::Rise, 1.5e-15, 1.4e-15), (Edge::Fall, 2.5e-15, 2.4e-15)] {
+            let (time, values) = pin_current(edge);
+            let figure = |level: f64| {
+                let to = crate::bench::input_crossing(transition, edge, level);
+                let integral = measure::integral(&time, &values, 0.0, to).unwrap();
+                charge_capacitance(integral, edge, level, vdd).unwrap()
+            };
+            assert!((figure(50.0) - at_half).abs() < 1e-21, "{edge:?}: {}", figure(50.0));
+            assert!((figure(40.0) - at_forty).abs() < 1e-21, "{edge:?}: {}", figure(40.0));
+            let whole = measure::integral(&time, &values, 0.0, 300e-12).unwrap();
+            let full = charge_capacitance(whole, edge, full_swing(edge), vdd).unwrap();
+            assert!((full - 2e-15).abs() < 1e-21, "{edge:?}: {full}");
+        }
+        // A charge of the wrong sign, none, or a garbled one fails.
+        assert!(charge_capacitance(1e-15, Edge::Rise, 50.0, 1.2).is_err());
+        assert!(charge_capacitance(-1e-15, Edge::Fall, 50.0, 1.2).is_err());
+        assert!(charge_capacitance(0.0, Edge::Fall, 50.0, 1.2).is_err());
+        assert!(charge_capacitance(f64::NAN, Edge::Rise, 50.0, 1.2).is_err());
+        assert!(charge_capacitance(-1e-15, Edge::Rise, 0.0, 1.2).is_err());
     }
 
     // PLACEMENT

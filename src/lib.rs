@@ -14,6 +14,7 @@ pub mod model;
 pub mod pending;
 pub mod pool;
 pub mod protocol;
+pub mod receivers;
 pub mod report;
 pub mod spice;
 pub mod verilog;

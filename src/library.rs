@@ -157,6 +157,8 @@ pub struct CellSummary {
     pub seconds: f64,
     /// What leaving out side states would have changed at each check run, in a study run.
     pub study: Vec<StudyEntry>,
+    /// Each input's capacitance to the delay threshold of its edge, in farads, for the net engine.
+    pub receivers: Vec<(String, PinCapacitance)>,
 }
 
 #[derive(Debug, Clone)]
@@ -302,10 +304,13 @@ pub fn characterize_cell(
     }
 
     let mut pins = Vec::new();
+    let mut receivers = Vec::new();
     let power = cell.primary(true)?.to_string();
     let ground = cell.primary(false)?.to_string();
     for input in &cell.inputs {
-        let capacitance = characterizer.capacitance(input, &arcs, plan.transitions[0])?;
+        let charge = characterizer.input_charge(input, &arcs, plan.transitions[0])?;
+        let capacitance = charge.capacitance;
+        receivers.push((input.clone(), charge.to_threshold));
         pins.push(PinModel {
             name: input.clone(),
             direction: Direction::Input,
@@ -334,6 +339,7 @@ pub fn characterize_cell(
         tables: summaries,
         seconds: started.elapsed().as_secs_f64(),
         study: std::mem::take(&mut characterizer.study),
+        receivers,
     };
     if !misses.is_empty() {
         return Ok(CellOutcome::LeftOut { summary, misses });
@@ -419,6 +425,11 @@ pub struct Characterized {
 
 pub fn library_path(build: &Path, corner: &str) -> PathBuf {
     build.join("lib").join(corner).join(format!("uptic__{corner}.lib"))
+}
+
+/// The receivers file beside a corner's library.
+pub fn receivers_path(build: &Path, corner: &str) -> PathBuf {
+    library_path(build, corner).with_file_name(format!("uptic__{corner}.receivers.toml"))
 }
 
 /// Characterises every cell at the named corners and writes one library per corner. A pruning
@@ -547,6 +558,15 @@ pub fn characterize(
         std::fs::rename(&temporary, &library)?;
         let report = report(&plan, &corner_outcomes, reference_fo4);
         std::fs::write(library.with_file_name("characterize.md"), report)?;
+        let written: Vec<(String, Vec<(String, PinCapacitance)>)> = corner_outcomes
+            .iter()
+            .filter_map(|outcome| match outcome {
+                CellOutcome::Written(_, summary) => Some((summary.cell.clone(), summary.receivers.clone())),
+                CellOutcome::LeftOut { .. } => None,
+            })
+            .collect();
+        let receivers = crate::receivers::write(&plan.corner.name, &written)?;
+        std::fs::write(receivers_path(&engine.build, &plan.corner.name), receivers)?;
         results.push(CornerResult { plan, library, outcomes: corner_outcomes });
     }
 

@@ -16,7 +16,7 @@ Two commands do all set-up on a machine that has Rust, ngspice 45 with its share
     make lib      # the library at the default corner, build/lib/tt_025C_1v20/uptic__tt_025C_1v20.lib
     make test     # unit tests, and ngspice, Yosys and Icarus tests against second simulations
 
-`make libs` writes both corners' libraries and the Verilog models in `build/verilog/`, and `make signoff` judges them. Each library folder also holds `characterize.md`, a short account of the run. While a run goes on it prints its progress on stderr, a line per cell and corner at most every 5 s.
+`make libs` writes both corners' libraries and the Verilog models in `build/verilog/`, and `make signoff` judges them. Each library folder also holds `characterize.md`, a short account of the run, and `uptic__CORNER.receivers.toml`, each input's charge to its delay threshold per edge, which the net engine puts on a net as a capacitor. While a run goes on it prints its progress on stderr, a line per cell and corner at most every 5 s.
 
 After a signoff run, `make report` draws the errors of every arc class against signoff's ngspice and the kit's tables into `reports/arcs.md` and an SVG per corner. `benches/files.sh --corner CORNER` maps a small design with Yosys and each Liberty of a corner and simulates the netlist in Icarus against the RTL; it is the bench of the spec row `files`. `uptic bench NAME --corner CORNER` runs one of the benches of the spec rows `tristate`, `disable` and `capacitance` on that corner's library and prints its figure; signoff runs them at each corner. `uptic benchmark --corner CORNER --cell CELL` times the simulation engine on points of one cell, in one worker session and each in a fresh ngspice process.
 
