@@ -44,16 +44,17 @@ fn the_recorded_study_holds_again_on_a_few_groups() {
     let transitions = geometric(9.41e-12, 4.5816e-9, TRANSITION_POINTS).unwrap();
     // Loads up to about the max_capacitance of each cell at 1.2 V.
     let cases = [
-        ("sky130_fd_sc_hd__o311ai_1", "C1", Sense::NegativeUnate, 33e-15),
-        ("sky130_fd_sc_hd__a2bb2o_2", "A1_N", Sense::NegativeUnate, 250e-15),
-        ("sky130_fd_sc_hd__fa_1", "B", Sense::PositiveUnate, 125e-15),
+        ("sky130_fd_sc_hd__o311ai_1", "C1", "Y", Sense::NegativeUnate, 33e-15),
+        ("sky130_fd_sc_hd__a2bb2o_2", "A1_N", "X", Sense::NegativeUnate, 250e-15),
+        ("sky130_fd_sc_hd__fa_1", "B", "SUM", Sense::PositiveUnate, 125e-15),
     ];
     let mut left_out = 0;
-    for (name, input, sense, heaviest) in cases {
+    for (name, input, output, sense, heaviest) in cases {
         let cell = kit.cell(name).unwrap();
         let mut characterizer = characterizer(&kit, &engine, &cell, &corner);
         let arcs = characterizer.truth_table().unwrap().arcs();
-        let arc = arcs.iter().find(|arc| arc.input == input && arc.sense == sense).unwrap().clone();
+        let arc =
+            arcs.iter().find(|arc| arc.input == input && arc.output == output && arc.sense == sense).unwrap().clone();
         assert!(pruned.of(&corner.name, name).contains(&group(&arc)), "{} is not in the pruning file", group(&arc));
         characterizer.pruning = Pruning::Study;
         let loads = geometric(MIN_LOAD, heaviest, 5).unwrap();
