@@ -5,7 +5,9 @@ use uptic::config::Config;
 use uptic::kit::Kit;
 use uptic::liberty::header::Header;
 use uptic::library::{self, Characterized};
+use uptic::model::Edge;
 use uptic::pool::Engine;
+use uptic::receivers::read_receivers;
 
 const CORNER: &str = "tt_025C_1v80";
 
@@ -78,6 +80,10 @@ fn library_bytes(build: &Path) -> Vec<u8> {
     std::fs::read(library::library_path(build, CORNER)).unwrap()
 }
 
+fn receivers_bytes(build: &Path) -> Vec<u8> {
+    std::fs::read(library::receivers_path(build, CORNER)).unwrap()
+}
+
 fn entries(cache: &Path) -> usize {
     let mut count = 0;
     for folder in std::fs::read_dir(cache).unwrap() {
@@ -92,8 +98,10 @@ fn entries(cache: &Path) -> usize {
 
 /// The run every test compares with: two workers from an empty cache.
 struct Reference {
+    build: PathBuf,
     cache: PathBuf,
     library: Vec<u8>,
+    receivers: Vec<u8>,
     simulated: usize,
     cached: usize,
     speed_simulated: usize,
@@ -109,10 +117,12 @@ fn reference() -> &'static Reference {
         assert_eq!(entries(&cache), run.counts.simulated, "a point was simulated twice");
         Reference {
             library: library_bytes(&build),
+            receivers: receivers_bytes(&build),
             simulated: run.counts.simulated,
             cached: run.counts.cached,
             speed_simulated: run.corners[0].plan.speed_counts[0].1.simulated,
             cache,
+            build,
         }
     })
 }
@@ -128,6 +138,7 @@ fn a_second_run_on_a_shared_cache_simulates_nothing_and_writes_the_same_bytes() 
         assert_eq!(run.counts.simulated, 0, "with {workers} workers");
         assert_eq!(run.counts.cached, reference.simulated + reference.cached);
         assert!(library_bytes(&build) == reference.library, "with {workers} workers the library differs");
+        assert!(receivers_bytes(&build) == reference.receivers, "with {workers} workers the receivers differ");
         std::fs::remove_dir_all(&build).unwrap();
     }
 }
@@ -181,6 +192,14 @@ fn a_header_read_with_another_input_threshold_measures_from_the_cache_alone() {
     assert!(written.contains("input_threshold_pct_rise : 20.000000000;"));
     assert_ne!(table(&written, "cell_fall"), table(&original, "cell_fall"), "the falling delays of a rising input");
     assert_eq!(table(&written, "cell_rise"), table(&original, "cell_rise"));
+
+    // The charge to the delay threshold of a rising input is read at 20% from the same runs.
+    let receivers = read_receivers(&library::receivers_path(&build, CORNER)).unwrap();
+    let original = read_receivers(&library::receivers_path(&reference.build, CORNER)).unwrap();
+    let figure =
+        |receivers: &uptic::receivers::Receivers, edge| receivers.get("sky130_fd_sc_hd__inv_1", "A", edge).unwrap();
+    assert_ne!(figure(&receivers, Edge::Rise), figure(&original, Edge::Rise));
+    assert_eq!(figure(&receivers, Edge::Fall), figure(&original, Edge::Fall));
     std::fs::remove_dir_all(&build).unwrap();
 }
 
