@@ -9,7 +9,7 @@ module sky130_fd_sc_hd__buf_8 (X, A);
     assign X = A;
 
     specify
-        (A +=> X) = (0.3171, 0.6153);
+        (A +=> X) = (0.4481, 0.5857);
     endspecify
 endmodule
 `endcelldefine

@@ -10,8 +10,8 @@ module sky130_fd_sc_hd__ebufn_2 (Z, A, TE_B);
     assign Z = (TE_B) ? 1'bz : (A);
 
     specify
-        (A +=> Z) = (0.6156, 0.4821);
-        (TE_B => Z) = (0.6755, 0.3881, 0.1791, 0.6755, 0.0000, 0.3881);
+        (A +=> Z) = (0.5586, 0.6523);
+        (TE_B => Z) = (0.6043, 0.3533, 0.1595, 0.6043, 0.0092, 0.3533);
     endspecify
 endmodule
 `endcelldefine

@@ -13,15 +13,15 @@ module sky130_fd_sc_hd__fa_1 (COUT, SUM, A, B, CIN);
     assign SUM = (A&B&CIN) | (A&~B&~CIN) | (~A&B&~CIN) | (~A&~B&CIN);
 
     specify
-        (A +=> COUT) = (0.4234, 1.0705);
-        (B +=> COUT) = (0.4316, 1.1483);
-        (CIN +=> COUT) = (0.4226, 1.2834);
-        (posedge A => (SUM : A)) = (0.4646, 1.0401);
-        (negedge A => (SUM : A)) = (1.3934, 1.3697);
-        (posedge B => (SUM : B)) = (0.4589, 1.1093);
-        (negedge B => (SUM : B)) = (1.3912, 1.3454);
-        (posedge CIN => (SUM : CIN)) = (0.4507, 1.0288);
-        (negedge CIN => (SUM : CIN)) = (1.3118, 1.3045);
+        (A +=> COUT) = (0.3244, 1.0908);
+        (B +=> COUT) = (0.4975, 1.2725);
+        (CIN +=> COUT) = (0.4932, 1.2859);
+        (posedge A => (SUM : A)) = (0.3651, 0.9971);
+        (negedge A => (SUM : A)) = (1.2896, 1.2788);
+        (posedge B => (SUM : B)) = (0.3585, 1.0683);
+        (negedge B => (SUM : B)) = (1.2926, 1.2557);
+        (posedge CIN => (SUM : CIN)) = (0.3509, 1.1133);
+        (negedge CIN => (SUM : CIN)) = (1.2127, 1.2221);
     endspecify
 endmodule
 `endcelldefine
