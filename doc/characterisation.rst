@@ -14,7 +14,7 @@ We characterise each corner in two steps.
   four times its own input capacitance, driven by a ramp equal to its own output transition
   (found as a fixed point to 0.5%). A corner's maximum transition is the kit's
   ``default_max_transition`` of 1.5 ns times its FO4 delay over that at tt_025C_1v80. The
-  transition axis starts at inv_1's fastest output transition, at 0.5 fF driven by itself.
+  transition axis starts at inv_1's fastest output transition, at 0.1 fF driven by itself.
 - Each cell then runs in a worker of its own. Two operating points at every input vector give
   the truth table: one with a 100 kohm pull to VDD/2 on every output, which finds outputs that
   are not driven, and one without, which must put every driven output within 10% of a rail
@@ -26,8 +26,10 @@ We characterise each corner in two steps.
   transient's window (R29). max_capacitance is the load at which the worst output transition,
   over every arc, edge, state and both ends of the transition axis, reaches the maximum
   transition, bracketed to 2% by bisection on the worst case (R31). The tables start on
-  geometric axes of seven transitions, from the first to the maximum, and six loads, from 0.5 fF
-  to max_capacitance, and are refined.
+  geometric axes of seven transitions, from the first to the maximum, and six loads, from 0.1 fF
+  to max_capacitance, and are refined. The load axis starts at 0.1 fF because Ceff of a strongly
+  shielded net falls to about 0.3 fF, and a lookup outside an index is an error (design review
+  R20).
 - Every side state of an arc is simulated at every grid point, and a table entry is the worst
   over them, delay and transition each its own maximum.
 - Refinement compares every table with a simulation at the centre of each grid cell and three
@@ -41,6 +43,13 @@ We characterise each corner in two steps.
 - Pin capacitance is the charge the input source delivers over an edge, until the outputs settle,
   over the swing, with 1 fF on every output, for each edge and the largest over every state of the
   other inputs.
+- The same runs give each input's charge from its rail to the delay threshold of its edge (the
+  header's ``input_threshold_pct``, 50%), over the voltage between them, again per edge and the
+  largest over the states. The input ramp is straight, so the time it crosses a level is known,
+  and each charge run integrates the source's current up to its crossing of every recorded level.
+  A header with another input threshold therefore runs no new point. The figures go to
+  ``uptic__CORNER.receivers.toml`` beside the Liberty, in fF, for the cells written. The net engine
+  puts each receiver on a net as a grounded capacitor of that figure per edge.
 - The Verilog model of each cell written at the default corner, tt_025C_1v20, holds its function
   as continuous assignments and a ``specify`` path per timing group. A pin with both senses gets
   a ``posedge`` and a ``negedge`` path: a rising input takes its rise delay from the
@@ -108,7 +117,7 @@ the others, as Liberty and the kit's tables have them.
 - The load index of Z's tables is the whole net's capacitance, Z's own included, because OpenSTA
   adds the driver pin's capacitance of the output edge to its net (R1). A run attaches the index
   less ``rise_capacitance`` for a rising Z and less ``fall_capacitance`` for a falling one, and
-  the load axis starts 0.5 fF above the larger of the two.
+  the load axis starts 0.1 fF above the larger of the two.
 - In the Verilog model the enable and disable groups make one six-delay path from TE_B. A
   negative middle disable entry is written as zero (R36).
 
@@ -315,15 +324,91 @@ recorded cell and by parallelogram, a pass that ends at its last 90% crossing, s
 Leaving states out of check runs saved another 7% to 8%. tt_025C_1v00 took
 19,478 runs and 4,822,919 time points in the same run.
 
+The load axis from 0.1 fF (design review R20) costs about a fifth more. The table compares the run
+of commit 47ad2ec above with ``taskset -c 4-7 uptic characterize --corner tt_025C_1v20 --corner
+tt_025C_1v80 --corner tt_025C_1v00 --workers 4`` at commit 5495752, from an empty ``build/``. That
+run also starts each transition axis lower, because the speed reference takes its fastest output
+transition at the smallest load, and it leaves out side states by the study of the new axes below.
+Each entry is runs / time points, the speed reference included as before.
+
+.. list-table::
+   :header-rows: 1
+
+   * - purpose
+     - tt_025C_1v80 at 47ad2ec
+     - tt_025C_1v80 at 5495752
+     - tt_025C_1v20 at 47ad2ec
+     - tt_025C_1v20 at 5495752
+   * - speed reference
+     - 39 / 9,975
+     - 42 / 11,685
+     - 77 / 19,668
+     - 82 / 22,101
+   * - truth table
+     - 148 / 148
+     - 148 / 148
+     - 148 / 148
+     - 148 / 148
+   * - estimates
+     - 483 / 80,670
+     - 523 / 92,451
+     - 489 / 80,610
+     - 526 / 91,428
+   * - pin capacitance
+     - 296 / 177,936
+     - 296 / 185,184
+     - 296 / 180,454
+     - 296 / 189,642
+   * - max_capacitance search
+     - 676 / 137,479
+     - 688 / 141,228
+     - 798 / 167,363
+     - 731 / 156,416
+   * - grid points
+     - 5,049 / 1,278,750
+     - 5,112 / 1,399,088
+     - 5,039 / 1,307,756
+     - 5,125 / 1,422,836
+   * - check points
+     - 8,540 / 1,875,886
+     - 10,915 / 2,512,601
+     - 8,348 / 1,959,950
+     - 9,837 / 2,383,804
+   * - axis probes of a miss
+     - 1,485 / 387,502
+     - 2,127 / 575,389
+     - 1,252 / 331,936
+     - 1,768 / 495,786
+   * - inserted points
+     - 1,746 / 361,199
+     - 2,619 / 562,790
+     - 1,377 / 317,543
+     - 2,243 / 514,850
+   * - all
+     - 18,462 / 4,309,545
+     - 22,470 / 5,480,564
+     - 17,824 / 4,365,428
+     - 20,756 / 5,277,011
+
+- Time points grew by 27% at tt_025C_1v80, 21% at tt_025C_1v20 and 18% at tt_025C_1v00, where
+  the run took 22,295 runs and 5,714,578 time points against 19,478 and 4,822,919.
+- Refinement took most of it. The check points, the axis probes and the inserted points gave
+  1,026,193 of the 1,171,019 more time points at tt_025C_1v80 and 785,011 of the 911,583 more at
+  tt_025C_1v20.
+- The first transition moved from 4.47 ps to 2.79 ps at tt_025C_1v80, from 9.41 ps to 5.85 ps at
+  tt_025C_1v20 and from 18.97 ps to 11.81 ps at tt_025C_1v00.
+- The run took 10 min 10 s of wall time with four workers on cores 4 to 7. The run of commit
+  47ad2ec took 15 min 8 s with two workers on two cores.
+
 Pruning study
 -------------
 
 ``uptic characterize --pruning-study --corner tt_025C_1v80 --corner tt_025C_1v20 --corner
 tt_025C_1v00 --workers 6`` at commit 07e310c ran every side state at every check run, in the
 check points and the axis probes alike, and recorded at each what the rule would have left out.
-It wrote ``pruning.toml``, which is committed as it was written. A group is covered where at each
-of its check runs the worst of the states kept lies within a tenth of the refinement bound of
-the worst of all states (design review R40).
+It wrote the first ``pruning.toml``, which was committed as it was written. A group is covered
+where at each of its check runs the worst of the states kept lies within a tenth of the
+refinement bound of the worst of all states (design review R40).
 
 .. list-table::
    :header-rows: 1
@@ -366,6 +451,47 @@ tt_025C_1v00. ``tests/pruning.rs`` runs the study again on o311ai_1's C1, a2bb2o
 fa_1's B to SUM at 1.2 V, at three check runs each, both edges, and fails where the figure passes
 a tenth of the bound or the group is missing from ``pruning.toml``.
 
+The study ran again on the axes from 0.1 fF (design review R20), as ``taskset -c 4-7 uptic
+characterize --pruning-study --corner tt_025C_1v80 --corner tt_025C_1v20 --corner tt_025C_1v00
+--workers 4`` at commit 4cc4717, in 13 min 36 s. Its ``pruning.toml`` is the one committed now. It
+no longer covers fa_1's B to COUT at tt_025C_1v20, where at one check run the worst of the states
+kept lay 0.945 of the bound below the worst of all, so that group runs every state there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - groups of two or more states
+     - covered
+     - check runs
+     - runs that left a state out
+     - states left out
+     - worst kept against all, over the bound
+   * - tt_025C_1v80
+     - 17
+     - 17
+     - 4,904
+     - 1,145
+     - 3,404
+     - 0.000
+   * - tt_025C_1v20
+     - 17
+     - 16
+     - 4,599
+     - 953
+     - 2,414
+     - 0.945 in fa_1's B to COUT, 0.000 in the others
+   * - tt_025C_1v00
+     - 17
+     - 17
+     - 5,167
+     - 998
+     - 2,572
+     - 0.000
+
+The study took 24,486, 22,277 and 23,779 runs and 5,983,907, 5,672,153 and 6,091,480 time points
+at tt_025C_1v80, tt_025C_1v20 and tt_025C_1v00.
+
 A margin of half the refinement bound was tried first. The study of the working tree before
 commit 07e310c then left out the slowest state of fa_1's B to COUT at one check run at 1.2 V, 1.094
 bounds from the worst of all, so the margin is the whole bound (R48).
@@ -373,11 +499,11 @@ bounds from the worst of all, so the margin is the whole bound (R48).
 Speed reference and tables
 --------------------------
 
-From ``characterize.md`` of each corner, written by ``taskset -c 2,3 uptic characterize --corner
-tt_025C_1v80 --corner tt_025C_1v20 --corner tt_025C_1v00 --workers 2`` in a clean clone of commit
-47ad2ec, from an empty ``build/``. A clean clone ran ``.ci/run`` on two other cores meanwhile. Its
-tt_025C_1v80 and tt_025C_1v20 libraries are those of the committed sample and of the signoff run
-below, to the byte.
+From ``characterize.md`` of each corner, written by ``taskset -c 4-7 uptic characterize --corner
+tt_025C_1v20 --corner tt_025C_1v80 --corner tt_025C_1v00 --workers 4`` in the working tree of
+commit 5495752, from an empty ``build/``. Its tt_025C_1v20 library and Verilog models are the
+committed sample, and its tt_025C_1v80 and tt_025C_1v20 libraries are those of the signoff run
+below.
 
 .. list-table::
    :header-rows: 1
@@ -389,20 +515,21 @@ below, to the byte.
    * - tt_025C_1v80
      - 79.32
      - 1.5000
-     - 4.47
+     - 2.79
    * - tt_025C_1v20
      - 242.23
-     - 4.5809
-     - 9.41
+     - 4.5810
+     - 5.85
    * - tt_025C_1v00
-     - 729.49
-     - 13.7956
-     - 18.97
+     - 729.47
+     - 13.7954
+     - 11.81
 
 Every cell was written at tt_025C_1v80 and tt_025C_1v20, with no arc missing at 16 points an axis.
-At tt_025C_1v00 ebufn_2's disable with Z falling missed by -4.16% (-2.69 ps, 1.66 times the
-refinement bound) at 82.9 ps with 16 points on the transition axis, so ebufn_2 is left out of that
-library and ``signoff/pending`` lists it (design review R49).
+At tt_025C_1v00 ebufn_2's disable with Z falling missed by +3.90% (+2.75 ps, 1.56 times the
+refinement bound) at 82.4 ps and 3.931 fF with 16 points on the transition axis, so ebufn_2 is
+left out of that library and ``signoff/pending`` lists it (design review R49). The run of commit
+47ad2ec missed the same table by -4.16% at 82.9 ps.
 
 .. list-table::
    :header-rows: 1
@@ -420,277 +547,277 @@ library and ``signoff/pending`` lists it (design review R49).
    * - tt_025C_1v80
      - inv_1
      - yes
-     - 140.34
+     - 140.19
      - 2
-     - 11x11 to 15x14
-     - 853
-     - 185,536
-     - 6.1
-     - 12.2
+     - 11x13 to 14x15
+     - 971
+     - 218,744
+     - 6.6
+     - 13.8
    * - tt_025C_1v80
      - buf_8
      - yes
-     - 1122.74
+     - 1121.49
      - 2
-     - 9x7 to 10x8
-     - 404
-     - 111,764
-     - 14.0
-     - 19.6
+     - 9x8 to 11x9
+     - 494
+     - 140,591
+     - 25.9
+     - 33.0
    * - tt_025C_1v80
      - nand2_1
      - yes
-     - 138.08
+     - 137.93
      - 4
-     - 11x10 to 14x13
-     - 1,392
-     - 286,403
-     - 11.7
-     - 17.8
+     - 11x13 to 14x14
+     - 1,752
+     - 370,872
+     - 16.9
+     - 23.1
    * - tt_025C_1v80
      - mux2i_1
      - yes
-     - 68.67
+     - 68.59
      - 8
-     - 7x6 to 12x10
-     - 2,428
-     - 474,789
-     - 55.0
-     - 63.5
+     - 7x6 to 14x11
+     - 3,169
+     - 636,209
+     - 61.7
+     - 68.9
    * - tt_025C_1v80
      - a2bb2o_2
      - yes
-     - 282.21
+     - 281.89
+     - 8
+     - 7x6 to 10x7
+     - 3,248
+     - 949,119
+     - 124.5
+     - 133.1
+   * - tt_025C_1v80
+     - o311ai_1
+     - yes
+     - 44.24
+     - 10
+     - 7x6 to 11x10
+     - 6,988
+     - 1,473,231
+     - 139.7
+     - 147.0
+   * - tt_025C_1v80
+     - fa_1
+     - yes
+     - 140.19
+     - 18
+     - 7x6 to 10x8
+     - 4,930
+     - 1,426,118
+     - 340.4
+     - 349.4
+   * - tt_025C_1v80
+     - ebufn_2
+     - yes
+     - 137.38
+     - 6
+     - 7x6 to 11x9
+     - 876
+     - 253,995
+     - 29.7
+     - 44.9
+   * - tt_025C_1v20
+     - inv_1
+     - yes
+     - 127.17
+     - 2
+     - 13x13 to 14x13
+     - 933
+     - 214,871
+     - 7.7
+     - 14.7
+   * - tt_025C_1v20
+     - buf_8
+     - yes
+     - 1017.33
+     - 2
+     - 9x7 to 9x7
+     - 368
+     - 99,668
+     - 21.1
+     - 29.5
+   * - tt_025C_1v20
+     - nand2_1
+     - yes
+     - 125.12
+     - 4
+     - 11x11 to 14x12
+     - 1,544
+     - 326,558
+     - 14.8
+     - 24.0
+   * - tt_025C_1v20
+     - mux2i_1
+     - yes
+     - 54.64
+     - 8
+     - 7x6 to 15x8
+     - 2,943
+     - 634,099
+     - 52.8
+     - 61.1
+   * - tt_025C_1v20
+     - a2bb2o_2
+     - yes
+     - 251.59
      - 8
      - 7x6 to 9x6
-     - 2,708
-     - 754,514
-     - 67.0
-     - 71.4
-   * - tt_025C_1v80
-     - o311ai_1
-     - yes
-     - 43.57
-     - 10
-     - 7x6 to 11x9
-     - 5,846
-     - 1,190,871
-     - 97.4
-     - 105.2
-   * - tt_025C_1v80
-     - fa_1
-     - yes
-     - 140.34
-     - 18
-     - 7x6 to 9x7
-     - 4,035
-     - 1,081,835
-     - 245.0
-     - 251.3
-   * - tt_025C_1v80
-     - ebufn_2
-     - yes
-     - 137.63
-     - 6
-     - 7x6 to 10x8
-     - 757
-     - 213,858
-     - 20.4
-     - 31.5
-   * - tt_025C_1v20
-     - inv_1
-     - yes
-     - 127.31
-     - 2
-     - 13x10 to 14x10
-     - 675
-     - 151,662
-     - 4.3
-     - 9.3
-   * - tt_025C_1v20
-     - buf_8
-     - yes
-     - 1018.47
-     - 2
-     - 9x6 to 8x7
-     - 315
-     - 84,903
-     - 11.8
-     - 16.9
-   * - tt_025C_1v20
-     - nand2_1
-     - yes
-     - 125.26
-     - 4
-     - 11x9 to 14x11
-     - 1,259
-     - 260,616
-     - 9.8
-     - 16.3
-   * - tt_025C_1v20
-     - mux2i_1
-     - yes
-     - 54.70
-     - 8
-     - 7x6 to 12x8
-     - 2,461
-     - 505,107
-     - 55.3
-     - 62.7
-   * - tt_025C_1v20
-     - a2bb2o_2
-     - yes
-     - 251.87
-     - 8
-     - 7x6 to 8x6
-     - 2,396
-     - 677,887
-     - 78.5
-     - 84.3
+     - 2,623
+     - 778,653
+     - 97.0
+     - 102.5
    * - tt_025C_1v20
      - o311ai_1
      - yes
-     - 33.60
+     - 33.56
      - 10
-     - 8x6 to 12x8
-     - 6,057
-     - 1,370,834
-     - 101.7
-     - 109.4
+     - 8x6 to 13x9
+     - 7,075
+     - 1,655,450
+     - 148.4
+     - 156.2
    * - tt_025C_1v20
      - fa_1
      - yes
-     - 125.26
+     - 127.17
      - 18
-     - 7x6 to 9x7
-     - 3,978
-     - 1,113,894
-     - 250.5
-     - 257.2
+     - 7x6 to 9x9
+     - 4,492
+     - 1,322,444
+     - 320.5
+     - 328.3
    * - tt_025C_1v20
      - ebufn_2
      - yes
-     - 111.27
+     - 111.01
      - 6
-     - 7x6 to 10x7
-     - 606
-     - 180,857
-     - 16.7
-     - 28.1
+     - 9x6 to 10x7
+     - 696
+     - 223,167
+     - 25.0
+     - 39.5
    * - tt_025C_1v00
      - inv_1
      - yes
-     - 111.79
+     - 111.67
      - 2
-     - 13x12 to 16x11
-     - 862
-     - 196,487
-     - 4.3
-     - 10.0
+     - 14x11 to 16x13
+     - 971
+     - 230,679
+     - 8.4
+     - 15.9
    * - tt_025C_1v00
      - buf_8
      - yes
-     - 894.34
+     - 893.34
      - 2
-     - 8x7 to 10x7
-     - 350
-     - 92,840
-     - 15.2
-     - 19.6
+     - 9x7 to 10x8
+     - 407
+     - 108,914
+     - 24.1
+     - 29.8
    * - tt_025C_1v00
      - nand2_1
      - yes
-     - 111.79
+     - 111.67
      - 4
-     - 12x8 to 14x11
-     - 1,378
-     - 294,225
-     - 10.4
-     - 16.3
+     - 13x9 to 15x11
+     - 1,467
+     - 324,889
+     - 19.0
+     - 27.5
    * - tt_025C_1v00
      - mux2i_1
      - yes
-     - 46.50
+     - 46.44
      - 8
-     - 7x6 to 13x8
-     - 2,723
-     - 587,293
-     - 55.5
-     - 63.0
+     - 7x6 to 15x10
+     - 3,480
+     - 786,584
+     - 70.8
+     - 78.1
    * - tt_025C_1v00
      - a2bb2o_2
      - yes
-     - 224.80
+     - 224.55
      - 8
      - 7x6 to 8x6
-     - 2,583
-     - 731,044
-     - 75.4
-     - 82.0
+     - 2,648
+     - 778,977
+     - 107.1
+     - 114.6
    * - tt_025C_1v00
      - o311ai_1
      - yes
-     - 28.10
+     - 28.07
      - 10
-     - 8x6 to 12x9
-     - 7,158
-     - 1,669,234
-     - 122.1
-     - 129.0
+     - 9x6 to 13x11
+     - 8,132
+     - 1,922,224
+     - 172.7
+     - 180.1
    * - tt_025C_1v00
      - fa_1
      - yes
-     - 111.79
+     - 111.67
      - 18
-     - 7x6 to 8x7
-     - 3,672
-     - 1,024,481
-     - 255.3
-     - 262.2
+     - 7x6 to 8x9
+     - 4,339
+     - 1,287,568
+     - 300.1
+     - 306.4
    * - tt_025C_1v00
      - ebufn_2
      - no
-     - 94.57
+     - 94.73
      - 5
-     - 7x6 to 11x7
-     - 678
-     - 209,116
-     - 21.2
-     - 32.5
+     - 9x6 to 11x8
+     - 771
+     - 253,761
+     - 29.8
+     - 43.9
 
 A table size is transitions by loads, and ``sizes`` gives the smallest and largest of the cell's
 tables. Runs simulated are those of the cell's own job; the speed references are counted in their
-own rows of ``characterize.md``. The three corners took 15 min 8 s of wall time for
-``uptic characterize`` alone, against the plan's 28 min. The engine of commit fc949e9 took 37.5 min
-for the two corners of CI in the CI run of commit 4e0d030.
+own rows of ``characterize.md``. The three corners took 10 min 10 s of wall time for
+``uptic characterize`` alone with four workers, against the plan's 28 min. The run of commit
+47ad2ec took 15 min 8 s with two, and the engine of commit fc949e9 took 37.5 min for the two
+corners of CI in the CI run of commit 4e0d030.
 
 Signoff
 -------
 
-``signoff run signoff/uptic.toml`` in the working tree of commit 47ad2ec, on the libraries that
-its ``uptic characterize`` wrote, gave SIGNOFF OPEN, open only on the 25 ebufn_2 arcs items that
-``signoff/pending`` lists as 'tool:' rows (design review R1). The run before is the one of the
-working tree after commit 8af9514, on the libraries of commit 132a0fd, whose engine fc949e9
-kept.
+``signoff run signoff/uptic.toml`` in the working tree of commit 5495752, on the libraries that
+its ``uptic characterize`` wrote, gave SIGNOFF OPEN, open only on the 27 ebufn_2 arcs items that
+``signoff/pending`` lists as 'tool:' rows (design review R1). The run before is the one of commit
+47ad2ec, whose load axis started at 0.5 fF.
 
 .. list-table::
    :header-rows: 1
 
    * - item
-     - before
      - commit 47ad2ec
+     - commit 5495752
    * - kit median at tt_025C_1v80, plain netlists (at most 25%)
-     - 11.87% of 7,238 entries
      - 11.07% of 6,740 entries
+     - 9.35% of 5,506 entries
    * - arcs items of the seven combinational cells
      - 458 of 458 pass
-     - 458 of 458 pass
+     - 454 of 454 pass
    * - worst of them against signoff's ngspice
-     - o311ai_1 B1 to Y falling delay at tt_025C_1v80, +4.40%
      - fa_1 B to SUM (negative_unate) rising delay at tt_025C_1v20, +3.25%
+     - a2bb2o_2 B2 to X rising transition between grid points at tt_025C_1v80, +3.12%
    * - arcs items of ebufn_2
-     - 11 of 32 pass, the other 21 'tool:' rows
      - 7 of 32 pass, the other 25 'tool:' rows
+     - 9 of 36 pass, the other 27 'tool:' rows
    * - logic, rebuilt and liberty
      - 36, 9 and 64 items pass
      - 36, 9 and 64 items pass
@@ -698,52 +825,58 @@ kept.
      - 0
      - 0
    * - spec row ``tristate`` (at most 1)
-     - 0.495 at tt_025C_1v80, 0.462 at tt_025C_1v20
      - 0.483 at tt_025C_1v80, 0.472 at tt_025C_1v20
+     - 0.464 at tt_025C_1v80, 0.511 at tt_025C_1v20
    * - spec row ``disable`` (at most 20%)
-     - 14.67% at tt_025C_1v80, 0.51% at tt_025C_1v20
      - 13.87% at tt_025C_1v80, 0.53% at tt_025C_1v20
+     - 13.90% at tt_025C_1v80, 0.54% at tt_025C_1v20
    * - spec row ``capacitance`` (at most 5%)
-     - 3.90% at tt_025C_1v80, 1.22% at tt_025C_1v20
      - 3.85% at tt_025C_1v80, 1.33% at tt_025C_1v20
+     - 3.95% at tt_025C_1v80, 2.31% at tt_025C_1v20
    * - planted fault ``threshold_attribute``
-     - caught, 79 s
      - caught by a2bb2o_2's A1_N to X falling delay at 1.8 V, 40 s
+     - caught by the same item, 62 s
 
 Signoff takes its grid point and its point between grid points from our index values, so with new
 indices it judges ebufn_2 at other loads. Every ebufn_2 item that fails lies where Z's own
-capacitance is a large share of the load index. We checked two of the new ones with ``uptic
-point`` at the item's load plus Z's capacitance of the output edge: A to Z falling at
-tt_025C_1v80 (392.4 ps, 5.631 fF) gives 265.27 ps and 41.31 ps where signoff's ngspice gives
-265.3 ps and 41.51 ps, and the enable to a high Z (304.1 ps, 13.64 fF) gives 255.69 ps and
-177.42 ps against 253.8 ps and 178 ps. The rows of the 21 items of the run before left the list
-with their points.
+capacitance is a large share of the load index. The 25 items of the run before fail again at
+their new points, and two more fail at tt_025C_1v20. We checked both new ones with ``uptic
+point`` at the item's load plus Z's falling capacitance of 2.504 fF. A to Z falling (3045 ps,
+25.56 fF) gives a transition of 271.88 ps where signoff's ngspice gives 273.2 ps, and the same
+arc between grid points (108.8 ps, 9.074 fF) gives a delay of 409.23 ps against 409.1 ps.
 
-In the run before, we checked the R1 explanation on three of the 21 items with ``uptic point`` at the item's load
-plus Z's own capacitance of the output edge. It gives 138.82 ps and 91.31 ps for A to Z rising at
-tt_025C_1v80 (81.87 ps, 6.72 fF), where signoff's ngspice gives 138.9 ps and 91.39 ps. For the
-enable to a high Z at tt_025C_1v20 (9.406 ps, 18.96 fF) it gives 701.8 ps and 843.4 ps against
-696.5 ps and 844.2 ps, and for the enable to a low Z at tt_025C_1v80 (1034 ps, 3.674 fF) 316.2 ps
-and 39.89 ps against 310.9 ps and 41.01 ps.
+In the run of commit 47ad2ec, we checked two of its new items the same way. A to Z falling at
+tt_025C_1v80 (392.4 ps, 5.631 fF) gave 265.27 ps and 41.31 ps where signoff's ngspice gave
+265.3 ps and 41.51 ps, and the enable to a high Z (304.1 ps, 13.64 fF) gave 255.69 ps and
+177.42 ps against 253.8 ps and 178 ps.
 
-In the run before, both worst items lay above the slowest side state that signoff simulated. For o311ai_1 at that
-point, ``uptic point`` gives 227.3 ps with A1 alone high, 217.6 ps with A2 alone high and 169.0
-ps with all three high (run on the libraries of the run before R30). Signoff's range ends near
-the second, so it did not run the state with A1 alone high, which our table holds. Both items
-pass.
+In the run of the working tree after commit 8af9514, on the libraries of commit 132a0fd, we checked
+the R1 explanation on three of its 21 items. ``uptic point`` gave 138.82 ps and 91.31 ps for A to
+Z rising at tt_025C_1v80 (81.87 ps, 6.72 fF), where signoff's ngspice gave 138.9 ps and 91.39 ps.
+For the enable to a high Z at tt_025C_1v20 (9.406 ps, 18.96 fF) it gave 701.8 ps and 843.4 ps
+against 696.5 ps and 844.2 ps, and for the enable to a low Z at tt_025C_1v80 (1034 ps, 3.674 fF)
+316.2 ps and 39.89 ps against 310.9 ps and 41.01 ps. In that run both worst items lay above the
+slowest side state that signoff simulated. For o311ai_1 at that point, ``uptic point`` gave 227.3
+ps with A1 alone high, 217.6 ps with A2 alone high and 169.0 ps with all three high. Signoff's
+range ends near the second, so it did not run the state with A1 alone high, which our table holds.
+
+The capacitance row at tt_025C_1v20 moved from 1.33% to 2.31%. Its worst pin is now ebufn_2's
+TE_B falling, where the library holds 2.7354 fF against the fixture's 2.8000 fF, and held 2.7711
+fF at commit 47ad2ec. Its charge runs now take the lower first transition and a window set by the
+estimates at 0.1 fF. We have not traced which of the two moved it.
 
 ``uptic report`` draws the errors of every arc class against signoff's ngspice and against the
-kit's tables from the signoff run of commit 47ad2ec into ``reports/arcs.md``, with an SVG per
-corner. Against ngspice, the medians of the combinational classes lie between -0.44% and -0.02%
-(-0.42% and -0.02% before). The enable classes hold two items each, and their medians come from
-the 'tool:' items and Z's own capacitance.
+kit's tables from the signoff run of commit 5495752 into ``reports/arcs.md``, with an SVG per
+corner. Against ngspice, the medians of the combinational classes lie between -0.50% and -0.08%
+(-0.44% and -0.02% at commit 47ad2ec). The enable classes hold two items each, and their medians
+come from the 'tool:' items and Z's own capacitance.
 
 Second simulations
 ------------------
 
-From ``cargo test --release --locked --test engine -- --nocapture`` at commit 47ad2ec, each a
-figure that signoff does not simulate again (the truth tables and the mapping as at commit
-ad5b6a5):
+From ``cargo test --release --locked --test engine -- --nocapture`` at commit 4cc4717, with the
+load axis from 0.1 fF, each a figure that signoff does not simulate again (the truth tables and
+the mapping as at commit ad5b6a5):
 
 .. list-table::
    :header-rows: 1
@@ -752,19 +885,22 @@ ad5b6a5):
      - ours
      - second simulation
    * - inv_1 FO4 delay at 1.2 V
-     - 242.22 ps (242.33 ps at ad5b6a5)
+     - 242.23 ps (242.22 ps at 47ad2ec, 242.33 ps at ad5b6a5)
      - 261.69 ps, stage three of a chain in which every stage drives four inputs (7.4% apart,
        bound 10%)
    * - inv_1 max_capacitance at 1.2 V with a 1 ns maximum
-     - 27.202 fF
-     - batch ngspice: 990.7 ps at that load and 1029.5 ps at 4% more
+     - 27.171 fF (27.202 fF at 47ad2ec)
+     - batch ngspice: 989.6 ps at that load and 1028.4 ps at 4% more
    * - halving the step limit at 1.2 V: inv_1 and buf_8 at the last two loads of their walked
        tables and both ends of the transition axis, both edges, and six arcs of four other cells
        at the ends of both axes
      - 
-     - largest change 0.85 of 0.5% or 0.1 ps (a2bb2o_2 A1_N to X, X rising transition, 4.5 ns
-       into 0.5 fF); 16 of the 16 table cases had run once on a neighbour's edges; no case past
-       the bound (0.47 at ad5b6a5, with twice the train intervals)
+     - largest change 1.07 of 0.5% or 0.1 ps (a2bb2o_2 A1_N to X, X rising transition, 4.5 ns
+       into 0.1 fF, 38.033 ps against 37.829 ps); 15 of the 16 table cases had run once on a
+       neighbour's edges; two cases past the bound, this one and mux2i_1 S to Y rising delay
+       under 10 ps into 0.1 fF (1.06, 251.305 ps against 252.641 ps), listed in the test and on
+       ``signoff/pending`` as ``step:light-load`` (design review R20). At commit 47ad2ec, into
+       0.5 fF, the largest change was 0.85 and no case was past the bound.
    * - truth tables of nand2_1, mux2i_1, a2bb2o_2, o311ai_1 and fa_1 at 1.2 V
      - every row and every arc's count of side states
      - the kit's documented functions, written in the test

@@ -2,9 +2,9 @@ Design review table
 ===================
 
 We keep one row for each finding of the design review of the architecture (R1 to R13), for each
-finding of the later rounds once its part is built (R24, R38 to R41), for each finding of our own
-while building it (R14 to R18, R26 to R37 and R42 on), and for each case of the second review of
-the plan (S1 to S3). A row names the failing case, its severity, the fix or the reason for none, and the test
+finding of the later rounds once its part is built (R20, R24, R38 to R41), for each finding of our
+own while building it (R14 to R18, R26 to R37 and R42 on), and for each case of the second review
+of the plan (S1 to S3). A row names the failing case, its severity, the fix or the reason for none, and the test
 or run that covers it. A finding whose part is not built yet says so; its rule stands in the reason
 of that part's row in ``signoff/pending``.
 
@@ -28,9 +28,9 @@ Findings of the design review
        included, and the bench loads Z with the index less Z's capacitance for that edge
        (``rise_capacitance`` for cell_rise and rise_transition, ``fall_capacitance`` for the
        others), because OpenSTA takes the driver pin's capacitance of the output edge. The axis
-       starts at 0.5 fF more than Z's larger capacitance. Signoff's arcs deck loads Z with the
-       index itself, so 21 of its 32 ebufn_2 delay and slew items differ by Z's share and stand in
-       ``signoff/pending`` as 'tool:' rows with the figures seen.
+       starts at 0.1 fF more than Z's larger capacitance (R20). Signoff's arcs deck loads Z with
+       the index itself, so 27 of its 36 ebufn_2 delay and slew items at commit 5495752 differ by
+       Z's share and stand in ``signoff/pending`` as 'tool:' rows with the figures seen.
      - Spec row ``tristate`` (every combinational and enable table of ebufn_2 against direct runs
        on its grid points and at the centres of its grid cells, with Z's capacitance read from
        the written Liberty); ``tests/paths.rs`` on the path case ``ebufn_light``, where OpenSTA's
@@ -136,7 +136,7 @@ Findings of the later rounds
 ----------------------------
 
 R19 to R23 concern the nets, paths and SDF parts, and R25 the budget of all eight cells. Each gets
-a row here with its part.
+a row here with its part. R20's part, the start of the load axis, is built.
 
 .. list-table::
    :header-rows: 1
@@ -147,6 +147,22 @@ a row here with its part.
      - severity
      - fix, and its state
      - test or run
+   * - R20
+     - Ceff of a strongly shielded net falls to about 0.3 fF (buf_8 at 1.2 V behind 20 kohm to one
+       inv_1), below the first load index of 0.5 fF, and a lookup outside an index is an error,
+       never an extrapolation.
+     - serious
+     - Built: every table's load axis starts at 0.1 fF, and a three-state output's at 0.1 fF more
+       than its own larger capacitance. The estimates run at 0.1 fF and 10 fF, and the search for
+       max_capacitance still chooses its worst case at 32 fF. The pruning study ran again on the
+       new axes and no longer covers fa_1's B to COUT at tt_025C_1v20, where leaving a state out
+       came within 0.945 of the bound of the worst. Halving the step limit at 0.1 fF moves two
+       cases of the step test just past its bound, a2bb2o_2's A1_N to X rising transition under a
+       4.5 ns input (1.07 times) and mux2i_1's S to Y rising delay under a 10 ps input (1.06
+       times). Both stand in the test and on ``signoff/pending`` as ``step:light-load``. The net
+       engine, which must name any net case whose Ceff still leaves an axis, is not built yet.
+     - ``characterize::tests::geometric_axis_ends_exactly``; the step test at 0.1 fF; the pruning
+       study and the characterisation of the three corners in ``doc/characterisation.rst``.
    * - R24
      - The threshold fault's copy re-simulated the library. Each point's stop time came from a
        delay estimate at the header's thresholds, and the 1.2 V transition axis from an FO4 ratio
@@ -519,7 +535,8 @@ Findings while building
        commit 47ad2ec), so ebufn_2 is left out of the 1.0 V library.
      - medium
      - Not fixed. The corner is not in CI or signoff yet, and ``signoff/pending`` lists the cell
-       with its miss.
+       with its miss. The run of commit 5495752, with the load axis from 0.1 fF (R20), misses the
+       same table by +3.90% (+2.75 ps, 1.56 times the bound) at 82.4 ps.
      - ``characterize.md`` of tt_025C_1v00.
 
 Cases of the second review of the plan
