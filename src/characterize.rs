@@ -1042,6 +1042,7 @@ impl<'a, 'b> Characterizer<'a, 'b> {
         let vdd = self.bench.vdd();
         let mut largest = [0.0f64; 2];
         let mut largest_to_threshold = [0.0f64; 2];
+        let mut curves: [Vec<(f64, f64)>; 2] = [Vec::new(), Vec::new()];
         for (position, edge) in [Edge::Rise, Edge::Fall].into_iter().enumerate() {
             let threshold = self.thresholds.input(edge);
             let threshold_probe = self.bench.threshold_charge_probe(threshold)?;
@@ -1067,12 +1068,28 @@ impl<'a, 'b> Characterizer<'a, 'b> {
                 let capacitance = charge_capacitance(integral, edge, full_swing(edge), vdd).context(what)?;
                 let to_threshold = charge_capacitance(early, edge, threshold, vdd).context(what)?;
                 largest[position] = largest[position].max(capacitance);
-                largest_to_threshold[position] = largest_to_threshold[position].max(to_threshold);
+                if to_threshold > largest_to_threshold[position] {
+                    largest_to_threshold[position] = to_threshold;
+                    let mut curve = Vec::new();
+                    for &level in &self.bench.levels_pct {
+                        let probe = self.bench.threshold_charge_probe(level)?;
+                        let integral = measure::number(&observation, probe, "the input charge to a level")?;
+                        let share = match edge {
+                            Edge::Rise => level / 100.0,
+                            Edge::Fall => 1.0 - level / 100.0,
+                        };
+                        let charge = charge_capacitance(integral, edge, level, vdd).context(what)? * share * vdd;
+                        curve.push((share, charge));
+                    }
+                    curve.sort_by(|a, b| a.0.total_cmp(&b.0));
+                    curves[position] = curve;
+                }
             }
         }
         Ok(InputCharge {
             capacitance: PinCapacitance { rise: largest[0], fall: largest[1] },
             to_threshold: PinCapacitance { rise: largest_to_threshold[0], fall: largest_to_threshold[1] },
+            curves,
         })
     }
 
@@ -1146,10 +1163,14 @@ impl<'a, 'b> Characterizer<'a, 'b> {
 
 /// Capacitance of an input per edge over the full swing, and to the library's delay threshold of
 /// the edge, both in farads.
-#[derive(Debug, Clone, Copy, PartialEq)]
+#[derive(Debug, Clone, PartialEq)]
 pub struct InputCharge {
     pub capacitance: PinCapacitance,
     pub to_threshold: PinCapacitance,
+    /// For each edge, rise then fall, the charge delivered by the time the input has travelled
+    /// each share of its swing, at every level the runs record, in the state of the largest
+    /// charge to the delay threshold: (share, coulombs).
+    pub curves: [Vec<(f64, f64)>; 2],
 }
 
 /// Level an input ramp ends at, in percent of the swing.

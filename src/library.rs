@@ -19,6 +19,7 @@ use crate::model::{
     CellModel, Direction, Edge, HeaderValue, LibraryModel, PinCapacitance, PinModel, TimingModel, TimingType,
 };
 use crate::pool::{self, Counts, Engine, Pass, Purpose, Simulator};
+use crate::receivers::ChargeCurve;
 
 /// Header attributes copied by name from the kit's Liberty.
 pub const HEADER_ATTRIBUTES: [&str; 16] = [
@@ -42,6 +43,12 @@ pub const HEADER_ATTRIBUTES: [&str; 16] = [
 
 /// Input transition of the runs that estimate windows before a corner's own axis is known, at 1.8 V.
 const ESTIMATE_TRANSITION: f64 = 20e-12;
+
+/// Points of the transition axis where each input's charge is run for the receivers file: all of
+/// them, because every other point read a net's load pins up to 9% early at 1.8 V, where the
+/// charge near the threshold grows fast with the transition (design review R52).
+const RECEIVER_POSITIONS: [usize; 7] = [0, 1, 2, 3, 4, 5, 6];
+const _: () = assert!(RECEIVER_POSITIONS[6] == TRANSITION_POINTS - 1);
 
 // UNITS
 
@@ -157,8 +164,9 @@ pub struct CellSummary {
     pub seconds: f64,
     /// What leaving out side states would have changed at each check run, in a study run.
     pub study: Vec<StudyEntry>,
-    /// Each input's capacitance to the delay threshold of its edge, in farads, for the net engine.
-    pub receivers: Vec<(String, PinCapacitance)>,
+    /// Each input's capacitance to the delay threshold of its edge against its transition, for the
+    /// net engine.
+    pub receivers: Vec<(String, ChargeCurve)>,
 }
 
 #[derive(Debug, Clone)]
@@ -310,7 +318,35 @@ pub fn characterize_cell(
     for input in &cell.inputs {
         let charge = characterizer.input_charge(input, &arcs, plan.transitions[0])?;
         let capacitance = charge.capacitance;
-        receivers.push((input.clone(), charge.to_threshold));
+        let mut curve = ChargeCurve {
+            transitions: Vec::new(),
+            rise: Vec::new(),
+            fall: Vec::new(),
+            shares: Vec::new(),
+            rise_charges: Vec::new(),
+            fall_charges: Vec::new(),
+        };
+        for position in RECEIVER_POSITIONS {
+            let transition = plan.transitions[position];
+            let at = match position {
+                0 => charge.clone(),
+                _ => characterizer.input_charge(input, &arcs, transition)?,
+            };
+            curve.transitions.push(transition);
+            curve.rise.push(at.to_threshold.rise);
+            curve.fall.push(at.to_threshold.fall);
+            let [rise, fall] = &at.curves;
+            let shares: Vec<f64> = rise.iter().map(|point| point.0).collect();
+            let same = fall.len() == rise.len()
+                && fall.iter().zip(&shares).all(|(point, share)| (point.0 - share).abs() < 1e-9);
+            if !same {
+                fail!("{input} of {} records its rising and falling charge at different shares", cell.name);
+            }
+            curve.shares = shares;
+            curve.rise_charges.push(rise.iter().map(|point| point.1).collect());
+            curve.fall_charges.push(fall.iter().map(|point| point.1).collect());
+        }
+        receivers.push((input.clone(), curve));
         pins.push(PinModel {
             name: input.clone(),
             direction: Direction::Input,
@@ -558,7 +594,7 @@ pub fn characterize(
         std::fs::rename(&temporary, &library)?;
         let report = report(&plan, &corner_outcomes, reference_fo4);
         std::fs::write(library.with_file_name("characterize.md"), report)?;
-        let written: Vec<(String, Vec<(String, PinCapacitance)>)> = corner_outcomes
+        let written: Vec<(String, Vec<(String, ChargeCurve)>)> = corner_outcomes
             .iter()
             .filter_map(|outcome| match outcome {
                 CellOutcome::Written(_, summary) => Some((summary.cell.clone(), summary.receivers.clone())),

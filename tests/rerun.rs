@@ -196,8 +196,10 @@ fn a_header_read_with_another_input_threshold_measures_from_the_cache_alone() {
     // The charge to the delay threshold of a rising input is read at 20% from the same runs.
     let receivers = read_receivers(&library::receivers_path(&build, CORNER)).unwrap();
     let original = read_receivers(&library::receivers_path(&reference.build, CORNER)).unwrap();
-    let figure =
-        |receivers: &uptic::receivers::Receivers, edge| receivers.get("sky130_fd_sc_hd__inv_1", "A", edge).unwrap();
+    let figure = |receivers: &uptic::receivers::Receivers, edge| {
+        let first = receivers.curve("sky130_fd_sc_hd__inv_1", "A").unwrap().transitions[0];
+        receivers.get("sky130_fd_sc_hd__inv_1", "A", edge, first).unwrap()
+    };
     assert_ne!(figure(&receivers, Edge::Rise), figure(&original, Edge::Rise));
     assert_eq!(figure(&receivers, Edge::Fall), figure(&original, Edge::Fall));
     std::fs::remove_dir_all(&build).unwrap();
