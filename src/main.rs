@@ -74,6 +74,24 @@ enum Command {
         #[arg(long, default_value = "reports")]
         out: PathBuf,
     },
+    /// Net cases: our pi model, Ceff and load-pin delays against direct ngspice runs and OpenSTA.
+    Nets {
+        #[command(subcommand)]
+        action: Option<NetsAction>,
+        /// Corner whose cases to run; repeat for more. Default: tt_025C_1v80 and tt_025C_1v20.
+        #[arg(long)]
+        corner: Vec<String>,
+        #[arg(long, default_value = "uptic.toml")]
+        config: PathBuf,
+        #[arg(long, default_value = "build")]
+        build: PathBuf,
+        #[arg(long, default_value = "tests/cases/nets")]
+        cases: PathBuf,
+        #[arg(long, default_value_t = 2)]
+        workers: usize,
+        #[arg(long, default_value = "reports/nets.md")]
+        out: PathBuf,
+    },
     /// Run one of the project's own signoff benches at one corner and print its figure.
     Bench {
         #[command(subcommand)]
@@ -130,6 +148,55 @@ struct BenchPlace {
 }
 
 #[derive(Subcommand)]
+enum NetsAction {
+    /// Read every net case's SPEF into OpenSTA with the corner's Liberty, print each warning on
+    /// stderr and their count on stdout as spef_warnings, for the bench of the spec row files.
+    Files {
+        #[arg(long)]
+        corner: String,
+        #[arg(long, default_value = "build")]
+        build: PathBuf,
+        #[arg(long, default_value = "tests/cases/nets")]
+        cases: PathBuf,
+        /// Folder for OpenSTA's files.
+        #[arg(long)]
+        work: PathBuf,
+    },
+    /// Write the project's net cases of each corner to CASES/CORNER/, and run the Ceff loop on
+    /// each to name any that leaves a table's index.
+    Generate {
+        #[arg(long)]
+        seed: u64,
+        #[arg(long, default_value_t = 2)]
+        workers: usize,
+        #[arg(long)]
+        corner: Vec<String>,
+        #[arg(long, default_value = "uptic.toml")]
+        config: PathBuf,
+        #[arg(long, default_value = "build")]
+        build: PathBuf,
+        #[arg(long, default_value = "tests/cases/nets")]
+        cases: PathBuf,
+    },
+    /// The shielding sweep of design review R12: buf_8 and o311ai_1 on lines of 1 and 10
+    /// segments into one inv_1, timed by one Ceff, two Ceff and OpenSTA's dmp_ceff_two_pole
+    /// against direct runs.
+    Study {
+        #[arg(long, default_value = "tt_025C_1v20")]
+        corner: String,
+        #[arg(long, default_value = "uptic.toml")]
+        config: PathBuf,
+        #[arg(long, default_value = "build")]
+        build: PathBuf,
+        #[arg(long, default_value_t = 2)]
+        workers: usize,
+        /// Receivers at the library's full-swing capacitance instead of their charge to the threshold.
+        #[arg(long)]
+        full_swing: bool,
+    },
+}
+
+#[derive(Subcommand)]
 enum OwnBench {
     /// Three-state tables against direct runs with the output loaded by the index less its own capacitance.
     Tristate {
@@ -144,6 +211,14 @@ enum OwnBench {
     },
     /// Disable delays of three-state outputs against a second fixture, a 100 ohm sense resistor
     /// to VDD/2. Prints the figure error_pct on stdout and its table on stderr.
+    /// Net cases against direct runs with signoff's models and netlists: the worst of the load-pin,
+    /// pi-against-tree and Ceff-against-pi ratios, each to 5% or 2 ps of its own reference.
+    Nets {
+        #[command(flatten)]
+        place: BenchPlace,
+        #[arg(long, default_value = "tests/cases/nets")]
+        cases: PathBuf,
+    },
     Disable {
         #[command(flatten)]
         place: BenchPlace,
@@ -220,6 +295,41 @@ fn run(arguments: Arguments) -> Result<()> {
             println!("ratio = {:.4}", uptic::benches::tristate::worst(&checks)?.ratio);
             Ok(())
         }
+        Command::Bench { bench: OwnBench::Nets { place: BenchPlace { corner, config, build }, cases } } => {
+            let corner = bench_corner(corner)?;
+            let config = Config::read(&config)?;
+            let corner = config.corner(&corner)?.clone();
+            let kit = locate(&config)?;
+            let models = uptic::nets::reference::Models::signoff()?;
+            let library = uptic::nets::evaluate::Library::read(&library::library_path(&build, &corner.name))?;
+            let receivers = uptic::nets::evaluate::receiver_loads(&build, &corner.name)?;
+            let loaded = uptic::nets::evaluate::read_cases(&cases.join(&corner.name))?;
+            let work = build.join("bench").join(format!("nets.{}", corner.name));
+            let engine = Engine::new(&std::env::current_exe()?, &work, &work.join("cache"))?;
+            let judged = uptic::nets::evaluate::judge(
+                &loaded,
+                &kit,
+                &models,
+                &corner,
+                &library,
+                &*receivers,
+                &[uptic::nets::CHOSEN],
+                &engine,
+                2,
+            )?;
+            let command = format!("uptic bench nets --corner {}", corner.name);
+            let text = format!(
+                "# Net cases at {}\n\nWritten by `{command}` with signoff's models and cell netlists.\n\n{}",
+                corner.name,
+                uptic::nets::report::table(&corner.name, &loaded, &judged, None)?
+            );
+            let report = bench_report(&build, "nets", &corner.name);
+            std::fs::create_dir_all(report.parent().unwrap())?;
+            std::fs::write(&report, &text).context(|| format!("writing {}", report.display()))?;
+            eprint!("{text}");
+            println!("ratio = {:.4}", uptic::nets::report::worst(&loaded, &judged)?.ratio);
+            Ok(())
+        }
         Command::Bench {
             bench: OwnBench::Disable { place: BenchPlace { corner, config, build }, separate, points_per_ramp },
         } => {
@@ -273,6 +383,175 @@ fn run(arguments: Arguments) -> Result<()> {
             eprintln!("wrote {}", report.display());
             // Signoff names the figure capacitance.error_pct after the bench.
             println!("error_pct = {:.3}", worst.error_pct);
+            Ok(())
+        }
+        Command::Nets {
+            action: Some(NetsAction::Generate { seed, corner, config, build, cases, workers }), ..
+        } => {
+            let config = Config::read(&config)?;
+            let kit = locate(&config)?;
+            let engine = Engine::new(&std::env::current_exe()?, &build, &build.join("cache"))?;
+            let corners =
+                if corner.is_empty() { vec!["tt_025C_1v80".to_string(), "tt_025C_1v20".to_string()] } else { corner };
+            let mut left = Vec::new();
+            for name in &corners {
+                let corner = config.corner(name)?.clone();
+                let library = uptic::nets::evaluate::Library::read(&library::library_path(&build, &corner.name))?;
+                let receivers = uptic::nets::evaluate::receiver_loads(&build, &corner.name)?;
+                let models = uptic::nets::reference::Models::Kit {
+                    models: kit.models.clone(),
+                    process: corner.process.clone(),
+                    temp: corner.temp,
+                };
+                let folder = cases.join(&corner.name);
+                let command = format!("uptic nets generate --seed {seed}");
+                let comments = vec![format!(
+                    "Written by {command} at {}; regenerate with that command, do not edit.",
+                    corner.name
+                )];
+                if folder.is_dir() {
+                    std::fs::remove_dir_all(&folder).context(|| format!("emptying {}", folder.display()))?;
+                }
+                let mut loaded = Vec::new();
+                let mut ratios = Vec::new();
+                for (case, net, shielding) in uptic::nets::generate::cases(&corner.name, &library, &*receivers, seed)? {
+                    uptic::nets::study::write_case(&folder, &case, &net, &comments)?;
+                    loaded.push(uptic::nets::evaluate::Loaded { case, net });
+                    ratios.push(shielding);
+                }
+                let tables =
+                    uptic::nets::evaluate::current_tables(&loaded, &kit, &models, &corner, &library, &engine, workers)?;
+                for ((case, shielding), pair) in loaded.iter().zip(&ratios).zip(&tables) {
+                    let name = &case.case.name;
+                    match uptic::nets::evaluate::model_case(
+                        case,
+                        &library,
+                        &*receivers,
+                        &[uptic::nets::CHOSEN],
+                        Some(pair),
+                    ) {
+                        Ok(_) => println!("{} {name}: shielding {shielding:.3}, inside every index", corner.name),
+                        Err(error) => {
+                            println!("{} {name}: shielding {shielding:.3}, fails: {error}", corner.name);
+                            left.push(format!("{} {name}", corner.name));
+                        }
+                    }
+                }
+            }
+            if !left.is_empty() {
+                uptic::fail!("{} cases leave a table's index or fail the Ceff loop: {}", left.len(), left.join(", "));
+            }
+            Ok(())
+        }
+        Command::Nets { action: Some(NetsAction::Files { corner, build, cases, work }), .. } => {
+            let library_file = library::library_path(&build, &corner);
+            let folder = cases.join(&corner);
+            let mut warnings = 0;
+            for file in uptic::nets::case::case_files(&folder)? {
+                let loaded = uptic::nets::evaluate::Loaded::read(&file)?;
+                let spef = uptic::nets::case::NetCase::spef_path(&file);
+                let run =
+                    uptic::nets::opensta::time_case(&library_file, &loaded.case, &spef, &work.join(&loaded.case.name))?;
+                for warning in &run.warnings {
+                    eprintln!("{}: {warning}", spef.display());
+                }
+                warnings += run.warnings.len();
+            }
+            println!("spef_warnings = {warnings}");
+            Ok(())
+        }
+        Command::Nets { action: None, corner, config, build, cases, workers, out } => {
+            let config = Config::read(&config)?;
+            let kit = locate(&config)?;
+            let corners =
+                if corner.is_empty() { vec!["tt_025C_1v80".to_string(), "tt_025C_1v20".to_string()] } else { corner };
+            let engine = Engine::new(&std::env::current_exe()?, &build, &build.join("cache"))?;
+            let command = format!("uptic nets --corner {} --workers {workers}", corners.join(" --corner "));
+            let mut text = format!(
+                "# Net cases\n\nWritten by `{command}`. Each case and input edge gives our load-pin delay and transition ({}), the direct ngspice run of the driver into the whole net and its receivers, and the three ratios of the spec row ceff, each error over 5% or 2 ps of its own reference. OpenSTA's columns are its load-pin delay errors against the same direct run, from our Liberty and the case's SPEF. prima is not run, because it needs CCS data and falls back to dmp_ceff_elmore without a message.\n\n",
+                uptic::nets::CHOSEN.word()
+            );
+            for name in &corners {
+                let corner = config.corner(name)?.clone();
+                let library_file = library::library_path(&build, &corner.name);
+                let library = uptic::nets::evaluate::Library::read(&library_file)?;
+                let receivers = uptic::nets::evaluate::receiver_loads(&build, &corner.name)?;
+                let folder = cases.join(&corner.name);
+                let loaded = uptic::nets::evaluate::read_cases(&folder)?;
+                let models = uptic::nets::reference::Models::Kit {
+                    models: kit.models.clone(),
+                    process: corner.process.clone(),
+                    temp: corner.temp,
+                };
+                let judged = uptic::nets::evaluate::judge(
+                    &loaded,
+                    &kit,
+                    &models,
+                    &corner,
+                    &library,
+                    &*receivers,
+                    &[uptic::nets::CHOSEN],
+                    &engine,
+                    workers,
+                )?;
+                let mut sta = Vec::new();
+                for (file, case) in uptic::nets::case::case_files(&folder)?.iter().zip(&loaded) {
+                    let work = build.join("nets").join(&corner.name).join(&case.case.name);
+                    let run = uptic::nets::opensta::time_case(
+                        &library_file,
+                        &case.case,
+                        &uptic::nets::case::NetCase::spef_path(file),
+                        &work,
+                    )?;
+                    if !run.warnings.is_empty() {
+                        uptic::fail!("OpenSTA warned on net case {}: {}", case.case.name, run.warnings.join("; "));
+                    }
+                    sta.push(run);
+                }
+                text.push_str(&uptic::nets::report::table(&corner.name, &loaded, &judged, Some(&sta))?);
+                text.push('\n');
+            }
+            if let Some(parent) = out.parent() {
+                std::fs::create_dir_all(parent)?;
+            }
+            std::fs::write(&out, &text).context(|| format!("writing {}", out.display()))?;
+            print!("{text}");
+            Ok(())
+        }
+        Command::Nets { action: Some(NetsAction::Study { corner, config, build, workers, full_swing }), .. } => {
+            let config = Config::read(&config)?;
+            let corner = config.corner(&corner)?.clone();
+            let kit = locate(&config)?;
+            let library_file = library::library_path(&build, &corner.name);
+            let folder = build.join("nets").join("study").join(&corner.name);
+            let engine = Engine::new(&std::env::current_exe()?, &build, &build.join("cache"))?;
+            let library = uptic::nets::evaluate::Library::read(&library_file)?;
+            let mut command = format!("uptic nets study --corner {} --workers {workers}", corner.name);
+            if full_swing {
+                command.push_str(" --full-swing");
+            }
+            let receivers: Box<dyn uptic::nets::ReceiverLoads> = if full_swing {
+                Box::new(uptic::nets::evaluate::FullSwing(library))
+            } else {
+                uptic::nets::evaluate::receiver_loads(&build, &corner.name)?
+            };
+            let rows = uptic::nets::study::run(
+                &kit,
+                &corner,
+                &library_file,
+                &*receivers,
+                &engine,
+                workers,
+                &folder,
+                &command,
+            )?;
+            let text = uptic::nets::study::table(&rows, &command);
+            let report = folder.join("study.md");
+            std::fs::write(&report, &text).context(|| format!("writing {}", report.display()))?;
+            let notes = folder.join("study.rst");
+            std::fs::write(&notes, uptic::nets::study::rst(&rows, &command))
+                .context(|| format!("writing {}", notes.display()))?;
+            print!("{text}");
             Ok(())
         }
         Command::Pending { file, report } => {

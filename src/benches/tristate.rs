@@ -85,7 +85,7 @@ pub fn pin_capacitance(pin: &Group, place: &str) -> Result<(f64, f64)> {
 }
 
 /// A timing group's table in seconds and farads.
-fn table(group: &Group, kind: &str, units: &Units, place: &str) -> Result<Table> {
+pub fn table(group: &Group, kind: &str, units: &Units, place: &str) -> Result<Table> {
     let Some(found) = group.groups(kind).next() else {
         fail!("{place} has no {kind}");
     };
