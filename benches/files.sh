@@ -141,4 +141,17 @@ if [ ${#uncounted[@]} -gt 0 ]; then
     exit 1
 fi
 echo "mismatches = $mismatches"
-echo "problems = $((yosys_errors + unmapped_cells + mismatches))"
+
+# OPENSTA ON THE NET CASES
+# Every net case's SPEF, read by OpenSTA with its corner's Liberty; each warning counts.
+spef_warnings=0
+for corner in "${corners[@]}"; do
+    [ -d "tests/cases/nets/$corner" ] || fail "no net cases for $corner in tests/cases/nets/$corner"
+    line=$(target/release/uptic nets files --corner "$corner" --build "$build" --work "$work/nets/$corner" | grep '^spef_warnings = ') \
+        || fail "uptic nets files gave no count for $corner"
+    pattern='^spef_warnings = ([0-9]+)$'
+    [[ $line =~ $pattern ]] || fail "unparsed count from uptic nets files: $line"
+    spef_warnings=$((spef_warnings + BASH_REMATCH[1]))
+done
+echo "spef_warnings = $spef_warnings"
+echo "problems = $((yosys_errors + unmapped_cells + mismatches + spef_warnings))"
