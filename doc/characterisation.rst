@@ -43,13 +43,17 @@ We characterise each corner in two steps.
 - Pin capacitance is the charge the input source delivers over an edge, until the outputs settle,
   over the swing, with 1 fF on every output, for each edge and the largest over every state of the
   other inputs.
-- The same runs give each input's charge from its rail to the delay threshold of its edge (the
-  header's ``input_threshold_pct``, 50%), over the voltage between them, again per edge and the
-  largest over the states. The input ramp is straight, so the time it crosses a level is known,
-  and each charge run integrates the source's current up to its crossing of every recorded level.
-  A header with another input threshold therefore runs no new point. The figures go to
-  ``uptic__CORNER.receivers.toml`` beside the Liberty, in fF, for the cells written. The net engine
-  puts each receiver on a net as a grounded capacitor of that figure per edge.
+- Charge runs of the same kind at every point of the transition axis give each input's charge
+  from its rail to the delay threshold of its edge (the header's ``input_threshold_pct``, 50%),
+  over the voltage between them, per edge and the largest over the states, and in that state the
+  charge delivered by each tenth of the swing. The input ramp is straight, so the time it crosses
+  a level is known, and each charge run integrates the source's current up to its crossing of
+  every recorded level. A header with another input threshold therefore runs no new point. The
+  figures go to ``uptic__CORNER.receivers.toml`` beside the Liberty for the cells written, one
+  row per transition. The net engine loads a net with each receiver's charge at the transition
+  its pin sees (``doc/nets.rst``). The six points past the first add about 2,200 short charge
+  runs a corner: the two rebuilds from the cache of commit 5495752 that added three points and
+  then three more simulated 3,433 and 3,245 runs over the three corners.
 - The Verilog model of each cell written at the default corner, tt_025C_1v20, holds its function
   as continuous assignments and a ``specify`` path per timing group. A pin with both senses gets
   a ``posedge`` and a ``negedge`` path: a rising input takes its rise delay from the

@@ -2,7 +2,7 @@ Design review table
 ===================
 
 We keep one row for each finding of the design review of the architecture (R1 to R13), for each
-finding of the later rounds once its part is built (R20, R24, R38 to R41), for each finding of our
+finding of the later rounds once its part is built (R20, R21, R24, R38 to R41), for each finding of our
 own while building it (R14 to R18, R26 to R37 and R42 on), and for each case of the second review
 of the plan (S1 to S3). A row names the failing case, its severity, the fix or the reason for none, and the test
 or run that covers it. A finding whose part is not built yet says so; its rule stands in the reason
@@ -65,8 +65,14 @@ Findings of the design review
    * - R5
      - A net with no resistance gives 0/0 in the pi formulas; a mesh is not a tree.
      - minor
-     - Not built yet: the net engine is not written.
-     - Not built yet (``nets:engine``).
+     - Built: moments come from solves on the conductance and capacitance matrices, so a mesh
+       needs no tree walk, and a net whose Elmore delay is below 0.01 ps is one capacitor with
+       Ceff equal to its total. Any other net whose pi gives a negative or non-finite element is
+       an error.
+     - ``rc::tests`` (single node, a 1 milliohm segment and one just past the limit, a two-path
+       mesh against its equivalent resistor); ``tests/nets.rs``
+       ``current_source_ceff_of_a_single_node_is_its_total``; the cases single_mux2i_1 and
+       mesh_buf_8 in spec row ceff.
    * - R6
      - The step-halving test reran a point under the same cache key and could not fail.
      - serious
@@ -121,8 +127,13 @@ Findings of the design review
    * - R12
      - One Ceff and one resistance mis-shape the tail of a shielded net.
      - serious
-     - Not built yet.
-     - Not built yet (``nets:engine``).
+     - Built: the shielding study at tt_025C_1v20 (``doc/nets.rst``) timed the inv_1 pin behind
+       buf_8 and o311ai_1 on lines of 1 and 10 segments at 14 ratios from 0.02 to 15. One Ceff
+       reached 4.10 times 5% or 2 ps and two Ceff 2.72, and two Ceff could not time 20 of the
+       112 edges. The driver is therefore the plan's fallback, a current source tabulated from
+       its own runs with a fitted output capacitance, which reached 0.63. Receivers load the net
+       by their own charge curve (R52).
+     - ``uptic nets study``; spec row ceff over all net cases; ``tests/current.rs``.
    * - R13
      - Checking each axis's midpoint alone lets two errors just under 2.5% add to 5% at a cell
        centre.
@@ -136,7 +147,7 @@ Findings of the later rounds
 ----------------------------
 
 R19 to R23 concern the nets, paths and SDF parts, and R25 the budget of all eight cells. Each gets
-a row here with its part. R20's part, the start of the load axis, is built.
+a row here with its part. R20's part, the start of the load axis, and R21's, the nets, are built.
 
 .. list-table::
    :header-rows: 1
@@ -159,10 +170,21 @@ a row here with its part. R20's part, the start of the load axis, is built.
        came within 0.945 of the bound of the worst. Halving the step limit at 0.1 fF moves two
        cases of the step test just past its bound, a2bb2o_2's A1_N to X rising transition under a
        4.5 ns input (1.07 times) and mux2i_1's S to Y rising delay under a 10 ps input (1.06
-       times). Both stand in the test and on ``signoff/pending`` as ``step:light-load``. The net
-       engine, which must name any net case whose Ceff still leaves an axis, is not built yet.
+       times). Both stand in the test and on ``signoff/pending`` as ``step:light-load``. ``uptic
+       nets generate`` runs the model on every case it writes and names any case that leaves an
+       index; none does, and a load-pin slew past half of the receivers' transition axis makes
+       the case's net smaller first.
      - ``characterize::tests::geometric_axis_ends_exactly``; the step test at 0.1 fF; the pruning
        study and the characterisation of the three corners in ``doc/characterisation.rst``.
+   * - R21
+     - OpenSTA's ``prima`` needs CCS data and falls back to ``dmp_ceff_elmore`` without a
+       message on an NLDM library; its pi and Arnoldi reductions drop the resistor that closes a
+       loop.
+     - medium
+     - Built: ``uptic nets`` runs ``dmp_ceff_elmore``, ``dmp_ceff_two_pole`` and ``arnoldi``
+       only and says why not ``prima``, and ``reports/nets.md`` marks the mesh case as timed by
+       OpenSTA as a tree. No mesh stands in a gated path, because paths are not built yet.
+     - ``reports/nets.md``; ``tests/opensta.rs``.
    * - R24
      - The threshold fault's copy re-simulated the library. Each point's stop time came from a
        delay estimate at the header's thresholds, and the 1.2 V transition axis from an FO4 ratio
@@ -538,12 +560,52 @@ Findings while building
        with its miss. The run of commit 5495752, with the load axis from 0.1 fF (R20), misses the
        same table by +3.90% (+2.75 ps, 1.56 times the bound) at 82.4 ps.
      - ``characterize.md`` of tt_025C_1v00.
+   * - R50
+     - The pi of the whole net misses the driver pin's delay into a net whose first segments
+       shield it themselves: 14% to 53% for a linear 2 to 20 kohm driver into the net of
+       line12_mux2i_1 at tt_025C_1v80, and a ratio of 7.66 in row ceff on the first cases.
+     - serious
+     - Fixed: the reduced net keeps every node within two resistors of the driver pin and puts
+       a pi of O'Brien and Savarino behind each node at that depth; keeping one segment gave
+       1.23 and two give 0.56 at worst. A loop behind the kept nodes takes the pi of the whole
+       net.
+     - ``nets::reduce::tests``; ``tests/nets.rs``
+       ``a_long_line_keeps_two_segments_and_the_first_three_moments``; row ceff's second ratio;
+       fault ``pi_swap``.
+   * - R51
+     - Ceff taken where the driver source brings Ceff itself to the delay threshold missed the
+       real driver's delay into the reduced net by 6.7% (tree2x3_buf_8, 1.2 V).
+     - medium
+     - Fixed: Ceff holds at the threshold the charge the current source has delivered into the
+       reduced net when the reduced net's driver pin reaches it; row ceff's third ratio is 0.50
+       at worst.
+     - Row ceff's third ratio; fault ``ceff_total``; ``tests/nets.rs``
+       ``current_source_ceff_of_a_shielded_line_and_its_load_pin_follow_the_exact_response``.
+   * - R52
+     - A receiver taken as its charge to the threshold at the fastest input read load pins up to
+       12% early at 1.8 V; at the right transition a linear capacitor still came 8.7% early,
+       because a receiver draws most of its charge near its threshold; and its charge holds for
+       a lightly loaded output only.
+     - serious
+     - Fixed for lightly loaded receivers: the receivers file holds each input's charge curve by
+       tenths of the swing at every point of the transition axis, the solve of the whole net
+       follows it at the transition the model gives the pin, and the direct run loads receiver
+       outputs with the characterisation's 1 fF. Not fixed for heavily loaded receivers, which
+       the paths issue must study (R22).
+     - ``receivers::tests``; row ceff's first ratio (0.86 at worst).
+   * - R53
+     - The closed form of a ramp through a resistance into a capacitor overflowed for a ramp far
+       longer than its time constant and gave NaN, which sent the resistance fit of the Ceff
+       study to a false root and stalled its loop.
+     - medium
+     - Fixed: the tail is written with exponents that are never positive.
+     - ``nets::driver::tests::a_fitted_source_follows_a_resistive_table``.
 
 Cases of the second review of the plan
 --------------------------------------
 
-These cases were found by reading the plan. Each part they concern is not built yet, so nothing
-was simulated; each case holds for the plan as written.
+These cases were found by reading the plan. S2's part, the nets, is built; the parts of S1 and S3
+are not, so nothing was simulated for them and each holds for the plan as written.
 
 .. list-table::
    :header-rows: 1
@@ -567,10 +629,12 @@ was simulated; each case holds for the plan as written.
      - Row ceff bounds only the load-pin error, which is relative to driver plus net delay, so a
        Ceff 20 ps off on an 80 ps driver-pin delay reads 0.67 on a 600 ps load-pin delay.
      - serious
-     - Not built yet. Row ceff will be the worst of three ratios over all nets and edges (load
-       pin, pi against tree, Ceff against pi), each error over max(5%, 2 ps) of its own
-       reference delay.
-     - Not built yet (``nets:engine``).
+     - Built: row ceff is the worst of three ratios over all net cases and edges (load pin,
+       reduced net against the whole net, Ceff against the reduced net), each error over
+       max(5%, 2 ps) of its own reference delay, with signoff's models and netlists. The reduced
+       net stands where the plan has the pi of the whole net (R50).
+     - Spec row ceff; faults ``pi_swap`` and ``ceff_total``; ``tests/nets.rs``
+       ``a_ratio_crosses_one_just_past_five_percent_or_two_picoseconds``.
    * - S3
      - A primary input at 50% driving a 20% cell directly gives a negative net delay with no
        driver IOPATH upstream to take it, so the writer stops.

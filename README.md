@@ -2,7 +2,7 @@
 
 UPTIC characterises sky130_fd_sc_hd cells with ngspice and writes Liberty (NLDM) at the supplies our sensor chip uses, which the kit does not ship. Every number in a library comes from our own ngspice runs on the kit's transistor netlists; only the header attributes that must match the kit (thresholds, slew derate, units) are copied from the kit's tt Liberty, by name.
 
-This release characterises eight cells of sky130_fd_sc_hd at tt_025C_1v80 and tt_025C_1v20: the combinational inv_1, buf_8, nand2_1, mux2i_1, a2bb2o_2, o311ai_1 and fa_1, and the three-state buffer ebufn_2 with its enable and disable arcs. It writes a Verilog model with `specify` paths for each. The load index of a three-state output is the whole net's capacitance, the output's own pin included, as OpenSTA reads it. `uptic.toml` also names tt_025C_1v00, which `uptic characterize --corner tt_025C_1v00` builds but CI and signoff do not judge yet. The cells and parts not built yet are listed in `signoff/pending`.
+This release characterises eight cells of sky130_fd_sc_hd at tt_025C_1v80 and tt_025C_1v20: the combinational inv_1, buf_8, nand2_1, mux2i_1, a2bb2o_2, o311ai_1 and fa_1, and the three-state buffer ebufn_2 with its enable and disable arcs. It writes a Verilog model with `specify` paths for each. The load index of a three-state output is the whole net's capacitance, the output's own pin included, as OpenSTA reads it. `uptic.toml` also names tt_025C_1v00, which `uptic characterize --corner tt_025C_1v00` builds but CI and signoff do not judge yet. It also times a driver of the library into an RC net read from a SPEF file and gives the delay and transition at every receiver pin, from a current-source driver model, Ceff by charge and a reduced net (`doc/nets.rst`). The cells and parts not built yet are listed in `signoff/pending`.
 
 ## Set-up
 
@@ -20,6 +20,8 @@ Two commands do all set-up on a machine that has Rust, ngspice 45 with its share
 
 After a signoff run, `make report` draws the errors of every arc class against signoff's ngspice and the kit's tables into `reports/arcs.md` and an SVG per corner. `benches/files.sh --corner CORNER` maps a small design with Yosys and each Liberty of a corner and simulates the netlist in Icarus against the RTL; it is the bench of the spec row `files`. `uptic bench NAME --corner CORNER` runs one of the benches of the spec rows `tristate`, `disable` and `capacitance` on that corner's library and prints its figure; signoff runs them at each corner. `uptic benchmark --corner CORNER --cell CELL` times the simulation engine on points of one cell, in one worker session and each in a fresh ngspice process.
 
+The net cases of each corner stand in `tests/cases/nets/CORNER/`, a SPEF and a TOML file each, written by `uptic nets generate --seed 1` from the built libraries. `uptic nets` times every case of both corners with our model, runs the direct ngspice references and OpenSTA's `dmp_ceff_elmore`, `dmp_ceff_two_pole` and `arnoldi` on it, and writes `reports/nets.md`. `uptic bench nets --corner CORNER` is the bench of the spec row `ceff`, and `uptic nets study` runs the shielding sweep of `doc/nets.rst`.
+
 Results are cached in `build/cache`, so a rerun simulates only what it has not run before and writes the same library to the byte. `uptic characterize --cache DIR` shares one cache between build folders.
 
 Refinement's check runs leave out side states only in the groups that `pruning.toml` lists for a corner. `uptic characterize --pruning-study --corner ...` runs every state at every check run instead, writes the groups where leaving states out kept the worst to `build/pruning.toml`, and gives its figures in each `characterize.md`; `pruning.toml` is such a file, committed.
@@ -31,7 +33,7 @@ Refinement's check runs leave out side states only in the groups that `pruning.t
 | Rust and cargo | building `uptic` |
 | ngspice 45, `libngspice` found by `pkg-config ngspice` | every simulation, through ngspice's shared API |
 | the sky130A kit in `$PDK_ROOT` | cell netlists, LEF sizes, the tt Liberty header and the models of `libs.tech/combined` |
-| OpenSTA (`sta`), Yosys | tests that read the written Liberty, and the mapping bench |
+| OpenSTA (`sta`), Yosys | tests that read the written Liberty, the mapping bench, and the net cases' OpenSTA columns and SPEF check |
 | Icarus Verilog (`iverilog`, `vvp`) | the mapping bench, which simulates the mapped netlist with our Verilog models |
 | `signoff` | the project's sign-off |
 
@@ -45,11 +47,12 @@ The crates are clap, nom, nalgebra, serde, toml and sha2, all as the plan names 
 |---|---|
 | `src/` | the characteriser: kit reading, Liberty parser and writer, the ngspice binding, worker pool and cache, logic, measurement and characterisation; the own benches in `src/benches/` |
 | `decks/` | SPICE deck templates |
+| `tcl/` | OpenSTA scripts |
 | `uptic.toml` | cells and corners |
 | `pruning.toml` | the groups whose check runs may leave out side states, as the pruning study wrote them |
 | `signoff/` | the signoff configuration, the locked limits and the pending list |
 | `lib/` | the committed tt_025C_1v20 sample and its Verilog models, which signoff compares with a fresh build |
 | `benches/` | the script of the files bench; the other own benches are subcommands of `uptic bench` |
-| `tests/` | integration tests, deck templates and designs of second simulations (`tests/cases/`) and planted faults (`tests/faults/`) |
-| `reports/` | the accuracy report of the last recorded signoff run |
+| `tests/` | integration tests, deck templates and designs of second simulations and the net cases (`tests/cases/`), and planted faults (`tests/faults/`) |
+| `reports/` | the accuracy report of the last recorded signoff run, and the net cases' report of `uptic nets` |
 | `doc/` | the review table and engineering notes |
