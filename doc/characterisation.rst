@@ -51,9 +51,10 @@ We characterise each corner in two steps.
   every recorded level. A header with another input threshold therefore runs no new point. The
   figures go to ``uptic__CORNER.receivers.toml`` beside the Liberty for the cells written, one
   row per transition. The net engine loads a net with each receiver's charge at the transition
-  its pin sees (``doc/nets.rst``). The six points past the first add about 2,200 short charge
-  runs a corner: the two rebuilds from the cache of commit 5495752 that added three points and
-  then three more simulated 3,433 and 3,245 runs over the three corners.
+  its pin sees (``doc/nets.rst``). The six points past the first add 2,218 runs and 905,253 time
+  points at tt_025C_1v80 and 2,241 runs and 949,163 time points at tt_025C_1v20, from CI's run of
+  commit 30c7d44 (24,688 runs and 6,385,817 time points, and 22,997 and 6,226,174) against the
+  run of commit 5495752.
 - The Verilog model of each cell written at the default corner, tt_025C_1v20, holds its function
   as continuous assignments and a ``specify`` path per timing group. A pin with both senses gets
   a ``posedge`` and a ``negedge`` path: a rising input takes its rise delay from the

@@ -191,6 +191,26 @@ needs CCS data and falls back to ``dmp_ceff_elmore`` without a message. OpenSTA'
 reductions drop the resistor that closes a loop, so the mesh case is timed by them as a tree, and
 ``reports/nets.md`` says so under its table.
 
+Cost
+----
+
+CI's run of commit 30c7d44 on two cores (``.ci/run`` in a clean clone, 29 min 37 s in all) spent
+about 4.6 min more than the run of commit bbb8675 on the nets, and 2.5 min more on the receivers'
+charge runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - time
+   * - spec row ceff's bench at both corners and the faults pi_swap and ceff_total (signoff 408 s
+       against 155 s, with the files row's SPEF check)
+     - 253 s
+   * - the tests of the current source, the nets and OpenSTA
+     - 23 s
+   * - the charge runs of the receivers' curves, both corners (17% of the libraries' 894 s)
+     - about 150 s
+
 Limits
 ------
 
