@@ -200,6 +200,16 @@ pub fn run(
     Ok(rows)
 }
 
+/// An error against its reference and its ratio to 5% or 2 ps, or "fails" where the model
+/// could not time the edge.
+fn error(value: f64, reference: f64) -> String {
+    if value.is_nan() {
+        "fails".to_string()
+    } else {
+        format!("{:+.1}% {:.2}", 100.0 * (value / reference - 1.0), ratio(value, reference))
+    }
+}
+
 /// The study as a Markdown table, with the worst ratio of each model's delay and transition.
 pub fn table(rows: &[Row], command: &str) -> String {
     let names = ["one Ceff", "two Ceff", "current source", "dmp_ceff_two_pole"];
@@ -214,13 +224,6 @@ pub fn table(rows: &[Row], command: &str) -> String {
     }
     text.push_str(" Ceff / C total | driver pin direct (ps) | one Ceff | two Ceff | current source |\n");
     text.push_str(&format!("|{}\n", "---|".repeat(4 + 4 + 1 + 4 + 5)));
-    let error = |value: f64, reference: f64| {
-        if value.is_nan() {
-            "fails".to_string()
-        } else {
-            format!("{:+.1}% {:.2}", 100.0 * (value / reference - 1.0), ratio(value, reference))
-        }
-    };
     let mut worst = [[0.0f64; 2]; 4];
     let mut failed = [0usize; 4];
     for row in rows {
@@ -270,13 +273,6 @@ pub fn rst(rows: &[Row], command: &str) -> String {
     let mut text = format!(
         ".. csv-table:: Load-pin delay against the direct run, error and its ratio to 5% or 2 ps, made by ``{command}``\n   :header: \"case\", \"shielding\", \"input\", \"direct (ps)\", \"one Ceff\", \"two Ceff\", \"current source\", \"dmp_ceff_two_pole\"\n\n"
     );
-    let error = |value: f64, reference: f64| {
-        if value.is_nan() {
-            "fails".to_string()
-        } else {
-            format!("{:+.1}% {:.2}", 100.0 * (value / reference - 1.0), ratio(value, reference))
-        }
-    };
     for row in rows {
         text.push_str(&format!(
             "   \"{}\", \"{:.3}\", \"{}\", \"{:.2}\"",
