@@ -154,4 +154,29 @@ for corner in "${corners[@]}"; do
     spef_warnings=$((spef_warnings + BASH_REMATCH[1]))
 done
 echo "spef_warnings = $spef_warnings"
-echo "problems = $((yosys_errors + unmapped_cells + mismatches + spef_warnings))"
+
+# OPENSTA ON THE PATH CASES
+# count FIGURE TEXT CORNER prints the number of the line "FIGURE = N" in TEXT.
+count() {
+    local line
+    line=$(grep "^$1 = " <<<"$2") || fail "uptic paths files gave no $1 for $3"
+    [[ $line =~ ^$1\ =\ ([0-9]+)$ ]] || fail "unparsed count from uptic paths files: $line"
+    echo "${BASH_REMATCH[1]}"
+}
+
+# Every path case read by OpenSTA with its corner's Liberty; each warning, error and slew or
+# capacitance violation counts.
+path_warnings=0
+path_violations=0
+for corner in "${corners[@]}"; do
+    [ -d "tests/cases/paths/$corner" ] || fail "no path cases for $corner in tests/cases/paths/$corner"
+    printed=$(target/release/uptic paths files --corner "$corner" --build "$build" --work "$work/paths/$corner") \
+        || fail "uptic paths files failed for $corner"
+    found=$(count path_warnings "$printed" "$corner") || exit 1
+    path_warnings=$((path_warnings + found))
+    found=$(count path_violations "$printed" "$corner") || exit 1
+    path_violations=$((path_violations + found))
+done
+echo "path_warnings = $path_warnings"
+echo "path_violations = $path_violations"
+echo "problems = $((yosys_errors + unmapped_cells + mismatches + spef_warnings + path_warnings + path_violations))"

@@ -2,7 +2,7 @@ Design review table
 ===================
 
 We keep one row for each finding of the design review of the architecture (R1 to R13), for each
-finding of the later rounds once its part is built (R20, R21, R24, R38 to R41), for each finding of our
+finding of the later rounds once its part is built (R20 to R24, R38 to R41), for each finding of our
 own while building it (R14 to R18, R26 to R37 and R42 on), and for each case of the second review
 of the plan (S1 to S3). A row names the failing case, its severity, the fix or the reason for none, and the test
 or run that covers it. A finding whose part is not built yet says so; its rule stands in the reason
@@ -96,9 +96,11 @@ Findings of the design review
      - serious
      - Built: each corner's maximum transition is the kit's ``default_max_transition`` times the
        ratio of inv_1's FO4 delay at the corner to that at tt_025C_1v80, both our own; a table
-       lookup outside its index range is an error. Net cases are not built yet.
-     - ``fo4_delay_agrees_with_a_chain_of_fanout_four``; ``table`` lookup tests; net cases
-       pending (``nets:engine``).
+       lookup outside its index range is an error. Net and path cases are made per corner from
+       its own library, with loads up to 0.75 of a max_capacitance and inputs up to 0.6 of the
+       last transition index, and OpenSTA checks every path's slews and capacitances.
+     - ``fo4_delay_agrees_with_a_chain_of_fanout_four``; ``table`` lookup tests; the spec row
+       files, whose path_violations were 0 at both corners in the run of ``doc/paths.rst``.
    * - R9
      - The run count left out an edge and the checks, and a step limit from the faster edge made
        a fa_1 run take 10,014 time points.
@@ -147,7 +149,8 @@ Findings of the later rounds
 ----------------------------
 
 R19 to R23 concern the nets, paths and SDF parts, and R25 the budget of all eight cells. Each gets
-a row here with its part. R20's part, the start of the load axis, and R21's, the nets, are built.
+a row here with its part. R20's part, the start of the load axis, R21's, the nets, and the paths
+of R22 and R23 are built. R19's part, the SDF writer, is not.
 
 .. list-table::
    :header-rows: 1
@@ -183,8 +186,29 @@ a row here with its part. R20's part, the start of the load axis, and R21's, the
      - medium
      - Built: ``uptic nets`` runs ``dmp_ceff_elmore``, ``dmp_ceff_two_pole`` and ``arnoldi``
        only and says why not ``prima``, and ``reports/nets.md`` marks the mesh case as timed by
-       OpenSTA as a tree. No mesh stands in a gated path, because paths are not built yet.
-     - ``reports/nets.md``; ``tests/opensta.rs``.
+       OpenSTA as a tree. No mesh stands in a path: every net of every path case is a tree, and
+       ``tcl/paths.tcl`` runs the same three calculators.
+     - ``reports/nets.md``; ``tests/opensta.rs``; ``tests/paths.rs``
+       ``every_cell_is_a_stage_and_the_cases_cover_their_plan_at_both_corners``.
+   * - R22
+     - A receiver's pin capacitance is its charge into 1 fF, while a heavily loaded receiver
+       draws part of its gate-drain charge after its input has settled, so OpenSTA reads the
+       driving stage late, against the early reading of a ramp-driven table under a real tail.
+     - low
+     - Built: the path cases hold receivers that drive 0.75 of their max_capacitance and inputs
+       at 0.6 of the last transition index, and ``reports/paths.md`` gives every stage's error
+       with its sign. slow_heavy_inv_1's first inv_1, whose receiver is heavily loaded, reads
+       +18.0% at tt_025C_1v80 and +3.0% at tt_025C_1v20.
+     - ``reports/paths.md``; ``doc/paths.rst``.
+   * - R23
+     - At 1.2 V a stage timed from ramp-driven tables reads early when its input has a real
+       tail (-14.5% on one inv_1 stage), so the 10% paths row is at risk on RC nets.
+     - serious
+     - Built as planned: paths report each stage's error with its sign. Later stages at
+       tt_025C_1v20 read down to -16.8%, and first stages, driven by the port's ramp, up to
+       +7.3%, so the paths row held at -7.8% at worst and the study of one normalized driver
+       waveform (R23a to R23e) was not run. The tables stay ramp-driven.
+     - Spec row paths at tt_025C_1v20 (7.802% under ``signoff sim``); ``doc/paths.rst``.
    * - R24
      - The threshold fault's copy re-simulated the library. Each point's stop time came from a
        delay estimate at the header's thresholds, and the 1.2 V transition axis from an FO4 ratio
@@ -600,6 +624,36 @@ Findings while building
      - medium
      - Fixed: the tail is written with exponents that are never positive.
      - ``nets::driver::tests::a_fitted_source_follows_a_resistive_table``.
+   * - R54
+     - Our Liberty writes an arc with both senses, mux2i_1 S and fa_1's inputs to SUM, as one
+       timing group of each sense, which the net driver's reader refused as two groups.
+     - medium
+     - Fixed: a path stage is read in its side state, which picks the group of its sense.
+     - ``uptic paths``, whose engine times mux_select and adder at both corners.
+   * - R55
+     - A slow input into a light load gives a negative library delay (inv_1 at tt_025C_1v80
+       under 900 ps, -35.3 ps at 0.1 fF), and the current source refused to sample it and to
+       fit its output capacitance by relative error.
+     - low
+     - Fixed for the samples, which are spaced by the transition where the delay is not
+       positive. The fit still fails, so our engine does not time slow_heavy_inv_1's rising
+       input at tt_025C_1v80; it gates nothing and stands as ``paths:engine-negative-delay``.
+     - ``nets::current::tests::a_delay_of_zero_or_less_is_spaced_by_the_transition``.
+   * - R56
+     - A path with a stage of both senses can end on one edge in ngspice's worst run and on the
+       other in OpenSTA's worst path, so its stages compared different transitions (mux_select's
+       rising input at tt_025C_1v80 read -21.1% and +72.5% on two stages).
+     - medium
+     - Fixed: the path end compares worst with worst, as the row needs, and the stages are
+       compared with ngspice's latest run that ends on OpenSTA's edge. The report shows both end
+       edges. Every case has at most one stage of both senses, so the end edge fixes every pin's.
+     - ``paths::report::tests::the_tables_give_each_stage_and_the_path_end``; ``reports/paths.md``.
+   * - R57
+     - Our engine loaded ebufn_2's net without Z's own capacitance, so its Ceff of 1.9 fF fell
+       below the three-state load index, which starts past that capacitance.
+     - medium
+     - Fixed: the engine adds the driver pin's Liberty capacitance to the net, as OpenSTA does.
+     - ``uptic paths`` on ebufn_light at both corners.
 
 Cases of the second review of the plan
 --------------------------------------

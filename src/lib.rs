@@ -12,6 +12,7 @@ pub mod logic;
 pub mod measure;
 pub mod model;
 pub mod nets;
+pub mod paths;
 pub mod pending;
 pub mod pool;
 pub mod protocol;

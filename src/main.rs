@@ -92,6 +92,25 @@ enum Command {
         #[arg(long, default_value = "reports/nets.md")]
         out: PathBuf,
     },
+    /// Three-stage paths: OpenSTA from our Liberty and the paths' SPEF against ngspice at
+    /// transistor level, with each stage's error.
+    Paths {
+        #[command(subcommand)]
+        action: Option<PathsAction>,
+        /// Corner whose cases to run; repeat for more. Default: tt_025C_1v80 and tt_025C_1v20.
+        #[arg(long)]
+        corner: Vec<String>,
+        #[arg(long, default_value = "uptic.toml")]
+        config: PathBuf,
+        #[arg(long, default_value = "build")]
+        build: PathBuf,
+        #[arg(long, default_value = "tests/cases/paths")]
+        cases: PathBuf,
+        #[arg(long, default_value_t = 2)]
+        workers: usize,
+        #[arg(long, default_value = "reports/paths.md")]
+        out: PathBuf,
+    },
     /// Run one of the project's own signoff benches at one corner and print its figure.
     Bench {
         #[command(subcommand)]
@@ -197,6 +216,34 @@ enum NetsAction {
 }
 
 #[derive(Subcommand)]
+enum PathsAction {
+    /// Read every path case into OpenSTA with the corner's Liberty, print each warning and each
+    /// slew or capacitance violation on stderr, and their counts on stdout as path_warnings and
+    /// path_violations, for the bench of the spec row files.
+    Files {
+        #[arg(long)]
+        corner: String,
+        #[arg(long, default_value = "build")]
+        build: PathBuf,
+        #[arg(long, default_value = "tests/cases/paths")]
+        cases: PathBuf,
+        /// Folder for OpenSTA's files.
+        #[arg(long)]
+        work: PathBuf,
+    },
+    /// Write the project's path cases of each corner to CASES/CORNER/: netlist, SPEF, SDC and
+    /// the case file that the ngspice reference reads.
+    Generate {
+        #[arg(long)]
+        corner: Vec<String>,
+        #[arg(long, default_value = "build")]
+        build: PathBuf,
+        #[arg(long, default_value = "tests/cases/paths")]
+        cases: PathBuf,
+    },
+}
+
+#[derive(Subcommand)]
 enum OwnBench {
     /// Three-state tables against direct runs with the output loaded by the index less its own capacitance.
     Tristate {
@@ -217,6 +264,14 @@ enum OwnBench {
         #[command(flatten)]
         place: BenchPlace,
         #[arg(long, default_value = "tests/cases/nets")]
+        cases: PathBuf,
+    },
+    /// Path cases against transistor-level runs with signoff's models and netlists: the worst
+    /// error of OpenSTA's default delay calculator at the path end, in percent of ngspice's total.
+    Paths {
+        #[command(flatten)]
+        place: BenchPlace,
+        #[arg(long, default_value = "tests/cases/paths")]
         cases: PathBuf,
     },
     Disable {
@@ -330,6 +385,41 @@ fn run(arguments: Arguments) -> Result<()> {
             println!("ratio = {:.4}", uptic::nets::report::worst(&loaded, &judged)?.ratio);
             Ok(())
         }
+        Command::Bench { bench: OwnBench::Paths { place: BenchPlace { corner, config, build }, cases } } => {
+            let corner = bench_corner(corner)?;
+            let config = Config::read(&config)?;
+            let corner = config.corner(&corner)?.clone();
+            let kit = locate(&config)?;
+            let models = uptic::nets::reference::Models::signoff()?;
+            let work = build.join("bench").join(format!("paths.{}", corner.name));
+            let engine = Engine::new(&std::env::current_exe()?, &work, &work.join("cache"))?;
+            let timed = uptic::paths::time_corner(&uptic::paths::Place {
+                kit: &kit,
+                models: &models,
+                corner: &corner,
+                build: &build,
+                cases: &cases.join(&corner.name),
+                work: &work,
+                engine: &engine,
+                workers: 2,
+                receivers: None,
+            })?;
+            let command = format!("uptic bench paths --corner {}", corner.name);
+            let text = format!(
+                "# Paths at {}\n\nWritten by `{command}` with signoff's models and cell netlists. Our engine is not run here.\n\n{}",
+                corner.name,
+                uptic::paths::report::tables(&corner.name, &timed)?
+            );
+            let report = bench_report(&build, "paths", &corner.name);
+            std::fs::create_dir_all(report.parent().unwrap())?;
+            std::fs::write(&report, &text).context(|| format!("writing {}", report.display()))?;
+            eprint!("{text}");
+            // Warnings and violations are counted by the files row, so that this row's figure stays one error.
+            let worst = uptic::paths::report::worst_error(&timed)?;
+            eprintln!("worst: {} {} input, {:+.2}%", worst.case, worst.input_edge.word(), worst.error_pct);
+            println!("error_pct = {:.3}", worst.error_pct.abs());
+            Ok(())
+        }
         Command::Bench {
             bench: OwnBench::Disable { place: BenchPlace { corner, config, build }, separate, points_per_ramp },
         } => {
@@ -441,6 +531,87 @@ fn run(arguments: Arguments) -> Result<()> {
             if !left.is_empty() {
                 uptic::fail!("{} cases leave a table's index or fail the Ceff loop: {}", left.len(), left.join(", "));
             }
+            Ok(())
+        }
+        Command::Paths { action: Some(PathsAction::Generate { corner, build, cases }), .. } => {
+            let corners =
+                if corner.is_empty() { vec!["tt_025C_1v80".to_string(), "tt_025C_1v20".to_string()] } else { corner };
+            for name in &corners {
+                let library = uptic::nets::evaluate::Library::read(&library::library_path(&build, name))?;
+                let folder = cases.join(name);
+                let comments = vec![format!(
+                    "Written by uptic paths generate at {name}; regenerate with that command, do not edit."
+                )];
+                if folder.is_dir() {
+                    std::fs::remove_dir_all(&folder).context(|| format!("emptying {}", folder.display()))?;
+                }
+                for generated in uptic::paths::generate::cases(name, &library)? {
+                    let file = uptic::paths::generate::write(&folder, &generated, &comments)?;
+                    println!("wrote {}", file.display());
+                }
+            }
+            Ok(())
+        }
+        Command::Paths { action: None, corner, config, build, cases, workers, out } => {
+            let config = Config::read(&config)?;
+            let kit = locate(&config)?;
+            let corners =
+                if corner.is_empty() { vec!["tt_025C_1v80".to_string(), "tt_025C_1v20".to_string()] } else { corner };
+            let engine = Engine::new(&std::env::current_exe()?, &build, &build.join("cache"))?;
+            let command = format!("uptic paths --corner {} --workers {workers}", corners.join(" --corner "));
+            let mut text = format!("# Paths\n\n{}\n\n", uptic::paths::report::preamble(&command));
+            for name in &corners {
+                let corner = config.corner(name)?.clone();
+                let models = uptic::nets::reference::Models::Kit {
+                    models: kit.models.clone(),
+                    process: corner.process.clone(),
+                    temp: corner.temp,
+                };
+                let receivers = uptic::nets::evaluate::receiver_loads(&build, &corner.name)?;
+                let timed = uptic::paths::time_corner(&uptic::paths::Place {
+                    kit: &kit,
+                    models: &models,
+                    corner: &corner,
+                    build: &build,
+                    cases: &cases.join(&corner.name),
+                    work: &build.join("paths").join(&corner.name),
+                    engine: &engine,
+                    workers,
+                    receivers: Some(&*receivers),
+                })?;
+                for one in &timed {
+                    if !one.sta.warnings.is_empty() || !one.sta.violations.is_empty() {
+                        uptic::fail!(
+                            "OpenSTA warned or found violations on path case {}: {}",
+                            one.case.name,
+                            one.sta.warnings.iter().chain(&one.sta.violations).cloned().collect::<Vec<_>>().join("; ")
+                        );
+                    }
+                }
+                text.push_str(&uptic::paths::report::tables(&corner.name, &timed)?);
+                text.push('\n');
+            }
+            if let Some(parent) = out.parent() {
+                std::fs::create_dir_all(parent)?;
+            }
+            std::fs::write(&out, &text).context(|| format!("writing {}", out.display()))?;
+            print!("{text}");
+            Ok(())
+        }
+        Command::Paths { action: Some(PathsAction::Files { corner, build, cases, work }), .. } => {
+            let library_file = library::library_path(&build, &corner);
+            let (mut warnings, mut violations) = (0, 0);
+            for file in uptic::paths::case::case_files(&cases.join(&corner))? {
+                let name = file.file_stem().map(|stem| stem.to_string_lossy().to_string()).unwrap_or_default();
+                let run = uptic::paths::opensta::time_case(&library_file, &file, &work.join(&name))?;
+                for line in run.warnings.iter().chain(&run.violations) {
+                    eprintln!("{}: {line}", file.display());
+                }
+                warnings += run.warnings.len();
+                violations += run.violations.len();
+            }
+            println!("path_warnings = {warnings}");
+            println!("path_violations = {violations}");
             Ok(())
         }
         Command::Nets { action: Some(NetsAction::Files { corner, build, cases, work }), .. } => {

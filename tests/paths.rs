@@ -2,6 +2,7 @@ use std::path::Path;
 use std::process::Command;
 
 use uptic::liberty::parser;
+use uptic::model::Edge;
 
 const LIBRARY: &str = "lib/uptic__tt_025C_1v20.lib";
 
@@ -184,4 +185,133 @@ fn missing_cells_are_named_once() {
                    endmodule\n";
     let library = "library (sample) {\n    cell (\"sky130_fd_sc_hd__inv_1\") {\n        area : 1.0;\n    }\n}\n";
     assert_eq!(missing_cells(netlist, library), ["sky130_fd_sc_hd__ebufn_2"]);
+}
+
+// PATH CASES
+
+const CORNERS: [&str; 2] = ["tt_025C_1v80", "tt_025C_1v20"];
+
+fn sample() -> uptic::nets::evaluate::Library {
+    uptic::nets::evaluate::Library::read(&root().join(LIBRARY)).unwrap_or_else(|error| panic!("{error}"))
+}
+
+fn corner_cases(corner: &str) -> Vec<uptic::paths::reference::Loaded> {
+    uptic::paths::reference::read_cases(&root().join("tests/cases/paths").join(corner))
+        .unwrap_or_else(|error| panic!("{error}"))
+}
+
+fn state(levels: &[(&str, bool)]) -> std::collections::BTreeMap<String, bool> {
+    levels.iter().map(|(pin, high)| (pin.to_string(), *high)).collect()
+}
+
+#[test]
+fn the_committed_cases_are_what_the_generator_writes() {
+    // Only tt_025C_1v20 has a committed library to generate from before CI builds the libraries.
+    let library = sample();
+    let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join("paths-generated");
+    let _ = std::fs::remove_dir_all(&folder);
+    let comments =
+        vec!["Written by uptic paths generate at tt_025C_1v20; regenerate with that command, do not edit.".to_string()];
+    let generated = uptic::paths::generate::cases("tt_025C_1v20", &library).unwrap_or_else(|error| panic!("{error}"));
+    assert_eq!(generated.len(), corner_cases("tt_025C_1v20").len());
+    for one in &generated {
+        let file = uptic::paths::generate::write(&folder, one, &comments).unwrap();
+        for extension in ["toml", "v", "sdc", "spef"] {
+            let committed =
+                root().join("tests/cases/paths/tt_025C_1v20").join(format!("{}.{extension}", one.case.name));
+            assert_eq!(read(&file.with_extension(extension)), read(&committed), "{}", committed.display());
+        }
+    }
+}
+
+#[test]
+fn every_cell_is_a_stage_and_the_cases_cover_their_plan_at_both_corners() {
+    let library = parser::parse(&read(&root().join(LIBRARY))).unwrap();
+    let cells: Vec<&String> = library.groups("cell").filter_map(|cell| cell.args.first()).collect();
+    for corner in CORNERS {
+        let cases = corner_cases(corner);
+        assert!(cases.len() >= 8, "{corner} has {} path cases", cases.len());
+        for cell in &cells {
+            assert!(
+                cases.iter().any(|one| one.case.stages.iter().any(|stage| &&stage.cell == cell)),
+                "no stage of {cell} at {corner}"
+            );
+        }
+
+        // Fanouts of one to four
+        let mut fanouts = std::collections::BTreeSet::new();
+        for one in &cases {
+            for net in &one.case.path_nets()[1..] {
+                fanouts.insert(one.spef.net(net).unwrap().loads().len());
+            }
+        }
+        for fanout in 1..=4 {
+            assert!(fanouts.contains(&fanout), "no net of fanout {fanout} at {corner}: {fanouts:?}");
+        }
+
+        // Slow inputs and heavy receivers
+        assert!(cases.iter().any(|one| one.case.name.starts_with("slow_")), "{corner}");
+        assert!(cases.iter().any(|one| one.case.receivers.iter().any(|receiver| receiver.load_ff.is_some())));
+
+        // No mesh: every net is a tree, with one resistor fewer than its nodes
+        for one in &cases {
+            for net in &one.spef.nets {
+                let mut nodes: Vec<&str> = net.connections.iter().map(|connection| connection.node.as_str()).collect();
+                for resistor in &net.resistors {
+                    nodes.extend([resistor.from.as_str(), resistor.to.as_str()]);
+                }
+                for capacitor in &net.capacitors {
+                    nodes.push(capacitor.node.as_str());
+                }
+                nodes.sort();
+                nodes.dedup();
+                assert_eq!(net.resistors.len() + 1, nodes.len(), "{corner} {} net {}", one.case.name, net.name);
+            }
+        }
+    }
+}
+
+#[test]
+fn side_states_follow_the_cells_functions() {
+    let library = sample();
+    let states = |cell: &str, input: &str, output: &str| {
+        uptic::paths::generate::side_states(&library.group, &format!("sky130_fd_sc_hd__{cell}"), input, output)
+            .unwrap_or_else(|error| panic!("{error}"))
+    };
+    assert_eq!(states("nand2_1", "A", "Y"), [state(&[("B", true)])]);
+    assert_eq!(states("ebufn_2", "A", "Z"), [state(&[("TE_B", false)])]);
+    assert_eq!(
+        states("mux2i_1", "S", "Y"),
+        [state(&[("A0", false), ("A1", true)]), state(&[("A0", true), ("A1", false)])]
+    );
+    // X = (!A1_N & !A2_N) | (B1 & B2): A1_N moves X with A2_N low and B1 B2 not both high.
+    assert_eq!(
+        states("a2bb2o_2", "A1_N", "X"),
+        [
+            state(&[("A2_N", false), ("B1", false), ("B2", false)]),
+            state(&[("A2_N", false), ("B1", false), ("B2", true)]),
+            state(&[("A2_N", false), ("B1", true), ("B2", false)]),
+        ]
+    );
+    assert_eq!(states("fa_1", "CIN", "SUM").len(), 4);
+    assert_eq!(
+        states("fa_1", "A", "COUT"),
+        [state(&[("B", false), ("CIN", true)]), state(&[("B", true), ("CIN", false)])]
+    );
+    assert!(uptic::paths::generate::side_states(&library.group, "sky130_fd_sc_hd__inv_1", "B", "Y").is_err());
+    assert!(uptic::paths::generate::side_states(&library.group, "sky130_fd_sc_hd__nokit_1", "A", "Y").is_err());
+}
+
+#[test]
+fn a_stage_edge_follows_its_side_state() {
+    let library = sample();
+    let case = corner_cases("tt_025C_1v20").into_iter().find(|one| one.case.name == "mux_select").unwrap().case;
+    // Stage 1 is mux2i_1 A0 to Y (inverting), stage 2 its S, stage 3 inv_1.
+    // With A0 = 0 and A1 = 1 a rising S takes Y from !A0 = 1 to !A1 = 0.
+    let select = case.stages[1].states.iter().position(|levels| levels == &state(&[("A0", false), ("A1", true)]));
+    let edges = uptic::paths::reference::stage_edges(&library, &case, Edge::Rise, &[0, select.unwrap(), 0]).unwrap();
+    assert_eq!(edges, [Edge::Fall, Edge::Rise, Edge::Fall]);
+    let other = 1 - select.unwrap();
+    let edges = uptic::paths::reference::stage_edges(&library, &case, Edge::Rise, &[0, other, 0]).unwrap();
+    assert_eq!(edges, [Edge::Fall, Edge::Fall, Edge::Rise]);
 }

@@ -248,13 +248,18 @@ pub fn deck(kit: &Kit, models: &Models, corner: &Corner, driver: &Driver) -> Res
 
 /// Sample times from 0 past the input ramp and four times the library's delay and transition
 /// at its smallest load, at a twentieth of the shorter of the ramp and that delay, or spread
-/// wider where that would take more than MAX_SAMPLES.
+/// wider where that would take more than MAX_SAMPLES. A slow input into a light load can give a
+/// delay of zero or less, and then the transition takes its place.
 pub fn sample_times(ramp: f64, delay: f64, transition: f64) -> Result<Vec<f64>> {
-    for (what, value) in [("input ramp", ramp), ("delay", delay), ("transition", transition)] {
+    for (what, value) in [("input ramp", ramp), ("transition", transition)] {
         if !(value.is_finite() && value > 0.0) {
             fail!("the samples of a driver's current need a positive {what}, not {value} s");
         }
     }
+    if !delay.is_finite() {
+        fail!("the samples of a driver's current need a finite delay, not {delay} s");
+    }
+    let delay = if delay > 0.0 { delay } else { transition };
     let stop = RAMP_START + ramp + 4.0 * (delay + transition);
     let mut spacing = ramp.min(delay) / SAMPLES_PER_EDGE;
     let mut intervals = (stop / spacing).ceil() as usize;
@@ -781,8 +786,18 @@ mod tests {
         assert_close(spread[1999], 1999.5e-12, 1e-21, "stop past the limit");
         // The ramp is the shorter: 60 ps / 20 = 3 ps.
         assert_close(sample_times(60e-12, 80e-12, 10e-12).unwrap()[1], 3e-12, 1e-24, "spacing of a fast ramp");
-        assert!(sample_times(60e-12, -1e-12, 10e-12).is_err());
         assert!(sample_times(60e-12, 10e-12, f64::NAN).is_err());
+        assert!(sample_times(60e-12, f64::NAN, 10e-12).is_err());
+        assert!(sample_times(0.0, 10e-12, 10e-12).is_err());
+    }
+
+    #[test]
+    fn a_delay_of_zero_or_less_is_spaced_by_the_transition() {
+        // 900 ps ramp, -35 ps delay, 40 ps transition: 40 ps / 20 = 2 ps apart, to 50 + 900 + 4 (40 + 40) ps.
+        let times = sample_times(900e-12, -35e-12, 40e-12).unwrap();
+        assert_close(times[1], 2e-12, 1e-24, "spacing by the transition");
+        assert_close(times[times.len() - 1], 1270e-12, 1e-21, "stop by the transition");
+        assert_eq!(sample_times(900e-12, 0.0, 40e-12).unwrap(), times);
     }
 
     #[test]

@@ -37,6 +37,30 @@ pub struct DriverArc {
 
 impl DriverArc {
     pub fn read(library: &Group, units: &Units, cell: &str, input: &str, output: &str) -> Result<DriverArc> {
+        DriverArc::read_as(library, units, cell, input, output, None)
+    }
+
+    /// An arc in one side state, whose sense the state fixes: a non-unate arc takes it, and a
+    /// unate arc must agree with it.
+    pub fn read_in_state(
+        library: &Group,
+        units: &Units,
+        cell: &str,
+        input: &str,
+        output: &str,
+        sense: Sense,
+    ) -> Result<DriverArc> {
+        DriverArc::read_as(library, units, cell, input, output, Some(sense))
+    }
+
+    fn read_as(
+        library: &Group,
+        units: &Units,
+        cell: &str,
+        input: &str,
+        output: &str,
+        state_sense: Option<Sense>,
+    ) -> Result<DriverArc> {
         let Some(cell_group) =
             library.groups("cell").find(|group| group.args.first().map(String::as_str) == Some(cell))
         else {
@@ -54,6 +78,15 @@ impl DriverArc {
             if related.as_deref() != Some(input) || kind.as_deref().unwrap_or("combinational") != "combinational" {
                 continue;
             }
+            // An arc with both senses is written as one group of each sense; the state picks one.
+            let other_sense = match state_sense {
+                Some(Sense::PositiveUnate) => "negative_unate",
+                Some(Sense::NegativeUnate) => "positive_unate",
+                None => "",
+            };
+            if timing.simple("timing_sense").map(|value| value.text()) == Some(other_sense) {
+                continue;
+            }
             if found.is_some() {
                 fail!("{place} has two combinational timing groups");
             }
@@ -62,10 +95,14 @@ impl DriverArc {
         let Some(timing) = found else {
             fail!("{place} has no combinational timing group in the library");
         };
-        let sense = match timing.simple("timing_sense").map(|value| value.text()) {
-            Some("positive_unate") => Sense::PositiveUnate,
-            Some("negative_unate") => Sense::NegativeUnate,
-            other => fail!("{place} has a timing_sense of {other:?}, which a net driver cannot have"),
+        let sense = match (timing.simple("timing_sense").map(|value| value.text()), state_sense) {
+            (Some("positive_unate"), None | Some(Sense::PositiveUnate)) => Sense::PositiveUnate,
+            (Some("negative_unate"), None | Some(Sense::NegativeUnate)) => Sense::NegativeUnate,
+            (Some("non_unate"), Some(sense)) => sense,
+            (other, None) => fail!("{place} has a timing_sense of {other:?}, which a net driver cannot have"),
+            (other, Some(sense)) => {
+                fail!("{place} has a timing_sense of {other:?}, against the {sense:?} of its side state")
+            }
         };
         let tables = |edge: Edge| -> Result<EdgeTables> {
             Ok(EdgeTables {

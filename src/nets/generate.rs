@@ -91,8 +91,13 @@ impl Builder {
         for pin in case.receiver_pins() {
             connections.push(Connection { node: pin, port: false, direction: Direction::Input });
         }
+        Builder::open(&case.net, connections)
+    }
+
+    /// A net of any connections, the driver among them.
+    pub fn open(name: &str, connections: Vec<Connection>) -> Builder {
         Builder {
-            net: Net { name: case.net.clone(), total: 0.0, connections, capacitors: Vec::new(), resistors: Vec::new() },
+            net: Net { name: name.to_string(), total: 0.0, connections, capacitors: Vec::new(), resistors: Vec::new() },
             next: 1,
         }
     }

@@ -1,0 +1,24 @@
+// Written by uptic paths generate at tt_025C_1v80; regenerate with that command, do not edit.
+// inv_1 stages each driving four inv_1 inputs on a nearly lumped net
+module fo4_inv (in, out);
+    input in;
+    output out;
+    wire n1;
+    wire n2;
+    wire fanout1_1_Y;
+    wire fanout1_2_Y;
+    wire fanout1_3_Y;
+    wire fanout2_1_Y;
+    wire fanout2_2_Y;
+    wire fanout2_3_Y;
+
+    sky130_fd_sc_hd__inv_1 stage1 (.A(in), .Y(n1));
+    sky130_fd_sc_hd__inv_1 stage2 (.A(n1), .Y(n2));
+    sky130_fd_sc_hd__inv_1 stage3 (.A(n2), .Y(out));
+    sky130_fd_sc_hd__inv_1 fanout1_1 (.A(n1), .Y(fanout1_1_Y));
+    sky130_fd_sc_hd__inv_1 fanout1_2 (.A(n1), .Y(fanout1_2_Y));
+    sky130_fd_sc_hd__inv_1 fanout1_3 (.A(n1), .Y(fanout1_3_Y));
+    sky130_fd_sc_hd__inv_1 fanout2_1 (.A(n2), .Y(fanout2_1_Y));
+    sky130_fd_sc_hd__inv_1 fanout2_2 (.A(n2), .Y(fanout2_2_Y));
+    sky130_fd_sc_hd__inv_1 fanout2_3 (.A(n2), .Y(fanout2_3_Y));
+endmodule
