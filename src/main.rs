@@ -286,6 +286,15 @@ enum OwnBench {
     },
 }
 
+/// The corners asked for, or both that signoff judges.
+fn corners_or_both(corner: Vec<String>) -> Vec<String> {
+    if corner.is_empty() {
+        vec!["tt_025C_1v80".to_string(), "tt_025C_1v20".to_string()]
+    } else {
+        corner
+    }
+}
+
 /// The corner a bench is asked for, or the one signoff runs it at.
 fn bench_corner(corner: Option<String>) -> Result<String> {
     match corner.or_else(|| std::env::var("SIGNOFF_CORNER").ok()) {
@@ -481,18 +490,13 @@ fn run(arguments: Arguments) -> Result<()> {
             let config = Config::read(&config)?;
             let kit = locate(&config)?;
             let engine = Engine::new(&std::env::current_exe()?, &build, &build.join("cache"))?;
-            let corners =
-                if corner.is_empty() { vec!["tt_025C_1v80".to_string(), "tt_025C_1v20".to_string()] } else { corner };
+            let corners = corners_or_both(corner);
             let mut left = Vec::new();
             for name in &corners {
                 let corner = config.corner(name)?.clone();
                 let library = uptic::nets::evaluate::Library::read(&library::library_path(&build, &corner.name))?;
                 let receivers = uptic::nets::evaluate::receiver_loads(&build, &corner.name)?;
-                let models = uptic::nets::reference::Models::Kit {
-                    models: kit.models.clone(),
-                    process: corner.process.clone(),
-                    temp: corner.temp,
-                };
+                let models = uptic::nets::reference::Models::kit(&kit, &corner);
                 let folder = cases.join(&corner.name);
                 let command = format!("uptic nets generate --seed {seed}");
                 let comments = vec![format!(
@@ -534,8 +538,7 @@ fn run(arguments: Arguments) -> Result<()> {
             Ok(())
         }
         Command::Paths { action: Some(PathsAction::Generate { corner, build, cases }), .. } => {
-            let corners =
-                if corner.is_empty() { vec!["tt_025C_1v80".to_string(), "tt_025C_1v20".to_string()] } else { corner };
+            let corners = corners_or_both(corner);
             for name in &corners {
                 let library = uptic::nets::evaluate::Library::read(&library::library_path(&build, name))?;
                 let folder = cases.join(name);
@@ -555,18 +558,13 @@ fn run(arguments: Arguments) -> Result<()> {
         Command::Paths { action: None, corner, config, build, cases, workers, out } => {
             let config = Config::read(&config)?;
             let kit = locate(&config)?;
-            let corners =
-                if corner.is_empty() { vec!["tt_025C_1v80".to_string(), "tt_025C_1v20".to_string()] } else { corner };
+            let corners = corners_or_both(corner);
             let engine = Engine::new(&std::env::current_exe()?, &build, &build.join("cache"))?;
             let command = format!("uptic paths --corner {} --workers {workers}", corners.join(" --corner "));
             let mut text = format!("# Paths\n\n{}\n\n", uptic::paths::report::preamble(&command));
             for name in &corners {
                 let corner = config.corner(name)?.clone();
-                let models = uptic::nets::reference::Models::Kit {
-                    models: kit.models.clone(),
-                    process: corner.process.clone(),
-                    temp: corner.temp,
-                };
+                let models = uptic::nets::reference::Models::kit(&kit, &corner);
                 let receivers = uptic::nets::evaluate::receiver_loads(&build, &corner.name)?;
                 let timed = uptic::paths::time_corner(&uptic::paths::Place {
                     kit: &kit,
@@ -634,8 +632,7 @@ fn run(arguments: Arguments) -> Result<()> {
         Command::Nets { action: None, corner, config, build, cases, workers, out } => {
             let config = Config::read(&config)?;
             let kit = locate(&config)?;
-            let corners =
-                if corner.is_empty() { vec!["tt_025C_1v80".to_string(), "tt_025C_1v20".to_string()] } else { corner };
+            let corners = corners_or_both(corner);
             let engine = Engine::new(&std::env::current_exe()?, &build, &build.join("cache"))?;
             let command = format!("uptic nets --corner {} --workers {workers}", corners.join(" --corner "));
             let mut text = format!(
@@ -649,11 +646,7 @@ fn run(arguments: Arguments) -> Result<()> {
                 let receivers = uptic::nets::evaluate::receiver_loads(&build, &corner.name)?;
                 let folder = cases.join(&corner.name);
                 let loaded = uptic::nets::evaluate::read_cases(&folder)?;
-                let models = uptic::nets::reference::Models::Kit {
-                    models: kit.models.clone(),
-                    process: corner.process.clone(),
-                    temp: corner.temp,
-                };
+                let models = uptic::nets::reference::Models::kit(&kit, &corner);
                 let judged = uptic::nets::evaluate::judge(
                     &loaded,
                     &kit,

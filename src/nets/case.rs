@@ -86,6 +86,11 @@ impl NetCase {
 
 /// The case files of one corner's folder, sorted by name; an empty or missing folder fails.
 pub fn case_files(folder: &Path) -> Result<Vec<PathBuf>> {
+    toml_files(folder, "net case")
+}
+
+/// The TOML files of a folder, sorted by name; an empty or missing folder fails, naming `what` it should hold.
+pub fn toml_files(folder: &Path, what: &str) -> Result<Vec<PathBuf>> {
     let mut files = Vec::new();
     for entry in std::fs::read_dir(folder).context(|| format!("reading {}", folder.display()))? {
         let path = entry?.path();
@@ -94,7 +99,7 @@ pub fn case_files(folder: &Path) -> Result<Vec<PathBuf>> {
         }
     }
     if files.is_empty() {
-        fail!("{} holds no net case", folder.display());
+        fail!("{} holds no {what}", folder.display());
     }
     files.sort();
     Ok(files)

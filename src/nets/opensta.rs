@@ -18,7 +18,8 @@ const NETLIST_FILE: &str = "case.v";
 const CONSTRAINTS_FILE: &str = "case.sdc";
 const HEADER_FILE: &str = "case.tcl";
 const SCRIPT_FILE: &str = "nets.tcl";
-const LOG_FILE: &str = "sta.log";
+/// OpenSTA's output in a run's folder, stdout then stderr.
+pub const LOG_FILE: &str = "sta.log";
 
 const BEGIN: &str = "timings begin";
 const END: &str = "timings end";
@@ -77,7 +78,7 @@ pub fn time_case(liberty: &Path, case: &NetCase, spef: &Path, folder: &Path) -> 
         std::fs::write(&path, text).context(|| format!("writing {}", path.display()))?;
     }
 
-    let (printed, complained) = run(PROGRAM, folder)?;
+    let (printed, complained) = run_script(PROGRAM, folder, SCRIPT_FILE)?;
     let warnings = printed
         .lines()
         .chain(complained.lines())
@@ -89,10 +90,11 @@ pub fn time_case(liberty: &Path, case: &NetCase, spef: &Path, folder: &Path) -> 
     Ok(StaRun { timings, warnings })
 }
 
-/// Runs the script in `folder` and returns what the program printed on stdout and on stderr.
-fn run(program: &str, folder: &Path) -> Result<(String, String)> {
+/// Runs the script in `folder`, writes the log and returns what the program printed on stdout
+/// and on stderr.
+pub fn run_script(program: &str, folder: &Path, script: &str) -> Result<(String, String)> {
     let output = Command::new(program)
-        .args(["-no_init", "-no_splash", "-exit", SCRIPT_FILE])
+        .args(["-no_init", "-no_splash", "-exit", script])
         .current_dir(folder)
         .output()
         .context(|| format!("starting OpenSTA ({program}) in {}", folder.display()))?;
@@ -732,9 +734,9 @@ set receivers {{load1 A} {load2 A}}
         let folder = std::env::temp_dir().join(format!("uptic-opensta-{}", std::process::id()));
         std::fs::create_dir_all(&folder).unwrap();
 
-        let error = run("uptic-no-such-sta", &folder).unwrap_err().0;
+        let error = run_script("uptic-no-such-sta", &folder, SCRIPT_FILE).unwrap_err().0;
         assert!(error.starts_with("starting OpenSTA (uptic-no-such-sta)"), "{error}");
-        let error = run("false", &folder).unwrap_err().0;
+        let error = run_script("false", &folder, SCRIPT_FILE).unwrap_err().0;
         assert!(error.contains("OpenSTA (false) ended with exit status: 1"), "{error}");
 
         std::fs::remove_dir_all(&folder).unwrap();

@@ -31,6 +31,11 @@ pub enum Models {
 }
 
 impl Models {
+    /// The kit's combined models at a corner's process section and temperature.
+    pub fn kit(kit: &Kit, corner: &crate::config::Corner) -> Models {
+        Models::Kit { models: kit.models.clone(), process: corner.process.clone(), temp: corner.temp }
+    }
+
     /// Signoff's header and cell netlist, from the files it names in SIGNOFF_HEADER and SIGNOFF_NETLIST.
     pub fn signoff() -> Result<Models> {
         let read = |variable: &str| -> Result<String> {
@@ -82,6 +87,24 @@ pub fn net_node(name: &str) -> String {
     let cleaned: String =
         name.chars().map(|c| if c.is_ascii_alphanumeric() { c.to_ascii_lowercase() } else { '_' }).collect();
     format!("n_{cleaned}")
+}
+
+/// The resistors and grounded capacitors of a SPEF net as SPICE lines, named rnet and cnet with
+/// `tag` and their number in the net.
+pub fn net_elements(net: &spef::Net, tag: &str) -> Vec<String> {
+    let mut lines = Vec::new();
+    for (index, resistor) in net.resistors.iter().enumerate() {
+        lines.push(format!(
+            "rnet{tag}{index} {} {} {}",
+            net_node(&resistor.from),
+            net_node(&resistor.to),
+            number(resistor.ohms)
+        ));
+    }
+    for (index, capacitor) in net.capacitors.iter().enumerate() {
+        lines.push(format!("cnet{tag}{index} {} 0 {}", net_node(&capacitor.node), number(capacitor.farads)));
+    }
+    lines
 }
 
 pub fn instance(name: &str, cell: &Cell, pins: &BTreeMap<String, String>) -> Result<String> {
@@ -144,17 +167,7 @@ pub fn deck(
     let mut tree = vec![copy("xdriver", &driver_node)?];
 
     // Net
-    for (index, resistor) in net.resistors.iter().enumerate() {
-        tree.push(format!(
-            "rnet{index} {} {} {}",
-            net_node(&resistor.from),
-            net_node(&resistor.to),
-            number(resistor.ohms)
-        ));
-    }
-    for (index, capacitor) in net.capacitors.iter().enumerate() {
-        tree.push(format!("cnet{index} {} 0 {}", net_node(&capacitor.node), number(capacitor.farads)));
-    }
+    tree.extend(net_elements(net, ""));
 
     // Receivers
     // Each receiver's outputs carry the idle load of the characterisation runs that gave its

@@ -131,7 +131,7 @@ pub fn run(
         sta.push(opensta::time_case(library_file, &sweep_case.loaded.case, &NetCase::spef_path(&case_file), &work)?);
     }
 
-    let models = Models::Kit { models: kit.models.clone(), process: corner.process.clone(), temp: corner.temp };
+    let models = Models::kit(kit, corner);
     let loaded: Vec<Loaded> =
         cases.iter().map(|case| Loaded { case: case.loaded.case.clone(), net: case.loaded.net.clone() }).collect();
     let judged = judge(&loaded, kit, &models, corner, &library, receivers, &[Model::Current], engine, workers)?;

@@ -167,18 +167,7 @@ pub fn sibling(case_file: &Path, extension: &str) -> PathBuf {
 
 /// The case files of one corner's folder, sorted by name; an empty or missing folder fails.
 pub fn case_files(folder: &Path) -> Result<Vec<PathBuf>> {
-    let mut files = Vec::new();
-    for entry in std::fs::read_dir(folder).context(|| format!("reading {}", folder.display()))? {
-        let path = entry?.path();
-        if path.extension().and_then(|extension| extension.to_str()) == Some("toml") {
-            files.push(path);
-        }
-    }
-    if files.is_empty() {
-        fail!("{} holds no path case", folder.display());
-    }
-    files.sort();
-    Ok(files)
+    crate::nets::case::toml_files(folder, "path case")
 }
 
 #[cfg(test)]

@@ -1,9 +1,9 @@
 use std::path::{Path, PathBuf};
-use std::process::Command;
 
 use crate::error::{Context, Result};
 use crate::fail;
 use crate::model::Edge;
+use crate::nets::opensta::{run_script, LOG_FILE};
 use crate::paths::case::{sibling, PathCase, INPUT, OUTPUT};
 
 pub const CALCULATORS: [&str; 3] = ["dmp_ceff_elmore", "dmp_ceff_two_pole", "arnoldi"];
@@ -13,7 +13,6 @@ const PROGRAM: &str = "sta";
 
 const HEADER_FILE: &str = "case.tcl";
 const SCRIPT_FILE: &str = "paths.tcl";
-const LOG_FILE: &str = "sta.log";
 
 const UNITS: &str = "units";
 const CHECKS: &str = "checks";
@@ -62,27 +61,9 @@ pub fn time_case_with(program: &str, liberty: &Path, case_file: &Path, folder: &
         std::fs::write(&path, text).context(|| format!("writing {}", path.display()))?;
     }
 
-    let printed = run(program, folder).context(within)?;
+    let (printed, complained) = run_script(program, folder, SCRIPT_FILE).context(within)?;
+    let printed = printed + &complained;
     parse(&printed, &case).context(within)
-}
-
-/// Runs the script in `folder`, writes what the program printed on stdout and then on stderr
-/// to the log and returns it.
-fn run(program: &str, folder: &Path) -> Result<String> {
-    let output = Command::new(program)
-        .args(["-no_init", "-no_splash", "-exit", SCRIPT_FILE])
-        .current_dir(folder)
-        .output()
-        .context(|| format!("starting OpenSTA ({program}) in {}", folder.display()))?;
-    let printed = format!("{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr));
-    let log = folder.join(LOG_FILE);
-    std::fs::write(&log, &printed).context(|| format!("writing {}", log.display()))?;
-
-    if !output.status.success() {
-        let errors: Vec<&str> = printed.lines().filter(|line| line.starts_with("Error")).collect();
-        fail!("OpenSTA ({program}) ended with {}: {}", output.status, errors.join(" | "));
-    }
-    Ok(printed)
 }
 
 /// The `set` lines that paths.tcl reads. The netlist, SPEF and SDC stand beside the case file.
@@ -481,20 +462,5 @@ mod tests {
     fn a_path_with_a_brace_cannot_stand_in_the_header() {
         assert_eq!(tcl_word(Path::new("/a b/c.lib")).unwrap(), "{/a b/c.lib}");
         assert!(failure(tcl_word(Path::new("/a{b}/c.lib"))).contains("brace"));
-    }
-
-    // RUNNING
-
-    #[test]
-    fn a_missing_program_or_a_failed_run_fails() {
-        let folder = std::env::temp_dir().join(format!("uptic-paths-opensta-{}", std::process::id()));
-        std::fs::create_dir_all(&folder).unwrap();
-
-        let error = failure(run("uptic-no-such-sta", &folder));
-        assert!(error.starts_with("starting OpenSTA (uptic-no-such-sta)"), "{error}");
-        let error = failure(run("false", &folder));
-        assert!(error.contains("OpenSTA (false) ended with exit status: 1"), "{error}");
-
-        std::fs::remove_dir_all(&folder).unwrap();
     }
 }

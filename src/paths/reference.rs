@@ -7,7 +7,7 @@ use crate::kit::{Cell, Kit};
 use crate::model::Edge;
 use crate::nets::evaluate::Library;
 use crate::nets::generate::cell_group;
-use crate::nets::reference::{instance, net_node, Models, Window, RAMP_START};
+use crate::nets::reference::{instance, net_elements, net_node, Models, Window, RAMP_START};
 use crate::paths::case::{self, PathCase, Stage, INPUT, OUTPUT};
 use crate::paths::generate::connections;
 use crate::pool::{Engine, Simulator};
@@ -115,17 +115,7 @@ pub fn deck(loaded: &Loaded, library: &Library, kit: &Kit, models: &Models, vdd:
     // Nets
     let mut nets = Vec::new();
     for (position, net) in loaded.spef.nets.iter().enumerate() {
-        for (index, resistor) in net.resistors.iter().enumerate() {
-            nets.push(format!(
-                "rnet{position}_{index} {} {} {}",
-                net_node(&resistor.from),
-                net_node(&resistor.to),
-                number(resistor.ohms)
-            ));
-        }
-        for (index, capacitor) in net.capacitors.iter().enumerate() {
-            nets.push(format!("cnet{position}_{index} {} 0 {}", net_node(&capacitor.node), number(capacitor.farads)));
-        }
+        nets.extend(net_elements(net, &format!("{position}_")));
     }
 
     let sides: Vec<String> = side_ports
