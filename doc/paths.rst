@@ -89,8 +89,9 @@ Results
 
 ``uptic paths --corner tt_025C_1v80 --corner tt_025C_1v20 --workers 6`` gave the figures below and
 the whole of ``reports/paths.md``. Errors are signed against ngspice's worst total, over both
-input edges of every case. In the same session ``signoff sim signoff/uptic.toml paths --corner
-tt_025C_1v20`` gave the row's figure of 7.802%, the same as the kit's models give here.
+input edges of every case. ``signoff sim signoff/uptic.toml paths --corner tt_025C_1v20`` gave
+the row's figure of 7.802%, the same as the kit's models give here, and CI's 2-core run of commit
+4f57613 gave 2.339% at tt_025C_1v80 and 7.802% at tt_025C_1v20 under ``signoff run``.
 
 .. list-table::
    :header-rows: 1
@@ -169,5 +170,6 @@ Each corner's eight cases hold 21 combinations of side states, 42 ngspice runs w
 edges, in eight worker circuits. They took 25,055 time points at tt_025C_1v80 and 28,668 at
 tt_025C_1v20, against about 6.3 million for a corner's library. ``uptic paths`` for both corners
 took 96 s of wall time with six workers from an empty cache, our engine's current tables
-included, and ``signoff sim`` of the row at tt_025C_1v20 took 8.6 s. CI runs the row through
-``signoff run``, once a corner.
+included, and ``signoff sim`` of the row at tt_025C_1v20 took 8.6 s. In CI's 2-core run of commit
+4f57613 the bench took 11.9 s at tt_025C_1v80 and 8.9 s at tt_025C_1v20, and the whole
+``.ci/run`` 26 min 31 s.
