@@ -652,8 +652,12 @@ Findings while building
      - Our engine loaded ebufn_2's net without Z's own capacitance, so its Ceff of 1.9 fF fell
        below the three-state load index, which starts past that capacitance.
      - medium
-     - Fixed: the engine adds the driver pin's Liberty capacitance to the net, as OpenSTA does.
-     - ``uptic paths`` on ebufn_light at both corners.
+     - Fixed in the net engine: a driver arc reads its output's own ``rise_capacitance`` and
+       ``fall_capacitance``, and the engine puts the one of the output edge on the driver node,
+       as OpenSTA does. The net cases have no three-state driver, so their figures stay.
+     - ``tests/paths.rs``
+       ``a_three_state_driver_carries_its_own_capacitance_for_each_edge``; ``uptic paths`` on
+       ebufn_light at both corners.
 
 Cases of the second review of the plan
 --------------------------------------

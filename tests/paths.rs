@@ -315,3 +315,30 @@ fn a_stage_edge_follows_its_side_state() {
     let edges = uptic::paths::reference::stage_edges(&library, &case, Edge::Rise, &[0, other, 0]).unwrap();
     assert_eq!(edges, [Edge::Fall, Edge::Fall, Edge::Rise]);
 }
+
+#[test]
+fn a_three_state_driver_carries_its_own_capacitance_for_each_edge() {
+    let library = sample();
+    let arc =
+        uptic::nets::driver::DriverArc::read(&library.group, &library.units, "sky130_fd_sc_hd__ebufn_2", "A", "Z")
+            .unwrap_or_else(|error| panic!("{error}"));
+    // Z's rise_capacitance and fall_capacitance in the sample, 0.0027237548 and 0.0025039269 pF.
+    assert!((arc.own_capacitance(Edge::Rise) - 2.7237548e-15).abs() < 1e-24);
+    assert!((arc.own_capacitance(Edge::Fall) - 2.5039269e-15).abs() < 1e-24);
+    let inverter =
+        uptic::nets::driver::DriverArc::read(&library.group, &library.units, "sky130_fd_sc_hd__inv_1", "A", "Y")
+            .unwrap_or_else(|error| panic!("{error}"));
+    assert_eq!(inverter.own_capacitance(Edge::Rise), 0.0);
+
+    // The driven net holds it on the driver node only.
+    let network = uptic::rc::Network::new(
+        vec!["buffer:Z".into(), "last:A".into()],
+        vec![0.25e-15, 0.25e-15],
+        vec![(0, 1, 5.0)],
+        0,
+    )
+    .unwrap();
+    let driven = uptic::nets::driven(network, &arc, Edge::Fall).unwrap();
+    assert!((driven.capacitances()[0] - (0.25e-15 + 2.5039269e-15)).abs() < 1e-24);
+    assert_eq!(driven.capacitances()[1], 0.25e-15);
+}

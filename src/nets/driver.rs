@@ -33,6 +33,8 @@ pub struct DriverArc {
     pub sense: Sense,
     pub rise: EdgeTables,
     pub fall: EdgeTables,
+    /// The output's own capacitance for a rising and a falling output, in farads.
+    pub own_capacitance: [f64; 2],
 }
 
 impl DriverArc {
@@ -61,15 +63,7 @@ impl DriverArc {
         output: &str,
         state_sense: Option<Sense>,
     ) -> Result<DriverArc> {
-        let Some(cell_group) =
-            library.groups("cell").find(|group| group.args.first().map(String::as_str) == Some(cell))
-        else {
-            fail!("the library has no cell {cell}");
-        };
-        let Some(pin) = cell_group.groups("pin").find(|group| group.args.first().map(String::as_str) == Some(output))
-        else {
-            fail!("{cell} has no pin {output} in the library");
-        };
+        let pin = crate::nets::generate::pin_group(library, cell, output)?;
         let place = format!("{cell} {input} to {output}");
         let mut found = None;
         for timing in pin.groups("timing") {
@@ -110,6 +104,17 @@ impl DriverArc {
                 transition: table(timing, &format!("{}_transition", edge.word()), units, &place)?,
             })
         };
+
+        // Own capacitance of the output, for each edge as OpenSTA takes it
+        let own = |edge: Edge| -> Result<f64> {
+            let name = format!("{}_capacitance", edge.word());
+            let value = pin.simple(&name).or_else(|| pin.simple("capacitance"));
+            match value.map(|value| value.text().parse::<f64>()) {
+                None => Ok(0.0),
+                Some(Ok(farads)) if farads >= 0.0 && farads.is_finite() => Ok(farads * units.capacitance),
+                Some(_) => fail!("{cell} pin {output} has an unusable {name}"),
+            }
+        };
         Ok(DriverArc {
             cell: cell.to_string(),
             input: input.to_string(),
@@ -117,7 +122,17 @@ impl DriverArc {
             sense,
             rise: tables(Edge::Rise)?,
             fall: tables(Edge::Fall)?,
+            own_capacitance: [own(Edge::Rise)?, own(Edge::Fall)?],
         })
+    }
+
+    /// The output pin's own capacitance for an output edge, which a three-state output's load
+    /// index includes and OpenSTA adds to the net; zero where the library gives none.
+    pub fn own_capacitance(&self, output_edge: Edge) -> f64 {
+        match output_edge {
+            Edge::Rise => self.own_capacitance[0],
+            Edge::Fall => self.own_capacitance[1],
+        }
     }
 
     pub fn tables(&self, output_edge: Edge) -> &EdgeTables {

@@ -60,10 +60,7 @@ impl ReceiverLoads for FullSwing {
     }
 
     fn capacitance(&self, cell: &str, pin: &str, edge: Edge, _transition: f64) -> Result<f64> {
-        let group = crate::nets::generate::cell_group(&self.0.group, cell)?;
-        let Some(found) = group.groups("pin").find(|group| group.args.first().map(String::as_str) == Some(pin)) else {
-            fail!("{cell} has no pin {pin} in {}", self.0.source);
-        };
+        let found = crate::nets::generate::pin_group(&self.0.group, cell, pin).context(|| self.0.source.clone())?;
         let name = format!("{}_capacitance", edge.word());
         match found.simple(&name).map(|value| value.text().parse::<f64>()) {
             Some(Ok(value)) if value > 0.0 && value.is_finite() => Ok(value * self.0.units.capacitance),

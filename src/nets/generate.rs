@@ -209,12 +209,17 @@ pub fn cell_group<'a>(library: &'a Group, cell: &str) -> Result<&'a Group> {
     }
 }
 
+/// The pin group of a cell by name.
+pub fn pin_group<'a>(library: &'a Group, cell: &str, pin: &str) -> Result<&'a Group> {
+    match cell_group(library, cell)?.groups("pin").find(|group| group.args.first().map(String::as_str) == Some(pin)) {
+        Some(group) => Ok(group),
+        None => fail!("{cell} has no pin {pin} in the library"),
+    }
+}
+
 /// max_capacitance of a cell's output pin, in farads.
 pub fn max_capacitance(library: &Group, units: &Units, cell: &str, output: &str) -> Result<f64> {
-    let group = cell_group(library, cell)?;
-    let Some(pin) = group.groups("pin").find(|pin| pin.args.first().map(String::as_str) == Some(output)) else {
-        fail!("{cell} has no pin {output}");
-    };
+    let pin = pin_group(library, cell, output)?;
     match pin.simple("max_capacitance").map(|value| value.text().parse::<f64>()) {
         Some(Ok(value)) if value > 0.0 => Ok(value * units.capacitance),
         _ => fail!("{cell} pin {output} has no usable max_capacitance"),

@@ -83,6 +83,16 @@ pub fn loaded(
     Ok(network)
 }
 
+/// The loaded net with the driver's own output capacitance on its driver node, as OpenSTA adds
+/// it; only a three-state output has one.
+pub fn driven(mut network: Network, arc: &DriverArc, output_edge: Edge) -> Result<Network> {
+    let own = arc.own_capacitance(output_edge);
+    if own > 0.0 {
+        network.add_capacitance(network.driver(), own)?;
+    }
+    Ok(network)
+}
+
 /// Every receiver at the case's own input transition, as a first guess of the pins' transitions.
 pub fn first_guess(case: &NetCase) -> Vec<f64> {
     vec![case.transition_ps * 1e-12; case.receivers.len()]
@@ -185,7 +195,7 @@ fn model_edge_at(
         return model_current(case, net, arc, receivers, input_edge, thresholds, table, transitions);
     }
     let output_edge = arc.output_edge(input_edge);
-    let network = loaded(case, net, receivers, output_edge, transitions)?;
+    let network = driven(loaded(case, net, receivers, output_edge, transitions)?, arc, output_edge)?;
     let reduced = reduce::reduce(&network)?;
     let shares = Shares::new(output_edge, thresholds.output(output_edge), thresholds.slew(output_edge))?;
     let input_transition = case.transition_ps * 1e-12;
@@ -244,7 +254,7 @@ fn model_current(
     if table.output_edge != output_edge {
         fail!("the current table of {} is for a {} output", case.name, table.output_edge.word());
     }
-    let network = loaded(case, net, receivers, output_edge, transitions)?;
+    let network = driven(loaded(case, net, receivers, output_edge, transitions)?, arc, output_edge)?;
     let reduced = reduce::reduce(&network)?;
     let shares = Shares::new(output_edge, thresholds.output(output_edge), thresholds.slew(output_edge))?;
     let input_transition = case.transition_ps * 1e-12;

@@ -107,19 +107,6 @@ pub fn stage_net(net: &Net) -> Net {
     net
 }
 
-/// The capacitance a library gives an output pin, zero where it gives none as Liberty reads it.
-pub fn output_capacitance(library: &Library, cell: &str, output: &str) -> Result<f64> {
-    let group = crate::nets::generate::cell_group(&library.group, cell)?;
-    let Some(pin) = group.groups("pin").find(|pin| pin.args.first().map(String::as_str) == Some(output)) else {
-        fail!("{cell} has no pin {output}");
-    };
-    match pin.simple("capacitance").map(|value| value.text().parse::<f64>()) {
-        None => Ok(0.0),
-        Some(Ok(value)) if value >= 0.0 && value.is_finite() => Ok(value * library.units.capacitance),
-        Some(_) => fail!("{cell} pin {output} has an unusable capacitance"),
-    }
-}
-
 // A PATH BY OUR ENGINE
 
 /// One stage by our engine: from its input pin's delay threshold to the next load pin's, and
@@ -286,12 +273,7 @@ pub fn time_paths(
                 fail!("no current table was measured for {}", net_case.name);
             };
             let timed = table.and_then(|table| {
-                let mut net = stage_net(walk.loaded.spef.net(&net_case.net)?);
-                // A three-state output's own capacitance is part of the load index, as OpenSTA adds it.
-                let own = output_capacitance(library, &net_case.driver.cell, &net_case.driver.output)?;
-                if own > 0.0 {
-                    net.capacitors.push(crate::spef::Capacitor { node: net_case.driver_pin(), farads: own });
-                }
+                let net = stage_net(walk.loaded.spef.net(&net_case.net)?);
                 let with_port = WithPort { receivers, port: walk.loaded.case.load_ff * 1e-15, vdd: corner.vdd };
                 let modelled = model_edge(
                     &net_case,

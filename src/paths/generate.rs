@@ -5,7 +5,7 @@ use crate::error::{Context, Result};
 use crate::fail;
 use crate::liberty::parser::Group;
 use crate::nets::evaluate::Library;
-use crate::nets::generate::{cell_group, max_capacitance, max_transition, Builder, Jitter};
+use crate::nets::generate::{cell_group, max_capacitance, max_transition, pin_group, Builder, Jitter};
 use crate::paths::case::{side_port, PathCase, Receiver, Stage, INPUT, OUTPUT};
 use crate::spef::{self, Connection, Direction, Net, Spef};
 
@@ -40,10 +40,7 @@ pub fn pins(library: &Group, cell: &str) -> Result<Pins> {
 /// other inputs in binary with the first in name order as the highest bit. A three-state
 /// output must be enabled in both levels of the input.
 pub fn side_states(library: &Group, cell: &str, input: &str, output: &str) -> Result<Vec<BTreeMap<String, bool>>> {
-    let group = cell_group(library, cell)?;
-    let Some(pin) = group.groups("pin").find(|pin| pin.args.first().map(String::as_str) == Some(output)) else {
-        fail!("{cell} has no pin {output}");
-    };
+    let pin = pin_group(library, cell, output)?;
     let Some(function) = pin.simple("function").map(|value| value.text().to_string()) else {
         fail!("{cell} pin {output} has no function");
     };

@@ -6,7 +6,7 @@ use crate::fail;
 use crate::kit::{Cell, Kit};
 use crate::model::Edge;
 use crate::nets::evaluate::Library;
-use crate::nets::generate::cell_group;
+use crate::nets::generate::pin_group;
 use crate::nets::reference::{instance, net_elements, net_node, Models, Window, RAMP_START};
 use crate::paths::case::{self, PathCase, Stage, INPUT, OUTPUT};
 use crate::paths::generate::connections;
@@ -44,10 +44,7 @@ pub fn read_cases(folder: &Path) -> Result<Vec<Loaded>> {
 
 /// Whether a stage's output rises with its input in one of its side states.
 pub fn positive(library: &Library, stage: &Stage, state: &BTreeMap<String, bool>) -> Result<bool> {
-    let group = cell_group(&library.group, &stage.cell)?;
-    let Some(pin) = group.groups("pin").find(|pin| pin.args.first() == Some(&stage.output)) else {
-        fail!("{} has no pin {}", stage.cell, stage.output);
-    };
+    let pin = pin_group(&library.group, &stage.cell, &stage.output)?;
     let Some(function) = pin.simple("function").map(|value| value.text().to_string()) else {
         fail!("{} pin {} has no function", stage.cell, stage.output);
     };
@@ -318,11 +315,7 @@ fn held_lookup(table: &crate::liberty::table::Table, x1: f64, x2: f64) -> Result
 
 /// Capacitance of a library input pin, in farads.
 pub fn pin_capacitance(library: &Library, cell: &str, pin: &str) -> Result<f64> {
-    let group = cell_group(&library.group, cell)?;
-    let Some(found) = group.groups("pin").find(|group| group.args.first().map(String::as_str) == Some(pin)) else {
-        fail!("{cell} has no pin {pin}");
-    };
-    match found.simple("capacitance").map(|value| value.text().parse::<f64>()) {
+    match pin_group(&library.group, cell, pin)?.simple("capacitance").map(|value| value.text().parse::<f64>()) {
         Some(Ok(value)) if value > 0.0 => Ok(value * library.units.capacitance),
         _ => fail!("{cell} pin {pin} has no usable capacitance"),
     }
@@ -351,11 +344,8 @@ pub fn latest_estimate(loaded: &Loaded, library: &Library) -> Result<f64> {
         let network = crate::nets::network(net, &format!("{}:{}", stage.instance, stage.output))?;
         let slowest = network.elmore()?.into_iter().fold(0.0, f64::max);
 
-        let group = cell_group(&library.group, &stage.cell)?;
         let place = format!("{} {} to {}", stage.cell, stage.input, stage.output);
-        let Some(pin) = group.groups("pin").find(|pin| pin.args.first() == Some(&stage.output)) else {
-            fail!("{place}: no output pin");
-        };
+        let pin = pin_group(&library.group, &stage.cell, &stage.output)?;
         let Some(timing) = pin.groups("timing").find(|timing| {
             timing.simple("related_pin").map(|value| value.text()) == Some(stage.input.as_str())
                 && timing.simple("timing_type").map_or("combinational", |value| value.text()) == "combinational"
