@@ -2,8 +2,8 @@ Design review table
 ===================
 
 We keep one row for each finding of the design review of the architecture (R1 to R13), for each
-finding of the later rounds once its part is built (R20 to R24, R38 to R41), for each finding of our
-own while building it (R14 to R18, R26 to R37 and R42 on), and for each case of the second review
+finding of the later rounds once its part is built (R20 to R24, R38 to R41, R59 and R62), for each
+finding of our own while building it (R14 to R18, R26 to R37, R42 to R57 and R65 on), and for each case of the second review
 of the plan (S1 to S3). A row names the failing case, its severity, the fix or the reason for none, and the test
 or run that covers it. A finding whose part is not built yet says so; its rule stands in the reason
 of that part's row in ``signoff/pending``.
@@ -150,7 +150,8 @@ Findings of the later rounds
 
 R19 to R23 concern the nets, paths and SDF parts, and R25 the budget of all eight cells. Each gets
 a row here with its part. R20's part, the start of the load axis, R21's, the nets, and the paths
-of R22 and R23 are built. R19's part, the SDF writer, is not.
+of R22 and R23 are built. R19's part, the SDF writer, is not. R59 and R62, of the seventh round,
+concern a three-state driver on a net and are built.
 
 .. list-table::
    :header-rows: 1
@@ -284,6 +285,28 @@ of R22 and R23 are built. R19's part, the SDF writer, is not.
        edges. It requires that some of them ran once on a neighbour's edges; the six arcs at the
        ends of the axes stay in.
      - ``halving_the_step_limit_moves_delay_and_transition_little``.
+   * - R59
+     - ebufn_2 enabled, A to Z, into a shielded line: the reduced net of the playback runs carried
+       Z's pin as a capacitor on top of the pin inside the transistor netlist. On our case
+       tapped10_ebufn_2 the reduced net against the tree read ratios of 7.76 at 1.8 V and 8.54 at
+       1.2 V (rising input, ``uptic nets`` with the code of commit ce008fd). No net case had a
+       three-state driver.
+     - serious
+     - Built: the playback runs take the reduced net and Ceff less the pin of the output edge,
+       and the lookups and the current source's net keep it, so the pin counts once in each. The
+       net cases single_ebufn_2, line2_ebufn_2 and tapped10_ebufn_2 stand at both corners; their
+       worst ratio is 0.55 (``reports/nets.md``).
+     - ``tests/nets.rs``
+       ``a_three_state_driver_pin_is_counted_once_in_every_circuit_and_lookup``; row ceff with the
+       three cases; fault ``pin_twice``.
+   * - R62
+     - A current source driving the net without Z's pin behaves like the table at the net's
+       capacitance alone, because its output capacitance is fitted against index values that
+       hold the pin.
+     - serious
+     - Built: the current source's net and the table lookups hold the pin. Its fit had a floor
+       of zero, which ebufn_2 reached (R65).
+     - ``nets::current::tests::a_pin_in_the_load_index_is_left_out_of_the_fitted_output_capacitance``.
 
 Findings while building
 -----------------------
@@ -658,6 +681,29 @@ Findings while building
      - ``tests/paths.rs``
        ``a_three_state_driver_carries_its_own_capacitance_for_each_edge``; ``uptic paths`` on
        ebufn_light at both corners.
+   * - R65
+     - ebufn_2's current source fits its output capacitance against index values that hold Z's
+       pin, and the best value lies below zero, because the pin holds more than the held runs
+       miss. The fit stopped at its floor of zero and read the table 25.8% slow at the lightest
+       index point (A rising, 164 ps, 1.2 V), so tapped10_ebufn_2 read its first load pin +5.5%
+       late (ratio 1.11) and Ceff against the reduced net 1.04 at 1.2 V.
+     - serious
+     - Fixed: the fit's range starts at less the pin of the output edge, where the driver node
+       holds nothing of its own. ebufn_2 fits -2.04 fF rising and -0.96 fF falling at 1.8 V,
+       -1.63 fF and -0.72 fF at 1.2 V, within 1.74% of its table at every index point (printed
+       by a probe build of the working tree, not committed). A solve fails where the driver node
+       would hold less than nothing, as on a net that lacks the pin.
+     - ``nets::current::tests::a_pin_in_the_load_index_is_left_out_of_the_fitted_output_capacitance``;
+       row ceff.
+   * - R66
+     - OpenSTA's dmp_ceff_elmore reads the first load pin of tapped10_ebufn_2 +39.3% and +63.9%
+       late at 1.8 V and +53.3% and +66.5% at 1.2 V, rising and falling input,
+       against the direct run; dmp_ceff_two_pole reads -5.8% to +13.0% on the same pin.
+     - medium
+     - Not studied. The nets report's OpenSTA columns gate nothing, and no path case has a
+       three-state driver into a shielded net. It stands as ``opensta:three-state-shielded`` in
+       ``signoff/pending``.
+     - ``reports/nets.md``.
 
 Cases of the second review of the plan
 --------------------------------------

@@ -34,6 +34,11 @@ For each case and input edge:
   -0.5 VDD to 1.5 VDD while its input ramps, the holding source's current sampled against time,
   and a constant output capacitance fitted so that the source into a lumped load gives the
   library's delay table at the case's input transition.
+- A three-state output's load index holds its own pin capacitance, as OpenSTA reads it (design
+  review R1). The net that the lookups and the current source take therefore holds the pin of
+  the output edge on its driver node, and the fitted output capacitance is what lies beyond the
+  pin. It may be less than zero, down to less the pin, where the pin holds more than the held
+  runs miss (R62, R65).
 - Ceff is found by charge. The source drives the reduced net, and Ceff at the delay threshold
   holds the charge the source has delivered by the time the driver pin reaches that threshold.
   With one source for both, no loop is needed. The driver pin's delay and transition are the
@@ -43,8 +48,10 @@ For each case and input edge:
 
 The direct reference is one worker circuit per case: the driver's kit netlist into the whole net
 and the receivers' kit netlists, and two more copies of the driver from the same input, one into
-the reduced net and one into a single capacitor of Ceff. The run of the whole net depends on
-nothing of our model, so it stays in the cache when the model changes.
+the reduced net and one into a single capacitor of Ceff. Both copies take the reduced net and
+Ceff less the driver's own pin, because the transistor netlist holds that pin already, so the pin
+counts once in every circuit (R59). The run of the whole net depends on nothing of our model, so
+it stays in the cache when the model changes.
 
 The spec row ceff
 -----------------
@@ -57,7 +64,7 @@ its own reference (design review S2):
 - the driver pin's delay into Ceff against the reduced net.
 
 ``uptic bench nets`` computes it at signoff's corner with signoff's header and cell netlists, and
-the planted faults ``pi_swap`` and ``ceff_total`` must fail it.
+the planted faults ``pi_swap``, ``ceff_total`` and ``pin_twice`` must fail it.
 
 The direct run loads each receiver's output with 1 fF, the idle load of the characterisation
 runs that gave its charge. A receiver draws its Miller charge as its output moves, so its charge
@@ -68,10 +75,12 @@ case (design review R22).
 Net cases
 ---------
 
-``uptic nets generate --seed 1`` writes 14 cases a corner, for tt_025C_1v80 and tt_025C_1v20:
-a single node, lines of 1 to 20 segments, a line with three receivers along it, trees of two to
-four branches, and a mesh of two paths, with buf_8, o311ai_1 and mux2i_1 as drivers and inv_1,
-nand2_1 (B high) and buf_8 inputs as receivers. Each net's resistance is scaled to its case's
+``uptic nets generate --seed 1`` writes 17 cases a corner, for tt_025C_1v80 and tt_025C_1v20:
+a single node, lines of 1 to 20 segments, lines with two or three receivers along them, trees of
+two to four branches, and a mesh of two paths, with buf_8, o311ai_1, mux2i_1 and ebufn_2 (TE_B
+low) as drivers and inv_1, nand2_1 (B high) and buf_8 inputs as receivers. ebufn_2 drives a
+single node, a short line of two segments and a line of ten with an inv_1 halfway and a buf_8 at
+its end, at a shielding ratio of 6. Each net's resistance is scaled to its case's
 shielding ratio R_pi C_far / (R_drv C_total), from 0 to 9, where R_drv is the driver's delay
 slope over its whole load index at the case's input transition. Its wire capacitance is 5% of
 buf_8's max_capacitance or 30% of the weak drivers', made smaller where the load pins' slew,
@@ -145,6 +154,11 @@ Findings on the way
   0.86 (R52).
 - The closed form of a ramp through a resistance overflowed for a ramp far longer than its time
   constant and gave NaN, which sent the resistance fit to a false root (R53).
+- The playback copies of a three-state driver drove Z's pin twice, once in the netlist and once
+  as a capacitor on the reduced net. On tapped10_ebufn_2 the reduced net against the net read
+  7.76 at 1.8 V and 8.54 at 1.2 V (R59). With the pin taken off the playback nets, that case
+  still read 1.11 on its load pin at 1.2 V, because ebufn_2's output capacitance had stopped at
+  the fit's floor of zero and the source was 25.8% slow at the lightest index point (R65).
 
 Results
 -------
@@ -159,11 +173,11 @@ Results
    * - tt_025C_1v80
      - 0.86 (single_mux2i_1, rise)
      - 0.56 (tree3x2_o311ai_1, fall)
-     - 0.50 (tree3x2_o311ai_1, rise)
+     - 0.55 (tapped10_ebufn_2, fall)
    * - tt_025C_1v20
      - 0.61 (single_mux2i_1, rise)
      - 0.37 (line20_buf_8, rise)
-     - 0.43 (tapped8_o311ai_1, fall)
+     - 0.53 (tapped10_ebufn_2, fall)
 
 .. list-table:: Largest load-pin delay error over every case and edge, same run
    :header-rows: 1
@@ -175,18 +189,19 @@ Results
      - arnoldi
    * - tt_025C_1v80
      - 4.3%
-     - 20.1%
+     - 63.9%
      - 62.4%
      - 20.1%
    * - tt_025C_1v20
      - 3.1%
-     - 31.9%
+     - 66.5%
      - 942.2%
-     - 22.5%
+     - 33.7%
 
 OpenSTA's columns use our Liberty's full-swing pin capacitances for the receivers. Its largest
-errors stand on tapped8_o311ai_1, the line with receivers along it, where ``dmp_ceff_two_pole``
-gives the first receiver a delay many times the direct run's. ``prima`` is not run, because it
+errors stand on the lines with receivers along them. On tapped8_o311ai_1 ``dmp_ceff_two_pole``
+gives the first receiver a delay many times the direct run's, and on tapped10_ebufn_2
+``dmp_ceff_elmore`` reads the first receiver 39% to 67% late, which we have not studied (R66). ``prima`` is not run, because it
 needs CCS data and falls back to ``dmp_ceff_elmore`` without a message. OpenSTA's pi and Arnoldi
 reductions drop the resistor that closes a loop, so the mesh case is timed by them as a tree, and
 ``reports/nets.md`` says so under its table.

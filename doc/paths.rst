@@ -114,9 +114,9 @@ the row's figure of 7.802%, the same as the kit's models give here, and CI's 2-c
      - +27.3%
      - ebufn_light rise at both
    * - our engine
-     - +10.3%
+     - -5.5%
      - -15.0%
-     - ebufn_light fall, shielded_buf_8 fall
+     - fo4_inv rise, shielded_buf_8 fall
 
 OpenSTA reads every case of both corners with no warning and finds no slew or capacitance
 violation. ``arnoldi`` misses on ebufn_light, where the net is almost all Z's own capacitance. Our

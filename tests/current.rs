@@ -79,6 +79,7 @@ fn measured(
         output_edge,
         tables: arc.tables(output_edge),
         thresholds: &setting.library.thresholds,
+        own_capacitance: arc.own_capacitance(output_edge),
     };
     let (voltages, times, points) = current::points(&request).unwrap();
     let observations: Vec<_> = points.iter().map(|point| simulator.run(point).unwrap()).collect();
@@ -166,6 +167,7 @@ fn the_inverter_pushes_toward_its_edge_and_gives_the_library_delay_into_five_fem
             output_edge,
             tables,
             thresholds: &setting.library.thresholds,
+            own_capacitance: 0.0,
         };
         let model = current::lumped_delay(&table, 5e-15, &request).unwrap();
         eprintln!(

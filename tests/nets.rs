@@ -10,7 +10,7 @@ use uptic::nets::case::NetCase;
 use uptic::nets::current::CurrentTable;
 use uptic::nets::driver::{self, Drive, EdgeTables, Effective, Model, Shares, Source, Waveform};
 use uptic::nets::evaluate::{self, Judged, Library, Loaded};
-use uptic::nets::generate::{self, Builder, Jitter, BUF_8, INV_1, NAND2_1, O311AI_1, PLANS};
+use uptic::nets::generate::{self, Builder, Jitter, BUF_8, EBUFN_2, INV_1, NAND2_1, O311AI_1, PLANS};
 use uptic::nets::reduce::{self, Reduced, Shape, KEEP_DEPTH, LUMPED_OHMS};
 use uptic::nets::reference::{self, EdgeRun, Measured, Models, Playback, Timing, Window};
 use uptic::nets::{self, report, study, Modelled, PinTiming, ReceiverLoads};
@@ -464,6 +464,7 @@ fn thevenin_table(output_edge: Edge) -> CurrentTable {
         times,
         current,
         output_capacitance: 0.0,
+        own_capacitance: 0.0,
     }
 }
 
@@ -601,6 +602,104 @@ fn current_source_ceff_of_a_shielded_line_and_its_load_pin_follow_the_exact_resp
     }
 }
 
+// A THREE-STATE DRIVER'S OWN PIN
+
+/// An enabled ebufn_2 into an even line of two segments, 2 kohm and 6 fF, to an inv_1.
+fn three_state_case() -> (NetCase, spef::Net) {
+    let case = generate::case("line2_ebufn_2", CORNER, CASE_TRANSITION * 1e12, &EBUFN_2, &[&INV_1]);
+    let mut builder = Builder::new(&case);
+    builder.line(&case.driver_pin(), "load1:A", 2, 2e3, 6e-15, &mut Jitter::none());
+    (case, builder.finish())
+}
+
+#[test]
+fn a_three_state_driver_pin_is_counted_once_in_every_circuit_and_lookup() {
+    let library = sample_library();
+    let (case, net) = three_state_case();
+    let (kit, config) = kit_and_config();
+    let corner = config.corner(CORNER).unwrap();
+    let models = Models::Kit { models: kit.models.clone(), process: corner.process.clone(), temp: corner.temp };
+    let arc = library.arc(&case).unwrap();
+    let mut bare = arc.clone();
+    bare.own_capacitance = [0.0, 0.0];
+
+    for input_edge in [Edge::Rise, Edge::Fall] {
+        let output_edge = arc.output_edge(input_edge);
+        let own = arc.own_capacitance(output_edge);
+        assert!(own > 2e-15, "Z's own {} capacitance is {own} F", output_edge.word());
+        let table = thevenin_table(output_edge);
+        let model = |arc: &driver::DriverArc, net: &spef::Net| {
+            nets::model_edge(
+                &case,
+                net,
+                arc,
+                &FixedLoads,
+                input_edge,
+                Model::Current,
+                &library.thresholds,
+                Some(&table),
+            )
+            .unwrap()
+        };
+
+        // The same net with the pin put on by hand once, for a driver that has none
+        let mut by_hand = net.clone();
+        by_hand.capacitors.push(spef::Capacitor { node: case.driver_pin(), farads: own });
+        let pinned = model(&bare, &by_hand);
+        let without = model(&bare, &net);
+
+        // Table lookup and the current source's net
+        let ours = model(&arc, &net);
+        assert_eq!(ours.own_capacitance, own);
+        assert_eq!(ours.reduced, pinned.reduced);
+        assert_close(ours.reduced.capacitance[0], without.reduced.capacitance[0] + own, 1e-12, "driver node");
+        assert_close(ours.ceff, pinned.ceff, 1e-9, "Ceff with the pin once");
+        assert!(
+            ours.ceff > without.ceff + 0.9 * own,
+            "Ceff {} F against {} F without the pin",
+            ours.ceff,
+            without.ceff
+        );
+        assert_eq!(ours.delay, arc.tables(output_edge).delay.lookup(CASE_TRANSITION, ours.ceff).unwrap());
+        assert_close(ours.driver_pin.delay, pinned.driver_pin.delay, 1e-6, "driver pin");
+        assert_close(ours.loads[0].delay, pinned.loads[0].delay, 1e-6, "load pin");
+
+        // Both playback nets leave the pin to the transistor netlist
+        let (reduced, ceff) = ours.playback().unwrap();
+        assert_eq!(reduced.resistors, without.reduced.resistors);
+        for (node, (&played, &bare_node)) in reduced.capacitance.iter().zip(&without.reduced.capacitance).enumerate() {
+            assert!((played - bare_node).abs() < 1e-24, "node {node}: {played} F against {bare_node} F");
+        }
+        assert_close(ceff, ours.ceff - own, 1e-12, "Ceff of the playback");
+        let loaded = Loaded { case: case.clone(), net: net.clone() };
+        let job = evaluate::job(&loaded, &kit, &models, corner, &library, &FixedLoads, &[vec![ours.clone()]]).unwrap();
+        let playback = &job.runs[0].playback;
+        assert_eq!(playback.reduced, reduced);
+        assert_eq!(playback.ceff, ceff);
+        let point = reference::playback_point(&job.runs[0], corner.vdd, [0.2, 0.5, 0.8]).unwrap();
+        assert_eq!(altered(&point.commands, "cred0"), reduced.capacitance[0]);
+        assert_eq!(altered(&point.commands, "cceff"), ceff);
+        for (instance, output) in
+            [("xdriver", reference::net_node("driver:Z")), ("xpi", "pi_near".into()), ("xceff", "ceff".into())]
+        {
+            let ports = ports(&job.deck, instance, &kit, EBUFN_2.cell);
+            assert_eq!(node_of(&ports, "Z"), output, "{instance}");
+            assert_eq!(node_of(&ports, "TE_B"), "0", "{instance}");
+        }
+        let on_driver: f64 = elements(&job.deck, "cnet")
+            .iter()
+            .filter(|(node, _, _)| *node == reference::net_node("driver:Z"))
+            .map(|(_, _, farads)| farads)
+            .sum();
+        assert_close(on_driver, 1.5e-15, 1e-9, "the tree's capacitance on Z, the SPEF's alone");
+
+        // A pin that was never put on the model is refused
+        let mut unpinned = without.clone();
+        unpinned.own_capacitance = without.ceff * 1.01;
+        assert!(unpinned.playback().is_err());
+    }
+}
+
 #[test]
 fn the_current_source_model_without_its_table_or_with_the_other_edge_fails() {
     let library = sample_library();
@@ -664,6 +763,7 @@ fn judged(input_edge: Edge, ours: &[f64], direct: &[f64], driver_pin: f64, pi: f
             .map(|(index, &delay)| PinTiming { pin: format!("load{}:A", index + 1), delay, transition: 30e-12 })
             .collect(),
         receiver_transitions: vec![30e-12; ours.len()],
+        own_capacitance: 0.0,
     };
     let measured = Measured {
         input_edge,
@@ -692,8 +792,11 @@ fn loaded(name: &str) -> Loaded {
 
 #[test]
 fn the_worst_of_three_ratios_is_found_in_each_order() {
-    let orders =
-        [((0.9, 0.5, 0.2), "load pin"), ((0.2, 0.9, 0.5), "reduced net against tree"), ((0.5, 0.2, 0.9), "Ceff against reduced net")];
+    let orders = [
+        ((0.9, 0.5, 0.2), "load pin"),
+        ((0.2, 0.9, 0.5), "reduced net against tree"),
+        ((0.5, 0.2, 0.9), "Ceff against reduced net"),
+    ];
     for ((load_pin, pi_tree, ceff_pi), figure) in orders {
         let edge = judged_at(Edge::Fall, load_pin, pi_tree, ceff_pi);
         assert_close(edge.ratios.load_pin, load_pin, 1e-9, "load-pin ratio");
@@ -713,11 +816,17 @@ fn the_worst_case_and_edge_is_found_in_either_order() {
 
     let worst = report::worst(&[loaded("first"), loaded("second")], &[first(), second()]).unwrap();
     assert_close(worst.ratio, 0.8, 1e-9, "worst");
-    assert_eq!((worst.case.as_str(), worst.edge.as_str(), worst.figure), ("second", "fall", "reduced net against tree"));
+    assert_eq!(
+        (worst.case.as_str(), worst.edge.as_str(), worst.figure),
+        ("second", "fall", "reduced net against tree")
+    );
 
     let worst = report::worst(&[loaded("second"), loaded("first")], &[second(), first()]).unwrap();
     assert_close(worst.ratio, 0.8, 1e-9, "worst");
-    assert_eq!((worst.case.as_str(), worst.edge.as_str(), worst.figure), ("second", "fall", "reduced net against tree"));
+    assert_eq!(
+        (worst.case.as_str(), worst.edge.as_str(), worst.figure),
+        ("second", "fall", "reduced net against tree")
+    );
 
     let second_reversed = || {
         let mut edges = second();

@@ -55,8 +55,11 @@ pub struct CurrentTable {
     pub times: Vec<f64>,
     /// Amperes into the net, `current[time][voltage]`.
     pub current: Vec<Vec<f64>>,
-    /// Capacitance at the driver pin that held outputs never charge.
+    /// Capacitance at the driver pin that held outputs never charge, beyond the output's own
+    /// pin capacitance. It is negative where that pin holds more than the held runs miss.
     pub output_capacitance: f64,
+    /// The output's own pin capacitance for this edge, which the load index and the net hold.
+    pub own_capacitance: f64,
 }
 
 impl CurrentTable {
@@ -68,8 +71,15 @@ impl CurrentTable {
                 fail!("a current table has a {what} of {value}");
             }
         }
-        if !(self.output_capacitance.is_finite() && self.output_capacitance >= 0.0) {
-            fail!("a current table has an output capacitance of {} F", self.output_capacitance);
+        if !(self.own_capacitance.is_finite() && self.own_capacitance >= 0.0) {
+            fail!("a current table has an own pin capacitance of {} F", self.own_capacitance);
+        }
+        if !(self.output_capacitance.is_finite() && self.output_capacitance + self.own_capacitance >= 0.0) {
+            fail!(
+                "a current table has an output capacitance of {} F beside a pin of {} F",
+                self.output_capacitance,
+                self.own_capacitance
+            );
         }
         for (axis, values) in [("voltages", &self.voltages), ("times", &self.times)] {
             if values.len() < 2 {
@@ -187,6 +197,8 @@ pub struct Request<'a> {
     pub output_edge: Edge,
     pub tables: &'a EdgeTables,
     pub thresholds: &'a Thresholds,
+    /// The output's own pin capacitance for this edge, which the load index holds.
+    pub own_capacitance: f64,
 }
 
 impl Request<'_> {
@@ -356,6 +368,7 @@ pub fn table(
         times,
         current,
         output_capacitance: 0.0,
+        own_capacitance: request.own_capacitance,
     };
     table.check().context(|| place.clone())?;
 
@@ -477,7 +490,14 @@ pub fn simulate_with(
     if let Some(node) = capacitance.iter().position(|farads| !(farads.is_finite() && *farads >= 0.0)) {
         fail!("node {node} of the net at {name} has a capacitance of {} F", capacitance[node]);
     }
+    // The output capacitance may be negative beside a three-state pin, so a net without that pin fails here.
     capacitance[driver] += table.output_capacitance;
+    if capacitance[driver] < 0.0 {
+        fail!(
+            "the driver node of the net at {name} holds {} F less than the driver's pin, which must be on it",
+            -capacitance[driver]
+        );
+    }
     let mut conductance = DMatrix::<f64>::zeros(count, count);
     for &(a, b, ohms) in network.resistors() {
         if a >= count || b >= count || !(ohms.is_finite() && ohms > 0.0) {
@@ -618,11 +638,13 @@ pub fn lumped_delay(table: &CurrentTable, load: f64, request: &Request) -> Resul
     Ok(crossed - request.input_crossing())
 }
 
-/// Fits the output capacitance by golden section over 0 to LARGEST_OUTPUT_CAPACITANCE and
-/// leaves it in the table. A fit that reaches the top of the range fails, because the best
-/// value may lie past it.
+/// Fits the output capacitance by golden section from less the output's own pin capacitance to
+/// LARGEST_OUTPUT_CAPACITANCE and leaves it in the table. The range starts where the driver node
+/// holds nothing of its own, pin included, which is the least a driver can hold. A fit that
+/// reaches the top of the range fails, because the best value may lie past it.
 pub fn fit_output_capacitance(table: &mut CurrentTable, request: &Request) -> Result<Fit> {
     let place = request.place();
+    table.own_capacitance = request.own_capacitance;
     let delay = &request.tables.delay;
     let mut targets = Vec::new();
     for &load in &delay.index_2 {
@@ -652,7 +674,8 @@ pub fn fit_output_capacitance(table: &mut CurrentTable, request: &Request) -> Re
 
     // Golden section
     let ratio = (5f64.sqrt() - 1.0) / 2.0;
-    let (mut low, mut high) = (0.0, LARGEST_OUTPUT_CAPACITANCE);
+    let lowest = -request.own_capacitance;
+    let (mut low, mut high) = (lowest, LARGEST_OUTPUT_CAPACITANCE);
     let (mut left, mut right) = (high - ratio * (high - low), low + ratio * (high - low));
     let mut left_worst = worst(&errors(left, &targets[..fitted])?);
     let mut right_worst = worst(&errors(right, &targets[..fitted])?);
@@ -694,7 +717,16 @@ mod tests {
         amperes: impl Fn(f64, f64) -> f64,
     ) -> CurrentTable {
         let current = times.iter().map(|&time| voltages.iter().map(|&volts| amperes(volts, time)).collect()).collect();
-        CurrentTable { output_edge, vdd: VDD, ramp: 100e-12, voltages, times, current, output_capacitance: 0.0 }
+        CurrentTable {
+            output_edge,
+            vdd: VDD,
+            ramp: 100e-12,
+            voltages,
+            times,
+            current,
+            output_capacitance: 0.0,
+            own_capacitance: 0.0,
+        }
     }
 
     fn grid(spacing: f64, stop: f64) -> Vec<f64> {
@@ -719,6 +751,7 @@ mod tests {
             times: vec![0.0, 10e-12, 30e-12],
             current: rows.iter().map(|row| row.iter().map(|value| value * 1e-6).collect()).collect(),
             output_capacitance: 0.0,
+            own_capacitance: 0.0,
         }
     }
 
@@ -952,6 +985,7 @@ mod tests {
             output_edge,
             tables,
             thresholds: &FIXED,
+            own_capacitance: 0.0,
         }
     }
 
@@ -1088,6 +1122,67 @@ mod tests {
             assert_eq!(fit.errors.len(), 6);
             assert!(worst(&fit.errors) < 1e-3, "{:?}", fit.errors);
         }
+    }
+
+    /// Delays of a cell with `inner` farads the held runs miss, into each load index value less
+    /// `pin` and `short` farads, as a table.
+    fn pinned_tables(edge: Edge, inner: f64, pin: f64, short: f64, beyond: &[f64]) -> EdgeTables {
+        let fixture = fixture();
+        let flat = flat_tables();
+        let mut cell = made(edge, request(&fixture, &flat, edge).ramp());
+        cell.output_capacitance = inner;
+        let index: Vec<f64> = beyond.iter().map(|load| load + pin + short).collect();
+        let delays: Vec<f64> =
+            beyond.iter().map(|&load| lumped_delay(&cell, load, &request(&fixture, &flat, edge)).unwrap()).collect();
+        let delay = Table::new(vec![50e-12, 200e-12], index, vec![delays.clone(), delays]).unwrap();
+        EdgeTables { delay, transition: flat.transition }
+    }
+
+    #[test]
+    fn a_pin_in_the_load_index_is_left_out_of_the_fitted_output_capacitance() {
+        // Every load index value holds a three-state pin of 2.72 fF, as OpenSTA reads the index,
+        // so the fit holds only what lies beyond the pin, and less than nothing where the pin
+        // holds more than the held runs miss (ebufn_2, design review R62).
+        let fixture = fixture();
+        let pin = 2.72e-15;
+        let beyond = [0.5e-15, 1.5e-15, 4e-15, 10e-15, 25e-15, 60e-15];
+        for (edge, inner) in [(Edge::Rise, 6e-15), (Edge::Fall, 6e-15), (Edge::Rise, 1e-15), (Edge::Fall, 1.5e-15)] {
+            let tables = pinned_tables(edge, inner, pin, 0.0, &beyond);
+            let pinned = Request { own_capacitance: pin, ..request(&fixture, &tables, edge) };
+            let mut fitted = made(edge, pinned.ramp());
+            let fit = fit_output_capacitance(&mut fitted, &pinned).unwrap();
+            assert_close(fit.output_capacitance, inner - pin, 0.02e-15, edge.word());
+            assert_eq!(fitted.own_capacitance, pin);
+            // Within 0.5% only, because the fit's step of 0.01 fF is 0.7% of the 1.5 fF that
+            // the lightest point holds in all when the cell misses 1 fF.
+            assert!(worst(&fit.errors) < 5e-3, "{:?}", fit.errors);
+
+            // A net of 7 fF behind the pin: the source gives the cell's delay with the pin on the net.
+            let mut cell = made(edge, pinned.ramp());
+            cell.output_capacitance = inner;
+            let net = 7e-15;
+            let cell_delay = lumped_delay(&cell, net, &pinned).unwrap();
+            let with_pin = lumped_delay(&fitted, net + pin, &pinned).unwrap();
+            let without_pin = lumped_delay(&fitted, net, &pinned).unwrap();
+            assert_close(with_pin, cell_delay, 0.002 * cell_delay, "the source into the net and the pin");
+            assert!(cell_delay - without_pin > 0.1 * cell_delay, "{without_pin} s against {cell_delay} s");
+        }
+
+        // A cell that holds less than its pin keeps the driver node at nothing of its own
+        let past = pinned_tables(Edge::Rise, 0.0, pin, 1e-15, &beyond[1..]);
+        let past_request = Request { own_capacitance: pin, ..request(&fixture, &past, Edge::Rise) };
+        let mut fitted = made(Edge::Rise, past_request.ramp());
+        let fit = fit_output_capacitance(&mut fitted, &past_request).unwrap();
+        assert_close(fit.output_capacitance, -pin, FIT_RESOLUTION, "the start of the range");
+        assert!(fit.output_capacitance + pin >= 0.0, "{fit:?}");
+
+        // A net that lacks the pin
+        let inside = pinned_tables(Edge::Rise, 1e-15, pin, 0.0, &beyond);
+        let inside_request = Request { own_capacitance: pin, ..request(&fixture, &inside, Edge::Rise) };
+        let mut fitted = made(Edge::Rise, inside_request.ramp());
+        fit_output_capacitance(&mut fitted, &inside_request).unwrap();
+        let error = simulate(&Network::single(1e-15), &fitted, 0.5).unwrap_err();
+        assert!(error.0.contains("less than the driver's pin"), "{error}");
     }
 
     #[test]

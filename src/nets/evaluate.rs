@@ -171,6 +171,7 @@ pub fn current_tables(
                         output_edge,
                         tables: arcs[index].tables(output_edge),
                         thresholds: &library.thresholds,
+                        own_capacitance: arcs[index].own_capacitance(output_edge),
                     };
                     pair.push(
                         crate::nets::current::measure(&mut simulator, &request)
@@ -224,23 +225,24 @@ pub fn job(
     for by_model in modelled {
         let chosen = &by_model[0];
         let ramp = library.thresholds.ramp_duration(input_transition, chosen.input_edge);
-        let network = crate::nets::loaded(
-            &loaded.case,
-            &loaded.net,
-            receivers,
+        let network = crate::nets::driven(
+            crate::nets::loaded(
+                &loaded.case,
+                &loaded.net,
+                receivers,
+                chosen.output_edge,
+                &chosen.receiver_transitions,
+            )?,
+            &arc,
             chosen.output_edge,
-            &chosen.receiver_transitions,
         )?;
         let total = network.total_capacitance();
         let tables = arc.tables(chosen.output_edge);
         let slowest = network.elmore()?.into_iter().fold(0.0, f64::max);
         let lumped =
             tables.delay.lookup(input_transition, total)? + tables.transition.lookup(input_transition, total)?;
-        let playback = Playback {
-            reduced: chosen.reduced.clone(),
-            ceff: chosen.ceff,
-            window: Window::holding(ramp, chosen.delay + chosen.transition),
-        };
+        let (reduced, ceff) = chosen.playback()?;
+        let playback = Playback { reduced, ceff, window: Window::holding(ramp, chosen.delay + chosen.transition) };
         runs.push(EdgeRun {
             input_edge: chosen.input_edge,
             output_edge: chosen.output_edge,

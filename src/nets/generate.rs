@@ -31,6 +31,10 @@ pub const O311AI_1: DriverChoice = DriverChoice {
 pub const MUX2I_1: DriverChoice =
     DriverChoice { cell: "sky130_fd_sc_hd__mux2i_1", input: "A0", output: "Y", side: &[("A1", true), ("S", false)] };
 
+/// The three-state buffer enabled, TE_B low; its Z pin carries its own capacitance (R59).
+pub const EBUFN_2: DriverChoice =
+    DriverChoice { cell: "sky130_fd_sc_hd__ebufn_2", input: "A", output: "Z", side: &[("TE_B", false)] };
+
 pub struct ReceiverChoice {
     pub cell: &'static str,
     pub pin: &'static str,
@@ -269,7 +273,7 @@ pub struct Plan {
     pub shielding: f64,
 }
 
-pub const PLANS: [Plan; 14] = [
+pub const PLANS: [Plan; 17] = [
     Plan { driver: &MUX2I_1, shape: Shape::Single, receivers: &[&INV_1], shielding: 0.0 },
     Plan { driver: &BUF_8, shape: Shape::Line(1), receivers: &[&INV_1], shielding: 0.03 },
     Plan { driver: &O311AI_1, shape: Shape::Line(3), receivers: &[&NAND2_1], shielding: 0.3 },
@@ -289,6 +293,9 @@ pub const PLANS: [Plan; 14] = [
     },
     Plan { driver: &MUX2I_1, shape: Shape::Tree(3), receivers: &[&NAND2_1, &INV_1, &NAND2_1, &INV_1], shielding: 2.0 },
     Plan { driver: &BUF_8, shape: Shape::Mesh, receivers: &[&INV_1], shielding: 2.0 },
+    Plan { driver: &EBUFN_2, shape: Shape::Single, receivers: &[&INV_1], shielding: 0.0 },
+    Plan { driver: &EBUFN_2, shape: Shape::Line(2), receivers: &[&INV_1], shielding: 0.3 },
+    Plan { driver: &EBUFN_2, shape: Shape::Tapped(10), receivers: &[&INV_1, &BUF_8_INPUT], shielding: 6.0 },
 ];
 
 /// 20% to 80% time of a single pole over its time constant, ln 4, for the slew estimate.
@@ -431,6 +438,7 @@ pub fn cases(
         // constants with it, so a net whose estimated slew passes half the axis is made smaller.
         let mut net = scaled(farads)?;
         let network = crate::nets::loaded(&built, &net, receivers, Edge::Rise, &guess)?;
+        let network = crate::nets::driven(network, &arc, Edge::Rise)?;
         let slowest = network.elmore()?.into_iter().fold(0.0, f64::max);
         let estimate = slew_estimate(&arc, transition_ps * 1e-12, &network, slowest)?;
         let limit = AXIS_SHARE * max_transition(library)?;

@@ -84,7 +84,8 @@ pub fn loaded(
 }
 
 /// The loaded net with the driver's own output capacitance on its driver node, as OpenSTA adds
-/// it; only a three-state output has one.
+/// it; only a three-state output has one. The table lookups and the current source take this
+/// net, because the load index holds the pin; a transistor-level driver takes the net without it.
 pub fn driven(mut network: Network, arc: &DriverArc, output_edge: Edge) -> Result<Network> {
     let own = arc.own_capacitance(output_edge);
     if own > 0.0 {
@@ -143,6 +144,30 @@ pub struct Modelled {
     pub loads: Vec<PinTiming>,
     /// The transitions at which the receivers were loaded.
     pub receiver_transitions: Vec<f64>,
+    /// The driver's own output capacitance, which `reduced` holds on its driver node and `ceff` holds.
+    pub own_capacitance: f64,
+}
+
+impl Modelled {
+    /// The reduced net and Ceff that the driver's transistor netlist drives in the playback runs.
+    /// Take the driver's own output capacitance off both, because the netlist holds the pin already.
+    pub fn playback(&self) -> Result<(reduce::Reduced, f64)> {
+        let own = self.own_capacitance;
+        let mut reduced = self.reduced.clone();
+        let near = reduced.capacitance[0] - own;
+        let ceff = self.ceff - own;
+        // A pin larger than the driver node or Ceff was never put on them.
+        if near < -1e-6 * own || ceff <= 0.0 {
+            fail!(
+                "the driver's own {} F is more than the reduced net's driver node ({} F) or Ceff ({} F) holds",
+                own,
+                reduced.capacitance[0],
+                self.ceff
+            );
+        }
+        reduced.capacitance[0] = near.max(0.0);
+        Ok((reduced, ceff))
+    }
 }
 
 /// Our timing of one input edge of a case: the reduced net, the driver model, and the response
@@ -227,6 +252,7 @@ fn model_edge_at(
         driver_pin,
         loads,
         receiver_transitions: transitions.to_vec(),
+        own_capacitance: arc.own_capacitance(output_edge),
     })
 }
 
@@ -333,6 +359,7 @@ fn model_current(
         driver_pin,
         loads,
         receiver_transitions: transitions.to_vec(),
+        own_capacitance: arc.own_capacitance(output_edge),
     })
 }
 

@@ -252,6 +252,7 @@ pub fn time_paths(
                         output_edge,
                         tables: arc.tables(output_edge),
                         thresholds: &library.thresholds,
+                        own_capacitance: arc.own_capacitance(output_edge),
                     };
                     found.push((position, current::measure(&mut simulator, &request)));
                 }

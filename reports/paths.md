@@ -8,8 +8,8 @@ Written by `uptic paths --corner tt_025C_1v80 --corner tt_025C_1v20 --workers 6`
 |---|---|---|---|---:|---:|---:|---:|---:|---:|
 | adder | rise | stage1 B=0 CIN=1, stage2 A=0 B=1, stage3 B=1 | rise rise | 569.3 | 574.9 | +1.0 | +1.0 | +1.1 | -2.6 |
 | adder | fall | stage1 B=0 CIN=1, stage2 A=0 B=1, stage3 B=1 | fall fall | 757.2 | 757.0 | -0.0 | -0.0 | +0.2 | -1.6 |
-| ebufn_light | rise | stage2 TE_B=0 | rise rise | 168.9 | 171.6 | +1.6 | +1.6 | +53.5 | +0.3 |
-| ebufn_light | fall | stage2 TE_B=0 | fall fall | 179.4 | 179.7 | +0.1 | +0.1 | +11.8 | +10.3 |
+| ebufn_light | rise | stage2 TE_B=0 | rise rise | 168.9 | 171.6 | +1.6 | +1.6 | +53.5 | -3.3 |
+| ebufn_light | fall | stage2 TE_B=0 | fall fall | 179.4 | 179.7 | +0.1 | +0.1 | +11.8 | -3.0 |
 | fo4_inv | rise | none | fall fall | 233.4 | 228.4 | -2.2 | -2.2 | -2.2 | -5.5 |
 | fo4_inv | fall | none | rise rise | 281.3 | 274.7 | -2.3 | -2.3 | -2.3 | -5.3 |
 | heavy_o311ai_1 | rise | stage1 A=1, stage2 A2=0 A3=0 B1=1 C1=1 | rise rise | 1698.6 | 1694.3 | -0.2 | -0.2 | -0.3 | -0.3 |
@@ -34,11 +34,11 @@ The column ends gives the output port's edge in ngspice's worst run and in OpenS
 | adder | fall | stage2 | fa_1 | 375.7 | +1.5 | +0.4 | -4.5 | -1.2 |
 | adder | fall | stage3 | nand2_1 | 54.1 | -2.2 | -4.1 | -3.5 | -6.5 |
 | ebufn_light | rise | stage1 | inv_1 | 30.8 | +1.9 | +6.1 | -0.3 | -1.0 |
-| ebufn_light | rise | stage2 | ebufn_2 | 98.8 | +1.4 | +1.5 | +3.5 | +3.6 |
-| ebufn_light | rise | stage3 | inv_1 | 39.3 | -0.7 | -1.7 | -2.7 | -7.0 |
+| ebufn_light | rise | stage2 | ebufn_2 | 98.8 | +1.4 | +1.5 | -1.0 | -1.0 |
+| ebufn_light | rise | stage3 | inv_1 | 39.3 | -0.7 | -1.7 | -4.2 | -10.7 |
 | ebufn_light | fall | stage1 | inv_1 | 63.6 | +0.9 | +1.4 | -0.5 | -0.8 |
-| ebufn_light | fall | stage2 | ebufn_2 | 86.9 | +0.6 | +0.6 | +16.4 | +18.8 |
-| ebufn_light | fall | stage3 | inv_1 | 28.9 | -1.2 | -4.2 | +2.6 | +9.1 |
+| ebufn_light | fall | stage2 | ebufn_2 | 86.9 | +0.6 | +0.6 | -2.4 | -2.7 |
+| ebufn_light | fall | stage3 | inv_1 | 28.9 | -1.2 | -4.2 | -2.6 | -8.8 |
 | fo4_inv | rise | stage1 | inv_1 | 57.7 | +5.4 | +9.3 | -0.1 | -0.2 |
 | fo4_inv | rise | stage2 | inv_1 | 101.9 | -2.0 | -2.0 | -7.3 | -7.1 |
 | fo4_inv | rise | stage3 | inv_1 | 73.9 | -8.4 | -11.4 | -5.5 | -7.4 |
@@ -88,8 +88,8 @@ Our engine could not time these:
 |---|---|---|---|---:|---:|---:|---:|---:|---:|
 | adder | rise | stage1 B=0 CIN=1, stage2 A=0 B=1, stage3 B=1 | rise rise | 1949.8 | 1944.2 | -0.3 | -0.3 | -0.2 | -3.9 |
 | adder | fall | stage1 B=0 CIN=1, stage2 A=0 B=0, stage3 B=1 | rise rise | 2715.5 | 2724.3 | +0.3 | +0.3 | +0.5 | -2.8 |
-| ebufn_light | rise | stage2 TE_B=0 | rise rise | 506.5 | 497.0 | -1.9 | -1.9 | +27.3 | -3.0 |
-| ebufn_light | fall | stage2 TE_B=0 | fall fall | 513.5 | 508.2 | -1.0 | -1.0 | +10.7 | +11.0 |
+| ebufn_light | rise | stage2 TE_B=0 | rise rise | 506.5 | 497.0 | -1.9 | -1.9 | +27.3 | -5.4 |
+| ebufn_light | fall | stage2 TE_B=0 | fall fall | 513.5 | 508.2 | -1.0 | -1.0 | +10.7 | -6.4 |
 | fo4_inv | rise | none | fall fall | 743.6 | 721.5 | -3.0 | -3.0 | -3.0 | -9.5 |
 | fo4_inv | fall | none | rise rise | 947.4 | 910.8 | -3.9 | -3.9 | -3.9 | -9.2 |
 | heavy_o311ai_1 | rise | stage1 A=1, stage2 A2=0 A3=0 B1=1 C1=1 | rise rise | 6614.2 | 6652.1 | +0.6 | +0.6 | +0.5 | -0.2 |
@@ -114,11 +114,11 @@ The column ends gives the output port's edge in ngspice's worst run and in OpenS
 | adder | fall | stage2 | fa_1 | 1298.0 | +19.1 | +1.5 | -27.1 | -2.1 |
 | adder | fall | stage3 | nand2_1 | 248.5 | -9.8 | -3.9 | -33.1 | -13.3 |
 | ebufn_light | rise | stage1 | inv_1 | 71.4 | +2.0 | +2.8 | +0.2 | +0.3 |
-| ebufn_light | rise | stage2 | ebufn_2 | 298.5 | -1.4 | -0.5 | +3.1 | +1.0 |
-| ebufn_light | rise | stage3 | inv_1 | 136.6 | -10.1 | -7.4 | -18.4 | -13.5 |
+| ebufn_light | rise | stage2 | ebufn_2 | 298.5 | -1.4 | -0.5 | -4.8 | -1.6 |
+| ebufn_light | rise | stage3 | inv_1 | 136.6 | -10.1 | -7.4 | -22.7 | -16.6 |
 | ebufn_light | fall | stage1 | inv_1 | 129.1 | +4.1 | +3.2 | +0.3 | +0.2 |
-| ebufn_light | fall | stage2 | ebufn_2 | 275.6 | -4.4 | -1.6 | +38.6 | +14.0 |
-| ebufn_light | fall | stage3 | inv_1 | 108.9 | -5.1 | -4.6 | +17.5 | +16.1 |
+| ebufn_light | fall | stage2 | ebufn_2 | 275.6 | -4.4 | -1.6 | -18.7 | -6.8 |
+| ebufn_light | fall | stage3 | inv_1 | 108.9 | -5.1 | -4.6 | -14.5 | -13.3 |
 | fo4_inv | rise | stage1 | inv_1 | 180.7 | +10.3 | +5.7 | +0.3 | +0.2 |
 | fo4_inv | rise | stage2 | inv_1 | 294.5 | +5.7 | +1.9 | -28.9 | -9.8 |
 | fo4_inv | rise | stage3 | inv_1 | 268.4 | -38.1 | -14.2 | -42.0 | -15.6 |
