@@ -644,7 +644,14 @@ pub fn lumped_delay(table: &CurrentTable, load: f64, request: &Request) -> Resul
 /// reaches the top of the range fails, because the best value may lie past it.
 pub fn fit_output_capacitance(table: &mut CurrentTable, request: &Request) -> Result<Fit> {
     let place = request.place();
-    table.own_capacitance = request.own_capacitance;
+    if table.own_capacitance != request.own_capacitance {
+        fail!(
+            "{place}: the current table holds a pin of {} F, the request {} F",
+            table.own_capacitance,
+            request.own_capacitance
+        );
+    }
+    let lowest = -table.own_capacitance;
     let delay = &request.tables.delay;
     let mut targets = Vec::new();
     for &load in &delay.index_2 {
@@ -674,7 +681,6 @@ pub fn fit_output_capacitance(table: &mut CurrentTable, request: &Request) -> Re
 
     // Golden section
     let ratio = (5f64.sqrt() - 1.0) / 2.0;
-    let lowest = -request.own_capacitance;
     let (mut low, mut high) = (lowest, LARGEST_OUTPUT_CAPACITANCE);
     let (mut left, mut right) = (high - ratio * (high - low), low + ratio * (high - low));
     let mut left_worst = worst(&errors(left, &targets[..fitted])?);
@@ -1150,9 +1156,9 @@ mod tests {
             let tables = pinned_tables(edge, inner, pin, 0.0, &beyond);
             let pinned = Request { own_capacitance: pin, ..request(&fixture, &tables, edge) };
             let mut fitted = made(edge, pinned.ramp());
+            fitted.own_capacitance = pin;
             let fit = fit_output_capacitance(&mut fitted, &pinned).unwrap();
             assert_close(fit.output_capacitance, inner - pin, 0.02e-15, edge.word());
-            assert_eq!(fitted.own_capacitance, pin);
             // Within 0.5% only, because the fit's step of 0.01 fF is 0.7% of the 1.5 fF that
             // the lightest point holds in all when the cell misses 1 fF.
             assert!(worst(&fit.errors) < 5e-3, "{:?}", fit.errors);
@@ -1172,6 +1178,7 @@ mod tests {
         let past = pinned_tables(Edge::Rise, 0.0, pin, 1e-15, &beyond[1..]);
         let past_request = Request { own_capacitance: pin, ..request(&fixture, &past, Edge::Rise) };
         let mut fitted = made(Edge::Rise, past_request.ramp());
+        fitted.own_capacitance = pin;
         let fit = fit_output_capacitance(&mut fitted, &past_request).unwrap();
         assert_close(fit.output_capacitance, -pin, FIT_RESOLUTION, "the start of the range");
         assert!(fit.output_capacitance + pin >= 0.0, "{fit:?}");
@@ -1180,9 +1187,15 @@ mod tests {
         let inside = pinned_tables(Edge::Rise, 1e-15, pin, 0.0, &beyond);
         let inside_request = Request { own_capacitance: pin, ..request(&fixture, &inside, Edge::Rise) };
         let mut fitted = made(Edge::Rise, inside_request.ramp());
+        fitted.own_capacitance = pin;
         fit_output_capacitance(&mut fitted, &inside_request).unwrap();
         let error = simulate(&Network::single(1e-15), &fitted, 0.5).unwrap_err();
         assert!(error.0.contains("less than the driver's pin"), "{error}");
+
+        // A table and a request that disagree on the pin
+        let mut other = made(Edge::Rise, inside_request.ramp());
+        let error = fit_output_capacitance(&mut other, &inside_request).unwrap_err();
+        assert!(error.0.contains("holds a pin of 0 F"), "{error}");
     }
 
     #[test]
