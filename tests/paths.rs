@@ -230,7 +230,7 @@ fn every_cell_is_a_stage_and_the_cases_cover_their_plan_at_both_corners() {
     let cells: Vec<&String> = library.groups("cell").filter_map(|cell| cell.args.first()).collect();
     for corner in CORNERS {
         let cases = corner_cases(corner);
-        assert!(cases.len() >= 8, "{corner} has {} path cases", cases.len());
+        assert!(cases.len() >= 10, "{corner} has {} path cases", cases.len());
         for cell in &cells {
             assert!(
                 cases.iter().any(|one| one.case.stages.iter().any(|stage| &&stage.cell == cell)),
@@ -252,6 +252,16 @@ fn every_cell_is_a_stage_and_the_cases_cover_their_plan_at_both_corners() {
         // Slow inputs and heavy receivers
         assert!(cases.iter().any(|one| one.case.name.starts_with("slow_")), "{corner}");
         assert!(cases.iter().any(|one| one.case.receivers.iter().any(|receiver| receiver.load_ff.is_some())));
+
+        // Resistive nets after every stage, the output port at the far end of the last
+        for name in ["resistive_buf_8", "resistive_inv_1"] {
+            let one = cases.iter().find(|one| one.case.name == name).unwrap_or_else(|| panic!("no {name} at {corner}"));
+            for net in &one.case.path_nets()[1..] {
+                let ohms: f64 = one.spef.net(net).unwrap().resistors.iter().map(|resistor| resistor.ohms).sum();
+                assert!(ohms >= 4e3, "{corner} {name} net {net} holds {ohms} ohms");
+            }
+            assert_eq!(one.case.load_ff, 0.0, "{corner} {name}");
+        }
 
         // No mesh: every net is a tree, with one resistor fewer than its nodes
         for one in &cases {

@@ -61,10 +61,12 @@ pub struct Receiver {
 impl PathCase {
     pub fn parse(text: &str, source: &str) -> Result<PathCase> {
         let case: PathCase = toml::from_str(text).context(|| format!("reading path case {source}"))?;
-        for (what, value) in [("transition_ps", case.transition_ps), ("load_ff", case.load_ff)] {
-            if !(value.is_finite() && value > 0.0) {
-                fail!("path case {source}: {what} {value} is not positive");
-            }
+        if !(case.transition_ps.is_finite() && case.transition_ps > 0.0) {
+            fail!("path case {source}: transition_ps {} is not positive", case.transition_ps);
+        }
+        // A port at the far end of a net needs no load of its own.
+        if !(case.load_ff.is_finite() && case.load_ff >= 0.0) {
+            fail!("path case {source}: load_ff {} is negative", case.load_ff);
         }
         if case.stages.is_empty() {
             fail!("path case {source} has no stage");
@@ -233,7 +235,9 @@ load_ff = 80.0
     #[test]
     fn a_garbled_or_inconsistent_case_fails() {
         assert!(PathCase::parse(&CASE.replace("300.0", "-1.0"), "test").is_err());
-        assert!(PathCase::parse(&CASE.replace("load_ff = 2.0", "load_ff = 0.0"), "test").is_err());
+        assert!(PathCase::parse(&CASE.replace("load_ff = 2.0", "load_ff = 0.0"), "test").is_ok());
+        assert!(PathCase::parse(&CASE.replace("load_ff = 2.0", "load_ff = -0.001"), "test").is_err());
+        assert!(PathCase::parse(&CASE.replace("load_ff = 2.0", "load_ff = nan"), "test").is_err());
         assert!(PathCase::parse(&CASE.replace("net = \"n1\"", "net = \"n7\""), "test").is_err());
         assert!(PathCase::parse(&CASE.replace("net = \"n1\"", "net = \"in\""), "test").is_err());
         assert!(PathCase::parse(&CASE.replace("instance = \"fanout1_1\"", "instance = \"stage2\""), "test").is_err());

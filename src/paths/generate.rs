@@ -95,6 +95,9 @@ pub enum Shape {
     Tree { ohms: f64, farads: f64 },
     /// A star whose wire holds 0.75 of its driver's max_capacitance.
     Heavy { ohms: f64 },
+    /// A capacitor at the driver pin, then resistors in series to the on-path load, each with
+    /// the capacitor at its far end.
+    Ladder { driver: f64, segments: &'static [(f64, f64)] },
 }
 
 /// A load given as a share of a cell output's max_capacitance, or in farads.
@@ -150,8 +153,11 @@ pub const ORDINARY: f64 = 0.05;
 
 const SHORT: Shape = Shape::Star { ohms: 5.0, farads: 0.5e-15 };
 const STUB: Shape = Shape::Star { ohms: 5.0, farads: 0.2e-15 };
+const SPLIT: Shape = Shape::Ladder { driver: 10e-15, segments: &[(3e3, 0.5e-15), (3e3, 40e-15)] };
+const FOUR_KILOHMS: Shape =
+    Shape::Ladder { driver: 2e-15, segments: &[(1e3, 1e-15), (1e3, 1e-15), (1e3, 1e-15), (1e3, 40e-15)] };
 
-pub const PLANS: [PathPlan; 8] = [
+pub const PLANS: [PathPlan; 10] = [
     PathPlan {
         name: "fo4_inv",
         input: InputTransition::Axis(ORDINARY),
@@ -338,6 +344,30 @@ pub const PLANS: [PathPlan; 8] = [
         load: Load::Farads(3e-15),
         about: "a slow input into inv_1 whose receiver, a second inv_1, drives 0.75 of its max_capacitance",
     },
+    PathPlan {
+        name: "resistive_buf_8",
+        input: InputTransition::Picoseconds(100.0),
+        input_net: STUB,
+        stages: [
+            StagePlan { cell: BUF_8, input: "A", output: "X", net: SPLIT, fanout: &[] },
+            StagePlan { cell: NAND2_1, input: "A", output: "Y", net: SPLIT, fanout: &[] },
+            StagePlan { cell: INV_1, input: "A", output: "Y", net: SPLIT, fanout: &[] },
+        ],
+        load: Load::Farads(0.0),
+        about: "10 fF at each driver pin, then 3 kohm to 0.5 fF and 3 kohm to 40 fF at the receiver, after every stage",
+    },
+    PathPlan {
+        name: "resistive_inv_1",
+        input: InputTransition::Picoseconds(50.0),
+        input_net: STUB,
+        stages: [
+            StagePlan { cell: INV_1, input: "A", output: "Y", net: FOUR_KILOHMS, fanout: &[] },
+            StagePlan { cell: INV_1, input: "A", output: "Y", net: FOUR_KILOHMS, fanout: &[] },
+            StagePlan { cell: INV_1, input: "A", output: "Y", net: FOUR_KILOHMS, fanout: &[] },
+        ],
+        load: Load::Farads(0.0),
+        about: "2 fF at each driver pin, then four segments of 1 kohm to 1, 1, 1 and 40 fF, after every stage",
+    },
 ];
 
 fn load_farads(load: Load, library: &Library, cell: &str, output: &str) -> Result<f64> {
@@ -454,6 +484,19 @@ fn lay_out(builder: &mut Builder, shape: Shape, driver: &str, loads: &[String]) 
             for (number, load) in others.iter().enumerate() {
                 let tap = &nodes[(number + 1) * segments / (others.len() + 1)];
                 builder.resistor(tap, load, 5.0);
+            }
+        }
+        Shape::Ladder { driver: near, segments } => {
+            if loads.len() != 1 || segments.is_empty() {
+                fail!("a ladder net holds one load and at least one segment, not {} and {}", loads.len(), segments.len());
+            }
+            builder.capacitor(driver, near);
+            let mut at = driver.to_string();
+            for (number, (ohms, farads)) in segments.iter().enumerate() {
+                let next = if number + 1 == segments.len() { loads[0].clone() } else { builder.inner() };
+                builder.resistor(&at, &next, *ohms);
+                builder.capacitor(&next, *farads);
+                at = next;
             }
         }
         Shape::Tree { ohms, farads } => {
