@@ -8,10 +8,16 @@ The figures below come from the runs named with each table.
 Method
 ------
 
+Every input edge of a table follows one driver waveform, the shape that ``uptic waveform`` takes
+from the third stage of an inv_1 chain at tt_025C_1v20 in which every stage drives four inv_1
+inputs (``doc/paths.rst``, Driver waveform). The edge is scaled so that its 20% to 80% time is the
+table's input transition, and its slow tail lasts until 2.73 of those times after its start,
+where a straight ramp ends after 1.67. The library names it as ``normalized_driver_waveform``.
+
 We characterise each corner in two steps.
 
 - The speed reference runs first. inv_1's FO4 delay is the mean of its rise and fall delay into
-  four times its own input capacitance, driven by a ramp equal to its own output transition
+  four times its own input capacitance, driven by an edge whose transition equals its own output transition
   (found as a fixed point to 0.5%). A corner's maximum transition is the kit's
   ``default_max_transition`` of 1.5 ns times its FO4 delay over that at tt_025C_1v80. The
   transition axis starts at inv_1's fastest output transition, at 0.1 fF driven by itself.
@@ -46,8 +52,8 @@ We characterise each corner in two steps.
 - Charge runs of the same kind at every point of the transition axis give each input's charge
   from its rail to the delay threshold of its edge (the header's ``input_threshold_pct``, 50%),
   over the voltage between them, per edge and the largest over the states, and in that state the
-  charge delivered by each tenth of the swing. The input ramp is straight, so the time it crosses
-  a level is known, and each charge run integrates the source's current up to its crossing of
+  charge delivered by each tenth of the swing. The input edge follows the driver waveform, so the
+  time it crosses a level is known, and each charge run integrates the source's current up to its crossing of
   every recorded level. A header with another input threshold therefore runs no new point. The
   figures go to ``uptic__CORNER.receivers.toml`` beside the Liberty for the cells written, one
   row per transition. The net engine loads a net with each receiver's charge at the transition
@@ -63,13 +69,13 @@ We characterise each corner in two steps.
 
 A table point runs once in ngspice (``method=gear reltol=1e-4``, KLU) wherever that pass can
 be placed from what is already known and is accepted (design review R38). The step limit is the
-slower of the input ramp and the expected output ramp over 40.
+slower of a straight ramp of the input's transition and the expected output ramp over 40.
 
 - The pass carries breakpoints, as pulse trains on nodes of their own, from the input's 20% of
   swing to the measured output's edge and across that edge, from two edges before its 20%
   crossing to half an edge after its 80% crossing (R14, R30). A train interval is a 20th of 1.6
   edges, and a lead train is never finer than the edge train after it (R42).
-- The pass stops a quarter edge after its last 90% crossing, and never before its input ramp
+- The pass stops a quarter edge after its last 90% crossing, and never before its input edge
   has ended (R43, R46).
 - The first point of a side state is placed from its estimate. Every later one is placed from
   the edges of the state's points that the cell job measured before it: by bilinear
@@ -91,7 +97,7 @@ The cache keeps the crossings of every output at 10% to 90% of the swing, and de
 transitions are taken from them afterwards with the header's thresholds.
 
 Every quantity that shapes a deck or chooses a point uses thresholds held in code: 50% for delays
-and 20% and 80% for slews (design review R24). These set the input ramps, the estimates behind
+and 20% and 80% for slews (design review R24). These set the input edges, the estimates behind
 each window, the speed reference, max_capacitance and the refinement checks. The written tables
 come from the same crossings at the header's thresholds. A header whose output or slew thresholds
 differ from these is refused. Its input thresholds may differ, and then only the tables change.
@@ -109,8 +115,8 @@ the others, as Liberty and the kit's tables have them.
 - A cell with a three-state output runs on a deck that adds a hold to that output: a conductance
   of 10 mS to a level source, switched by a control source. Other cells' decks are unchanged.
 - An enable starts Z at the other rail through the hold, which is released from 10 ps to 20 ps,
-  30 ps before the input ramp starts. Nothing is attached to Z during the edge but its load. The
-  run fails where Z is not within 1% of the supply of its rail when the ramp starts (design
+  30 ps before the input edge starts. Nothing is attached to Z during the edge but its load. The
+  run fails where Z is not within 1% of the supply of its rail when the edge starts (design
   review R3).
 - A disable holds Z at VDD/2 through 1 mohm and reads the current of that source. The delay runs
   from the input's threshold crossing to where the driver's current has last fallen to half its
@@ -456,11 +462,12 @@ tt_025C_1v00. ``tests/pruning.rs`` runs the study again on o311ai_1's C1, a2bb2o
 fa_1's B to SUM at 1.2 V, at three check runs each, both edges, and fails where the figure passes
 a tenth of the bound or the group is missing from ``pruning.toml``.
 
-The study ran again on the axes from 0.1 fF (design review R20), as ``taskset -c 4-7 uptic
-characterize --pruning-study --corner tt_025C_1v80 --corner tt_025C_1v20 --corner tt_025C_1v00
---workers 4`` at commit 4cc4717, in 13 min 36 s. Its ``pruning.toml`` is the one committed now. It
-no longer covers fa_1's B to COUT at tt_025C_1v20, where at one check run the worst of the states
-kept lay 0.945 of the bound below the worst of all, so that group runs every state there.
+The study ran again with every input on the driver waveform, as ``uptic characterize
+--pruning-study --corner tt_025C_1v80 --corner tt_025C_1v20 --corner tt_025C_1v00 --workers 6``,
+in 7 min 30 s. Its ``pruning.toml`` is the one committed now. It covers every group at every
+corner, fa_1's B to COUT at tt_025C_1v20 among them, which the study of commit 4cc4717 with
+straight ramps had left out. The libraries of both corners of CI are the same to the byte with
+this file and with the one before it.
 
 .. list-table::
    :header-rows: 1
@@ -475,26 +482,26 @@ kept lay 0.945 of the bound below the worst of all, so that group runs every sta
    * - tt_025C_1v80
      - 17
      - 17
-     - 4,904
-     - 1,145
-     - 3,404
+     - 4,423
+     - 1,058
+     - 3,225
      - 0.000
    * - tt_025C_1v20
      - 17
-     - 16
-     - 4,599
-     - 953
-     - 2,414
-     - 0.945 in fa_1's B to COUT, 0.000 in the others
+     - 17
+     - 3,939
+     - 883
+     - 2,581
+     - 0.000
    * - tt_025C_1v00
      - 17
      - 17
-     - 5,167
-     - 998
-     - 2,572
+     - 4,916
+     - 969
+     - 2,210
      - 0.000
 
-The study took 24,486, 22,277 and 23,779 runs and 5,983,907, 5,672,153 and 6,091,480 time points
+The study took 24,156, 22,093 and 24,158 runs and 7,959,718, 7,429,779 and 8,154,708 time points
 at tt_025C_1v80, tt_025C_1v20 and tt_025C_1v00.
 
 A margin of half the refinement bound was tried first. The study of the working tree before
@@ -504,11 +511,12 @@ bounds from the worst of all, so the margin is the whole bound (R48).
 Speed reference and tables
 --------------------------
 
-From ``characterize.md`` of each corner, written by ``taskset -c 4-7 uptic characterize --corner
-tt_025C_1v20 --corner tt_025C_1v80 --corner tt_025C_1v00 --workers 4`` in the working tree of
-commit 5495752, from an empty ``build/``. Its tt_025C_1v20 library and Verilog models are the
-committed sample, and its tt_025C_1v80 and tt_025C_1v20 libraries are those of the signoff run
-below.
+From ``characterize.md`` of each corner, with every input on the driver waveform. tt_025C_1v80 and
+tt_025C_1v20 come from ``uptic characterize --corner tt_025C_1v80 --corner tt_025C_1v20 --workers
+7`` from an empty build folder, with the ``pruning.toml`` of the study above, whose tt_025C_1v20
+library and Verilog models are the committed sample and whose libraries are those of the signoff
+run below. tt_025C_1v00 comes from ``uptic
+characterize --corner tt_025C_1v00 --workers 4`` into a build folder of its own.
 
 .. list-table::
    :header-rows: 1
@@ -518,23 +526,17 @@ below.
      - maximum transition (ns)
      - first transition (ps)
    * - tt_025C_1v80
-     - 79.32
+     - 89.41
      - 1.5000
      - 2.79
    * - tt_025C_1v20
-     - 242.23
-     - 4.5810
+     - 290.63
+     - 4.8758
      - 5.85
    * - tt_025C_1v00
-     - 729.47
-     - 13.7954
+     - 907.27
+     - 15.2211
      - 11.81
-
-Every cell was written at tt_025C_1v80 and tt_025C_1v20, with no arc missing at 16 points an axis.
-At tt_025C_1v00 ebufn_2's disable with Z falling missed by +3.90% (+2.75 ps, 1.56 times the
-refinement bound) at 82.4 ps and 3.931 fF with 16 points on the transition axis, so ebufn_2 is
-left out of that library and ``signoff/pending`` lists it (design review R49). The run of commit
-47ad2ec missed the same table by -4.16% at 82.9 ps.
 
 .. list-table::
    :header-rows: 1
@@ -552,336 +554,301 @@ left out of that library and ``signoff/pending`` lists it (design review R49). T
    * - tt_025C_1v80
      - inv_1
      - yes
-     - 140.19
+     - 123.10
      - 2
-     - 11x13 to 14x15
-     - 971
-     - 218,744
-     - 6.6
-     - 13.8
+     - 11x12 to 13x15
+     - 900
+     - 275,762
+     - 5.6
+     - 9.8
    * - tt_025C_1v80
      - buf_8
      - yes
      - 1121.49
      - 2
-     - 9x8 to 11x9
-     - 494
-     - 140,591
-     - 25.9
-     - 33.0
+     - 10x9
+     - 561
+     - 199,312
+     - 24.3
+     - 28.3
    * - tt_025C_1v80
      - nand2_1
      - yes
-     - 137.93
+     - 123.10
      - 4
-     - 11x13 to 14x14
-     - 1,752
-     - 370,872
-     - 16.9
-     - 23.1
+     - 11x9 to 12x14
+     - 1,501
+     - 435,116
+     - 14.0
+     - 18.7
    * - tt_025C_1v80
      - mux2i_1
      - yes
-     - 68.59
+     - 60.23
      - 8
-     - 7x6 to 14x11
-     - 3,169
-     - 636,209
-     - 61.7
-     - 68.9
+     - 8x6 to 12x10
+     - 2,797
+     - 793,535
+     - 48.2
+     - 52.9
    * - tt_025C_1v80
      - a2bb2o_2
      - yes
      - 281.89
      - 8
-     - 7x6 to 10x7
-     - 3,248
-     - 949,119
-     - 124.5
-     - 133.1
+     - 7x6 to 9x8
+     - 3,617
+     - 1,402,559
+     - 109.6
+     - 114.7
    * - tt_025C_1v80
      - o311ai_1
      - yes
-     - 44.24
+     - 39.48
      - 10
-     - 7x6 to 11x10
-     - 6,988
-     - 1,473,231
-     - 139.7
-     - 147.0
+     - 8x6 to 11x9
+     - 7,130
+     - 2,091,429
+     - 126.3
+     - 131.7
    * - tt_025C_1v80
      - fa_1
      - yes
      - 140.19
      - 18
-     - 7x6 to 10x8
-     - 4,930
-     - 1,426,118
-     - 340.4
-     - 349.4
+     - 7x6 to 8x9
+     - 4,888
+     - 1,840,890
+     - 276.3
+     - 281.3
    * - tt_025C_1v80
      - ebufn_2
      - yes
-     - 137.38
+     - 130.85
      - 6
-     - 7x6 to 11x9
-     - 876
-     - 253,995
-     - 29.7
-     - 44.9
+     - 7x6 to 12x8
+     - 887
+     - 314,632
+     - 25.6
+     - 34.2
    * - tt_025C_1v20
      - inv_1
      - yes
-     - 127.17
+     - 119.17
      - 2
-     - 13x13 to 14x13
-     - 933
-     - 214,871
-     - 7.7
-     - 14.7
+     - 12x10 to 11x13
+     - 708
+     - 208,268
+     - 4.4
+     - 8.4
    * - tt_025C_1v20
      - buf_8
      - yes
-     - 1017.33
+     - 1085.63
      - 2
-     - 9x7 to 9x7
-     - 368
-     - 99,668
-     - 21.1
-     - 29.5
+     - 9x8
+     - 454
+     - 158,888
+     - 19.5
+     - 23.4
    * - tt_025C_1v20
      - nand2_1
      - yes
-     - 125.12
+     - 117.25
      - 4
-     - 11x11 to 14x12
-     - 1,544
-     - 326,558
-     - 14.8
-     - 24.0
+     - 11x9 to 11x12
+     - 1,223
+     - 346,965
+     - 10.8
+     - 14.9
    * - tt_025C_1v20
      - mux2i_1
      - yes
-     - 54.64
+     - 52.04
      - 8
-     - 7x6 to 15x8
-     - 2,943
-     - 634,099
-     - 52.8
-     - 61.1
+     - 7x6 to 12x8
+     - 2,345
+     - 691,058
+     - 42.1
+     - 46.8
    * - tt_025C_1v20
      - a2bb2o_2
      - yes
-     - 251.59
+     - 268.48
      - 8
      - 7x6 to 9x6
-     - 2,623
-     - 778,653
-     - 97.0
-     - 102.5
+     - 3,323
+     - 1,313,151
+     - 100.6
+     - 104.9
    * - tt_025C_1v20
      - o311ai_1
      - yes
-     - 33.56
+     - 32.49
      - 10
-     - 8x6 to 13x9
-     - 7,075
-     - 1,655,450
-     - 148.4
-     - 156.2
+     - 7x6 to 10x9
+     - 7,139
+     - 2,138,693
+     - 134.2
+     - 140.3
    * - tt_025C_1v20
      - fa_1
      - yes
-     - 127.17
+     - 133.52
      - 18
      - 7x6 to 9x9
-     - 4,492
-     - 1,322,444
-     - 320.5
-     - 328.3
+     - 4,589
+     - 1,774,410
+     - 266.5
+     - 272.2
    * - tt_025C_1v20
      - ebufn_2
      - yes
-     - 111.01
+     - 109.22
      - 6
-     - 9x6 to 10x7
-     - 696
-     - 223,167
-     - 25.0
-     - 39.5
+     - 8x6 to 9x7
+     - 728
+     - 280,109
+     - 20.5
+     - 30.1
    * - tt_025C_1v00
      - inv_1
      - yes
-     - 111.67
+     - 109.87
      - 2
-     - 14x11 to 16x13
-     - 971
-     - 230,679
-     - 8.4
-     - 15.9
+     - 13x11
+     - 779
+     - 226,347
+     - 4.5
+     - 8.7
    * - tt_025C_1v00
      - buf_8
      - yes
-     - 893.34
+     - 984.81
      - 2
-     - 9x7 to 10x8
-     - 407
-     - 108,914
-     - 24.1
-     - 29.8
+     - 10x8 to 12x9
+     - 554
+     - 196,938
+     - 22.1
+     - 26.6
    * - tt_025C_1v00
      - nand2_1
      - yes
-     - 111.67
+     - 109.87
      - 4
-     - 13x9 to 15x11
-     - 1,467
-     - 324,889
-     - 19.0
-     - 27.5
+     - 10x9 to 12x10
+     - 1,171
+     - 327,102
+     - 9.4
+     - 13.2
    * - tt_025C_1v00
      - mux2i_1
      - yes
-     - 46.44
+     - 45.70
      - 8
-     - 7x6 to 15x10
-     - 3,480
-     - 786,584
-     - 70.8
-     - 78.1
+     - 8x6 to 12x8
+     - 2,763
+     - 816,420
+     - 45.4
+     - 49.6
    * - tt_025C_1v00
      - a2bb2o_2
      - yes
-     - 224.55
+     - 247.54
      - 8
-     - 7x6 to 8x6
-     - 2,648
-     - 778,977
-     - 107.1
-     - 114.6
+     - 7x6 to 9x7
+     - 3,541
+     - 1,395,055
+     - 101.7
+     - 106.1
    * - tt_025C_1v00
      - o311ai_1
      - yes
-     - 28.07
+     - 28.53
      - 10
-     - 9x6 to 13x11
-     - 8,132
-     - 1,922,224
-     - 172.7
-     - 180.1
+     - 7x6 to 13x8
+     - 7,992
+     - 2,396,506
+     - 132.5
+     - 137.5
    * - tt_025C_1v00
      - fa_1
      - yes
-     - 111.67
+     - 123.10
      - 18
-     - 7x6 to 8x9
-     - 4,339
-     - 1,287,568
-     - 300.1
-     - 306.4
+     - 7x6 to 10x10
+     - 5,251
+     - 2,042,032
+     - 308.7
+     - 313.7
    * - tt_025C_1v00
      - ebufn_2
-     - no
-     - 94.73
-     - 5
-     - 9x6 to 11x8
-     - 771
-     - 253,761
-     - 29.8
-     - 43.9
+     - yes
+     - 97.86
+     - 6
+     - 10x6 to 12x6
+     - 808
+     - 325,164
+     - 21.9
+     - 29.5
 
-A table size is transitions by loads, and ``sizes`` gives the smallest and largest of the cell's
-tables. Runs simulated are those of the cell's own job; the speed references are counted in their
-own rows of ``characterize.md``. The three corners took 10 min 10 s of wall time for
-``uptic characterize`` alone with four workers, against the plan's 28 min. The run of commit
-47ad2ec took 15 min 8 s with two, and the engine of commit fc949e9 took 37.5 min for the two
-corners of CI in the CI run of commit 4e0d030.
+
+Every cell was written at all three corners, with no arc missing at 16 points an axis. A table
+size is transitions by loads, and ``sizes`` gives the smallest and largest of the cell's tables.
+Runs simulated are those of the cell's own job; the speed references are counted in their own rows
+of ``characterize.md``. The two corners of CI took 4 min 45 s of wall time with seven workers, and
+tt_025C_1v00 5 min 17 s with four while tests ran on the same machine.
 
 Signoff
 -------
 
-``signoff run signoff/uptic.toml`` in the working tree of commit 5495752, on the libraries that
-its ``uptic characterize`` wrote, gave SIGNOFF OPEN, open only on the 27 ebufn_2 arcs items that
-``signoff/pending`` lists as 'tool:' rows (design review R1). The run before is the one of commit
-47ad2ec, whose load axis started at 0.5 fF.
+``signoff run signoff/uptic.toml`` on the libraries of the run above, with ``[models] waveform``
+set to the driver waveform, gave SIGNOFF OPEN, open only on the 26 ebufn_2 arcs items that
+``signoff/pending`` lists as 'tool:' rows (design review R1).
 
 .. list-table::
    :header-rows: 1
 
    * - item
-     - commit 47ad2ec
-     - commit 5495752
+     - figure
    * - kit median at tt_025C_1v80, plain netlists (at most 25%)
-     - 11.07% of 6,740 entries
-     - 9.35% of 5,506 entries
+     - 10.12% of 4,904 entries
    * - arcs items of the seven combinational cells
-     - 458 of 458 pass
      - 454 of 454 pass
    * - worst of them against signoff's ngspice
-     - fa_1 B to SUM (negative_unate) rising delay at tt_025C_1v20, +3.25%
-     - a2bb2o_2 B2 to X rising transition between grid points at tt_025C_1v80, +3.12%
+     - fa_1 A to SUM (negative_unate) rising delay at tt_025C_1v20, +2.90%
    * - arcs items of ebufn_2
-     - 7 of 32 pass, the other 25 'tool:' rows
-     - 9 of 36 pass, the other 27 'tool:' rows
+     - 10 of 36 pass, the other 26 'tool:' rows
    * - logic, rebuilt and liberty
-     - 36, 9 and 64 items pass
      - 36, 9 and 64 items pass
    * - spec row ``files``
      - 0
-     - 0
    * - spec row ``tristate`` (at most 1)
-     - 0.483 at tt_025C_1v80, 0.472 at tt_025C_1v20
-     - 0.464 at tt_025C_1v80, 0.511 at tt_025C_1v20
+     - 0.497 at tt_025C_1v80, 0.480 at tt_025C_1v20
    * - spec row ``disable`` (at most 20%)
-     - 13.87% at tt_025C_1v80, 0.53% at tt_025C_1v20
-     - 13.90% at tt_025C_1v80, 0.54% at tt_025C_1v20
+     - 1.84% at tt_025C_1v80, 0.52% at tt_025C_1v20
    * - spec row ``capacitance`` (at most 5%)
-     - 3.85% at tt_025C_1v80, 1.33% at tt_025C_1v20
-     - 3.95% at tt_025C_1v80, 2.31% at tt_025C_1v20
-   * - planted fault ``threshold_attribute``
-     - caught by a2bb2o_2's A1_N to X falling delay at 1.8 V, 40 s
-     - caught by the same item, 62 s
+     - 3.95% at tt_025C_1v80, 0.70% at tt_025C_1v20
+   * - planted faults
+     - 5 of 5 caught; ``threshold_attribute`` by a2bb2o_2's A1_N to X falling delay at 1.8 V,
+       ``reference_ramp`` by the row ceff at 2.3596
 
 Signoff takes its grid point and its point between grid points from our index values, so with new
 indices it judges ebufn_2 at other loads. Every ebufn_2 item that fails lies where Z's own
-capacitance is a large share of the load index. The 25 items of the run before fail again at
-their new points, and two more fail at tt_025C_1v20. We checked both new ones with ``uptic
-point`` at the item's load plus Z's falling capacitance of 2.504 fF. A to Z falling (3045 ps,
-25.56 fF) gives a transition of 271.88 ps where signoff's ngspice gives 273.2 ps, and the same
-arc between grid points (108.8 ps, 9.074 fF) gives a delay of 409.23 ps against 409.1 ps.
-
-In the run of commit 47ad2ec, we checked two of its new items the same way. A to Z falling at
-tt_025C_1v80 (392.4 ps, 5.631 fF) gave 265.27 ps and 41.31 ps where signoff's ngspice gave
-265.3 ps and 41.51 ps, and the enable to a high Z (304.1 ps, 13.64 fF) gave 255.69 ps and
-177.42 ps against 253.8 ps and 178 ps.
-
-In the run of the working tree after commit 8af9514, on the libraries of commit 132a0fd, we checked
-the R1 explanation on three of its 21 items. ``uptic point`` gave 138.82 ps and 91.31 ps for A to
-Z rising at tt_025C_1v80 (81.87 ps, 6.72 fF), where signoff's ngspice gave 138.9 ps and 91.39 ps.
-For the enable to a high Z at tt_025C_1v20 (9.406 ps, 18.96 fF) it gave 701.8 ps and 843.4 ps
-against 696.5 ps and 844.2 ps, and for the enable to a low Z at tt_025C_1v80 (1034 ps, 3.674 fF)
-316.2 ps and 39.89 ps against 310.9 ps and 41.01 ps. In that run both worst items lay above the
-slowest side state that signoff simulated. For o311ai_1 at that point, ``uptic point`` gave 227.3
-ps with A1 alone high, 217.6 ps with A2 alone high and 169.0 ps with all three high. Signoff's
-range ends near the second, so it did not run the state with A1 alone high, which our table holds.
-
-The capacitance row at tt_025C_1v20 moved from 1.33% to 2.31%. Its worst pin is now ebufn_2's
-TE_B falling, where the library holds 2.7354 fF against the fixture's 2.8000 fF, and held 2.7711
-fF at commit 47ad2ec. Its charge runs now take the lower first transition and a window set by the
-estimates at 0.1 fF. We have not traced which of the two moved it.
+capacitance is a large share of the load index.
 
 ``uptic report`` draws the errors of every arc class against signoff's ngspice and against the
-kit's tables from the signoff run of commit 5495752 into ``reports/arcs.md``, with an SVG per
-corner. Against ngspice, the medians of the combinational classes lie between -0.50% and -0.08%
-(-0.44% and -0.02% at commit 47ad2ec). The enable classes hold two items each, and their medians
-come from the 'tool:' items and Z's own capacitance.
+kit's tables from this signoff run into ``reports/arcs.md``, with an SVG per corner. Against
+ngspice, the medians of the combinational classes lie between -0.58% and -0.06%. The enable
+classes hold two items each, and their medians come from the 'tool:' items and Z's own
+capacitance.
 
 Second simulations
 ------------------
 
-From ``cargo test --release --locked --test engine -- --nocapture`` at commit 4cc4717, with the
-load axis from 0.1 fF, each a figure that signoff does not simulate again (the truth tables and
-the mapping as at commit ad5b6a5):
+From ``cargo test --release --locked --test engine -- --nocapture`` with every input on the driver
+waveform, each a figure that signoff does not simulate again (the truth tables and the mapping as
+at commit ad5b6a5):
 
 .. list-table::
    :header-rows: 1
@@ -890,22 +857,20 @@ the mapping as at commit ad5b6a5):
      - ours
      - second simulation
    * - inv_1 FO4 delay at 1.2 V
-     - 242.23 ps (242.22 ps at 47ad2ec, 242.33 ps at ad5b6a5)
-     - 261.69 ps, stage three of a chain in which every stage drives four inputs (7.4% apart,
-       bound 10%)
+     - 290.62 ps
+     - 261.69 ps, stage three of a chain in which every stage drives four inputs (11.1% apart,
+       past the bound of 10%, listed in the test and on ``signoff/pending`` as
+       ``tests:fo4-chain``)
    * - inv_1 max_capacitance at 1.2 V with a 1 ns maximum
-     - 27.171 fF (27.202 fF at 47ad2ec)
-     - batch ngspice: 989.6 ps at that load and 1028.4 ps at 4% more
+     - 24.251 fF
+     - batch ngspice with the driver waveform: 998.1 ps at that load and 1027.7 ps at 4% more
    * - halving the step limit at 1.2 V: inv_1 and buf_8 at the last two loads of their walked
        tables and both ends of the transition axis, both edges, and six arcs of four other cells
        at the ends of both axes
      - 
-     - largest change 1.07 of 0.5% or 0.1 ps (a2bb2o_2 A1_N to X, X rising transition, 4.5 ns
-       into 0.1 fF, 38.033 ps against 37.829 ps); 15 of the 16 table cases had run once on a
-       neighbour's edges; two cases past the bound, this one and mux2i_1 S to Y rising delay
-       under 10 ps into 0.1 fF (1.06, 251.305 ps against 252.641 ps), listed in the test and on
-       ``signoff/pending`` as ``step:light-load`` (design review R20). At commit 47ad2ec, into
-       0.5 fF, the largest change was 0.85 and no case was past the bound.
+     - largest change 0.67 of 0.5% or 0.1 ps (a2bb2o_2 A1_N to X, X rising transition, 4.5 ns
+       into 0.1 fF); all 16 table cases had run once on a neighbour's edges; no case past the
+       bound
    * - truth tables of nand2_1, mux2i_1, a2bb2o_2, o311ai_1 and fa_1 at 1.2 V
      - every row and every arc's count of side states
      - the kit's documented functions, written in the test

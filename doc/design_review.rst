@@ -149,9 +149,9 @@ Findings of the later rounds
 ----------------------------
 
 R19 to R23 concern the nets, paths and SDF parts, and R25 the budget of all eight cells. Each gets
-a row here with its part. R20's part, the start of the load axis, R21's, the nets, and the paths
-of R22 and R23 are built. R19's part, the SDF writer, is not. R59 and R62, of the seventh round,
-concern a three-state driver on a net and are built.
+a row here with its part. R20's part, the start of the load axis, R21's, the nets, the paths of
+R22 and the driver waveform of R23 are built. R19's part, the SDF writer, is not. R59 and R62, of
+the seventh round, concern a three-state driver on a net and are built.
 
 .. list-table::
    :header-rows: 1
@@ -169,13 +169,12 @@ concern a three-state driver on a net and are built.
      - serious
      - Built: every table's load axis starts at 0.1 fF, and a three-state output's at 0.1 fF more
        than its own larger capacitance. The estimates run at 0.1 fF and 10 fF, and the search for
-       max_capacitance still chooses its worst case at 32 fF. The pruning study ran again on the
-       new axes and no longer covers fa_1's B to COUT at tt_025C_1v20, where leaving a state out
-       came within 0.945 of the bound of the worst. Halving the step limit at 0.1 fF moves two
-       cases of the step test just past its bound, a2bb2o_2's A1_N to X rising transition under a
-       4.5 ns input (1.07 times) and mux2i_1's S to Y rising delay under a 10 ps input (1.06
-       times). Both stand in the test and on ``signoff/pending`` as ``step:light-load``. ``uptic
-       nets generate`` runs the model on every case it writes and names any case that leaves an
+       max_capacitance still chooses its worst case at 32 fF. With straight ramps at the inputs the
+       pruning study on the new axes left out fa_1's B to COUT at tt_025C_1v20, where leaving a
+       state out came within 0.945 of the bound of the worst, and halving the step limit at
+       0.1 fF moved two cases of the step test just past its bound. With the driver waveform the
+       study covers every group and the largest change is 0.67 of the bound. ``uptic nets
+       generate`` runs the model on every case it writes and names any case that leaves an
        index; none does, and a load-pin slew past half of the receivers' transition axis makes
        the case's net smaller first.
      - ``characterize::tests::geometric_axis_ends_exactly``; the step test at 0.1 fF; the pruning
@@ -199,28 +198,25 @@ concern a three-state driver on a net and are built.
      - Built: the path cases hold receivers that drive 0.75 of their max_capacitance and inputs
        at 0.6 of the last transition index, and ``reports/paths.md`` gives every stage's error
        with its sign. slow_heavy_inv_1's first inv_1, whose receiver is heavily loaded, reads
-       +18.0% at tt_025C_1v80 and +3.0% at tt_025C_1v20.
+       +15.0% at tt_025C_1v80 and +3.0% at tt_025C_1v20.
      - ``reports/paths.md``; ``doc/paths.rst``.
    * - R23
-     - At 1.2 V a stage timed from ramp-driven tables reads early when its input has a real
-       tail (-14.5% on one inv_1 stage), so the 10% paths row is at risk on RC nets.
+     - At 1.2 V ramp-driven tables read stages behind RC tails early; resistive_buf_8 missed
+       paths by 13.2%.
      - serious
-     - Built as planned: paths report each stage's error with its sign. Later stages at
-       tt_025C_1v20 read down to -16.8%, and first stages, driven by the port's ramp, up to
-       +7.3%, so the paths row held at -7.8% at worst and the study of one normalized driver
-       waveform (R23a to R23e) was not run. The tables stay ramp-driven.
-     - Spec row paths at tt_025C_1v20 (7.802% under ``signoff sim``); ``doc/paths.rst``.
+     - Built: one driver waveform, fixed by rule, drives every table, reference and signoff input.
+     - Spec rows paths, ceff; fault ``reference_ramp``; ``tests/waveform.rs``.
    * - R24
      - The threshold fault's copy re-simulated the library. Each point's stop time came from a
        delay estimate at the header's thresholds, and the 1.2 V transition axis from an FO4 ratio
        measured the same way, so the patched threshold changed the ``tran`` lines and the axes.
      - serious
      - Built: thresholds held in code (50% for delays, 20% and 80% for slews, derate 1) shape every
-       deck and choose every point. They set the input ramps, the estimates behind each window,
+       deck and choose every point. They set the input edges, the estimates behind each window,
        the speed reference, max_capacitance and the refinement checks. The written tables are
        read from the same crossings at the header's thresholds. A header whose output or slew
        thresholds or derate differ from the fixed ones is refused, because refinement would judge
-       other tables than those written. An input threshold may differ, because a straight ramp
+       other tables than those written. An input threshold may differ, because an input edge
        crosses any level at a time linear in its transition, which bilinear interpolation
        follows exactly. The plan names 10% to 90% for ramps. We keep the kit's 20% and 80%,
        at which the kit defines its maximum transition and with which the windows and the step
@@ -603,9 +599,9 @@ Findings while building
        refinement bound) at 82.9 ps with 16 points on the transition axis (the three-corner run of
        commit 47ad2ec), so ebufn_2 is left out of the 1.0 V library.
      - medium
-     - Not fixed. The corner is not in CI or signoff yet, and ``signoff/pending`` lists the cell
-       with its miss. The run of commit 5495752, with the load axis from 0.1 fF (R20), misses the
-       same table by +3.90% (+2.75 ps, 1.56 times the bound) at 82.4 ps.
+     - Gone with the driver waveform (R23): ``uptic characterize --corner tt_025C_1v00`` writes
+       ebufn_2, the table at 12x6 and its worst check at 0.96 of the bound. The corner is not in
+       CI or signoff yet.
      - ``characterize.md`` of tt_025C_1v00.
    * - R50
      - The pi of the whole net misses the driver pin's delay into a net whose first segments
@@ -639,7 +635,7 @@ Findings while building
        follows it at the transition the model gives the pin, and the direct run loads receiver
        outputs with the characterisation's 1 fF. Not fixed for heavily loaded receivers, which
        the paths issue must study (R22).
-     - ``receivers::tests``; row ceff's first ratio (0.86 at worst).
+     - ``receivers::tests``; row ceff's first ratio (0.90 at worst).
    * - R53
      - The closed form of a ramp through a resistance into a capacitor overflowed for a ramp far
        longer than its time constant and gave NaN, which sent the resistance fit of the Ceff
@@ -696,9 +692,9 @@ Findings while building
      - ``nets::current::tests::a_pin_in_the_load_index_is_left_out_of_the_fitted_output_capacitance``;
        row ceff.
    * - R66
-     - OpenSTA's dmp_ceff_elmore reads the first load pin of tapped10_ebufn_2 +39.3% and +63.9%
-       late at 1.8 V and +53.3% and +66.5% at 1.2 V, rising and falling input,
-       against the direct run; dmp_ceff_two_pole reads -5.8% to +13.0% on the same pin.
+     - OpenSTA's dmp_ceff_elmore reads the first load pin of tapped10_ebufn_2 +38.9% and +62.1%
+       late at 1.8 V and +52.0% and +63.6% at 1.2 V, rising and falling input,
+       against the direct run; dmp_ceff_two_pole reads -5.7% to +12.2% on the same pin.
      - medium
      - Not studied. The nets report's OpenSTA columns gate nothing, and no path case has a
        three-state driver into a shielded net. It stands as ``opensta:three-state-shielded`` in

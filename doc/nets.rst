@@ -31,9 +31,9 @@ For each case and input edge:
   whose Elmore delay is below 0.01 ps is one capacitor. A loop behind the kept nodes gives the
   pi of the whole net. The architecture's pi of the whole net could not serve (see below).
 - The driver is a current source tabulated from its own runs: its output held at 41 levels from
-  -0.5 VDD to 1.5 VDD while its input ramps, the holding source's current sampled against time,
-  and a constant output capacitance fitted so that the source into a lumped load gives the
-  library's delay table at the case's input transition.
+  -0.5 VDD to 1.5 VDD while its input moves along the driver waveform, the holding source's
+  current sampled against time, and a constant output capacitance fitted so that the source into
+  a lumped load gives the library's delay table at the case's input transition.
 - A three-state output's load index holds its own pin capacitance, as OpenSTA reads it (design
   review R1). The net that the lookups and the current source take therefore holds the pin of
   the output edge on its driver node, and the fitted output capacitance is what lies beyond the
@@ -44,7 +44,8 @@ For each case and input edge:
   With one source for both, no loop is needed. The driver pin's delay and transition are the
   library's at Ceff. A lookup outside a table's index is an error, never an extrapolation.
 - Every pin's waveform is the source's solve of the whole net by the trapezoidal rule on steps
-  of at most a fiftieth of the input ramp, and its crossings are interpolated between steps.
+  of at most a fiftieth of a straight ramp of the input's transition, and its crossings are
+  interpolated between steps.
 
 The direct reference is one worker circuit per case: the driver's kit netlist into the whole net
 and the receivers' kit netlists, and two more copies of the driver from the same input, one into
@@ -64,7 +65,7 @@ its own reference (design review S2):
 - the driver pin's delay into Ceff against the reduced net.
 
 ``uptic bench nets`` computes it at signoff's corner with signoff's header and cell netlists, and
-the planted faults ``pi_swap``, ``ceff_total`` and ``pin_twice`` must fail it.
+the planted faults ``pi_swap``, ``ceff_total``, ``pin_twice`` and ``reference_ramp`` must fail it.
 
 The direct run loads each receiver's output with 1 fF, the idle load of the characterisation
 runs that gave its charge. A receiver draws its Miller charge as its output moves, so its charge
@@ -151,7 +152,7 @@ Findings on the way
   2.8 ps, 2.29 fF at 1.5 ns), and a linear capacitor of the right charge still comes 8.7% early,
   because a receiver draws most of its charge near its threshold. The charge curve at every
   point of the transition axis and the direct run's receiver load bring the worst load pin to
-  0.86 (R52).
+  0.90 (R52).
 - The closed form of a ramp through a resistance overflowed for a ramp far longer than its time
   constant and gave NaN, which sent the resistance fit to a false root (R53).
 - The playback copies of a three-state driver drove Z's pin twice, once in the netlist and once
@@ -163,7 +164,7 @@ Findings on the way
 Results
 -------
 
-.. list-table:: Worst ratio of each figure over every case and edge, from ``uptic nets --corner tt_025C_1v80 --corner tt_025C_1v20 --workers 6``
+.. list-table:: Worst ratio of each figure over every case and edge, from ``uptic nets --corner tt_025C_1v80 --corner tt_025C_1v20 --workers 4``
    :header-rows: 1
 
    * - corner
@@ -171,13 +172,13 @@ Results
      - reduced net against net
      - Ceff against reduced net
    * - tt_025C_1v80
-     - 0.86 (single_mux2i_1, rise)
-     - 0.56 (tree3x2_o311ai_1, fall)
-     - 0.55 (tapped10_ebufn_2, fall)
+     - 0.90 (single_mux2i_1, rise)
+     - 0.48 (tree3x2_o311ai_1, fall)
+     - 0.50 (tapped10_ebufn_2, fall)
    * - tt_025C_1v20
-     - 0.61 (single_mux2i_1, rise)
-     - 0.37 (line20_buf_8, rise)
-     - 0.53 (tapped10_ebufn_2, fall)
+     - 0.58 (single_mux2i_1, rise)
+     - 0.35 (tapped10_ebufn_2, rise)
+     - 0.45 (tapped10_ebufn_2, fall)
 
 .. list-table:: Largest load-pin delay error over every case and edge, same run
    :header-rows: 1
@@ -188,20 +189,20 @@ Results
      - dmp_ceff_two_pole
      - arnoldi
    * - tt_025C_1v80
-     - 4.3%
-     - 63.9%
-     - 62.4%
-     - 20.1%
+     - 4.5%
+     - 62.1%
+     - 59.1%
+     - 20.4%
    * - tt_025C_1v20
-     - 3.1%
-     - 66.5%
-     - 942.2%
-     - 33.7%
+     - 2.9%
+     - 63.6%
+     - 2889.9%
+     - 32.9%
 
 OpenSTA's columns use our Liberty's full-swing pin capacitances for the receivers. Its largest
 errors stand on the lines with receivers along them. On tapped8_o311ai_1 ``dmp_ceff_two_pole``
 gives the first receiver a delay many times the direct run's, and on tapped10_ebufn_2
-``dmp_ceff_elmore`` reads the first receiver 39% to 67% late, which we have not studied (R66). ``prima`` is not run, because it
+``dmp_ceff_elmore`` reads the first receiver 39% to 64% late, which we have not studied (R66). ``prima`` is not run, because it
 needs CCS data and falls back to ``dmp_ceff_elmore`` without a message. OpenSTA's pi and Arnoldi
 reductions drop the resistor that closes a loop, so the mesh case is timed by them as a tree, and
 ``reports/nets.md`` says so under its table.
@@ -232,7 +233,7 @@ Limits
 - The model holds for receivers whose outputs are lightly loaded, as above.
 - The solve of the whole net is numerical: the current source makes it nonlinear, so the exact
   modal response serves the Thevenin models of the study and the unit tests only. Its steps are
-  a fiftieth of the input ramp at most, and halving them moved a test line's crossing by 0.004 ps.
+  a fiftieth of a straight ramp of the input's transition at most, and halving them moved a test line's crossing by 0.004 ps.
 - The tt_025C_1v00 corner has no net cases yet. It joins with its library.
 
 The study table

@@ -3,14 +3,16 @@ Paths
 
 We time whole three-stage paths through RC nets two ways and compare them. OpenSTA reads our
 Liberty, the path's gate-level netlist, a SPEF of its nets and an SDC with the input transition
-and the output load. ngspice runs the kit's netlist of every instance with the same nets, the same
-input ramp and the same load. The spec row ``paths`` gates the error of OpenSTA's default delay
-calculator at the path end, at most 10% of ngspice's total, at tt_025C_1v80 and tt_025C_1v20.
+and the output load. ngspice runs the kit's netlist of every instance with the same nets and the
+same load, and drives the input port with an edge of the driver waveform at the SDC's transition,
+the edge that every table of the library was made with. The spec row ``paths`` gates the error of
+OpenSTA's default delay calculator at the path end, at most 10% of ngspice's total, at
+tt_025C_1v80 and tt_025C_1v20.
 
 Cases
 -----
 
-``uptic paths generate`` writes eight cases a corner into ``tests/cases/paths/CORNER/``, four
+``uptic paths generate`` writes ten cases a corner into ``tests/cases/paths/CORNER/``, four
 files each: the netlist (``.v``), the SPEF of every net by our writer (``.spef``), the SDC
 (``.sdc``), and the case file (``.toml``) that the ngspice reference reads. The plans are fixed in
 ``src/paths/generate.rs``. Transitions and heavy loads are taken from each corner's library, so the
@@ -55,10 +57,19 @@ load.
      - inv_1, inv_1, mux2i_1 (A1)
      - an input at 0.6 of the last transition index into inv_1, whose receiver drives 0.75 of
        inv_1's max_capacitance
+   * - resistive_buf_8
+     - buf_8, nand2_1 (A), inv_1
+     - after every stage 10 fF at the driver pin, 3 kohm to 0.5 fF and 3 kohm to 40 fF at the
+       receiver, the output port at the far end of the last net with no load of its own
+   * - resistive_inv_1
+     - inv_1, inv_1, inv_1
+     - after every stage 2 fF at the driver pin and four segments of 1 kohm to 1, 1, 1 and 40 fF,
+       the output port at the far end of the last net with no load of its own
 
 Together they hold every cell of the library as a stage, nets from nearly lumped to strongly
-shielded, fanouts of one to four, receivers near their max_capacitance and inputs near the slow
-end of the transition axis (R22). Every net is a tree, so no mesh stands in a path (R21), and
+shielded, fanouts of one to four, receivers near their max_capacitance, inputs near the slow
+end of the transition axis (R22), and paths whose every stage sees the long tail of a resistive
+net (R23). Every net is a tree, so no mesh stands in a path (R21), and
 ``tests/paths.rs`` checks each of these and that the committed files of tt_025C_1v20 are what the
 generator writes from the committed library.
 
@@ -84,14 +95,44 @@ Timing
 signoff's models and netlists; it runs no engine of ours. ``uptic paths files`` counts OpenSTA's
 warnings and violations for the spec row ``files``.
 
+Driver waveform
+---------------
+
+Every table of the library is made with one input shape, the driver waveform, and every reference
+that feeds a table's input drives the same shape: the input ports of the path cases, the direct
+and playback runs of the net cases, the current source's own runs, the disable bench and signoff's
+arcs check. A straight ramp into the tables could not serve at 1.2 V, where a receiver's delay
+depends on the tail of its input below 20% and above 80% of the swing and a stage behind a
+resistive net read up to 17% early (design review R23).
+
+- The shape is fixed by a rule, before any path runs and not tuned on them. ``uptic waveform``
+  runs an inv_1 chain at tt_025C_1v20 in which every stage drives four inv_1 inputs and reads the
+  third stage's output at 1%, 5%, 10%, 20% to 80% in steps of 10%, 90%, 95% and 99% of its swing.
+  Each edge's times are counted from its 20% crossing in units of its own 20% to 80% time, the
+  rising and falling edges are averaged at each share, because signoff takes one shape for both,
+  and the 1% and 99% points become the edge's start and end.
+- ``decks/driver_waveform.toml`` holds the result, 13 points from (0, 0) to (2.72769, 1), where a
+  straight ramp would end at 1.667. An edge of transition S reaches each share at its time times
+  S, so its 20% and 80% points lie S apart, and the same shape serves both edges, counted from the
+  starting rail.
+- The Liberty holds it as ``normalized_driver_waveform`` ``uptic_fo4_inv_1``, with times at the
+  first and last transitions of the corner's axis, and every cell names it in
+  ``driver_waveform_rise`` and ``driver_waveform_fall``. OpenSTA reads it without a warning.
+- ``signoff/uptic.toml`` gives the same points as ``[models] waveform``. Signoff's arcs deck for
+  ebufn_2 at tt_025C_1v20 put our 20% and 80% points one slew index apart, 3.2327 ns at that
+  index, and every corner of its edge matches ours (R23b, ``tests/waveform.rs``). One shape serves
+  every corner, because signoff takes one.
+- The trip scaling and the 20% configuration uptic_t20 are not on main. When they land they take
+  the shape's own 20% and 50% times and the same ``[models] waveform`` (R23c, R23e).
+
 Results
 -------
 
-``uptic paths --corner tt_025C_1v80 --corner tt_025C_1v20 --workers 6`` gave the figures below and
-the whole of ``reports/paths.md``. Errors are signed against ngspice's worst total, over both
-input edges of every case. ``signoff sim signoff/uptic.toml paths --corner tt_025C_1v20`` gave
-the row's figure of 7.802%, the same as the kit's models give here, and CI's 2-core run of commit
-4f57613 gave 2.339% at tt_025C_1v80 and 7.802% at tt_025C_1v20 under ``signoff run``.
+``uptic paths --corner tt_025C_1v80 --corner tt_025C_1v20 --workers 4`` gave the figures below and
+the whole of ``reports/paths.md``, on the libraries written by ``uptic characterize --corner
+tt_025C_1v80 --corner tt_025C_1v20`` from an empty cache. Errors are signed against ngspice's
+worst total, over both input edges of every case. ``signoff run signoff/uptic.toml`` on the same
+libraries gave the row's figures of 5.898% at tt_025C_1v80 and 6.029% at tt_025C_1v20.
 
 .. list-table::
    :header-rows: 1
@@ -102,31 +143,32 @@ the row's figure of 7.802%, the same as the kit's models give here, and CI's 2-c
      - tt_025C_1v20
      - case
    * - dmp_ceff_elmore (gated, at most 10%)
-     - -2.3%
-     - -7.8%
-     - fo4_inv fall, shielded_buf_8 fall
+     - +5.9%
+     - +6.0%
+     - ebufn_light rise, slow_heavy_inv_1 fall
    * - dmp_ceff_two_pole
-     - -7.4%
-     - -12.8%
-     - shielded_buf_8 rise, shielded_buf_8 fall
+     - -11.1%
+     - -7.6%
+     - resistive_inv_1 rise, resistive_buf_8 rise
    * - arnoldi
-     - +53.5%
-     - +27.3%
+     - +56.1%
+     - +38.6%
      - ebufn_light rise at both
    * - our engine
-     - -5.5%
-     - -15.0%
-     - fo4_inv rise, shielded_buf_8 fall
+     - +4.0%
+     - -7.1%
+     - slow_heavy_inv_1 fall, shielded_buf_8 fall
 
 OpenSTA reads every case of both corners with no warning and finds no slew or capacitance
 violation. ``arnoldi`` misses on ebufn_light, where the net is almost all Z's own capacitance. Our
-engine does not time slow_heavy_inv_1's rising input at tt_025C_1v80, which ``signoff/pending``
-lists as ``paths:engine-negative-delay``. The engine and the other calculators gate nothing.
+engine does not time slow_heavy_inv_1's rising input, resistive_buf_8's falling input or either
+input of resistive_inv_1 at tt_025C_1v80, which ``signoff/pending`` lists as
+``paths:engine-negative-delay``. The engine and the other calculators gate nothing.
 
-Stage errors and the input shape
---------------------------------
+Stage errors
+------------
 
-The stage errors of ``dmp_ceff_elmore`` have a sign that follows the stage's place on the path.
+The stage errors of ``dmp_ceff_elmore``, from the same run:
 
 .. list-table::
    :header-rows: 1
@@ -137,39 +179,27 @@ The stage errors of ``dmp_ceff_elmore`` have a sign that follows the stage's pla
      - stage 2
      - stage 3
    * - tt_025C_1v80
-     - +2.8% (-3.3%, +18.0%)
-     - +0.8% (-3.7%, +8.6%)
-     - +0.5% (-11.4%, +44.6%)
+     - +2.0% (-4.9%, +15.0%)
+     - +2.2% (-7.3%, +7.3%)
+     - +4.3% (-7.1%, +50.5%)
    * - tt_025C_1v20
-     - +1.8% (-2.0%, +7.3%)
-     - -2.8% (-16.8%, +4.1%)
-     - -5.6% (-16.3%, +7.9%)
+     - +1.0% (-3.7%, +5.9%)
+     - +3.2% (-7.1%, +18.0%)
+     - +5.0% (-6.0%, +29.6%)
 
-- A first stage sees the port's straight ramp, the input its table was made with, and reads late
-  where its receiver is heavily loaded. slow_heavy_inv_1's first inv_1, whose receiver drives 0.75
-  of its max_capacitance, reads +18.0% (+8.9 ps) at tt_025C_1v80 on its rising input and +3.0% at
-  tt_025C_1v20. This is R22, a receiver that draws part of its charge after its input has settled.
-- A later stage sees the real output of the stage before, with its slow tail, and at 1.2 V reads
-  early. fo4_inv's third inv_1 reads -14.2% and -11.9%, near the -14.5% of the architecture's
-  single stage, and shielded_buf_8's nand2_1 and inv_1 behind the long line read -16.8% and
-  -16.3%. This is R23.
-- The two effects offset along a path, so the largest path error at tt_025C_1v20 is -7.8% where
-  single stages reach -16.8%.
-- mux_select's rising input at tt_025C_1v80 ends falling in ngspice's worst run and rising in
-  OpenSTA's path. Its stages are compared with ngspice's latest run that ends rising, and its
-  inv_1 after the select stage then reads +44.6% (+25.5 ps on 57.1 ps).
-
-The paths row holds at tt_025C_1v20 with ramp-driven tables, so we did not run the study of one
-normalized driver waveform that the architecture names for a miss (R23a to R23e). The tables stay
-ramp-driven, as the kit's are, and nothing of the study was built.
+- Stages behind a resistive net read from -7.3% to +7.2% at both corners. resistive_buf_8's
+  nand2_1, whose input has the net's long tail, reads -5.2% and -7.1% at tt_025C_1v20.
+- A stage whose receiver is heavily loaded reads late (R22). slow_heavy_inv_1's second inv_1,
+  which drives 0.75 of its max_capacitance, reads +18.0% at tt_025C_1v20 on a falling input, and
+  its first inv_1 +15.0% at tt_025C_1v80 on a rising one.
+- The largest stage errors stand on short stages. mux_select's inv_1 after the select stage reads
+  +50.5% (+28.9 ps on 57.2 ps) at tt_025C_1v80, where its rising input ends falling in ngspice's
+  worst run and rising in OpenSTA's path, so its stages are compared with ngspice's latest run that
+  ends rising. adder's nand2_1 reads +29.6% at tt_025C_1v20.
 
 Cost
 ----
 
-Each corner's eight cases hold 21 combinations of side states, 42 ngspice runs with both input
-edges, in eight worker circuits. They took 25,055 time points at tt_025C_1v80 and 28,668 at
-tt_025C_1v20, against about 6.3 million for a corner's library. ``uptic paths`` for both corners
-took 96 s of wall time with six workers from an empty cache, our engine's current tables
-included, and ``signoff sim`` of the row at tt_025C_1v20 took 8.6 s. In CI's 2-core run of commit
-4f57613 the bench took 11.9 s at tt_025C_1v80 and 8.9 s at tt_025C_1v20, and the whole
-``.ci/run`` 26 min 31 s.
+Each corner's ten cases hold 23 combinations of side states, 46 ngspice runs with both input
+edges, in ten worker circuits. In the run above they took 40,726 time points at tt_025C_1v80 and
+61,790 at tt_025C_1v20, against about 7 million for a corner's library.

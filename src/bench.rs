@@ -10,6 +10,7 @@ use crate::measure::{Trace, FIXED};
 use crate::model::Edge;
 use crate::protocol::{Observation, Point, Probe, Reading};
 use crate::spice::deck::{self, alter_pwl, node, number};
+use crate::waveform::Waveform;
 
 /// Time at which an input ramp starts; the operating point before it sets the state.
 pub const RAMP_START: f64 = 50e-12;
@@ -214,7 +215,6 @@ impl<'a> Bench<'a> {
         }
 
         let ramp = FIXED.ramp_duration(stimulus.transition, stimulus.edge);
-        let end = RAMP_START + ramp;
         for (bit, pin) in self.cell.inputs.iter().enumerate() {
             let source = format!("v{}", node(pin));
             if *pin == stimulus.input {
@@ -222,7 +222,8 @@ impl<'a> Bench<'a> {
                     Edge::Rise => (0.0, self.corner.vdd),
                     Edge::Fall => (self.corner.vdd, 0.0),
                 };
-                commands.push(alter_pwl(&source, &[(0.0, from), (RAMP_START, from), (end, to)]));
+                let corners = Waveform::fixed().corners(&FIXED, stimulus.transition, RAMP_START, from, to);
+                commands.push(alter_pwl(&source, &corners));
             } else {
                 commands.push(alter_pwl(&source, &[(0.0, self.level(stimulus.state & (1 << bit) != 0))]));
             }
@@ -362,10 +363,11 @@ impl<'a> Bench<'a> {
     /// in a probe run, but never before the input ramp has ended, so that the pass holds the
     /// input's crossings at every level.
     pub fn trains(&self, edges: &Edges, stimulus: &Stimulus, stop: f64) -> Breakpoints {
-        let ramp = FIXED.ramp_duration(stimulus.transition, stimulus.edge);
+        let waveform = Waveform::fixed();
+        let unit = waveform.unit(&FIXED, stimulus.transition, stimulus.edge);
         let mut edge_start = f64::INFINITY;
         let mut edge_end = f64::NEG_INFINITY;
-        let mut end = RAMP_START + ramp;
+        let mut end = RAMP_START + waveform.span() * unit;
         let mut longest = 0.0f64;
         let mut shortest = f64::INFINITY;
         if let Some((early, late)) = edges.release {
@@ -394,7 +396,7 @@ impl<'a> Bench<'a> {
 
         // A falling input crosses 80% where a rising one crosses 20%. No lead is finer than the
         // edge train after it.
-        let lead_start = RAMP_START + 0.2 * ramp;
+        let lead_start = RAMP_START + waveform.time_at(0.2) * unit;
         // A disable ends where a current falls through half, read between time points. ebufn_2's
         // 0 to Z disable at 1.8 V and 1.5 ns, 3.1 ps long, moved by 0.076 ps on halving the step
         // limit with half the intervals and by 0.012 ps with twice the count, so a release has
@@ -416,7 +418,7 @@ impl<'a> Bench<'a> {
 
     /// End time of the transient of a stimulus.
     pub fn stop(&self, stimulus: &Stimulus) -> f64 {
-        RAMP_START + FIXED.ramp_duration(stimulus.transition, stimulus.edge) + stimulus.settle
+        RAMP_START + Waveform::fixed().duration(&FIXED, stimulus.transition, stimulus.edge) + stimulus.settle
     }
 
     /// Position of an output among the probes of a transient.
@@ -462,13 +464,9 @@ impl<'a> Bench<'a> {
     }
 }
 
-/// Time at which an input ramp of a stimulus crosses `level_pct` of the swing.
+/// Time at which the input edge of a stimulus crosses `level_pct` of the swing.
 pub fn input_crossing(transition: f64, input_edge: Edge, level_pct: f64) -> f64 {
-    let share = match input_edge {
-        Edge::Rise => level_pct / 100.0,
-        Edge::Fall => 1.0 - level_pct / 100.0,
-    };
-    RAMP_START + share * FIXED.ramp_duration(transition, input_edge)
+    RAMP_START + Waveform::fixed().crossing(&FIXED, transition, input_edge, level_pct)
 }
 
 /// A pulse train on an isolated node whose corners are breakpoints, evenly spaced over a window.
@@ -671,9 +669,10 @@ mod tests {
     fn a_charge_run_integrates_to_the_end_and_to_each_levels_crossing_of_the_input_ramp() {
         let (cell, corner) = (buffer(), corner());
         let bench = Bench { cell: &cell, corner: &corner, levels_pct: vec![20.0, 50.0], held: Vec::new() };
-        // A 60 ps ramp lasts 100 ps from 50 ps. It crosses half at 100 ps both ways, and 20%
-        // rising at 70 ps and falling at 130 ps.
-        for (edge, twenty) in [(Edge::Rise, 70e-12), (Edge::Fall, 130e-12)] {
+        // A 60 ps edge of the driver waveform starts at 50 ps. By its points it crosses half
+        // 1.0064 units in, at 110.384 ps both ways, 20% rising at share 0.2, 0.56633 units in
+        // (83.9798 ps), and 20% falling at share 0.8, 1.56633 units in (143.9798 ps).
+        for (edge, twenty) in [(Edge::Rise, 83.9798e-12), (Edge::Fall, 143.9798e-12)] {
             let stimulus = Stimulus {
                 input: "A".to_string(),
                 edge,
@@ -689,7 +688,7 @@ mod tests {
             };
             assert_eq!(to(bench.charge_probe()), point.stop.unwrap());
             assert!((to(bench.threshold_charge_probe(20.0).unwrap()) - twenty).abs() < 1e-18, "{edge:?}");
-            assert!((to(bench.threshold_charge_probe(50.0).unwrap()) - 100e-12).abs() < 1e-18, "{edge:?}");
+            assert!((to(bench.threshold_charge_probe(50.0).unwrap()) - 110.384e-12).abs() < 1e-18, "{edge:?}");
             assert_eq!(bench.start_probe(true), point.probes.len());
         }
         assert!(bench.threshold_charge_probe(45.0).is_err());
@@ -845,8 +844,9 @@ mod tests {
     fn trains_of_an_output_edge_by_hand() {
         let (cell, corner) = (buffer(), corner());
         let bench = Bench { cell: &cell, corner: &corner, levels_pct: LEVELS_PCT.to_vec(), held: Vec::new() };
-        // A 60 ps input ramp lasts 100 ps and crosses 80% falling at 70 ps. Z falls with 20% to 80%
-        // in 60 ps (an edge of 100 ps) and 10% to 90% in 80 ps (an outer edge of 100 ps).
+        // A 60 ps input edge of the driver waveform crosses 80% falling 0.56633 units after its
+        // start at 50 ps, at 83.9798 ps. Z falls with 20% to 80% in 60 ps (an edge of 100 ps) and
+        // 10% to 90% in 80 ps (an outer edge of 100 ps).
         let stimulus = Stimulus { transition: 60e-12, ..enable(Start::Driven) };
         let edges = Edges { outputs: vec![[990e-12, 1000e-12, 1060e-12, 1070e-12]], release: None };
         let found = bench.trains(&edges, &stimulus, 10e-9);
@@ -854,8 +854,8 @@ mod tests {
         assert!(close(found.edge.start, 800e-12) && close(found.edge.end, 1110e-12), "{found:?}");
         // 310 ps over 1.6 edges at 20 intervals each is 38.75, so 39 intervals.
         assert!(close(found.edge.spacing, 310e-12 / 39.0), "{found:?}");
-        assert!(close(found.lead.start, 70e-12) && close(found.lead.end, 800e-12), "{found:?}");
-        assert!(close(found.lead.spacing, 730e-12 / 20.0), "{found:?}");
+        assert!(close(found.lead.start, 83.9798e-12) && close(found.lead.end, 800e-12), "{found:?}");
+        assert!(close(found.lead.spacing, 716.0202e-12 / 20.0), "{found:?}");
         assert!(close(found.end, 1070e-12), "{found:?}");
         assert!(close(found.stop, found.end + 25e-12), "{found:?}");
         assert!(close(found.width, 100e-12));
@@ -868,13 +868,13 @@ mod tests {
     fn a_short_lead_is_no_finer_than_the_edge_train_after_it() {
         let (cell, corner) = (buffer(), corner());
         let bench = Bench { cell: &cell, corner: &corner, levels_pct: LEVELS_PCT.to_vec(), held: Vec::new() };
-        // The edge train of the hand case has a spacing of 7.95 ps; a lead of 50 ps from 70 ps to
-        // 120 ps takes 50 / 7.95 = 6.29, so 7 intervals instead of 20.
+        // The edge train of the hand case has a spacing of 7.95 ps; a lead of 36.02 ps from
+        // 83.98 ps to 120 ps takes 36.02 / 7.95 = 4.53, so 5 intervals instead of 20.
         let stimulus = Stimulus { transition: 60e-12, ..enable(Start::Driven) };
         let edges = Edges { outputs: vec![[310e-12, 320e-12, 380e-12, 390e-12]], release: None };
         let found = bench.trains(&edges, &stimulus, 10e-9);
         assert!((found.edge.start - 120e-12).abs() < 1e-18 && (found.edge.spacing - 310e-12 / 39.0).abs() < 1e-18);
-        assert!((found.lead.spacing - 50e-12 / 7.0).abs() < 1e-18, "{found:?}");
+        assert!((found.lead.spacing - 36.0202e-12 / 5.0).abs() < 1e-18, "{found:?}");
     }
 
     #[test]
@@ -894,20 +894,24 @@ mod tests {
     fn a_pass_runs_until_its_input_ramp_has_ended_however_early_the_driver_releases() {
         let (cell, corner) = (buffer(), corner());
         let bench = Bench { cell: &cell, corner: &corner, levels_pct: LEVELS_PCT.to_vec(), held: Vec::new() };
-        // An 817 ps input ramp lasts 1361.7 ps from 50 ps; the driver has released by 400 ps.
+        // An 817 ps input edge of the driver waveform lasts 2.72769 units, 2228.5 ps, from 50 ps;
+        // the driver has released by 400 ps.
         let stimulus = Stimulus { transition: 817e-12, ..disable() };
         let edges = Edges { outputs: Vec::new(), release: Some((380e-12, 400e-12)) };
         let found = bench.trains(&edges, &stimulus, 20e-9);
-        let ramp_end = RAMP_START + 817e-12 / 0.6;
-        assert!(found.end >= ramp_end && found.stop >= ramp_end, "{found:?}");
+        let edge_end = RAMP_START + 2.72769 * 817e-12;
+        assert!(found.end >= edge_end - 1e-18 && found.stop >= edge_end - 1e-18, "{found:?}");
         // A later release sets the end itself: 50 ps of span from 90% to half is a fall of 125 ps.
-        let late = Edges { outputs: Vec::new(), release: Some((1950e-12, 2e-9)) };
+        let late = Edges { outputs: Vec::new(), release: Some((2450e-12, 2.5e-9)) };
         let found = bench.trains(&late, &stimulus, 20e-9);
-        assert!((found.end - 2e-9).abs() < 1e-18 && (found.stop - (2e-9 + 0.25 * 125e-12)).abs() < 1e-18, "{found:?}");
-        // A release has twice the count: 362.5 ps from 1700 ps over 1.6 falls at 80 each is 145
+        assert!(
+            (found.end - 2.5e-9).abs() < 1e-18 && (found.stop - (2.5e-9 + 0.25 * 125e-12)).abs() < 1e-18,
+            "{found:?}"
+        );
+        // A release has twice the count: 362.5 ps from 2200 ps over 1.6 falls at 80 each is 145
         // intervals, or 146 where the rounding of the span lands above it; half the count would
         // give 73.
-        assert!((found.edge.start - 1700e-12).abs() < 1e-18, "{found:?}");
+        assert!((found.edge.start - 2200e-12).abs() < 1e-18, "{found:?}");
         let intervals = (362.5e-12 / found.edge.spacing).round();
         assert!(intervals == 145.0 || intervals == 146.0, "{found:?}");
     }

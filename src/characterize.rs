@@ -1,8 +1,6 @@
 use std::collections::HashMap;
 
-use crate::bench::{
-    Bench, Breakpoints, Edges, Start, Stimulus, IDLE_LOAD, POINTS_PER_EDGE, RAMP_START, START_TOLERANCE,
-};
+use crate::bench::{Bench, Breakpoints, Edges, Start, Stimulus, IDLE_LOAD, POINTS_PER_EDGE, START_TOLERANCE};
 use crate::error::{Context, Result};
 use crate::fail;
 use crate::liberty::table::Table;
@@ -1215,9 +1213,9 @@ pub fn check_start(level: f64, output_edge: Edge, vdd: f64) -> Result<()> {
     Ok(())
 }
 
-/// Time at which a stimulus's input ramp crosses half the swing.
+/// Time at which a stimulus's input edge crosses half the swing.
 pub fn input_half(transition: f64, input_edge: Edge) -> f64 {
-    RAMP_START + 0.5 * FIXED.ramp_duration(transition, input_edge)
+    crate::bench::input_crossing(transition, input_edge, 50.0)
 }
 
 /// Load at which the worst case is chosen before the bisection.
@@ -1518,6 +1516,7 @@ pub fn check_points(transitions: &[f64], loads: &[f64]) -> Vec<(f64, f64, usize,
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::bench::RAMP_START;
 
     fn at(delay: f64, transition: f64) -> Timing {
         Timing { delay, transition }
@@ -1706,18 +1705,26 @@ mod tests {
     // PIN CAPACITANCE
 
     /// Current of an input source whose pin takes 1 fF + 2 fF x v / VDD at 1.2 V, under a 60 ps
-    /// ramp that lasts 100 ps from RAMP_START; it is straight in time along the ramp.
+    /// edge of the driver waveform from RAMP_START; it is straight in time along each segment.
     fn pin_current(edge: Edge) -> (Vec<f64>, Vec<f64>) {
         let vdd = 1.2;
         let (from, to) = match edge {
             Edge::Rise => (0.0, vdd),
             Edge::Fall => (vdd, 0.0),
         };
-        let slope = (to - from) / 100e-12;
-        let current = |volts: f64| -(1e-15 + 2e-15 * volts / vdd) * slope;
-        let end = RAMP_START + 100e-12;
-        let time = vec![0.0, RAMP_START, RAMP_START, end, end, 300e-12];
-        let values = vec![0.0, 0.0, current(from), current(to), 0.0, 0.0];
+        let current = |volts: f64, slope: f64| -(1e-15 + 2e-15 * volts / vdd) * slope;
+        let corners = crate::waveform::Waveform::fixed().corners(&FIXED, 60e-12, RAMP_START, from, to);
+        let mut time = vec![0.0, RAMP_START];
+        let mut values = vec![0.0, 0.0];
+        for pair in corners[1..].windows(2) {
+            let ((t0, v0), (t1, v1)) = (pair[0], pair[1]);
+            let slope = (v1 - v0) / (t1 - t0);
+            time.extend([t0, t1]);
+            values.extend([current(v0, slope), current(v1, slope)]);
+        }
+        let end = corners[corners.len() - 1].0;
+        time.extend([end, 600e-12]);
+        values.extend([0.0, 0.0]);
         (time, values)
     }
 
@@ -1735,7 +1742,7 @@ mod tests {
             };
             assert!((figure(50.0) - at_half).abs() < 1e-21, "{edge:?}: {}", figure(50.0));
             assert!((figure(40.0) - at_forty).abs() < 1e-21, "{edge:?}: {}", figure(40.0));
-            let whole = measure::integral(&time, &values, 0.0, 300e-12).unwrap();
+            let whole = measure::integral(&time, &values, 0.0, 600e-12).unwrap();
             let full = charge_capacitance(whole, edge, full_swing(edge), vdd).unwrap();
             assert!((full - 2e-15).abs() < 1e-21, "{edge:?}: {full}");
         }

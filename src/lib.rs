@@ -22,4 +22,5 @@ pub mod report;
 pub mod spef;
 pub mod spice;
 pub mod verilog;
+pub mod waveform;
 pub mod worker;

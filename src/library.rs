@@ -16,10 +16,12 @@ use crate::liberty::table::Table;
 use crate::logic::{Arc, TruthTable};
 use crate::measure::{level_set, Thresholds, FIXED};
 use crate::model::{
-    CellModel, Direction, Edge, HeaderValue, LibraryModel, PinCapacitance, PinModel, TimingModel, TimingType,
+    CellModel, Direction, DriverWaveform, Edge, HeaderValue, LibraryModel, PinCapacitance, PinModel, TimingModel,
+    TimingType,
 };
 use crate::pool::{self, Counts, Engine, Pass, Purpose, Simulator};
 use crate::receivers::ChargeCurve;
+use crate::waveform::Waveform;
 
 /// Header attributes copied by name from the kit's Liberty.
 pub const HEADER_ATTRIBUTES: [&str; 16] = [
@@ -188,6 +190,29 @@ impl CellOutcome {
 }
 
 /// What every cell job of a corner shares.
+/// The driver waveform at the first and last transitions of a corner's axis, in library time units.
+pub fn driver_waveform(transitions: &[f64], thresholds: &Thresholds, time_unit: f64) -> Result<DriverWaveform> {
+    let (Some(&first), Some(&last)) = (transitions.first(), transitions.last()) else {
+        fail!("a corner with no transition axis has no driver waveform");
+    };
+    let waveform = Waveform::fixed();
+    let mut times = Vec::new();
+    for transition in [first, last] {
+        // Both edges take the same shape, so the rising edge's unit stands for both.
+        let unit = waveform.unit(thresholds, transition, Edge::Rise);
+        if (unit - waveform.unit(thresholds, transition, Edge::Fall)).abs() > 1e-9 * unit {
+            fail!("the rising and falling slew thresholds differ, so one driver waveform cannot serve both edges");
+        }
+        times.push(waveform.points.iter().map(|(time, _)| time * unit / time_unit).collect());
+    }
+    Ok(DriverWaveform {
+        name: waveform.name.clone(),
+        transitions: vec![first / time_unit, last / time_unit],
+        shares: waveform.points.iter().map(|(_, share)| *share).collect(),
+        times,
+    })
+}
+
 pub struct CornerPlan {
     pub corner: Corner,
     pub speed: Speed,
@@ -579,6 +604,7 @@ pub fn characterize(
             voltage: plan.corner.vdd,
             temperature: plan.corner.temp,
             default_max_transition: plan.max_transition / context.units.time,
+            driver_waveform: driver_waveform(&plan.transitions, &context.thresholds, context.units.time)?,
             cells: corner_outcomes
                 .iter()
                 .filter_map(|outcome| match outcome {
@@ -871,4 +897,34 @@ pub fn point(
         characterizer.simulator.counts.simulated, characterizer.simulator.counts.cached
     ));
     Ok(lines)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn the_driver_waveform_is_written_at_the_ends_of_the_axis_in_library_units() {
+        let written = driver_waveform(&[1e-11, 2e-10, 1e-9], &FIXED, 1e-9).unwrap();
+        assert!((written.transitions[0] - 0.01).abs() < 1e-15 && written.transitions[1] == 1.0);
+        assert_eq!(written.transitions.len(), 2);
+        assert_eq!(written.shares.len(), written.times[0].len());
+        assert_eq!(written.shares[0], 0.0);
+        assert_eq!(written.shares[written.shares.len() - 1], 1.0);
+        // By the committed points: the edge ends 2.72769 transitions after its start, and its
+        // 20% and 80% points lie one transition apart.
+        let last = written.times[1].len() - 1;
+        assert!((written.times[0][last] - 0.0272769).abs() < 1e-12, "{:?}", written.times[0]);
+        assert!((written.times[1][last] - 2.72769).abs() < 1e-12, "{:?}", written.times[1]);
+        let at = |row: usize, share: f64| written.times[row][written.shares.iter().position(|s| *s == share).unwrap()];
+        assert!((at(1, 0.8) - at(1, 0.2) - 1.0).abs() < 1e-12);
+        assert!((at(0, 0.8) - at(0, 0.2) - 0.01).abs() < 1e-12);
+    }
+
+    #[test]
+    fn a_driver_waveform_without_an_axis_or_with_uneven_slews_fails() {
+        assert!(driver_waveform(&[], &FIXED, 1e-9).is_err());
+        let uneven = Thresholds { slew_lower_fall: 10.0, slew_upper_fall: 90.0, ..FIXED };
+        assert!(driver_waveform(&[1e-11, 1e-9], &uneven, 1e-9).is_err());
+    }
 }

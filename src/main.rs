@@ -56,6 +56,16 @@ enum Command {
         #[arg(long, default_value = "build")]
         build: PathBuf,
     },
+    /// Run the inv_1 chain of the driver waveform's rule and write the waveform that every
+    /// table input and reference input is driven with.
+    Waveform {
+        #[arg(long, default_value = "uptic.toml")]
+        config: PathBuf,
+        #[arg(long, default_value = "build")]
+        build: PathBuf,
+        #[arg(long, default_value = "decks/driver_waveform.toml")]
+        out: PathBuf,
+    },
     /// Print a pending list and fail if an accuracy gate stands on it.
     Pending {
         #[arg(default_value = "signoff/pending")]
@@ -333,6 +343,35 @@ fn run(arguments: Arguments) -> Result<()> {
                 uptic::fail!("a worker needs --run-folder");
             };
             uptic::worker::serve(&run_folder, &log)
+        }
+        Command::Waveform { config, build, out } => {
+            let config = Config::read(&config)?;
+            let kit = locate(&config)?;
+            let corner = config.corner(uptic::waveform::CORNER)?.clone();
+            let cell = kit.cell(uptic::waveform::CELL)?;
+            let models = uptic::nets::reference::Models::kit(&kit, &corner);
+            let deck = uptic::waveform::chain_deck(&models, &cell, corner.vdd)?;
+            let engine = Engine::new(&std::env::current_exe()?, &build, &build.join("cache"))?;
+            let mut simulator = uptic::pool::Simulator::new(&engine, 0, "waveform", deck)?;
+            let observation = simulator.run(&uptic::waveform::chain_point(corner.vdd))?;
+            simulator.finish();
+            let Some(reading) = observation.readings.first() else {
+                uptic::fail!("the chain run gave no reading");
+            };
+            let (rise, fall) = uptic::waveform::chain_edges(reading, corner.vdd)?;
+            let waveform = uptic::waveform::Waveform::from_edges(&rise, &fall)?;
+            let comments = vec![
+                "Written by uptic waveform; regenerate with that command, do not edit.".to_string(),
+                format!(
+                    "Third stage of an inv_1 chain at {}, every stage driving four inv_1 inputs: time from the start in units of the 20% to 80% time, and share of the swing.",
+                    uptic::waveform::CORNER
+                ),
+                format!("The chain run took {} time points.", observation.time_points),
+            ];
+            std::fs::write(&out, waveform.to_toml(&comments)).context(|| format!("writing {}", out.display()))?;
+            println!("wrote {}", out.display());
+            println!("{}", waveform.signoff_line());
+            Ok(())
         }
         Command::Benchmark { config, corner, cell, points, build } => {
             let config = Config::read(&config)?;

@@ -110,7 +110,7 @@ pub struct Thresholds {
 }
 
 /// Thresholds held in code for every quantity that shapes a deck or chooses a point: input
-/// ramps, transient windows, the speed reference, max_capacitance and the refinement checks
+/// edges, transient windows, the speed reference, max_capacitance and the refinement checks
 /// (design review R24). They are the kit's own levels, so that a header read differently
 /// changes what a library measures from the cached crossings but never which points run.
 pub const FIXED: Thresholds = Thresholds {
@@ -181,8 +181,9 @@ impl Thresholds {
 
     /// Fails unless a library's tables may be judged, and its ramps and maximum transition
     /// sized, at the fixed thresholds: its output and slew thresholds and its derate must be
-    /// the fixed ones. Its input thresholds may differ, because an input ramp crosses any
-    /// level at a time linear in its transition, which bilinear interpolation follows exactly.
+    /// the fixed ones. Its input thresholds may differ, because an input edge of the driver
+    /// waveform crosses any level at a time linear in its transition, which bilinear
+    /// interpolation follows exactly.
     pub fn judged_at_fixed(&self, source: &str) -> Result<()> {
         let pairs = [
             ("output_threshold_pct_rise", self.output_rise, FIXED.output_rise),

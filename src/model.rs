@@ -76,7 +76,19 @@ pub struct LibraryModel {
     pub voltage: f64,
     pub temperature: f64,
     pub default_max_transition: f64,
+    /// The input edge of every table, written as `normalized_driver_waveform` and named on every cell.
+    pub driver_waveform: DriverWaveform,
     pub cells: Vec<CellModel>,
+}
+
+/// A normalized driver waveform in library units: the time at which an input of each
+/// transition reaches each share of the swing.
+#[derive(Debug, Clone, PartialEq)]
+pub struct DriverWaveform {
+    pub name: String,
+    pub transitions: Vec<f64>,
+    pub shares: Vec<f64>,
+    pub times: Vec<Vec<f64>>,
 }
 
 #[derive(Debug, Clone, PartialEq)]

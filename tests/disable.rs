@@ -26,8 +26,9 @@ const LIBERTY: &str = "tests/cases/disable/ebufn_2.tt_025C_1v80.lib";
 /// Corners at which the fixture lies 1 ps or more from probe.sp somewhere on the axis, or 5% or
 /// more at an end of it. A corner stays in the test and on signoff/pending while it is listed
 /// here, and the test fails if a listed corner agrees or an unlisted one does not. With the
-/// disable ending at half the current, at 1.8 V and 1.5 ns the 1 to Z delay lies 1.13 ps apart
-/// (-531.1 ps in the probe) and the 0 to Z delay 14.7% (3.1 ps in the probe).
+/// disable ending at half the current and TE_B on the driver waveform, at 1.8 V and 1.5 ns the
+/// 1 to Z delay lies 1.16 ps apart (-436.6 ps in the probe), and every end of the axis lies
+/// within 1.75%.
 const AGREEMENT_MISSES: [&str; 1] = ["tt_025C_1v80"];
 
 // FIXTURE AGAINST THE KIT
@@ -54,6 +55,15 @@ fn the_fixture_agrees_with_the_probe_and_catches_a_swapped_or_doubled_table() {
     let right = rows(&measured.view.groups, &measured.cases, &measured.delays).unwrap();
     let worst = right.iter().map(|row| row.difference().abs()).fold(0.0, f64::max);
     eprintln!("the fixture is {:.3} ps from the probe at most", worst * 1e12);
+    for row in right.iter().filter(|row| row.difference().abs() >= 1e-12) {
+        eprintln!(
+            "{} edge at {:.1} ps: probe {:.3} ps, fixture {:.3} ps",
+            row.edge.word(),
+            row.transition * 1e12,
+            row.library * 1e12,
+            row.fixture * 1e12
+        );
+    }
     let error = error_figure(&right).unwrap();
     eprintln!("the gated figure against the probe is {error:.2}%");
     let missed = worst >= 1e-12 || error >= 5.0;

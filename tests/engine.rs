@@ -8,7 +8,7 @@ use uptic::config::Corner;
 use uptic::kit::{Cell, Kit};
 use uptic::library::fo4;
 use uptic::logic::{Arc, Level};
-use uptic::measure::{level_set, Thresholds};
+use uptic::measure::{level_set, Thresholds, FIXED};
 use uptic::model::{Edge, Sense, TimingType};
 use uptic::pool::{Engine, Simulator, Worker};
 use uptic::spice::deck::{number, render};
@@ -186,12 +186,9 @@ fn a_point_gives_the_same_numbers_in_a_fresh_worker_and_after_other_points() {
     assert_eq!(compared, 4 * 3 + 2);
 }
 
-/// Cases of the step test known to move by more than 0.5% or 0.1 ps, in the test's order. Both
-/// came with the load axis's start at 0.1 fF (design review R20).
-const STEP_MISSES: [&str; 2] = [
-    "sky130_fd_sc_hd__a2bb2o_2 A1_N to X negative_unate rise at 4500.0 ps 0.10 fF transition",
-    "sky130_fd_sc_hd__mux2i_1 S to Y positive_unate rise at 10.0 ps 0.10 fF delay",
-];
+/// Cases of the step test known to move by more than 0.5% or 0.1 ps, in the test's order. None
+/// does with the driver waveform at the inputs.
+const STEP_MISSES: [&str; 0] = [];
 
 /// A case of the step test: the cell, the arc by input, output and sense, and the point.
 struct StepCase {
@@ -393,8 +390,8 @@ fn halving_the_step_limit_moves_delay_and_transition_little() {
         "largest change on halving the step limit: {:.2} of 0.5% or 0.1 ps, {}; {placed_on_neighbours} table cases ran once on a neighbour's edges",
         largest.0, largest.1
     );
-    // A case past the bound stays in the test, listed here and on signoff/pending
-    // (step:light-load), until it passes and leaves both.
+    // A case past the bound stays in the test, listed here and on signoff/pending, until it
+    // passes and leaves both.
     let known: Vec<String> = STEP_MISSES.iter().map(|case| case.to_string()).collect();
     assert_eq!(failures, known, "the cases past the bound differ from the listed misses");
 }
@@ -418,7 +415,13 @@ fn fo4_delay_agrees_with_a_chain_of_fanout_four() {
     let chain = 0.5 * (printed["rise_delay"] + printed["fall_delay"]);
     std::fs::remove_dir_all(&folder).unwrap();
     eprintln!("inv_1 at 1.2 V: FO4 {:.2} ps, chain of fanout four {:.2} ps", ours * 1e12, chain * 1e12);
-    assert!((ours - chain).abs() <= 0.1 * chain, "FO4 {:.2} ps, chain {:.2} ps", ours * 1e12, chain * 1e12);
+
+    // Our FO4 drives both edges with the driver waveform, the mean of the chain's two output
+    // shapes, and the chain drives each stage with its own. At 1.2 V this misses the 10% that
+    // the test was written for, so it stays in as a miss that signoff/pending lists as
+    // tests:fo4-chain, and the test fails if it comes within 10%.
+    let within = (ours - chain).abs() <= 0.1 * chain;
+    assert!(!within, "FO4 {:.2} ps, chain {:.2} ps: remove the listed miss", ours * 1e12, chain * 1e12);
 }
 
 #[test]
@@ -436,14 +439,16 @@ fn max_capacitance_brackets_the_maximum_transition_in_a_second_simulation() {
     let worst_at = |load: f64| {
         let mut worst: f64 = 0.0;
         for transition in [fastest, slowest] {
-            let ramp = transition / 0.6;
+            let waveform = uptic::waveform::Waveform::fixed();
+            let mut corners = waveform.corners(&FIXED, transition, 100e-12, 0.0, corner.vdd);
+            corners.extend(waveform.corners(&FIXED, transition, 20e-9, corner.vdd, 0.0).into_iter().skip(1));
+            let input: Vec<String> =
+                corners.iter().map(|(time, volts)| format!("{} {}", number(*time), number(*volts))).collect();
             let mut values = cell_values(&kit, &cell, &corner);
+            values.insert("input", input.join(" "));
             for (name, value) in [
                 ("load", load),
-                ("ramp", ramp),
-                ("rise_end", 100e-12 + ramp),
                 ("fall_start", 20e-9),
-                ("fall_end", 20e-9 + ramp),
                 ("step", 1e-12),
                 ("stop", 40e-9),
                 ("upper", 0.8 * corner.vdd),

@@ -435,8 +435,8 @@ const THEVENIN_OHMS: f64 = 2e3;
 const THEVENIN_START: f64 = 150e-12;
 const THEVENIN_RAMP: f64 = 60e-12;
 const CASE_TRANSITION: f64 = 100e-12;
-/// 50 ps of hold, then half of a full ramp whose 20% to 80% transition is 100 ps.
-const INPUT_CROSSING: f64 = 50e-12 + 0.5 * 100e-12 / 0.6;
+/// 50 ps of hold, then the driver waveform's 50% point, 1.0064 of its 100 ps 20% to 80% time in.
+const INPUT_CROSSING: f64 = 50e-12 + 1.0064 * 100e-12;
 
 fn thevenin_ramp(output_edge: Edge) -> uptic::rc::Pwl {
     match output_edge {
@@ -1169,7 +1169,7 @@ fn edge_run(network: &Network) -> EdgeRun {
     EdgeRun {
         input_edge: Edge::Fall,
         output_edge: Edge::Fall,
-        ramp: 150e-12,
+        input: vec![(0.0, 0.0), (reference::RAMP_START, 0.0), (reference::RAMP_START + 150e-12, 1.0)],
         tree: Window { stop: 3e-9, max_step: 2e-12 },
         playback: Playback {
             reduced: reduce::reduce(network).unwrap(),
@@ -1210,7 +1210,7 @@ fn a_playback_point_sets_the_reduced_net_and_ceff_and_a_lumped_net_keeps_a_milli
     assert_eq!(point.stop, Some(2e-9));
     assert_eq!(probed(&point), ["in", "pi_near", "ceff"]);
 
-    // Falling input ramp
+    // Falling input edge, as shares of the swing from its rail
     let pwl = point.commands.iter().find(|command| command.starts_with("alter @vin[pwl]")).unwrap();
     let inner = pwl.split('[').nth(2).unwrap().trim_end_matches(']');
     let values: Vec<f64> = inner.split_whitespace().map(|word| word.parse().unwrap()).collect();

@@ -332,9 +332,9 @@ fn a_three_state_driver_carries_its_own_capacitance_for_each_edge() {
     let arc =
         uptic::nets::driver::DriverArc::read(&library.group, &library.units, "sky130_fd_sc_hd__ebufn_2", "A", "Z")
             .unwrap_or_else(|error| panic!("{error}"));
-    // Z's rise_capacitance and fall_capacitance in the sample, 0.0027237548 and 0.0025039269 pF.
-    assert!((arc.own_capacitance(Edge::Rise) - 2.7237548e-15).abs() < 1e-24);
-    assert!((arc.own_capacitance(Edge::Fall) - 2.5039269e-15).abs() < 1e-24);
+    // Z's rise_capacitance and fall_capacitance in the sample, 0.0027237543 and 0.0025039270 pF.
+    assert!((arc.own_capacitance(Edge::Rise) - 2.7237543e-15).abs() < 1e-24);
+    assert!((arc.own_capacitance(Edge::Fall) - 2.503927e-15).abs() < 1e-24);
     let inverter =
         uptic::nets::driver::DriverArc::read(&library.group, &library.units, "sky130_fd_sc_hd__inv_1", "A", "Y")
             .unwrap_or_else(|error| panic!("{error}"));
@@ -349,6 +349,6 @@ fn a_three_state_driver_carries_its_own_capacitance_for_each_edge() {
     )
     .unwrap();
     let driven = uptic::nets::driven(network, &arc, Edge::Fall).unwrap();
-    assert!((driven.capacitances()[0] - (0.25e-15 + 2.5039269e-15)).abs() < 1e-24);
+    assert!((driven.capacitances()[0] - (0.25e-15 + 2.503927e-15)).abs() < 1e-24);
     assert_eq!(driven.capacitances()[1], 0.25e-15);
 }

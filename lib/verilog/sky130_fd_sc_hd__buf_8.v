@@ -9,7 +9,7 @@ module sky130_fd_sc_hd__buf_8 (X, A);
     assign X = A;
 
     specify
-        (A +=> X) = (0.4481, 0.5857);
+        (A +=> X) = (0.4882, 0.7275);
     endspecify
 endmodule
 `endcelldefine

@@ -10,8 +10,8 @@ module sky130_fd_sc_hd__ebufn_2 (Z, A, TE_B);
     assign Z = (TE_B) ? 1'bz : (A);
 
     specify
-        (A +=> Z) = (0.5586, 0.6523);
-        (TE_B => Z) = (0.6043, 0.3533, 0.1595, 0.6043, 0.0092, 0.3533);
+        (A +=> Z) = (0.5823, 0.7877);
+        (TE_B => Z) = (0.8170, 0.4027, 0.1681, 0.8170, 0.0000, 0.4027);
     endspecify
 endmodule
 `endcelldefine

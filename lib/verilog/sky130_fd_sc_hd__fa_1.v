@@ -13,15 +13,15 @@ module sky130_fd_sc_hd__fa_1 (COUT, SUM, A, B, CIN);
     assign SUM = (A&B&CIN) | (A&~B&~CIN) | (~A&B&~CIN) | (~A&~B&CIN);
 
     specify
-        (A +=> COUT) = (0.3244, 1.0908);
-        (B +=> COUT) = (0.4975, 1.2725);
-        (CIN +=> COUT) = (0.4932, 1.2859);
-        (posedge A => (SUM : A)) = (0.3651, 0.9971);
-        (negedge A => (SUM : A)) = (1.2896, 1.2788);
-        (posedge B => (SUM : B)) = (0.3585, 1.0683);
-        (negedge B => (SUM : B)) = (1.2926, 1.2557);
-        (posedge CIN => (SUM : CIN)) = (0.3509, 1.1133);
-        (negedge CIN => (SUM : CIN)) = (1.2127, 1.2221);
+        (A +=> COUT) = (0.3501, 1.1338);
+        (B +=> COUT) = (0.3574, 1.0949);
+        (CIN +=> COUT) = (0.6234, 1.4199);
+        (posedge A => (SUM : A)) = (0.3854, 1.0232);
+        (negedge A => (SUM : A)) = (1.3304, 1.3186);
+        (posedge B => (SUM : B)) = (0.3835, 1.0891);
+        (negedge B => (SUM : B)) = (1.3321, 1.2941);
+        (posedge CIN => (SUM : CIN)) = (0.3797, 0.9845);
+        (negedge CIN => (SUM : CIN)) = (1.2532, 1.2566);
     endspecify
 endmodule
 `endcelldefine

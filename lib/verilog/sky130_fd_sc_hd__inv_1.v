@@ -9,7 +9,7 @@ module sky130_fd_sc_hd__inv_1 (Y, A);
     assign Y = ~A;
 
     specify
-        (A -=> Y) = (0.4249, 0.2367);
+        (A -=> Y) = (0.2976, 0.2619);
     endspecify
 endmodule
 `endcelldefine

@@ -11,10 +11,10 @@ module sky130_fd_sc_hd__mux2i_1 (Y, A0, A1, S);
     assign Y = (~A0&~S) | (~A1&S);
 
     specify
-        (A0 -=> Y) = (0.8634, 0.2671);
-        (A1 -=> Y) = (0.8636, 0.2672);
-        (posedge S => (Y : S)) = (0.4061, 0.2719);
-        (negedge S => (Y : S)) = (0.7296, 0.2850);
+        (A0 -=> Y) = (0.5062, 0.2976);
+        (A1 -=> Y) = (0.5063, 0.2976);
+        (posedge S => (Y : S)) = (0.4189, 0.3853);
+        (negedge S => (Y : S)) = (0.4218, 0.3358);
     endspecify
 endmodule
 `endcelldefine

@@ -10,8 +10,8 @@ module sky130_fd_sc_hd__nand2_1 (Y, A, B);
     assign Y = ~A | ~B;
 
     specify
-        (A -=> Y) = (0.4307, 0.3641);
-        (B -=> Y) = (0.7057, 0.3713);
+        (A -=> Y) = (0.3725, 0.2739);
+        (B -=> Y) = (0.5536, 0.4128);
     endspecify
 endmodule
 `endcelldefine

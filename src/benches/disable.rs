@@ -15,6 +15,7 @@ use crate::model::Edge;
 use crate::report::error_pct;
 use crate::spice::deck::{self, number, render};
 use crate::spice::session::is_error;
+use crate::waveform::Waveform;
 use crate::{error, fail};
 
 pub const DECK: &str = include_str!("../../decks/disable.sp");
@@ -116,6 +117,16 @@ impl Levels {
     pub fn ramp(&self, transition: f64, rising: bool) -> f64 {
         let (lower, upper) = if rising { self.slew_rise_pct } else { self.slew_fall_pct };
         transition * self.slew_derate / ((upper - lower) / 100.0)
+    }
+
+    /// Corners of an input edge in the driver waveform from EDGE_START: time, and share of the
+    /// swing from the starting rail.
+    pub fn edge(&self, transition: f64, rising: bool) -> Vec<(f64, f64)> {
+        let waveform = Waveform::fixed();
+        let slew = if rising { self.slew_rise_pct } else { self.slew_fall_pct };
+        let edge = if rising { Edge::Rise } else { Edge::Fall };
+        let unit = waveform.unit_between(slew, self.slew_derate, transition, edge);
+        waveform.points.iter().map(|&(time, share)| (EDGE_START + time * unit, share)).collect()
     }
 }
 
@@ -407,8 +418,10 @@ pub struct Case {
     /// Position on the table's transition axis.
     pub point: usize,
     pub transition: f64,
-    /// Full-swing duration of the related pin's ramp.
+    /// Full-swing duration of a straight ramp of the related pin's transition, which paces the step.
     pub ramp: f64,
+    /// Corners of the related pin's edge in the driver waveform, as shares of the swing.
+    pub edge: Vec<(f64, f64)>,
     /// The related pin's delay threshold, in volts.
     pub threshold: f64,
 }
@@ -428,6 +441,7 @@ pub fn cases(view: &LibraryView, vdd: f64) -> Result<Vec<Case>> {
                     point,
                     transition,
                     ramp: view.levels.ramp(transition, stimulus.related_rises),
+                    edge: view.levels.edge(transition, stimulus.related_rises),
                     threshold,
                 });
             }
@@ -453,7 +467,7 @@ impl Window {
     /// slow ramp steps over that turn-off.
     pub fn for_cases(cases: &[Case], points_per_ramp: f64) -> Result<Window> {
         let fastest = cases.iter().map(|case| case.ramp).fold(f64::INFINITY, f64::min);
-        let slowest = cases.iter().map(|case| case.ramp).fold(0.0, f64::max);
+        let slowest = cases.iter().map(|case| case.edge[case.edge.len() - 1].0 - EDGE_START).fold(0.0, f64::max);
         if cases.is_empty() || !(points_per_ramp >= 1.0) {
             fail!("no window for {} cases at {points_per_ramp} points a ramp", cases.len());
         }
@@ -512,14 +526,13 @@ pub fn render_deck(setting: &Setting, cases: &[&Case], window: Window) -> Result
             if cell.inputs.contains(port) {
                 let level = |high: bool| number(if high { vdd } else { 0.0 });
                 if *port == group.related_pin {
-                    let (from, to) = (level(!stimulus.related_rises), level(stimulus.related_rises));
-                    let end = EDGE_START + case.ramp;
-                    let _ = writeln!(
-                        instances,
-                        "v{node} {node} 0 pwl(0 {from} {} {from} {} {to})",
-                        number(EDGE_START),
-                        number(end)
-                    );
+                    let (from, to) = if stimulus.related_rises { (0.0, vdd) } else { (vdd, 0.0) };
+                    let corners: Vec<String> = case
+                        .edge
+                        .iter()
+                        .map(|&(time, share)| format!("{} {}", number(time), number(from + (to - from) * share)))
+                        .collect();
+                    let _ = writeln!(instances, "v{node} {node} 0 pwl(0 {} {})", number(from), corners.join(" "));
                 } else {
                     let Some((_, high)) = stimulus.side.iter().find(|(name, _)| name == port) else {
                         fail!("input {port} of {} is not a pin of its Liberty cell", cell.name);
@@ -955,8 +968,8 @@ mod tests {
         assert_eq!((group.three_state.as_str(), group.function.as_str()), ("TE_B", "A"));
         assert_eq!(group.inputs, ["A", "TE_B"]);
         assert!((group.cell_rise.index_1[0] - 8e-12).abs() < 1e-18);
-        assert!((group.cell_fall.values[0][0] - 11.9805e-12).abs() < 1e-17);
-        assert!((group.cell_rise.values[0][0] - 18.8405e-12).abs() < 1e-17);
+        assert!((group.cell_fall.values[0][0] - 12.0598e-12).abs() < 1e-17);
+        assert!((group.cell_rise.values[0][0] - 19.7856e-12).abs() < 1e-17);
     }
 
     #[test]
@@ -998,7 +1011,7 @@ mod tests {
 
     #[test]
     fn a_garbled_value_fails() {
-        let text = LIBERTY.replacen("0.0188405000", "0.01884x5000", 1);
+        let text = LIBERTY.replacen("0.0197856000", "0.01978x6000", 1);
         assert!(read_library(&text, "test").is_err());
     }
 
@@ -1154,6 +1167,7 @@ mod tests {
             point,
             transition,
             ramp: transition / 0.6,
+            edge: vec![(EDGE_START, 0.0), (EDGE_START + transition / 0.6, 1.0)],
             threshold: 0.9,
         }
     }
@@ -1386,7 +1400,15 @@ mod tests {
         assert!(text.contains("xcase_0 a_0 te_b_0 0 0 supply supply z_0 sky130_fd_sc_hd__ebufn_2"));
         assert!(text.contains("va_0 a_0 0 0e0"));
         assert!(text.contains("va_1 a_1 0 1.8e0"));
-        assert!(text.contains("vte_b_1 te_b_1 0 pwl(0 0e0 1e-10 0e0 2.6"));
+        // The driver waveform from 100 ps: 0.16576 units of the transition after it, 5% of 1.8 V.
+        let line = text.lines().find(|line| line.starts_with("vte_b_1 ")).unwrap();
+        let unit = cases[13].transition;
+        let numbers: Vec<f64> =
+            line["vte_b_1 te_b_1 0 pwl(".len()..line.len() - 1].split(' ').map(|word| word.parse().unwrap()).collect();
+        assert_eq!(numbers.len(), 28, "{line}");
+        assert_eq!(&numbers[..4], &[0.0, 0.0, 100e-12, 0.0], "{line}");
+        assert!((numbers[4] - (100e-12 + 0.16576 * unit)).abs() < 1e-21 && (numbers[5] - 0.09).abs() < 1e-12, "{line}");
+        assert!((numbers[26] - (100e-12 + 2.72769 * unit)).abs() < 1e-21 && numbers[27] == 1.8, "{line}");
         assert!(text.contains("rsense_1 z_1 half 1e2"));
         assert!(text.contains("meas tran cross_1 when v(te_b_1)=9e-1 rise=1"));
         assert!(text.contains("meas tran last_1 when size_1=$&level_1 fall=last"));

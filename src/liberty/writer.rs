@@ -4,7 +4,7 @@ use crate::error::{Context, Result};
 use crate::fail;
 use crate::liberty::parser::is_name_character;
 use crate::liberty::table::Table;
-use crate::model::{CellModel, Direction, HeaderValue, LibraryModel, PinModel, TimingModel};
+use crate::model::{CellModel, Direction, DriverWaveform, HeaderValue, LibraryModel, PinModel, TimingModel};
 
 /// Attributes the writer sets from the model; a copy from the kit header would repeat them.
 const SET_BY_WRITER: [&str; 6] = [
@@ -76,9 +76,13 @@ pub fn write(library: &LibraryModel) -> Result<String> {
         text.line(1, "}");
     }
 
+    // DRIVER WAVEFORM
+    let waveform = quoted(&library.driver_waveform.name, || "the driver waveform's name".into())?;
+    write_driver_waveform(&mut text, &library.driver_waveform, &waveform)?;
+
     // CELLS
     for cell in &library.cells {
-        write_cell(&mut text, cell)?;
+        write_cell(&mut text, cell, &waveform)?;
     }
 
     text.line(0, "}");
@@ -104,11 +108,40 @@ impl Text {
 
 // CELLS
 
-fn write_cell(text: &mut Text, cell: &CellModel) -> Result<()> {
+fn write_driver_waveform(text: &mut Text, waveform: &DriverWaveform, name: &str) -> Result<()> {
+    let place = || "the driver waveform".to_string();
+    let rows = waveform.transitions.len();
+    let columns = waveform.shares.len();
+    if rows == 0 || columns < 2 || waveform.times.len() != rows || waveform.times.iter().any(|row| row.len() != columns)
+    {
+        fail!("the driver waveform has {rows} transitions, {columns} shares and times of another shape");
+    }
+    let list = |numbers: &[f64]| -> Result<String> {
+        let words = numbers.iter().map(|&value| number(value, place)).collect::<Result<Vec<_>>>()?;
+        Ok(words.join(", "))
+    };
+    text.line(1, "lu_table_template (\"driver_waveform_template\") {");
+    text.attribute(2, "variable_1", "\"input_net_transition\"");
+    text.attribute(2, "variable_2", "\"normalized_voltage\"");
+    text.line(2, format!("index_1(\"{}\");", placeholders(rows)));
+    text.line(2, format!("index_2(\"{}\");", placeholders(columns)));
+    text.line(1, "}");
+    text.line(1, "normalized_driver_waveform (\"driver_waveform_template\") {");
+    text.attribute(2, "driver_waveform_name", name);
+    text.line(2, format!("index_1(\"{}\");", list(&waveform.transitions)?));
+    text.line(2, format!("index_2(\"{}\");", list(&waveform.shares)?));
+    write_values(text, 2, &waveform.times, &place())?;
+    text.line(1, "}");
+    Ok(())
+}
+
+fn write_cell(text: &mut Text, cell: &CellModel, waveform: &str) -> Result<()> {
     let place = || format!("cell {}", cell.name);
     text.line(1, format!("cell ({}) {{", quoted(&cell.name, place)?));
     let area = number(cell.area, || format!("{}, area", place()))?;
     text.attribute(2, "area", area);
+    text.attribute(2, "driver_waveform_fall", waveform);
+    text.attribute(2, "driver_waveform_rise", waveform);
 
     for pg_pin in &cell.pg_pins {
         let place = || format!("{}, pg_pin {}", place(), pg_pin.name);
@@ -226,14 +259,20 @@ fn write_table(text: &mut Text, kind: &str, table: &Table, place: &str) -> Resul
     text.line(5, format!("index_1(\"{}\");", list(&table.index_1)?));
     text.line(5, format!("index_2(\"{}\");", list(&table.index_2)?));
 
-    // One quoted row to a line, joined by continuations as the kit writes them.
-    let last = table.values.len() - 1;
-    for (i, row) in table.values.iter().enumerate() {
+    write_values(text, 5, &table.values, place)?;
+    text.line(4, "}");
+    Ok(())
+}
+
+/// One quoted row to a line, joined by continuations as the kit writes them.
+fn write_values(text: &mut Text, depth: usize, rows: &[Vec<f64>], place: &str) -> Result<()> {
+    let last = rows.len().saturating_sub(1);
+    for (i, row) in rows.iter().enumerate() {
+        let words = row.iter().map(|&value| number(value, || place.to_string())).collect::<Result<Vec<_>>>()?;
         let opening = if i == 0 { "values(" } else { "    " };
         let closing = if i == last { ");" } else { ", \\" };
-        text.line(5, format!("{opening}\"{}\"{closing}", list(row)?));
+        text.line(depth, format!("{opening}\"{}\"{closing}", words.join(", ")));
     }
-    text.line(4, "}");
     Ok(())
 }
 
@@ -375,6 +414,12 @@ mod tests {
             voltage: 1.8,
             temperature: 25.0,
             default_max_transition: 1.5,
+            driver_waveform: DriverWaveform {
+                name: "uptic_ramp".into(),
+                transitions: vec![0.01, 1.5],
+                shares: vec![0.0, 0.5, 1.0],
+                times: vec![vec![0.0, 0.0083333333, 0.0166666667], vec![0.0, 1.25, 2.5]],
+            },
             cells: vec![CellModel {
                 name: "sky130_fd_sc_hd__inv_1".into(),
                 area: 3.7536,
@@ -400,6 +445,19 @@ mod tests {
     }
 
     #[test]
+    fn a_driver_waveform_of_the_wrong_shape_or_name_fails() {
+        let mut model = sample();
+        model.driver_waveform.times[1].pop();
+        assert!(write(&model).is_err());
+        let mut model = sample();
+        model.driver_waveform.name = "a\"b".into();
+        assert!(write(&model).is_err());
+        let mut model = sample();
+        model.driver_waveform.times[0][1] = f64::NAN;
+        assert!(write(&model).is_err());
+    }
+
+    #[test]
     fn banner_names_the_command() {
         let text = write(&sample()).unwrap();
         let lines: Vec<&str> = text.lines().collect();
@@ -420,6 +478,15 @@ mod tests {
         for (name, value) in &model.header {
             assert_eq!(header.get(name).unwrap(), value, "{name}");
         }
+
+        // Driver waveform, named by every cell
+        let waveform = only(&library, "normalized_driver_waveform", "driver_waveform_template");
+        assert_eq!(text_of(waveform, "driver_waveform_name"), "uptic_ramp");
+        let template = only(&library, "lu_table_template", "driver_waveform_template");
+        assert_eq!(text_of(template, "variable_2"), "normalized_voltage");
+        let cell = only(&library, "cell", "sky130_fd_sc_hd__inv_1");
+        assert_eq!(text_of(cell, "driver_waveform_rise"), "uptic_ramp");
+        assert_eq!(text_of(cell, "driver_waveform_fall"), "uptic_ramp");
 
         // Operating point
         assert_eq!(header.number("nom_process").unwrap(), 1.0);
@@ -500,7 +567,7 @@ mod tests {
         let mut model = sample();
         let library = parser::parse(&write(&model).unwrap()).unwrap();
         let names: Vec<&str> = library.groups("lu_table_template").map(|group| group.args[0].as_str()).collect();
-        assert_eq!(names, ["del_1_2_3"]);
+        assert_eq!(names, ["del_1_2_3", "driver_waveform_template"]);
 
         let wide = Table::new(vec![0.1, 0.2, 0.3], vec![0.01, 0.02], vec![vec![1.0; 2]; 3]).unwrap();
         let mut second = model.cells[0].clone();
@@ -511,7 +578,7 @@ mod tests {
         let library = parser::parse(&write(&model).unwrap()).unwrap();
         let templates: Vec<&Group> = library.groups("lu_table_template").collect();
         let names: Vec<&str> = templates.iter().map(|group| group.args[0].as_str()).collect();
-        assert_eq!(names, ["del_1_2_3", "del_1_3_2"]);
+        assert_eq!(names, ["del_1_2_3", "del_1_3_2", "driver_waveform_template"]);
         assert_eq!(templates[1].complex("index_1").unwrap(), [Value::Quoted("1, 2, 3".into())]);
         assert_eq!(templates[1].complex("index_2").unwrap(), [Value::Quoted("1, 2".into())]);
         assert_eq!(text_of(templates[1], "variable_1"), "input_net_transition");

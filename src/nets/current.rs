@@ -15,6 +15,7 @@ use crate::pool::Simulator;
 use crate::protocol::{Observation, Point, Probe, Reading};
 use crate::rc::Network;
 use crate::spice::deck::{self, alter_pwl, number};
+use crate::waveform::Waveform;
 
 pub const DRIVER_BENCH: &str = include_str!("../../decks/driver.sp");
 
@@ -202,19 +203,21 @@ pub struct Request<'a> {
 }
 
 impl Request<'_> {
-    /// Full-swing time of the input ramp.
+    /// Full-swing time of a straight ramp of the input's transition, which paces the samples
+    /// and the model's time steps.
     pub fn ramp(&self) -> f64 {
         self.thresholds.ramp_duration(self.input_transition, self.input_edge)
     }
 
+    /// Full-swing time of the input edge in the driver waveform.
+    pub fn duration(&self) -> f64 {
+        Waveform::fixed().duration(self.thresholds, self.input_transition, self.input_edge)
+    }
+
     /// Time of the run at which the input crosses its delay threshold.
     pub fn input_crossing(&self) -> f64 {
-        let share = self.thresholds.input(self.input_edge) / 100.0;
-        let travelled = match self.input_edge {
-            Edge::Rise => share,
-            Edge::Fall => 1.0 - share,
-        };
-        RAMP_START + self.ramp() * travelled
+        let level = self.thresholds.input(self.input_edge);
+        RAMP_START + Waveform::fixed().crossing(self.thresholds, self.input_transition, self.input_edge, level)
     }
 
     fn place(&self) -> String {
@@ -262,8 +265,8 @@ pub fn deck(kit: &Kit, models: &Models, corner: &Corner, driver: &Driver) -> Res
 /// at its smallest load, at a twentieth of the shorter of the ramp and that delay, or spread
 /// wider where that would take more than MAX_SAMPLES. A slow input into a light load can give a
 /// delay of zero or less, and then the transition takes its place.
-pub fn sample_times(ramp: f64, delay: f64, transition: f64) -> Result<Vec<f64>> {
-    for (what, value) in [("input ramp", ramp), ("transition", transition)] {
+pub fn sample_times(duration: f64, ramp: f64, delay: f64, transition: f64) -> Result<Vec<f64>> {
+    for (what, value) in [("input edge", duration), ("input ramp", ramp), ("transition", transition)] {
         if !(value.is_finite() && value > 0.0) {
             fail!("the samples of a driver's current need a positive {what}, not {value} s");
         }
@@ -272,7 +275,7 @@ pub fn sample_times(ramp: f64, delay: f64, transition: f64) -> Result<Vec<f64>> 
         fail!("the samples of a driver's current need a finite delay, not {delay} s");
     }
     let delay = if delay > 0.0 { delay } else { transition };
-    let stop = RAMP_START + ramp + 4.0 * (delay + transition);
+    let stop = RAMP_START + duration + 4.0 * (delay + transition);
     let mut spacing = ramp.min(delay) / SAMPLES_PER_EDGE;
     let mut intervals = (stop / spacing).ceil() as usize;
     if intervals + 1 > MAX_SAMPLES {
@@ -300,7 +303,7 @@ pub fn points(request: &Request) -> Result<(Vec<f64>, Vec<f64>, Vec<Point>)> {
     let ramp = request.ramp();
     let delay = request.tables.delay.lookup(request.input_transition, smallest)?;
     let transition = request.tables.transition.lookup(request.input_transition, smallest)?;
-    let times = sample_times(ramp, delay, transition).context(|| request.place())?;
+    let times = sample_times(request.duration(), ramp, delay, transition).context(|| request.place())?;
 
     // The run goes on half a sample past the last one, so that the last sample lies inside
     // the waveform however ngspice rounds the end.
@@ -311,7 +314,10 @@ pub fn points(request: &Request) -> Result<(Vec<f64>, Vec<f64>, Vec<Point>)> {
         Edge::Rise => (0.0, vdd),
         Edge::Fall => (vdd, 0.0),
     };
-    let input = alter_pwl("vin", &[(0.0, from), (RAMP_START, from), (RAMP_START + ramp, to)]);
+    let input = alter_pwl(
+        "vin",
+        &Waveform::fixed().corners(request.thresholds, request.input_transition, RAMP_START, from, to),
+    );
     let transient = format!("tran {} {} 0 {}", number(max_step), number(stop), number(max_step));
     let probes: Vec<Probe> =
         times.iter().map(|&time| Probe::Value { vector: HELD_CURRENT.to_string(), time }).collect();
@@ -817,26 +823,26 @@ mod tests {
     fn samples_follow_the_shorter_of_ramp_and_delay_up_to_their_limit() {
         // 20 ps delay, 100 ps ramp: 1 ps apart. The stop of 150 ps + 4 (20 ps + T) takes 1998.5
         // intervals at T = 442.125 ps, which 2,000 samples hold, and 1999.5 at T = 442.375 ps.
-        let held = sample_times(100e-12, 20e-12, 442.125e-12).unwrap();
+        let held = sample_times(100e-12, 100e-12, 20e-12, 442.125e-12).unwrap();
         assert_eq!(held.len(), 2_000);
         assert_close(held[1], 1e-12, 1e-24, "spacing below the limit");
-        let spread = sample_times(100e-12, 20e-12, 442.375e-12).unwrap();
+        let spread = sample_times(100e-12, 100e-12, 20e-12, 442.375e-12).unwrap();
         assert_eq!(spread.len(), 2_000);
         assert_close(spread[1999], 1999.5e-12, 1e-21, "stop past the limit");
         // The ramp is the shorter: 60 ps / 20 = 3 ps.
-        assert_close(sample_times(60e-12, 80e-12, 10e-12).unwrap()[1], 3e-12, 1e-24, "spacing of a fast ramp");
-        assert!(sample_times(60e-12, 10e-12, f64::NAN).is_err());
-        assert!(sample_times(60e-12, f64::NAN, 10e-12).is_err());
-        assert!(sample_times(0.0, 10e-12, 10e-12).is_err());
+        assert_close(sample_times(60e-12, 60e-12, 80e-12, 10e-12).unwrap()[1], 3e-12, 1e-24, "spacing of a fast ramp");
+        assert!(sample_times(60e-12, 60e-12, 10e-12, f64::NAN).is_err());
+        assert!(sample_times(60e-12, 60e-12, f64::NAN, 10e-12).is_err());
+        assert!(sample_times(0.0, 0.0, 10e-12, 10e-12).is_err());
     }
 
     #[test]
     fn a_delay_of_zero_or_less_is_spaced_by_the_transition() {
         // 900 ps ramp, -35 ps delay, 40 ps transition: 40 ps / 20 = 2 ps apart, to 50 + 900 + 4 (40 + 40) ps.
-        let times = sample_times(900e-12, -35e-12, 40e-12).unwrap();
+        let times = sample_times(900e-12, 900e-12, -35e-12, 40e-12).unwrap();
         assert_close(times[1], 2e-12, 1e-24, "spacing by the transition");
         assert_close(times[times.len() - 1], 1270e-12, 1e-21, "stop by the transition");
-        assert_eq!(sample_times(900e-12, 0.0, 40e-12).unwrap(), times);
+        assert_eq!(sample_times(900e-12, 900e-12, 0.0, 40e-12).unwrap(), times);
     }
 
     #[test]
@@ -1019,20 +1025,23 @@ mod tests {
         let (voltages, times, points) = points(&request).unwrap();
         assert_eq!(voltages.len(), 41);
         assert_eq!(points.len(), 41);
-        // Ramp 100 ps / 0.6; 20 ps delay is shorter, so samples lie 1 ps apart up to
-        // 50 ps + 166.67 ps + 4 (20 ps + 30 ps) = 416.67 ps.
+        // Ramp 100 ps / 0.6; 20 ps delay is shorter, so samples lie 1 ps apart up to the end of
+        // the input edge, 50 ps + 2.72769 x 100 ps, and 4 (20 ps + 30 ps) after it: 522.77 ps.
         assert_close(times[1], 1e-12, 1e-24, "spacing");
-        assert_eq!(times.len(), 418);
+        assert_eq!(times.len(), 524);
         let point = &points[3];
-        assert_eq!(point.commands[0], alter_pwl("vin", &[(0.0, VDD), (50e-12, VDD), (50e-12 + 100e-12 / 0.6, 0.0)]));
+        let corners = Waveform::fixed().corners(&FIXED, 100e-12, 50e-12, VDD, 0.0);
+        assert_close(corners[2].0, 50e-12 + 0.16576 * 100e-12, 1e-21, "the input's 5% corner");
+        assert_close(corners[2].1, 0.95 * VDD, 1e-12, "the input's 5% corner");
+        assert_eq!(point.commands[0], alter_pwl("vin", &corners));
         assert_eq!(point.commands[1], alter_pwl("vout", &[(0.0, voltages[3])]));
         let half = times[1] / 2.0;
         assert_close(half, 0.5e-12, 1e-24, "step limit");
         assert_eq!(
             point.commands[2],
-            format!("tran {} {} 0 {}", number(half), number(times[417] + half), number(half))
+            format!("tran {} {} 0 {}", number(half), number(times[523] + half), number(half))
         );
-        assert_eq!(point.stop, Some(times[417] + half));
+        assert_eq!(point.stop, Some(times[523] + half));
         assert_eq!(point.probes.len(), times.len());
         assert_eq!(point.probes[7], Probe::Value { vector: "vout#branch".to_string(), time: times[7] });
     }
@@ -1093,8 +1102,12 @@ mod tests {
     /// A driver that turns on with the square of the input's progress, saturating through a
     /// tanh of the voltage left to go.
     fn made(edge: Edge, ramp: f64) -> CurrentTable {
+        // The current turns on over a straight ramp's time centred on the input's 50% crossing
+        // in the driver waveform, so that the delays stay those of a ramp-driven cell.
+        let half = Waveform::fixed().crossing(&crate::measure::FIXED, 0.6 * ramp, edge.opposite(), 50.0);
+        let start = RAMP_START + half - 0.5 * ramp;
         let mut table = table_of(edge, levels(VDD), grid(2e-12, 600e-12), move |volts, time| {
-            let on = ((time - RAMP_START) / ramp).clamp(0.0, 1.0).powi(2);
+            let on = ((time - start) / ramp).clamp(0.0, 1.0).powi(2);
             match edge {
                 Edge::Rise => 80e-6 * on * ((VDD - volts) / 0.25).tanh(),
                 Edge::Fall => -80e-6 * on * (volts / 0.25).tanh(),

@@ -225,6 +225,9 @@ pub fn job(
     for by_model in modelled {
         let chosen = &by_model[0];
         let ramp = library.thresholds.ramp_duration(input_transition, chosen.input_edge);
+        let waveform = crate::waveform::Waveform::fixed();
+        let duration = waveform.duration(&library.thresholds, input_transition, chosen.input_edge);
+        let input = waveform.shares(&library.thresholds, input_transition, chosen.input_edge, reference::RAMP_START);
         let network = crate::nets::driven(
             crate::nets::loaded(
                 &loaded.case,
@@ -242,12 +245,13 @@ pub fn job(
         let lumped =
             tables.delay.lookup(input_transition, total)? + tables.transition.lookup(input_transition, total)?;
         let (reduced, ceff) = chosen.playback()?;
-        let playback = Playback { reduced, ceff, window: Window::holding(ramp, chosen.delay + chosen.transition) };
+        let playback =
+            Playback { reduced, ceff, window: Window::holding(duration, ramp, chosen.delay + chosen.transition) };
         runs.push(EdgeRun {
             input_edge: chosen.input_edge,
             output_edge: chosen.output_edge,
-            ramp,
-            tree: Window::holding(ramp, lumped + 3.0 * slowest),
+            input,
+            tree: Window::holding(duration, ramp, lumped + 3.0 * slowest),
             playback,
             shape: shape.clone(),
         });

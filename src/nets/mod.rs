@@ -334,11 +334,12 @@ fn model_current(
         Network::new(network.names().to_vec(), capacitance, network.resistors().to_vec(), network.driver())?;
     let whole = current::simulate_with(&whole_network, table, SOLVE_SHARE, &switches)?;
     let input = crate::nets::reference::RAMP_START
-        + thresholds.ramp_duration(input_transition, input_edge)
-            * match input_edge {
-                Edge::Rise => thresholds.input(input_edge) / 100.0,
-                Edge::Fall => 1.0 - thresholds.input(input_edge) / 100.0,
-            };
+        + crate::waveform::Waveform::fixed().crossing(
+            thresholds,
+            input_transition,
+            input_edge,
+            thresholds.input(input_edge),
+        );
     let timing = |pin: String| -> Result<PinTiming> {
         let node = network.node(&pin)?;
         let lower = whole.crossing(node, volts(shares.lower), f64::NEG_INFINITY)?;

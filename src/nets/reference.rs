@@ -213,10 +213,11 @@ pub struct Window {
 }
 
 impl Window {
-    /// A window that holds `latest`, the latest crossing expected after the input's delay
-    /// threshold, four times over, with at least 20 steps on the input ramp and 400 in all.
-    pub fn holding(ramp: f64, latest: f64) -> Window {
-        let stop = RAMP_START + ramp + 4.0 * latest.max(0.0) + 100e-12;
+    /// A window that holds the input edge of full-swing time `duration` and `latest`, the
+    /// latest crossing expected after the input's delay threshold, four times over, with at
+    /// least 20 steps on a straight ramp of the input's transition, `ramp`, and 400 in all.
+    pub fn holding(duration: f64, ramp: f64, latest: f64) -> Window {
+        let stop = RAMP_START + duration + 4.0 * latest.max(0.0) + 100e-12;
         Window { stop, max_step: (ramp / 20.0).min(stop / 400.0) }
     }
 }
@@ -235,8 +236,9 @@ pub struct Playback {
 pub struct EdgeRun {
     pub input_edge: Edge,
     pub output_edge: Edge,
-    /// Full-swing time of the input ramp.
-    pub ramp: f64,
+    /// Corners of the input edge in the driver waveform: time, and share of the swing from
+    /// the starting rail.
+    pub input: Vec<(f64, f64)>,
     pub tree: Window,
     pub playback: Playback,
     /// Shape of the reduced net in the deck.
@@ -285,7 +287,8 @@ fn commands(run: &EdgeRun, reduced: Option<&Reduced>, ceff: f64, window: &Window
         Edge::Rise => (0.0, vdd),
         Edge::Fall => (vdd, 0.0),
     };
-    let mut commands = vec![alter_pwl("vin", &[(0.0, from), (RAMP_START, from), (RAMP_START + run.ramp, to)])];
+    let corners: Vec<(f64, f64)> = run.input.iter().map(|&(time, share)| (time, from + (to - from) * share)).collect();
+    let mut commands = vec![alter_pwl("vin", &corners)];
     commands.extend(reduced_commands(reduced, &run.shape)?);
     commands.push(format!("alter cceff = {}", number(ceff)));
     commands.push(format!("tran {} {} 0 {}", number(window.max_step), number(window.stop), number(window.max_step)));
@@ -447,11 +450,11 @@ mod tests {
     }
 
     fn edge_run(input_edge: Edge, output_edge: Edge) -> EdgeRun {
-        let window = Window::holding(100e-12, 200e-12);
+        let window = Window::holding(100e-12, 100e-12, 200e-12);
         EdgeRun {
             input_edge,
             output_edge,
-            ramp: 100e-12,
+            input: vec![(0.0, 0.0), (RAMP_START, 0.0), (RAMP_START + 100e-12, 1.0)],
             tree: window,
             playback: Playback {
                 reduced: Reduced { capacitance: vec![1e-15], resistors: Vec::new(), lumped: true },

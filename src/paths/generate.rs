@@ -488,7 +488,11 @@ fn lay_out(builder: &mut Builder, shape: Shape, driver: &str, loads: &[String]) 
         }
         Shape::Ladder { driver: near, segments } => {
             if loads.len() != 1 || segments.is_empty() {
-                fail!("a ladder net holds one load and at least one segment, not {} and {}", loads.len(), segments.len());
+                fail!(
+                    "a ladder net holds one load and at least one segment, not {} and {}",
+                    loads.len(),
+                    segments.len()
+                );
             }
             builder.capacitor(driver, near);
             let mut at = driver.to_string();

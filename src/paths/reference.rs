@@ -156,12 +156,21 @@ pub struct Request {
     pub combination: Vec<usize>,
 }
 
-pub fn point(case: &PathCase, request: &Request, ramp: f64, window: &Window, vdd: f64, levels: [f64; 3]) -> Point {
+/// `input` holds the corners of the input edge: time, and share of the swing from the starting rail.
+pub fn point(
+    case: &PathCase,
+    request: &Request,
+    input: &[(f64, f64)],
+    window: &Window,
+    vdd: f64,
+    levels: [f64; 3],
+) -> Point {
     let (from, to) = match request.input_edge {
         Edge::Rise => (0.0, vdd),
         Edge::Fall => (vdd, 0.0),
     };
-    let mut commands = vec![alter_pwl("vin", &[(0.0, from), (RAMP_START, from), (RAMP_START + ramp, to)])];
+    let corners: Vec<(f64, f64)> = input.iter().map(|&(time, share)| (time, from + (to - from) * share)).collect();
+    let mut commands = vec![alter_pwl("vin", &corners)];
     let level = |high: bool| if high { vdd } else { 0.0 };
     for (stage, &state) in case.stages.iter().zip(&request.combination) {
         for (pin, &high) in &stage.states[state] {
@@ -371,7 +380,8 @@ pub struct Job {
     pub name: String,
     pub deck: Vec<String>,
     pub case: PathCase,
-    pub ramps: [f64; 2],
+    /// Corners of the rising and the falling input edge, as shares of the swing.
+    pub inputs: [Vec<(f64, f64)>; 2],
     pub window: Window,
     pub vdd: f64,
     pub levels: [f64; 3],
@@ -382,11 +392,16 @@ pub struct Job {
 pub fn job(loaded: &Loaded, library: &Library, kit: &Kit, models: &Models, vdd: f64) -> Result<Job> {
     let case = &loaded.case;
     let transition = case.transition_ps * 1e-12;
-    let ramps = [
-        library.thresholds.ramp_duration(transition, Edge::Rise),
-        library.thresholds.ramp_duration(transition, Edge::Fall),
-    ];
-    let window = Window::holding(ramps[0].max(ramps[1]), latest_estimate(loaded, library)?);
+    let waveform = crate::waveform::Waveform::fixed();
+    let thresholds = &library.thresholds;
+    let ramp = thresholds.ramp_duration(transition, Edge::Rise).max(thresholds.ramp_duration(transition, Edge::Fall));
+    let duration = waveform.duration(thresholds, transition, Edge::Rise).max(waveform.duration(
+        thresholds,
+        transition,
+        Edge::Fall,
+    ));
+    let inputs = [Edge::Rise, Edge::Fall].map(|edge| waveform.shares(thresholds, transition, edge, RAMP_START));
+    let window = Window::holding(duration, ramp, latest_estimate(loaded, library)?);
     let levels = {
         let (low, high) = library.thresholds.slew(Edge::Rise);
         [low / 100.0, library.thresholds.output(Edge::Rise) / 100.0, high / 100.0]
@@ -402,7 +417,7 @@ pub fn job(loaded: &Loaded, library: &Library, kit: &Kit, models: &Models, vdd: 
         name: format!("{}.{}", case.corner, case.name),
         deck: deck(loaded, library, kit, models, vdd)?,
         case: case.clone(),
-        ramps,
+        inputs,
         window,
         vdd,
         levels,
@@ -422,11 +437,11 @@ pub fn run(engine: &Engine, jobs: &[Job], workers: usize) -> Vec<Result<[EdgeRun
             let mut rising = Vec::new();
             let mut falling = Vec::new();
             for (request, edges) in &job.requests {
-                let ramp = match request.input_edge {
-                    Edge::Rise => job.ramps[0],
-                    Edge::Fall => job.ramps[1],
+                let input = match request.input_edge {
+                    Edge::Rise => &job.inputs[0],
+                    Edge::Fall => &job.inputs[1],
                 };
-                let point = point(&job.case, request, ramp, &job.window, job.vdd, job.levels);
+                let point = point(&job.case, request, input, &job.window, job.vdd, job.levels);
                 let observation = simulator.run(&point).context(|| format!("path case {}", job.name))?;
                 let run = measure(&observation.readings, edges, request, observation.time_points).context(|| {
                     format!(

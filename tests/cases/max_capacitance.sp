@@ -10,8 +10,8 @@ vvdd vdd 0 {vdd}
 cload y 0 {load}
 
 * INPUT
-* Rises over {ramp} s from 100 ps, falls again from {fall_start} s.
-va a 0 pwl(0 0 100p 0 {rise_end} {vdd} {fall_start} {vdd} {fall_end} 0)
+* An edge of the driver waveform rises from 100 ps and falls again from {fall_start} s.
+va a 0 pwl({input})
 
 .control
 set ngbehavior=hsa

@@ -52,24 +52,24 @@ library ("uptic__tt_025C_1v20") {
                 cell_rise ("del_1_7_2") {
                     index_1("0.0140000000, 0.0371654484, 0.0986621822, 0.2619160171, 0.6953018719, 1.8458004150, 4.9000000000");
                     index_2("0.0005000000, 0.0500000000");
-                    values("0.0311962000, 0.0311962000", \
-                    "0.0437764000, 0.0437764000", \
-                    "0.0749104000, 0.0749104000", \
-                    "0.1373137000, 0.1373137000", \
-                    "0.2592193000, 0.2592193000", \
-                    "0.4874750000, 0.4874750000", \
-                    "0.8763210000, 0.8763210000");
+                    values("0.0340334000, 0.0340334000", \
+                    "0.0490161000, 0.0490161000", \
+                    "0.0802498000, 0.0802498000", \
+                    "0.1423739000, 0.1423739000", \
+                    "0.2586471000, 0.2586471000", \
+                    "0.4605260000, 0.4605260000", \
+                    "0.7938760000, 0.7938760000");
                 }
                 cell_fall ("del_1_7_2") {
                     index_1("0.0140000000, 0.0371654484, 0.0986621822, 0.2619160171, 0.6953018719, 1.8458004150, 4.9000000000");
                     index_2("0.0005000000, 0.0500000000");
-                    values("0.0300975000, 0.0300975000", \
-                    "0.0201615000, 0.0201615000", \
-                    "-0.0205722000, -0.0205722000", \
-                    "-0.1184930000, -0.1184930000", \
-                    "-0.3724800000, -0.3724800000", \
-                    "-1.0465500000, -1.0465500000", \
-                    "-2.8365100000, -2.8365100000");
+                    values("0.0307032000, 0.0307032000", \
+                    "0.0205814000, 0.0205814000", \
+                    "-0.0178641000, -0.0178641000", \
+                    "-0.1123810000, -0.1123810000", \
+                    "-0.3553640000, -0.3553640000", \
+                    "-1.0013100000, -1.0013100000", \
+                    "-2.7165300000, -2.7165300000");
                 }
                 rise_transition ("scalar") {
                     values("0.0000000000");

@@ -52,24 +52,24 @@ library ("uptic__tt_025C_1v80") {
                 cell_rise ("del_1_7_2") {
                     index_1("0.0080000000, 0.0191391891, 0.0457885697, 0.1095445115, 0.2620741394, 0.6269858125, 1.5000000000");
                     index_2("0.0005000000, 0.0500000000");
-                    values("0.0188405000, 0.0188405000", \
-                    "0.0228411000, 0.0228411000", \
-                    "0.0307863000, 0.0307863000", \
-                    "0.0404459000, 0.0404459000", \
-                    "0.0488414000, 0.0488414000", \
-                    "0.0459007000, 0.0459007000", \
-                    "0.0031410000, 0.0031410000");
+                    values("0.0197856000, 0.0197856000", \
+                    "0.0242714000, 0.0242714000", \
+                    "0.0313973000, 0.0313973000", \
+                    "0.0400482000, 0.0400482000", \
+                    "0.0479266000, 0.0479266000", \
+                    "0.0498887000, 0.0498887000", \
+                    "0.0234160000, 0.0234160000");
                 }
                 cell_fall ("del_1_7_2") {
                     index_1("0.0080000000, 0.0191391891, 0.0457885697, 0.1095445115, 0.2620741394, 0.6269858125, 1.5000000000");
                     index_2("0.0005000000, 0.0500000000");
-                    values("0.0119805000, 0.0119805000", \
-                    "0.0079635000, 0.0079635000", \
-                    "-0.0028912000, -0.0028912000", \
-                    "-0.0261801000, -0.0261801000", \
-                    "-0.0814927000, -0.0814927000", \
-                    "-0.2139760000, -0.2139760000", \
-                    "-0.5310790000, -0.5310790000");
+                    values("0.0120598000, 0.0120598000", \
+                    "0.0084733000, 0.0084733000", \
+                    "-0.0001663000, -0.0001663000", \
+                    "-0.0193830000, -0.0193830000", \
+                    "-0.0648454000, -0.0648454000", \
+                    "-0.1744740000, -0.1744740000", \
+                    "-0.4365770000, -0.4365770000");
                 }
                 rise_transition ("scalar") {
                     values("0.0000000000");

@@ -14,35 +14,35 @@
 *R_UNIT 1 OHM
 *L_UNIT 1 HENRY
 
-*D_NET n1 3.12985852182
+*D_NET n1 3.29296124907
 *CONN
 *I driver:Y O
 *I load1:A I
 *CAP
-1 driver:Y 0.155844866148
-2 n1:1 0.275579123091
-3 n1:2 0.217326734347
-4 n1:3 0.240494924008
-5 n1:4 0.293580183435
-6 n1:5 0.281185226129
-7 n1:6 0.292287591959
-8 n1:7 0.265862141366
-9 n1:8 0.235829149492
-10 n1:9 0.283862576576
-11 n1:10 0.279524655629
-12 n1:11 0.217945269739
-13 load1:A 0.0905360799004
+1 driver:Y 0.163966230906
+2 n1:1 0.289940061848
+3 n1:2 0.228652033184
+4 n1:3 0.25302756014
+5 n1:4 0.308879190803
+6 n1:5 0.295838309304
+7 n1:6 0.30751923999
+8 n1:7 0.2797167102
+9 n1:8 0.248118643468
+10 n1:9 0.298655181444
+11 n1:10 0.294091203398
+12 n1:11 0.229302801602
+13 load1:A 0.095254082789
 *RES
-1 driver:Y n1:1 59153.8208534
-2 n1:1 n1:2 45447.3667329
-3 n1:2 n1:3 37043.0420176
-4 n1:3 n1:4 54241.2845219
-5 n1:4 n1:5 57192.5407064
-6 n1:5 n1:6 49536.5476762
-7 n1:6 n1:7 61406.6503886
-8 n1:7 n1:8 39506.2758488
-9 n1:8 n1:9 50007.069094
-10 n1:9 n1:10 57738.2575043
-11 n1:10 n1:11 48360.5304242
-12 n1:11 load1:A 34364.654952
+1 driver:Y n1:1 60412.4267485
+2 n1:1 n1:2 46414.3427095
+3 n1:2 n1:3 37831.2005911
+4 n1:3 n1:4 55395.367208
+5 n1:4 n1:5 58409.4167738
+6 n1:5 n1:6 50590.5284678
+7 n1:6 n1:7 62713.1893588
+8 n1:7 n1:8 40346.8442341
+9 n1:8 n1:9 51071.0610907
+10 n1:9 n1:10 58966.7446962
+11 n1:10 n1:11 49389.4892946
+12 n1:11 load1:A 35095.8259344
 *END

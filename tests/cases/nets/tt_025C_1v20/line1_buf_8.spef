@@ -14,13 +14,13 @@
 *R_UNIT 1 OHM
 *L_UNIT 1 HENRY
 
-*D_NET n1 52.9065289917
+*D_NET n1 56.4586945451
 *CONN
 *I driver:X O
 *I load1:A I
 *CAP
-1 driver:X 26.4532644959
-2 load1:A 26.4532644959
+1 driver:X 28.2293472726
+2 load1:A 28.2293472726
 *RES
-1 driver:X load1:A 119.441542811
+1 driver:X load1:A 119.733375191
 *END

@@ -14,51 +14,51 @@
 *R_UNIT 1 OHM
 *L_UNIT 1 HENRY
 
-*D_NET n1 48.1580719792
+*D_NET n1 51.3914242263
 *CONN
 *I driver:X O
 *I load1:A I
 *CAP
-1 driver:X 1.57635696462
-2 n1:1 2.58213478937
-3 n1:2 2.65733244422
-4 n1:3 2.65973940676
-5 n1:4 2.54348742559
-6 n1:5 2.53099600216
-7 n1:6 2.15578208195
-8 n1:7 2.22922831226
-9 n1:8 2.04674047102
-10 n1:9 2.03008804315
-11 n1:10 1.98933854997
-12 n1:11 1.84504730964
-13 n1:12 1.93482523218
-14 n1:13 2.60845842804
-15 n1:14 2.61073951673
-16 n1:15 2.42192129803
-17 n1:16 3.0406054465
-18 n1:17 2.79393534817
-19 n1:18 2.32844187754
-20 n1:19 2.37748705201
-21 load1:A 1.19538597927
+1 driver:X 1.68219420279
+2 n1:1 2.75550035366
+3 n1:2 2.83574680918
+4 n1:3 2.83831537615
+5 n1:4 2.71425819039
+6 n1:5 2.70092808778
+7 n1:6 2.30052215464
+8 n1:7 2.37889959428
+9 n1:8 2.18415944626
+10 n1:9 2.16638896772
+11 n1:10 2.12290353724
+12 n1:11 1.96892452523
+13 n1:12 2.06473017346
+14 n1:13 2.78359137197
+15 n1:14 2.78602561388
+16 n1:15 2.58453006432
+17 n1:16 3.24475291439
+18 n1:17 2.98152128683
+19 n1:18 2.48477439808
+20 n1:19 2.53711248522
+21 load1:A 1.27564467285
 *RES
-1 driver:X n1:1 1946.37146489
-2 n1:1 n1:2 1241.86164813
-3 n1:2 n1:3 2039.22008542
-4 n1:3 n1:4 1244.83359122
-5 n1:4 n1:5 1895.68055474
-6 n1:5 n1:6 1229.41008585
-7 n1:6 n1:7 1432.39356841
-8 n1:7 n1:8 1320.09617415
-9 n1:8 n1:9 1207.07079263
-10 n1:9 n1:10 1299.53496172
-11 n1:10 n1:11 1156.75626837
-12 n1:11 n1:12 1121.37458364
-13 n1:12 n1:13 1267.60754795
-14 n1:13 n1:14 1953.12808849
-15 n1:14 n1:15 1270.42407114
-16 n1:15 n1:16 1719.98902088
-17 n1:16 n1:17 2034.33047012
-18 n1:17 n1:18 1415.41864031
-19 n1:18 n1:19 1459.57283042
-20 n1:19 load1:A 1475.97607129
+1 driver:X n1:1 1951.60884066
+2 n1:1 n1:2 1245.20330013
+3 n1:2 n1:3 2044.70730204
+4 n1:3 n1:4 1248.18324025
+5 n1:4 n1:5 1900.78152934
+6 n1:5 n1:6 1232.71823267
+7 n1:6 n1:7 1436.24791147
+8 n1:7 n1:8 1323.6483428
+9 n1:8 n1:9 1210.31882797
+10 n1:9 n1:10 1303.03180342
+11 n1:10 n1:11 1159.86891534
+12 n1:11 n1:12 1124.39202413
+13 n1:12 n1:13 1271.01847807
+14 n1:13 n1:14 1958.38364525
+15 n1:14 n1:15 1273.84258008
+16 n1:15 n1:16 1724.61723753
+17 n1:16 n1:17 2039.80452957
+18 n1:17 n1:18 1419.22730655
+19 n1:18 n1:19 1463.50030855
+20 n1:19 load1:A 1479.94768793
 *END

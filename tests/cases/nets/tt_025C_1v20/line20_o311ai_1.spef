@@ -14,51 +14,51 @@
 *R_UNIT 1 OHM
 *L_UNIT 1 HENRY
 
-*D_NET n1 2.60860310831
+*D_NET n1 2.7486954108
 *CONN
 *I driver:Y O
 *I load1:A I
 *CAP
-1 driver:Y 0.0691607837785
-2 n1:1 0.129418481812
-3 n1:2 0.125349870488
-4 n1:3 0.133497099617
-5 n1:4 0.121791938458
-6 n1:5 0.122828739207
-7 n1:6 0.129815957251
-8 n1:7 0.105827588449
-9 n1:8 0.122124116195
-10 n1:9 0.153337731836
-11 n1:10 0.136439229876
-12 n1:11 0.124827714923
-13 n1:12 0.126279525143
-14 n1:13 0.121755283253
-15 n1:14 0.13109002572
-16 n1:15 0.135877632054
-17 n1:16 0.128879807289
-18 n1:17 0.134972443288
-19 n1:18 0.143812814042
-20 n1:19 0.141958839714
-21 load1:A 0.0695574859127
+1 driver:Y 0.0728749913599
+2 n1:1 0.136368766063
+3 n1:2 0.132081654223
+4 n1:3 0.140666421773
+5 n1:4 0.128332647173
+6 n1:5 0.129425128222
+7 n1:6 0.136787587506
+8 n1:7 0.111510948438
+9 n1:8 0.128682664168
+10 n1:9 0.161572574401
+11 n1:10 0.143766556061
+12 n1:11 0.131531456838
+13 n1:12 0.133061235009
+14 n1:13 0.128294023438
+15 n1:14 0.138130078489
+16 n1:15 0.143174798216
+17 n1:16 0.135801162589
+18 n1:17 0.142220997234
+19 n1:18 0.151536130856
+20 n1:19 0.149582590775
+21 load1:A 0.0732929979675
 *RES
-1 driver:Y n1:1 32412.1334843
-2 n1:1 n1:2 28239.711082
-3 n1:2 n1:3 30505.3827781
-4 n1:3 n1:4 32057.9020224
-5 n1:4 n1:5 25019.7704815
-6 n1:5 n1:6 32543.7976767
-7 n1:6 n1:7 28294.3233647
-8 n1:7 n1:8 21301.6721653
-9 n1:8 n1:9 35931.6751092
-10 n1:9 n1:10 35929.902521
-11 n1:10 n1:11 28012.2087395
-12 n1:11 n1:12 30488.1774269
-13 n1:12 n1:13 28692.5981755
-14 n1:13 n1:14 28367.8959025
-15 n1:14 n1:15 33067.3160769
-16 n1:15 n1:16 30611.6029154
-17 n1:16 n1:17 29787.7923642
-18 n1:17 n1:18 33466.9108009
-19 n1:18 n1:19 33930.8234472
-20 n1:19 load1:A 32598.0475504
+1 driver:Y n1:1 33019.2909517
+2 n1:1 n1:2 28768.7090101
+3 n1:2 n1:3 31076.8222039
+4 n1:3 n1:4 32658.4238797
+5 n1:4 n1:5 25488.4511528
+6 n1:5 n1:6 33153.421532
+7 n1:6 n1:7 28824.3443126
+8 n1:7 n1:8 21700.7038837
+9 n1:8 n1:9 36604.7620835
+10 n1:9 n1:10 36602.9562904
+11 n1:10 n1:11 28536.9449998
+12 n1:11 n1:12 31059.294555
+13 n1:12 n1:13 29230.0797717
+14 n1:13 n1:14 28899.2950416
+15 n1:14 n1:15 33686.7466951
+16 n1:15 n1:16 31185.0321007
+17 n1:16 n1:17 30345.7895901
+18 n1:17 n1:18 34093.8267924
+19 n1:18 n1:19 34566.429642
+20 n1:19 load1:A 33208.6876368
 *END

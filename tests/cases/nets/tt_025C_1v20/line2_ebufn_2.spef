@@ -14,15 +14,15 @@
 *R_UNIT 1 OHM
 *L_UNIT 1 HENRY
 
-*D_NET n1 37.6981512271
+*D_NET n1 37.0906622908
 *CONN
 *I driver:Z O
 *I load1:A I
 *CAP
-1 driver:Z 10.046931121
-2 n1:1 18.8490756135
-3 load1:A 8.80214449255
+1 driver:Z 9.88502929554
+2 n1:1 18.5453311454
+3 load1:A 8.66030184986
 *RES
-1 driver:Z n1:1 6959.85049488
-2 n1:1 load1:A 6097.54451034
+1 driver:Z n1:1 6971.56728005
+2 n1:1 load1:A 6107.80961864
 *END

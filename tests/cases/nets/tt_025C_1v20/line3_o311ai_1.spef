@@ -14,17 +14,17 @@
 *R_UNIT 1 OHM
 *L_UNIT 1 HENRY
 
-*D_NET n1 11.311765807
+*D_NET n1 11.3358270393
 *CONN
 *I driver:Y O
 *I load1:A I
 *CAP
-1 driver:Y 1.69059610408
-2 n1:1 3.7350387097
-3 n1:2 3.9652867994
-4 load1:A 1.92084419378
+1 driver:Y 1.69419216736
+2 n1:1 3.74298350237
+3 n1:2 3.97372135228
+4 load1:A 1.92493001726
 *RES
-1 driver:Y n1:1 11649.6382035
-2 n1:1 n1:2 14087.9401211
-3 n1:2 load1:A 13236.2424407
+1 driver:Y n1:1 11734.6532364
+2 n1:1 n1:2 14190.7490386
+3 n1:2 load1:A 13332.8359628
 *END

@@ -2,7 +2,7 @@
 name = "line3_o311ai_1"
 corner = "tt_025C_1v20"
 net = "n1"
-transition_ps = 164.0
+transition_ps = 169.0
 
 [driver]
 cell = "sky130_fd_sc_hd__o311ai_1"

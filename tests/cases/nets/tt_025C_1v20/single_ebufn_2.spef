@@ -14,12 +14,12 @@
 *R_UNIT 1 OHM
 *L_UNIT 1 HENRY
 
-*D_NET n1 33.30170679
+*D_NET n1 32.7650646
 *CONN
 *I driver:Z O
 *I load1:A I
 *CAP
-1 driver:Z 33.30170679
+1 driver:Z 32.7650646
 *RES
 1 driver:Z load1:A 0.001
 *END

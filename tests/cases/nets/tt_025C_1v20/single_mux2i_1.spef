@@ -14,12 +14,12 @@
 *R_UNIT 1 OHM
 *L_UNIT 1 HENRY
 
-*D_NET n1 16.39127655
+*D_NET n1 15.61157091
 *CONN
 *I driver:Y O
 *I load1:A I
 *CAP
-1 driver:Y 16.39127655
+1 driver:Y 15.61157091
 *RES
 1 driver:Y load1:A 0.001
 *END

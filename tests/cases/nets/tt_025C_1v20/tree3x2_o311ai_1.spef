@@ -14,29 +14,29 @@
 *R_UNIT 1 OHM
 *L_UNIT 1 HENRY
 
-*D_NET n1 6.51547859665
+*D_NET n1 6.80897041864
 *CONN
 *I driver:Y O
 *I load1:A I
 *I load2:A I
 *I load3:A I
 *CAP
-1 driver:Y 0.731668298744
-2 n1:2 1.53856263797
-3 n1:1 1.60256579183
-4 n1:3 0.549504380579
-5 load1:A 0.303825312285
-6 n1:4 0.527134792875
-7 load2:A 0.258539281654
-8 n1:5 0.642537486904
-9 load3:A 0.361140613807
+1 driver:Y 0.764626531805
+2 n1:2 1.6078676852
+3 n1:1 1.67475388165
+4 n1:3 0.574256981552
+5 load1:A 0.317511220872
+6 n1:4 0.550879748599
+7 load2:A 0.270185266474
+8 n1:5 0.671480793974
+9 load3:A 0.377408308523
 *RES
-1 driver:Y n1:2 14981.4757966
-2 n1:2 n1:1 16521.7873102
-3 n1:1 n1:3 5030.46943772
-4 n1:3 load1:A 6221.05887356
-5 n1:1 n1:4 5499.70137745
-6 n1:4 load2:A 5293.79227886
-7 n1:1 n1:5 5761.81918881
-8 n1:5 load3:A 7394.63411797
+1 driver:Y n1:2 15164.4435673
+2 n1:2 n1:1 16723.5668033
+3 n1:1 n1:3 5091.90622745
+4 n1:3 load1:A 6297.03625314
+5 n1:1 n1:4 5566.86886575
+6 n1:4 load2:A 5358.44501299
+7 n1:1 n1:5 5832.18790456
+8 n1:5 load3:A 7484.94429419
 *END

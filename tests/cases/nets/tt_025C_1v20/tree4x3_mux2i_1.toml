@@ -2,7 +2,7 @@
 name = "tree4x3_mux2i_1"
 corner = "tt_025C_1v20"
 net = "n1"
-transition_ps = 164.0
+transition_ps = 169.0
 
 [driver]
 cell = "sky130_fd_sc_hd__mux2i_1"

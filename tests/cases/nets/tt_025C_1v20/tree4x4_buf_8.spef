@@ -14,7 +14,7 @@
 *R_UNIT 1 OHM
 *L_UNIT 1 HENRY
 
-*D_NET n1 51.0097034075
+*D_NET n1 54.4345153312
 *CONN
 *I driver:X O
 *I load1:A I
@@ -22,42 +22,42 @@
 *I load3:A I
 *I load4:A I
 *CAP
-1 driver:X 4.17640748458
-2 n1:2 8.09699745079
-3 n1:1 8.31267938399
-4 n1:3 2.06990612121
-5 n1:4 2.24872800418
-6 n1:5 1.78184208261
-7 load1:A 0.752455394456
-8 n1:6 1.98577867087
-9 n1:7 2.25525867563
-10 n1:8 2.59190370654
-11 load2:A 1.37062973191
-12 n1:9 2.51276617469
-13 n1:10 2.48741944323
-14 n1:11 2.23421214296
-15 load3:A 0.852050895393
-16 n1:12 2.03355314425
-17 n1:13 1.93898257614
-18 n1:14 2.19789220983
-19 load4:A 1.11024011425
+1 driver:X 4.45681315637
+2 n1:2 8.64063310368
+3 n1:1 8.87079600829
+4 n1:3 2.20888044749
+5 n1:4 2.39970850333
+6 n1:5 1.90147567392
+7 load1:A 0.80297555111
+8 n1:6 2.11910464644
+9 n1:7 2.40667764668
+10 n1:8 2.76592515984
+11 load2:A 1.46265436125
+12 n1:9 2.6814743024
+13 n1:10 2.65442578123
+14 n1:11 2.38421804137
+15 load3:A 0.909257933882
+16 n1:12 2.17008671709
+17 n1:13 2.06916664315
+18 n1:14 2.34545957338
+19 load4:A 1.18478208033
 *RES
-1 driver:X n1:2 6060.62735812
-2 n1:2 n1:1 5689.39570598
-3 n1:1 n1:3 1234.30396751
-4 n1:3 n1:4 1769.45697135
-5 n1:4 n1:5 1493.80278321
-6 n1:5 load1:A 1091.93170596
-7 n1:1 n1:6 1381.20348515
-8 n1:6 n1:7 1500.4752266
-9 n1:7 n1:8 1772.26156445
-10 n1:8 load2:A 1989.00037454
-11 n1:1 n1:9 2042.51653987
-12 n1:9 n1:10 1603.90433241
-13 n1:10 n1:11 2005.73442636
-14 n1:11 load3:A 1236.46051928
-15 n1:1 n1:12 1715.59194007
-16 n1:12 n1:13 1235.41508348
-17 n1:13 n1:14 1578.35509848
-18 n1:14 load4:A 1611.13388369
+1 driver:X n1:2 6082.26621146
+2 n1:2 n1:1 5709.70911447
+3 n1:1 n1:3 1238.71092424
+4 n1:3 n1:4 1775.77463743
+5 n1:4 n1:5 1499.13625406
+6 n1:5 load1:A 1095.83033701
+7 n1:1 n1:6 1386.13493166
+8 n1:6 n1:7 1505.83252073
+9 n1:7 n1:8 1778.58924405
+10 n1:8 load2:A 1996.101898
+11 n1:1 n1:9 2049.80913736
+12 n1:9 n1:10 1609.63090963
+13 n1:10 n1:11 2012.89569706
+14 n1:11 load3:A 1240.87517576
+15 n1:1 n1:12 1721.71728654
+16 n1:12 n1:13 1239.82600734
+17 n1:13 n1:14 1583.99045477
+18 n1:14 load4:A 1616.88627329
 *END

@@ -31,14 +31,14 @@
 10 n1:9 6.54860628395
 11 load1:A 3.50304645257
 *RES
-1 driver:X n1:1 343.028459422
-2 n1:1 n1:2 309.487368576
-3 n1:2 n1:3 298.984949417
-4 n1:3 n1:4 345.431101176
-5 n1:4 n1:5 212.331467341
-6 n1:5 n1:6 309.570805429
-7 n1:6 n1:7 231.584098888
-8 n1:7 n1:8 311.647130457
-9 n1:8 n1:9 324.526131105
-10 n1:9 load1:A 373.274594912
+1 driver:X n1:1 343.744308546
+2 n1:1 n1:2 310.133222457
+3 n1:2 n1:3 299.608886319
+4 n1:3 n1:4 346.151964255
+5 n1:4 n1:5 212.774571377
+6 n1:5 n1:6 310.21683343
+7 n1:6 n1:7 232.067380289
+8 n1:7 n1:8 312.297491438
+9 n1:8 n1:9 325.203368636
+10 n1:9 load1:A 374.053563201
 *END

@@ -14,35 +14,35 @@
 *R_UNIT 1 OHM
 *L_UNIT 1 HENRY
 
-*D_NET n1 3.76767136401
+*D_NET n1 3.69701843398
 *CONN
 *I driver:Y O
 *I load1:A I
 *CAP
-1 driver:Y 0.187603444475
-2 n1:1 0.331737541282
-3 n1:2 0.261614289567
-4 n1:3 0.289503768959
-5 n1:4 0.353406916785
-6 n1:5 0.338486074397
-7 n1:6 0.351850916776
-8 n1:7 0.320040401129
-9 n1:8 0.283887187598
-10 n1:9 0.341709024106
-11 n1:10 0.33648710739
-12 n1:11 0.262358872132
-13 load1:A 0.108985819414
+1 driver:Y 0.184085427176
+2 n1:1 0.325516661851
+3 n1:2 0.256708390324
+4 n1:3 0.284074874676
+5 n1:4 0.346779684272
+6 n1:5 0.332138643685
+7 n1:6 0.345252863017
+8 n1:7 0.314038871302
+9 n1:8 0.278563617769
+10 n1:9 0.335301155309
+11 n1:10 0.330177162133
+12 n1:11 0.257439010169
+13 load1:A 0.106942072301
 *RES
-1 driver:Y n1:1 16342.2648199
-2 n1:1 n1:2 12555.6201071
-3 n1:2 n1:3 10233.7802301
-4 n1:3 n1:4 14985.0918003
-5 n1:4 n1:5 15800.4273006
-6 n1:5 n1:6 13685.3269782
-7 n1:6 n1:7 16964.6478939
-8 n1:7 n1:8 10914.2911253
-9 n1:8 n1:9 13815.3166475
-10 n1:9 n1:10 15951.1909926
-11 n1:10 n1:11 13360.4318981
-12 n1:11 load1:A 9493.82953743
+1 driver:Y n1:1 16462.0861126
+2 n1:1 n1:2 12647.6777654
+3 n1:2 n1:3 10308.8141859
+4 n1:3 n1:4 15094.9623164
+5 n1:4 n1:5 15916.275847
+6 n1:5 n1:6 13785.667634
+7 n1:6 n1:7 17089.0324919
+8 n1:7 n1:8 10994.314579
+9 n1:8 n1:9 13916.610386
+10 n1:9 n1:10 16068.1449366
+11 n1:10 n1:11 13458.390427
+12 n1:11 load1:A 9563.43818347
 *END

@@ -22,5 +22,5 @@
 1 driver:X 29.1616180504
 2 load1:A 29.1616180504
 *RES
-1 driver:X load1:A 39.1685306157
+1 driver:X load1:A 39.2528005173
 *END

@@ -41,24 +41,24 @@
 20 n1:19 2.62090031804
 21 load1:A 1.31777268381
 *RES
-1 driver:X n1:1 637.984715849
-2 n1:1 n1:2 407.059374327
-3 n1:2 n1:3 668.418783475
-4 n1:3 n1:4 408.033522533
-5 n1:4 n1:5 621.369169182
-6 n1:5 n1:6 402.977981556
-7 n1:6 n1:7 469.512228374
-8 n1:7 n1:8 432.703210948
-9 n1:8 n1:9 395.655572708
-10 n1:9 n1:10 425.963624232
-11 n1:10 n1:11 379.163398402
-12 n1:11 n1:12 367.565933845
-13 n1:12 n1:13 415.498406072
-14 n1:13 n1:14 640.199412613
-15 n1:14 n1:15 416.421610497
-16 n1:15 n1:16 563.780720457
-17 n1:16 n1:17 666.816057642
-18 n1:17 n1:18 463.948159607
-19 n1:18 n1:19 478.421089844
-20 n1:19 load1:A 483.79777007
+1 driver:X n1:1 639.395948242
+2 n1:1 n1:2 407.959796172
+3 n1:2 n1:3 669.897336512
+4 n1:3 n1:4 408.936099209
+5 n1:4 n1:5 622.74364772
+6 n1:5 n1:6 403.869375295
+7 n1:6 n1:7 470.550796931
+8 n1:7 n1:8 433.66035737
+9 n1:8 n1:9 396.530769161
+10 n1:9 n1:10 426.90586258
+11 n1:10 n1:11 380.002113902
+12 n1:11 n1:12 368.378995568
+13 n1:12 n1:13 416.41749519
+14 n1:13 n1:14 641.61554395
+15 n1:14 n1:15 417.342741758
+16 n1:15 n1:16 565.027812425
+17 n1:16 n1:17 668.291065424
+18 n1:17 n1:18 464.974420355
+19 n1:18 n1:19 479.479364944
+20 n1:19 load1:A 484.867938473
 *END

@@ -14,51 +14,51 @@
 *R_UNIT 1 OHM
 *L_UNIT 1 HENRY
 
-*D_NET n1 3.35221497082
+*D_NET n1 3.29352685203
 *CONN
 *I driver:Y O
 *I load1:A I
 *CAP
-1 driver:Y 0.0888758485481
-2 n1:1 0.166310685918
-3 n1:2 0.161082270853
-4 n1:3 0.171551959925
-5 n1:4 0.156510109999
-6 n1:5 0.157842462545
-7 n1:6 0.166821466234
-8 n1:7 0.135994941198
-9 n1:8 0.156936978762
-10 n1:9 0.197048389085
-11 n1:10 0.175332777738
-12 n1:11 0.16041126893
-13 n1:12 0.162276934098
-14 n1:13 0.156463005813
-15 n1:14 0.16845872235
-16 n1:15 0.174611090097
-17 n1:16 0.165618456121
-18 n1:17 0.173447867021
-19 n1:18 0.184808285589
-20 n1:19 0.182425814879
-21 load1:A 0.0893856351189
+1 driver:Y 0.0873198754371
+2 n1:1 0.163399040521
+3 n1:2 0.158262160709
+4 n1:3 0.16854855415
+5 n1:4 0.15377004589
+6 n1:5 0.155079072586
+7 n1:6 0.16390087847
+8 n1:7 0.133614041604
+9 n1:8 0.154189441348
+10 n1:9 0.193598610545
+11 n1:10 0.172263180181
+12 n1:11 0.157602906194
+13 n1:12 0.159435908666
+14 n1:13 0.153723766369
+15 n1:14 0.165509470708
+16 n1:15 0.171554127317
+17 n1:16 0.162718929775
+18 n1:17 0.170411269096
+19 n1:18 0.181572797796
+20 n1:19 0.179232037635
+21 load1:A 0.0878207370389
 *RES
-1 driver:Y n1:1 8480.60051534
-2 n1:1 n1:2 7388.89059775
-3 n1:2 n1:3 7981.70120561
-4 n1:3 n1:4 8387.91622722
-5 n1:4 n1:5 6546.39653824
-6 n1:5 n1:6 8515.05031229
-7 n1:6 n1:7 7403.17984386
-8 n1:7 n1:8 5573.56003824
-9 n1:8 n1:9 9401.48486663
-10 n1:9 n1:10 9401.02107079
-11 n1:10 n1:11 7329.36484996
-12 n1:11 n1:12 7977.19944365
-13 n1:12 n1:13 7507.38802774
-14 n1:13 n1:14 7422.43002073
-15 n1:14 n1:15 8652.02834914
-16 n1:15 n1:16 8009.49359243
-17 n1:16 n1:17 7793.94443125
-18 n1:17 n1:18 8756.5818869
-19 n1:18 n1:19 8877.96414115
-20 n1:19 load1:A 8529.24473451
+1 driver:Y n1:1 8510.10220983
+2 n1:1 n1:2 7414.59453141
+3 n1:2 n1:3 8009.46736557
+4 n1:3 n1:4 8417.09549836
+5 n1:4 n1:5 6569.16966502
+6 n1:5 n1:6 8544.67184822
+7 n1:6 n1:7 7428.9334859
+8 n1:7 n1:8 5592.94893236
+9 n1:8 n1:9 9434.19006643
+10 n1:9 n1:10 9433.72465717
+11 n1:10 n1:11 7354.86170979
+12 n1:11 n1:12 8004.94994321
+13 n1:12 n1:13 7533.50418161
+14 n1:13 n1:14 7448.25062889
+15 n1:14 n1:15 8682.12639427
+16 n1:15 n1:16 8037.35643452
+17 n1:16 n1:17 7821.05743663
+18 n1:17 n1:18 8787.04364526
+19 n1:18 n1:19 8908.84815523
+20 n1:19 load1:A 8558.91564896
 *END

@@ -14,15 +14,15 @@
 *R_UNIT 1 OHM
 *L_UNIT 1 HENRY
 
-*D_NET n1 46.6561513804
+*D_NET n1 44.4364985627
 *CONN
 *I driver:Z O
 *I load1:A I
 *CAP
-1 driver:Z 12.4343269903
-2 n1:1 23.3280756902
-3 load1:A 10.8937486998
+1 driver:Z 11.8427675041
+2 n1:1 22.2182492814
+3 load1:A 10.3754817772
 *RES
-1 driver:Z n1:1 1917.12863144
-2 n1:1 load1:A 1679.60176312
+1 driver:Z n1:1 1919.86045691
+2 n1:1 load1:A 1681.99512306
 *END

@@ -14,17 +14,17 @@
 *R_UNIT 1 OHM
 *L_UNIT 1 HENRY
 
-*D_NET n1 14.9422517818
+*D_NET n1 13.7758338738
 *CONN
 *I driver:Y O
 *I load1:A I
 *CAP
-1 driver:Y 2.23318914832
-2 n1:1 4.93379104265
-3 n1:2 5.23793674256
-4 load1:A 2.53733484823
+1 driver:Y 2.05886255735
+2 n1:1 4.54865081677
+3 n1:2 4.82905437954
+4 load1:A 2.33926612012
 *RES
-1 driver:Y n1:1 3050.24253001
-2 n1:1 n1:2 3688.66683815
-3 n1:2 load1:A 3465.66553611
+1 driver:Y n1:1 3040.81950044
+2 n1:1 n1:2 3677.27154208
+3 n1:2 load1:A 3454.95915178
 *END

@@ -31,15 +31,15 @@
 10 n1:9 7.95937866063
 11 load1:A 3.94091277736
 *RES
-1 driver:X n1:3 626.4416556
-2 n1:3 n1:1 483.473391545
-3 n1:1 n1:4 548.219167768
-4 n1:4 n1:5 472.803448187
-5 n1:5 n1:2 388.721849215
-6 n1:1 n1:6 448.425173511
-7 n1:6 n1:7 619.542493567
-8 n1:7 n1:8 617.898822117
-9 n1:8 n1:2 553.021748
-10 n1:2 n1:9 471.604494651
-11 n1:9 load1:A 462.502913504
+1 driver:X n1:3 627.745956719
+2 n1:3 n1:1 484.480021421
+3 n1:1 n1:4 549.360603476
+4 n1:4 n1:5 473.787862396
+5 n1:5 n1:2 389.531198878
+6 n1:1 n1:6 449.358830222
+7 n1:6 n1:7 620.832430085
+8 n1:7 n1:8 619.185336381
+9 n1:8 n1:2 554.17318306
+10 n1:2 n1:9 472.586412544
+11 n1:9 load1:A 463.465881185
 *END

@@ -14,12 +14,12 @@
 *R_UNIT 1 OHM
 *L_UNIT 1 HENRY
 
-*D_NET n1 41.21500452
+*D_NET n1 39.25421268
 *CONN
 *I driver:Z O
 *I load1:A I
 *CAP
-1 driver:Z 41.21500452
+1 driver:Z 39.25421268
 *RES
 1 driver:Z load1:A 0.001
 *END

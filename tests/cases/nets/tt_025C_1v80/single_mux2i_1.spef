@@ -14,12 +14,12 @@
 *R_UNIT 1 OHM
 *L_UNIT 1 HENRY
 
-*D_NET n1 20.57729316
+*D_NET n1 18.0694578
 *CONN
 *I driver:Y O
 *I load1:A I
 *CAP
-1 driver:Y 20.57729316
+1 driver:Y 18.0694578
 *RES
 1 driver:Y load1:A 0.001
 *END

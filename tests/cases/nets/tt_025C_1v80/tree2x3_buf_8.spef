@@ -30,12 +30,12 @@
 8 n1:6 4.71336081139
 9 load2:A 2.45707355228
 *RES
-1 driver:X n1:2 351.559607366
-2 n1:2 n1:1 474.007732355
-3 n1:1 n1:3 199.975283387
-4 n1:3 n1:4 171.035543816
-5 n1:4 load1:A 235.363035837
-6 n1:1 n1:5 190.537918074
-7 n1:5 n1:6 158.211511683
-8 n1:6 load2:A 172.290704322
+1 driver:X n1:2 352.311782572
+2 n1:2 n1:1 475.02189
+3 n1:1 n1:3 200.403138142
+4 n1:3 n1:4 171.401480894
+5 n1:4 load1:A 235.86660404
+6 n1:1 n1:5 190.945581226
+7 n1:5 n1:6 158.550011254
+8 n1:6 load2:A 172.659326863
 *END

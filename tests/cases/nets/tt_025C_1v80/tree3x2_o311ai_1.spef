@@ -14,29 +14,29 @@
 *R_UNIT 1 OHM
 *L_UNIT 1 HENRY
 
-*D_NET n1 8.87382159216
+*D_NET n1 8.39952065899
 *CONN
 *I driver:Y O
 *I load1:A I
 *I load2:A I
 *I load3:A I
 *CAP
-1 driver:Y 0.996502996884
-2 n1:2 2.09546085604
-3 n1:1 2.18263059505
-4 n1:3 0.74840301676
-5 load1:A 0.413797939232
-6 n1:4 0.717936531846
-7 load2:A 0.352120174432
-8 n1:5 0.875110391429
-9 load3:A 0.491859090483
+1 driver:Y 0.943240454199
+2 n1:2 1.98345961406
+3 n1:1 2.06597017797
+4 n1:3 0.708401282947
+5 load1:A 0.391680664653
+6 n1:4 0.679563215065
+7 load2:A 0.333299542804
+8 n1:5 0.828336217419
+9 load3:A 0.465569489865
 *RES
-1 driver:Y n1:2 3946.14581279
-2 n1:2 n1:1 4351.86644488
-3 n1:1 n1:3 1325.03407391
-4 n1:3 load1:A 1638.63732507
-5 n1:1 n1:4 1448.63055261
-6 n1:4 load2:A 1394.39375123
-7 n1:1 n1:5 1517.67282307
-8 n1:5 load3:A 1947.75900972
+1 driver:Y n1:2 3938.93388365
+2 n1:2 n1:1 4343.91302555
+3 n1:1 n1:3 1322.6124574
+4 n1:3 load1:A 1635.642571
+5 n1:1 n1:4 1445.98305265
+6 n1:4 load2:A 1391.8453738
+7 n1:1 n1:5 1514.89914227
+8 n1:5 load3:A 1944.19930853
 *END

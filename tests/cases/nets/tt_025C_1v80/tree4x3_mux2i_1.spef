@@ -14,7 +14,7 @@
 *R_UNIT 1 OHM
 *L_UNIT 1 HENRY
 
-*D_NET n1 10.3116924199
+*D_NET n1 9.89751500398
 *CONN
 *I driver:Y O
 *I load1:A I
@@ -22,34 +22,34 @@
 *I load3:A I
 *I load4:A I
 *CAP
-1 driver:Y 1.15700227493
-2 n1:2 1.90887634968
-3 n1:1 1.86022668991
-4 n1:3 0.438034032907
-5 n1:4 0.393198639297
-6 load1:A 0.209532240627
-7 n1:5 0.664413189438
-8 n1:6 0.643310031044
-9 load2:A 0.319503912337
-10 n1:7 0.434912087025
-11 n1:8 0.494894227542
-12 load3:A 0.275082434316
-13 n1:9 0.572424624588
-14 n1:10 0.607214347207
-15 load4:A 0.333067339008
+1 driver:Y 1.11053034841
+2 n1:2 1.8322047965
+3 n1:1 1.78550918943
+4 n1:3 0.420440043828
+5 n1:4 0.377405499847
+6 load1:A 0.201116209734
+7 n1:5 0.637726499546
+8 n1:6 0.617470966474
+9 load2:A 0.306670780841
+10 n1:7 0.417443493413
+11 n1:8 0.475016403034
+12 load3:A 0.264033527196
+13 n1:9 0.549432729354
+14 n1:10 0.582825094797
+15 load4:A 0.319689421575
 *RES
-1 driver:Y n1:2 13701.9155436
-2 n1:2 n1:1 8904.14417927
-3 n1:1 n1:3 3012.37423371
-4 n1:3 n1:4 2175.08775678
-5 n1:4 load1:A 2481.40658574
-6 n1:1 n1:5 4033.67341434
-7 n1:5 n1:6 3834.70645404
-8 n1:6 load2:A 3783.7571434
-9 n1:1 n1:7 2547.34681418
-10 n1:7 n1:8 2603.14321892
-11 n1:8 load3:A 3257.69133233
-12 n1:1 n1:9 3532.38260361
-13 n1:9 n1:10 3246.61345468
-14 n1:10 load4:A 3944.3833848
+1 driver:Y n1:2 13797.9580675
+2 n1:2 n1:1 8966.55709355
+3 n1:1 n1:3 3033.48923938
+4 n1:3 n1:4 2190.33386724
+5 n1:4 load1:A 2498.79981449
+6 n1:1 n1:5 4061.94713812
+7 n1:5 n1:6 3861.58553421
+8 n1:6 load2:A 3810.27909829
+9 n1:1 n1:7 2565.20224589
+10 n1:7 n1:8 2621.38975125
+11 n1:8 load3:A 3280.52586935
+12 n1:1 n1:9 3557.14256798
+13 n1:9 n1:10 3269.37034216
+14 n1:10 load4:A 3972.03123699
 *END

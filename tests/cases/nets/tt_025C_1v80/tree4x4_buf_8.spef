@@ -42,22 +42,22 @@
 18 n1:14 2.42291809199
 19 load4:A 1.22390936518
 *RES
-1 driver:X n1:2 1986.45131233
-2 n1:2 n1:1 1864.77519548
-3 n1:1 n1:3 404.559559793
-4 n1:3 n1:4 579.963082228
-5 n1:4 n1:5 489.6137518
-6 n1:5 load1:A 357.895155419
-7 n1:1 n1:6 452.707832628
-8 n1:6 n1:7 491.800733961
-9 n1:7 n1:8 580.882324958
-10 n1:8 load2:A 651.921355786
-11 n1:1 n1:9 669.461991528
-12 n1:9 n1:10 525.701000522
-13 n1:10 n1:11 657.406164082
-14 n1:11 load3:A 405.266398351
-15 n1:1 n1:12 562.308101026
-16 n1:12 n1:13 404.923742848
-17 n1:13 n1:14 517.326898922
-18 n1:14 load4:A 528.070582214
+1 driver:X n1:2 1990.62902874
+2 n1:2 n1:1 1868.6970142
+3 n1:1 n1:3 405.410391174
+4 n1:3 n1:4 581.182805697
+5 n1:4 n1:5 490.643461107
+6 n1:5 load1:A 358.64784664
+7 n1:1 n1:6 453.659924899
+8 n1:6 n1:7 492.835042723
+9 n1:7 n1:8 582.103981692
+10 n1:8 load2:A 653.292415087
+11 n1:1 n1:9 670.869940634
+12 n1:9 n1:10 526.806605117
+13 n1:10 n1:11 658.788758512
+14 n1:11 load3:A 406.118716288
+15 n1:1 n1:12 563.490694209
+16 n1:12 n1:13 405.775340144
+17 n1:13 n1:14 518.414891898
+18 n1:14 load4:A 529.181170288
 *END

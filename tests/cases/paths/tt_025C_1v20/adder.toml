@@ -2,7 +2,7 @@
 # fa_1 carry into the sum input of a second fa_1, whose sum has both senses
 name = "adder"
 corner = "tt_025C_1v20"
-transition_ps = 229.0
+transition_ps = 244.0
 load_ff = 3.0
 
 [[stage]]

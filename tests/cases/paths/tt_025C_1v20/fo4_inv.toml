@@ -2,7 +2,7 @@
 # inv_1 stages each driving four inv_1 inputs on a nearly lumped net
 name = "fo4_inv"
 corner = "tt_025C_1v20"
-transition_ps = 229.0
+transition_ps = 244.0
 load_ff = 7.0
 
 [[stage]]

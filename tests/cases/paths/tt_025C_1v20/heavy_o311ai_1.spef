@@ -67,9 +67,9 @@
 1 stage3:X out 5
 *END
 
-*D_NET fanout2_1_Y 95.375
+*D_NET fanout2_1_Y 89.374
 *CONN
 *I fanout2_1:Y O
 *CAP
-1 fanout2_1:Y 95.375
+1 fanout2_1:Y 89.374
 *END

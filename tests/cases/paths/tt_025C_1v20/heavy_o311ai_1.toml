@@ -2,8 +2,8 @@
 # o311ai_1 into a line whose off-path inv_1 drives 0.75 of its max_capacitance, and buf_8 into 0.75 of its own
 name = "heavy_o311ai_1"
 corner = "tt_025C_1v20"
-transition_ps = 229.0
-load_ff = 762.997
+transition_ps = 244.0
+load_ff = 814.225
 
 [[stage]]
 cell = "sky130_fd_sc_hd__nand2_1"
@@ -39,6 +39,6 @@ cell = "sky130_fd_sc_hd__inv_1"
 instance = "fanout2_1"
 pin = "A"
 net = "n2"
-load_ff = 95.375
+load_ff = 89.374
 
 [receiver.side]

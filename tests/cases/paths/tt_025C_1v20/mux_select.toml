@@ -2,7 +2,7 @@
 # mux2i_1 into a tree of three loads, then a mux2i_1 select input, which has both senses
 name = "mux_select"
 corner = "tt_025C_1v20"
-transition_ps = 229.0
+transition_ps = 244.0
 load_ff = 3.0
 
 [[stage]]

@@ -2,7 +2,7 @@
 # buf_8 into a line of 5 kohm and 40 fF with two more buf_8 inputs tapped along it
 name = "shielded_buf_8"
 corner = "tt_025C_1v20"
-transition_ps = 229.0
+transition_ps = 244.0
 load_ff = 5.0
 
 [[stage]]

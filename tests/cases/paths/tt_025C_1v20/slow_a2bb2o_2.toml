@@ -2,7 +2,7 @@
 # an input near the slow end of the transition axis into a2bb2o_2 and a tree of four loads
 name = "slow_a2bb2o_2"
 corner = "tt_025C_1v20"
-transition_ps = 2749.0
+transition_ps = 2925.0
 load_ff = 3.0
 
 [[stage]]

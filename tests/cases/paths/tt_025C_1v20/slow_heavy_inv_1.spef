@@ -37,13 +37,13 @@
 1 stage1:Y stage2:A 5
 *END
 
-*D_NET n2 95.37468
+*D_NET n2 89.374069125
 *CONN
 *I stage2:Y O
 *I stage3:A1 I
 *CAP
-1 stage2:Y 47.68734
-2 stage3:A1 47.68734
+1 stage2:Y 44.6870345625
+2 stage3:A1 44.6870345625
 *RES
 1 stage2:Y stage3:A1 5
 *END

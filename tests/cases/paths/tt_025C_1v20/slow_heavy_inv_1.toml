@@ -2,7 +2,7 @@
 # a slow input into inv_1 whose receiver, a second inv_1, drives 0.75 of its max_capacitance
 name = "slow_heavy_inv_1"
 corner = "tt_025C_1v20"
-transition_ps = 2749.0
+transition_ps = 2925.0
 load_ff = 3.0
 receiver = []
 

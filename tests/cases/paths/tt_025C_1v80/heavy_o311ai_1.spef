@@ -67,9 +67,9 @@
 1 stage3:X out 5
 *END
 
-*D_NET fanout2_1_Y 105.139
+*D_NET fanout2_1_Y 92.326
 *CONN
 *I fanout2_1:Y O
 *CAP
-1 fanout2_1:Y 105.139
+1 fanout2_1:Y 92.326
 *END

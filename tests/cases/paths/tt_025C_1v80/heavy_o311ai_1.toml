@@ -39,6 +39,6 @@ cell = "sky130_fd_sc_hd__inv_1"
 instance = "fanout2_1"
 pin = "A"
 net = "n2"
-load_ff = 105.139
+load_ff = 92.326
 
 [receiver.side]

@@ -37,13 +37,13 @@
 1 stage1:Y stage2:A 5
 *END
 
-*D_NET n2 105.139386075
+*D_NET n2 92.325636975
 *CONN
 *I stage2:Y O
 *I stage3:A1 I
 *CAP
-1 stage2:Y 52.5696930375
-2 stage3:A1 52.5696930375
+1 stage2:Y 46.1628184875
+2 stage3:A1 46.1628184875
 *RES
 1 stage2:Y stage3:A1 5
 *END

@@ -2,7 +2,7 @@
 
 UPTIC characterises sky130_fd_sc_hd cells with ngspice and writes Liberty (NLDM) at the supplies our sensor chip uses, which the kit does not ship. Every number in a library comes from our own ngspice runs on the kit's transistor netlists; only the header attributes that must match the kit (thresholds, slew derate, units) are copied from the kit's tt Liberty, by name.
 
-This release characterises eight cells of sky130_fd_sc_hd at tt_025C_1v80 and tt_025C_1v20: the combinational inv_1, buf_8, nand2_1, mux2i_1, a2bb2o_2, o311ai_1 and fa_1, and the three-state buffer ebufn_2 with its enable and disable arcs. It writes a Verilog model with `specify` paths for each. The load index of a three-state output is the whole net's capacitance, the output's own pin included, as OpenSTA reads it. `uptic.toml` also names tt_025C_1v00, which `uptic characterize --corner tt_025C_1v00` builds but CI and signoff do not judge yet. It also times a driver of the library into an RC net read from a SPEF file and gives the delay and transition at every receiver pin, from a current-source driver model, Ceff by charge and a reduced net (`doc/nets.rst`), and compares three-stage paths timed by OpenSTA from our Liberty and SPEF with transistor-level ngspice (`doc/paths.rst`). The cells and parts not built yet are listed in `signoff/pending`.
+This release characterises eight cells of sky130_fd_sc_hd at tt_025C_1v80 and tt_025C_1v20: the combinational inv_1, buf_8, nand2_1, mux2i_1, a2bb2o_2, o311ai_1 and fa_1, and the three-state buffer ebufn_2 with its enable and disable arcs. It writes a Verilog model with `specify` paths for each. Every table is made with one input shape, the driver waveform that `uptic waveform` takes from an inv_1 chain of fanout four at tt_025C_1v20, which the Liberty holds as `normalized_driver_waveform` and signoff's arcs check drives as `[models] waveform`. The load index of a three-state output is the whole net's capacitance, the output's own pin included, as OpenSTA reads it. `uptic.toml` also names tt_025C_1v00, which `uptic characterize --corner tt_025C_1v00` builds but CI and signoff do not judge yet. It also times a driver of the library into an RC net read from a SPEF file and gives the delay and transition at every receiver pin, from a current-source driver model, Ceff by charge and a reduced net (`doc/nets.rst`), and compares three-stage paths timed by OpenSTA from our Liberty and SPEF with transistor-level ngspice (`doc/paths.rst`). The cells and parts not built yet are listed in `signoff/pending`.
 
 ## Set-up
 
@@ -23,6 +23,8 @@ After a signoff run, `make report` draws the errors of every arc class against s
 The net cases of each corner stand in `tests/cases/nets/CORNER/`, a SPEF and a TOML file each, written by `uptic nets generate --seed 1` from the built libraries. `uptic nets` times every case of both corners with our model, runs the direct ngspice references and OpenSTA's `dmp_ceff_elmore`, `dmp_ceff_two_pole` and `arnoldi` on it, and writes `reports/nets.md`. `uptic bench nets --corner CORNER` is the bench of the spec row `ceff`, and `uptic nets study` runs the shielding sweep of `doc/nets.rst`.
 
 The path cases of each corner stand in `tests/cases/paths/CORNER/`, a netlist, SPEF, SDC and case file each, written by `uptic paths generate` from the built libraries. `uptic paths` runs every case in ngspice in every combination of its side states, times it in OpenSTA with `tcl/paths.tcl` and its three calculators and with our own engine, and writes `reports/paths.md` with the error of every stage. `uptic bench paths --corner CORNER` is the bench of the spec row `paths`, and `uptic paths files --corner CORNER` counts OpenSTA's warnings and violations on the cases for the row `files`.
+
+`uptic waveform` runs the inv_1 chain again and writes `decks/driver_waveform.toml`, the committed driver waveform, which the build includes; the same points stand in `signoff/uptic.toml`, and a test checks that both agree.
 
 Results are cached in `build/cache`, so a rerun simulates only what it has not run before and writes the same library to the byte. `uptic characterize --cache DIR` shares one cache between build folders.
 
@@ -48,7 +50,7 @@ The crates are clap, nom, nalgebra, serde, toml and sha2, all as the plan names 
 | path | holds |
 |---|---|
 | `src/` | the characteriser: kit reading, Liberty parser and writer, the ngspice binding, worker pool and cache, logic, measurement and characterisation; the own benches in `src/benches/` |
-| `decks/` | SPICE deck templates |
+| `decks/` | SPICE deck templates, and the driver waveform that `uptic waveform` writes |
 | `tcl/` | OpenSTA scripts |
 | `uptic.toml` | cells and corners |
 | `pruning.toml` | the groups whose check runs may leave out side states, as the pruning study wrote them |

@@ -4,8 +4,8 @@
 
 | corner | Liberty | SHA-256 |
 |---|---|---|
-| tt_025C_1v80 | build/lib/tt_025C_1v80/uptic__tt_025C_1v80.lib | `d1a7a77987a55517d15606a10bb19d81fd4ab902ecbcec80f4a3df6d1b19aaa9` |
-| tt_025C_1v20 | build/lib/tt_025C_1v20/uptic__tt_025C_1v20.lib | `e7a06f9819e0c5a54a9c43a7fa55ac443420e544fb3cacb48c47c26e179d58bd` |
+| tt_025C_1v80 | build/lib/tt_025C_1v80/uptic__tt_025C_1v80.lib | `6b88cd0c86dbf7f29155c0f1ede9c23d037a26bfb242e742e26d1ab4509922ca` |
+| tt_025C_1v20 | build/lib/tt_025C_1v20/uptic__tt_025C_1v20.lib | `3adc87297e5562f34f0d58d17dbe836041f8e224cebc4397357b37326e1f06c1` |
 
 We give two errors in percent, each 100 (ours - reference) / |reference|, so that a positive error means our table gives the longer time.
 
@@ -25,18 +25,18 @@ A class is the timing type and sense of our Liberty's timing group, delay or tra
 
 | timing | sense | table | edge | items | median (%) | worst (%) | worst item | <-10 | -10 | -9 | -8 | -7 | -6 | -5 | -4 | -3 | -2 | -1 | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | ≥10 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| combinational | negative_unate | delay | rise | 32 | -0.13 | -1.96 | `sky130_fd_sc_hd__o311ai_1/tt_025C_1v80/delay/B1-Y/rise/between` | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 4 | 22 | 5 | 1 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| combinational | negative_unate | delay | fall | 32 | -0.18 | -1.45 | `sky130_fd_sc_hd__inv_1/tt_025C_1v80/delay/A-Y/fall/between` | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 3 | 21 | 8 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| combinational | negative_unate | transition | rise | 32 | -0.11 | 2.41 | `sky130_fd_sc_hd__mux2i_1/tt_025C_1v80/slew/A0-Y/rise/between` | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 2 | 21 | 3 | 4 | 2 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| combinational | negative_unate | transition | fall | 32 | -0.28 | -2.18 | `sky130_fd_sc_hd__fa_1/tt_025C_1v80/slew/A-SUM~neg/fall/between` | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 1 | 2 | 25 | 4 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| combinational | positive_unate | delay | rise | 22 | -0.23 | -23.13 | `sky130_fd_sc_hd__ebufn_2/tt_025C_1v80/delay/A-Z/rise` | 2 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 1 | 2 | 16 | 1 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| combinational | positive_unate | delay | fall | 22 | -0.26 | -5.61 | `sky130_fd_sc_hd__ebufn_2/tt_025C_1v80/delay/A-Z/fall/between` | 0 | 0 | 0 | 0 | 0 | 2 | 0 | 0 | 1 | 5 | 12 | 2 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| combinational | positive_unate | transition | rise | 22 | -0.28 | -46.74 | `sky130_fd_sc_hd__ebufn_2/tt_025C_1v80/slew/A-Z/rise` | 2 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 15 | 4 | 0 | 0 | 1 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| combinational | positive_unate | transition | fall | 22 | -0.25 | -24.20 | `sky130_fd_sc_hd__ebufn_2/tt_025C_1v80/slew/A-Z/fall` | 2 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 1 | 3 | 11 | 3 | 1 | 1 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| three_state_enable | negative_unate | delay | rise | 2 | -13.36 | -16.31 | `sky130_fd_sc_hd__ebufn_2/tt_025C_1v80/delay/TE_B-Z~neg/rise` | 2 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| three_state_enable | negative_unate | delay | fall | 2 | -4.10 | -6.72 | `sky130_fd_sc_hd__ebufn_2/tt_025C_1v80/delay/TE_B-Z~neg/fall` | 0 | 0 | 0 | 0 | 1 | 0 | 0 | 0 | 0 | 1 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| three_state_enable | negative_unate | transition | rise | 2 | -16.66 | -21.04 | `sky130_fd_sc_hd__ebufn_2/tt_025C_1v80/slew/TE_B-Z~neg/rise` | 2 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| three_state_enable | negative_unate | transition | fall | 2 | -20.88 | -39.06 | `sky130_fd_sc_hd__ebufn_2/tt_025C_1v80/slew/TE_B-Z~neg/fall` | 1 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 1 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| combinational | negative_unate | delay | rise | 32 | -0.06 | -2.77 | `sky130_fd_sc_hd__fa_1/tt_025C_1v80/delay/B-SUM~neg/rise/between` | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 1 | 3 | 23 | 5 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| combinational | negative_unate | delay | fall | 32 | -0.06 | -2.01 | `sky130_fd_sc_hd__fa_1/tt_025C_1v80/delay/CIN-SUM~neg/fall/between` | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 1 | 5 | 21 | 5 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| combinational | negative_unate | transition | rise | 32 | -0.17 | 2.22 | `sky130_fd_sc_hd__fa_1/tt_025C_1v80/slew/B-SUM~neg/rise/between` | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 1 | 1 | 21 | 5 | 3 | 1 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| combinational | negative_unate | transition | fall | 32 | -0.16 | -2.56 | `sky130_fd_sc_hd__a2bb2o_2/tt_025C_1v80/slew/A2_N-X/fall/between` | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 2 | 2 | 22 | 6 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| combinational | positive_unate | delay | rise | 22 | -0.11 | -22.46 | `sky130_fd_sc_hd__ebufn_2/tt_025C_1v80/delay/A-Z/rise` | 2 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 1 | 3 | 15 | 1 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| combinational | positive_unate | delay | fall | 22 | -0.12 | -6.03 | `sky130_fd_sc_hd__ebufn_2/tt_025C_1v80/delay/A-Z/fall/between` | 0 | 0 | 0 | 0 | 1 | 1 | 0 | 0 | 1 | 4 | 12 | 3 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| combinational | positive_unate | transition | rise | 22 | -0.23 | -46.66 | `sky130_fd_sc_hd__ebufn_2/tt_025C_1v80/slew/A-Z/rise` | 2 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 14 | 6 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| combinational | positive_unate | transition | fall | 22 | -0.34 | -22.54 | `sky130_fd_sc_hd__ebufn_2/tt_025C_1v80/slew/A-Z/fall` | 2 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 1 | 1 | 14 | 3 | 1 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| three_state_enable | negative_unate | delay | rise | 2 | -13.75 | -15.59 | `sky130_fd_sc_hd__ebufn_2/tt_025C_1v80/delay/TE_B-Z~neg/rise/between` | 2 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| three_state_enable | negative_unate | delay | fall | 2 | -4.35 | -7.23 | `sky130_fd_sc_hd__ebufn_2/tt_025C_1v80/delay/TE_B-Z~neg/fall` | 0 | 0 | 0 | 1 | 0 | 0 | 0 | 0 | 0 | 1 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| three_state_enable | negative_unate | transition | rise | 2 | -18.00 | -18.64 | `sky130_fd_sc_hd__ebufn_2/tt_025C_1v80/slew/TE_B-Z~neg/rise/between` | 2 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| three_state_enable | negative_unate | transition | fall | 2 | -20.23 | -37.63 | `sky130_fd_sc_hd__ebufn_2/tt_025C_1v80/slew/TE_B-Z~neg/fall` | 1 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 1 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 
 Signoff passed 210 of these 224 items.
 The 21 capacitance items of this corner are not times and are left out.
@@ -47,20 +47,20 @@ The 21 capacitance items of this corner are not times and are left out.
 
 | timing | sense | table | edge | items | median (%) | worst (%) | worst item | <-10 | -10 | -9 | -8 | -7 | -6 | -5 | -4 | -3 | -2 | -1 | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | ≥10 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| combinational | negative_unate | delay | rise | 32 | -0.10 | 2.73 | `sky130_fd_sc_hd__fa_1/tt_025C_1v20/delay/A-SUM~neg/rise` | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 22 | 8 | 0 | 2 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| combinational | negative_unate | delay | fall | 32 | -0.25 | -1.84 | `sky130_fd_sc_hd__fa_1/tt_025C_1v20/delay/B-SUM~neg/fall/between` | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 4 | 21 | 7 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| combinational | negative_unate | transition | rise | 32 | -0.17 | 1.42 | `sky130_fd_sc_hd__inv_1/tt_025C_1v20/slew/A-Y/rise/between` | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 24 | 6 | 2 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| combinational | negative_unate | transition | fall | 32 | -0.30 | -2.32 | `sky130_fd_sc_hd__fa_1/tt_025C_1v20/slew/B-SUM~neg/fall/between` | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 1 | 3 | 26 | 1 | 1 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| combinational | positive_unate | delay | rise | 22 | -0.29 | -20.97 | `sky130_fd_sc_hd__ebufn_2/tt_025C_1v20/delay/A-Z/rise` | 1 | 0 | 0 | 0 | 0 | 0 | 0 | 1 | 0 | 2 | 16 | 2 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| combinational | positive_unate | delay | fall | 22 | -0.08 | -5.27 | `sky130_fd_sc_hd__ebufn_2/tt_025C_1v20/delay/A-Z/fall/between` | 0 | 0 | 0 | 0 | 0 | 1 | 0 | 0 | 0 | 0 | 15 | 6 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| combinational | positive_unate | transition | rise | 22 | -0.30 | -37.75 | `sky130_fd_sc_hd__ebufn_2/tt_025C_1v20/slew/A-Z/rise` | 1 | 0 | 0 | 0 | 0 | 0 | 0 | 1 | 0 | 0 | 15 | 5 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| combinational | positive_unate | transition | fall | 22 | -0.50 | -17.55 | `sky130_fd_sc_hd__ebufn_2/tt_025C_1v20/slew/A-Z/fall/between` | 1 | 0 | 0 | 1 | 0 | 0 | 0 | 0 | 0 | 4 | 14 | 0 | 2 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| three_state_enable | negative_unate | delay | rise | 2 | -8.94 | -9.37 | `sky130_fd_sc_hd__ebufn_2/tt_025C_1v20/delay/TE_B-Z~neg/rise` | 0 | 1 | 1 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| three_state_enable | negative_unate | delay | fall | 2 | -8.77 | -9.24 | `sky130_fd_sc_hd__ebufn_2/tt_025C_1v20/delay/TE_B-Z~neg/fall` | 0 | 1 | 1 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| three_state_enable | negative_unate | transition | rise | 2 | -17.84 | -25.43 | `sky130_fd_sc_hd__ebufn_2/tt_025C_1v20/slew/TE_B-Z~neg/rise/between` | 2 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| three_state_enable | negative_unate | transition | fall | 2 | -43.51 | -47.45 | `sky130_fd_sc_hd__ebufn_2/tt_025C_1v20/slew/TE_B-Z~neg/fall` | 2 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| combinational | negative_unate | delay | rise | 32 | -0.09 | 2.90 | `sky130_fd_sc_hd__fa_1/tt_025C_1v20/delay/A-SUM~neg/rise` | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 5 | 19 | 6 | 0 | 2 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| combinational | negative_unate | delay | fall | 32 | -0.17 | -2.22 | `sky130_fd_sc_hd__fa_1/tt_025C_1v20/delay/A-SUM~neg/fall/between` | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 2 | 6 | 20 | 4 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| combinational | negative_unate | transition | rise | 32 | -0.26 | -1.91 | `sky130_fd_sc_hd__nand2_1/tt_025C_1v20/slew/B-Y/rise/between` | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 2 | 25 | 3 | 2 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| combinational | negative_unate | transition | fall | 32 | -0.27 | 2.83 | `sky130_fd_sc_hd__inv_1/tt_025C_1v20/slew/A-Y/fall/between` | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 2 | 4 | 23 | 2 | 0 | 1 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| combinational | positive_unate | delay | rise | 22 | -0.16 | -19.79 | `sky130_fd_sc_hd__ebufn_2/tt_025C_1v20/delay/A-Z/rise` | 1 | 0 | 0 | 0 | 0 | 0 | 0 | 1 | 0 | 4 | 14 | 2 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| combinational | positive_unate | delay | fall | 22 | -0.25 | -4.93 | `sky130_fd_sc_hd__ebufn_2/tt_025C_1v20/delay/A-Z/fall/between` | 0 | 0 | 0 | 0 | 0 | 0 | 1 | 0 | 0 | 4 | 13 | 4 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| combinational | positive_unate | transition | rise | 22 | -0.29 | -37.83 | `sky130_fd_sc_hd__ebufn_2/tt_025C_1v20/slew/A-Z/rise` | 1 | 0 | 0 | 0 | 0 | 0 | 0 | 1 | 0 | 0 | 16 | 4 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| combinational | positive_unate | transition | fall | 22 | -0.58 | -17.58 | `sky130_fd_sc_hd__ebufn_2/tt_025C_1v20/slew/A-Z/fall/between` | 1 | 0 | 0 | 0 | 1 | 0 | 0 | 0 | 1 | 5 | 12 | 0 | 2 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| three_state_enable | negative_unate | delay | rise | 2 | -9.91 | -10.46 | `sky130_fd_sc_hd__ebufn_2/tt_025C_1v20/delay/TE_B-Z~neg/rise/between` | 1 | 1 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| three_state_enable | negative_unate | delay | fall | 2 | -8.28 | -8.64 | `sky130_fd_sc_hd__ebufn_2/tt_025C_1v20/delay/TE_B-Z~neg/fall` | 0 | 0 | 1 | 1 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| three_state_enable | negative_unate | transition | rise | 2 | -12.00 | -13.65 | `sky130_fd_sc_hd__ebufn_2/tt_025C_1v20/slew/TE_B-Z~neg/rise/between` | 2 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| three_state_enable | negative_unate | transition | fall | 2 | -43.52 | -47.42 | `sky130_fd_sc_hd__ebufn_2/tt_025C_1v20/slew/TE_B-Z~neg/fall` | 2 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 
-Signoff passed 211 of these 224 items.
+Signoff passed 212 of these 224 items.
 The 21 capacitance items of this corner are not times and are left out.
 
 ## tt_025C_1v80 against the kit
@@ -69,21 +69,21 @@ The 21 capacitance items of this corner are not times and are left out.
 
 | timing | sense | table | edge | items | median (%) | worst (%) | worst item | <-50 | -50 | -45 | -40 | -35 | -30 | -25 | -20 | -15 | -10 | -5 | 0 | 5 | 10 | 15 | 20 | 25 | 30 | 35 | 40 | 45 | ≥50 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| combinational | negative_unate | delay | rise | 735 | 1.20 | 35.51 | `sky130_fd_sc_hd__inv_1 A-Y cell_rise 10 3` | 0 | 0 | 0 | 0 | 3 | 13 | 21 | 58 | 48 | 72 | 114 | 132 | 55 | 95 | 73 | 23 | 20 | 6 | 2 | 0 | 0 | 0 |
-| combinational | negative_unate | delay | fall | 1167 | -8.71 | -219.92 | `sky130_fd_sc_hd__inv_1 A-Y cell_fall 13 2` | 34 | 0 | 11 | 9 | 16 | 78 | 78 | 151 | 151 | 241 | 224 | 160 | 14 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| combinational | negative_unate | transition | rise | 735 | 2.45 | -31.78 | `sky130_fd_sc_hd__o311ai_1 B1-Y rise_transition 2 2` | 0 | 0 | 0 | 0 | 2 | 12 | 24 | 33 | 30 | 72 | 137 | 167 | 110 | 41 | 70 | 8 | 29 | 0 | 0 | 0 | 0 | 0 |
-| combinational | negative_unate | transition | fall | 1167 | -5.62 | -31.93 | `sky130_fd_sc_hd__o311ai_1 A2-Y fall_transition 2 2` | 0 | 0 | 0 | 0 | 2 | 30 | 34 | 84 | 153 | 316 | 259 | 220 | 61 | 8 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| combinational | positive_unate | delay | rise | 390 | -13.88 | -51.74 | `sky130_fd_sc_hd__mux2i_1 S-Y cell_rise 8 2` | 1 | 0 | 3 | 2 | 12 | 29 | 45 | 78 | 96 | 44 | 29 | 35 | 16 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| combinational | positive_unate | delay | fall | 349 | -15.34 | -37.24 | `sky130_fd_sc_hd__fa_1 A-COUT cell_fall 2 2` | 0 | 0 | 0 | 2 | 8 | 30 | 49 | 93 | 71 | 70 | 22 | 1 | 3 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| combinational | positive_unate | transition | rise | 390 | -8.79 | -49.32 | `sky130_fd_sc_hd__ebufn_2 A-Z rise_transition 2 0` | 0 | 4 | 3 | 4 | 10 | 17 | 27 | 85 | 39 | 25 | 47 | 30 | 76 | 23 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| combinational | positive_unate | transition | fall | 349 | -14.71 | -32.30 | `sky130_fd_sc_hd__ebufn_2 A-Z fall_transition 4 0` | 0 | 0 | 0 | 0 | 7 | 31 | 54 | 75 | 77 | 88 | 17 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| three_state_enable | negative_unate | delay | rise | 72 | -16.31 | -40.94 | `sky130_fd_sc_hd__ebufn_2 TE_B-Z cell_rise 2 0` | 0 | 0 | 1 | 1 | 5 | 10 | 10 | 12 | 16 | 12 | 5 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| three_state_enable | negative_unate | delay | fall | 40 | -12.92 | -32.15 | `sky130_fd_sc_hd__ebufn_2 TE_B-Z cell_fall 2 0` | 0 | 0 | 0 | 0 | 1 | 2 | 3 | 9 | 15 | 10 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| three_state_enable | negative_unate | transition | rise | 72 | -12.78 | -49.69 | `sky130_fd_sc_hd__ebufn_2 TE_B-Z rise_transition 2 0` | 0 | 2 | 1 | 3 | 3 | 4 | 7 | 10 | 27 | 15 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| three_state_enable | negative_unate | transition | fall | 40 | -14.91 | -40.72 | `sky130_fd_sc_hd__ebufn_2 TE_B-Z fall_transition 2 0` | 0 | 0 | 2 | 1 | 1 | 4 | 5 | 6 | 13 | 8 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| combinational | negative_unate | delay | rise | 614 | 4.05 | 34.29 | `sky130_fd_sc_hd__inv_1 A-Y cell_rise 9 11` | 0 | 0 | 0 | 0 | 2 | 8 | 16 | 40 | 50 | 52 | 66 | 86 | 84 | 52 | 48 | 56 | 36 | 18 | 0 | 0 | 0 | 0 |
+| combinational | negative_unate | delay | fall | 975 | -7.81 | -159.86 | `sky130_fd_sc_hd__inv_1 A-Y cell_fall 12 2` | 20 | 5 | 3 | 13 | 17 | 61 | 78 | 116 | 113 | 148 | 166 | 152 | 68 | 15 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| combinational | negative_unate | transition | rise | 614 | 6.85 | 34.53 | `sky130_fd_sc_hd__inv_1 A-Y rise_transition 10 11` | 0 | 0 | 0 | 0 | 1 | 7 | 16 | 23 | 14 | 22 | 81 | 96 | 115 | 66 | 82 | 45 | 36 | 10 | 0 | 0 | 0 | 0 |
+| combinational | negative_unate | transition | fall | 975 | -5.03 | -32.20 | `sky130_fd_sc_hd__o311ai_1 A2-Y fall_transition 2 2` | 0 | 0 | 0 | 0 | 2 | 30 | 57 | 113 | 108 | 178 | 152 | 170 | 141 | 24 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| combinational | positive_unate | delay | rise | 381 | -14.01 | -46.99 | `sky130_fd_sc_hd__mux2i_1 S-Y cell_rise 7 2` | 0 | 1 | 1 | 4 | 10 | 25 | 48 | 68 | 103 | 38 | 31 | 31 | 21 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| combinational | positive_unate | delay | fall | 372 | -12.26 | -36.50 | `sky130_fd_sc_hd__fa_1 A-COUT cell_fall 2 2` | 0 | 0 | 0 | 1 | 7 | 23 | 31 | 63 | 111 | 94 | 40 | 2 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| combinational | positive_unate | transition | rise | 381 | -9.87 | -49.29 | `sky130_fd_sc_hd__ebufn_2 A-Z rise_transition 2 0` | 0 | 3 | 3 | 5 | 11 | 16 | 52 | 62 | 37 | 22 | 45 | 27 | 76 | 22 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| combinational | positive_unate | transition | fall | 372 | -11.58 | -32.12 | `sky130_fd_sc_hd__fa_1 B-COUT fall_transition 2 2` | 0 | 0 | 0 | 0 | 7 | 23 | 39 | 60 | 87 | 112 | 37 | 6 | 1 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| three_state_enable | negative_unate | delay | rise | 70 | -13.93 | -37.59 | `sky130_fd_sc_hd__ebufn_2 TE_B-Z cell_rise 2 0` | 0 | 0 | 0 | 1 | 7 | 5 | 7 | 10 | 16 | 13 | 11 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| three_state_enable | negative_unate | delay | fall | 40 | -13.29 | -27.73 | `sky130_fd_sc_hd__ebufn_2 TE_B-Z cell_fall 2 0` | 0 | 0 | 0 | 0 | 0 | 1 | 1 | 11 | 22 | 5 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| three_state_enable | negative_unate | transition | rise | 70 | -10.23 | -47.62 | `sky130_fd_sc_hd__ebufn_2 TE_B-Z rise_transition 2 0` | 0 | 1 | 0 | 2 | 0 | 3 | 5 | 9 | 17 | 17 | 14 | 2 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| three_state_enable | negative_unate | transition | fall | 40 | -13.74 | -40.65 | `sky130_fd_sc_hd__ebufn_2 TE_B-Z fall_transition 2 0` | 0 | 0 | 1 | 1 | 1 | 2 | 5 | 7 | 15 | 8 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 
-The median of |error| over all 5506 rows is 9.35%.
-Signoff's figure kit_median_error_tt_025C_1v80_plain_pct is 9.35%.
+The median of |error| over all 4904 rows is 10.12%.
+Signoff's figure kit_median_error_tt_025C_1v80_plain_pct is 10.12%.
 
 ## Signoff's notes
 
