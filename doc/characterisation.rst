@@ -1123,6 +1123,12 @@ Whole ``.ci/run`` runs on clean clones, restricted to two cores with ``taskset -
      - 199
      - 75
      - 20 min 20 s
+   * - 9e1b8ac, every input on the driver waveform
+     - 372
+     - 634
+     - 406
+     - 248
+     - 23 min 32 s
 
 The faults check builds the patched copy and measures it from the cache; at ad5b6a5 the copy
 simulated 0 points and took 78,004 from the cache. An earlier run on commit 003333f took 6 min
@@ -1136,3 +1142,8 @@ were the two cargo builds and 266 s the test binaries: engine 126 s, rerun 44 s,
 corners 20 s, benchmark 17 s, disable 17 s, mapping 4 s, and acceptance, paths and the unit tests
 under 1 s each. The faults check's copy simulated 0 points and took 36,263 from the cache. The
 libraries this CI run wrote are those of the runs above, byte for byte at both corners.
+
+At 9e1b8ac the clean clone ran beside the shared folder on cores 0 and 1, with no other job on
+the machine. It simulated 7,368,863 time points at tt_025C_1v80 and 6,942,746 at tt_025C_1v20, as
+the runs of ``Speed reference and tables`` did, and wrote their libraries to the byte. Signoff was
+OPEN only on the 26 ebufn_2 'tool:' rows, with every figure of the signoff run above.
