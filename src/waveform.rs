@@ -1,7 +1,7 @@
 use std::collections::BTreeMap;
 use std::sync::OnceLock;
 
-use serde::{Deserialize, Serialize};
+use serde::Deserialize;
 
 use crate::error::{Context, Result};
 use crate::fail;
@@ -39,7 +39,7 @@ pub struct Waveform {
     pub points: Vec<(f64, f64)>,
 }
 
-#[derive(Serialize, Deserialize)]
+#[derive(Deserialize)]
 #[serde(deny_unknown_fields)]
 struct File {
     name: String,
@@ -144,23 +144,22 @@ impl Waveform {
     /// Corners of an input edge starting at `start`, held at its starting rail before it: time,
     /// and share of the swing from that rail.
     pub fn shares(&self, thresholds: &Thresholds, transition: f64, edge: Edge, start: f64) -> Vec<(f64, f64)> {
-        let unit = self.unit(thresholds, transition, edge);
         let mut corners = vec![(0.0, 0.0)];
-        for &(time, share) in &self.points {
-            // Times are not rounded, because a breakpoint train that starts at a corner and a
-            // corner a few attoseconds apart stopped ngspice with a time step too small.
-            corners.push((start + time * unit, share));
-        }
+        corners.extend(self.timed(start, self.unit(thresholds, transition, edge)));
         corners
+    }
+
+    /// The points from `start` on, in seconds for a time unit of `unit`.
+    pub fn timed(&self, start: f64, unit: f64) -> Vec<(f64, f64)> {
+        // Times are not rounded, because a breakpoint train that starts at a corner and a corner
+        // a few attoseconds apart stopped ngspice with a time step too small.
+        self.points.iter().map(|&(time, share)| (start + time * unit, share)).collect()
     }
 
     /// PWL corners of an input edge from `from` to `to` volts starting at `start`.
     pub fn corners(&self, thresholds: &Thresholds, transition: f64, start: f64, from: f64, to: f64) -> Vec<(f64, f64)> {
         let edge = if to > from { Edge::Rise } else { Edge::Fall };
-        self.shares(thresholds, transition, edge, start)
-            .into_iter()
-            .map(|(time, share)| (time, from + (to - from) * share))
-            .collect()
+        in_volts(&self.shares(thresholds, transition, edge, start), from, to)
     }
 
     /// The shape of a rising and a falling edge read at `SHARES`: each edge's times are taken
@@ -229,6 +228,11 @@ impl Waveform {
     }
 }
 
+/// Corners given as shares of the swing, in volts of an edge from `from` to `to`.
+pub fn in_volts(shares: &[(f64, f64)], from: f64, to: f64) -> Vec<(f64, f64)> {
+    shares.iter().map(|&(time, share)| (time, from + (to - from) * share)).collect()
+}
+
 // CHAIN
 
 /// The chain's deck at the rule's corner.
@@ -258,6 +262,15 @@ pub fn chain_deck(models: &Models, cell: &Cell, vdd: f64) -> Result<Vec<String>>
     Ok(deck::render(DECK, &values)?.lines().map(str::to_string).collect())
 }
 
+/// The levels at which the third stage's output is read: every share of both edges, in volts.
+fn chain_levels(vdd: f64) -> Vec<f64> {
+    let mut levels: Vec<f64> = SHARES.iter().map(|share| share * vdd).collect();
+    levels.extend(SHARES.iter().rev().map(|share| (1.0 - share) * vdd));
+    levels.sort_by(f64::total_cmp);
+    levels.dedup_by(|a, b| (*a - *b).abs() < 1e-12);
+    levels
+}
+
 /// A rising input ramp, and later a falling one, with the third stage's output read at every share.
 pub fn chain_point(vdd: f64) -> Point {
     let input = alter_pwl(
@@ -271,10 +284,7 @@ pub fn chain_point(vdd: f64) -> Point {
         ],
     );
     let transient = format!("tran {} {} 0 {}", number(CHAIN_STEP), number(CHAIN_STOP), number(CHAIN_STEP));
-    let mut levels: Vec<f64> = SHARES.iter().map(|share| share * vdd).collect();
-    levels.extend(SHARES.iter().rev().map(|share| (1.0 - share) * vdd));
-    levels.sort_by(f64::total_cmp);
-    levels.dedup_by(|a, b| (*a - *b).abs() < 1e-12);
+    let levels = chain_levels(vdd);
     Point {
         commands: vec![input, transient],
         stop: Some(CHAIN_STOP),
@@ -288,10 +298,7 @@ pub fn chain_edges(reading: &Reading, vdd: f64) -> Result<(Vec<f64>, Vec<f64>)> 
     let Reading::Crossings(levels) = reading else {
         fail!("the chain's output was not read as crossings");
     };
-    let mut volts: Vec<f64> = SHARES.iter().map(|share| share * vdd).collect();
-    volts.extend(SHARES.iter().rev().map(|share| (1.0 - share) * vdd));
-    volts.sort_by(f64::total_cmp);
-    volts.dedup_by(|a, b| (*a - *b).abs() < 1e-12);
+    let volts = chain_levels(vdd);
     if levels.len() != volts.len() {
         fail!("the chain's output has {} levels, not {}", levels.len(), volts.len());
     }

@@ -125,8 +125,7 @@ impl Levels {
         let waveform = Waveform::fixed();
         let slew = if rising { self.slew_rise_pct } else { self.slew_fall_pct };
         let edge = if rising { Edge::Rise } else { Edge::Fall };
-        let unit = waveform.unit_between(slew, self.slew_derate, transition, edge);
-        waveform.points.iter().map(|&(time, share)| (EDGE_START + time * unit, share)).collect()
+        waveform.timed(EDGE_START, waveform.unit_between(slew, self.slew_derate, transition, edge))
     }
 }
 
@@ -527,10 +526,9 @@ pub fn render_deck(setting: &Setting, cases: &[&Case], window: Window) -> Result
                 let level = |high: bool| number(if high { vdd } else { 0.0 });
                 if *port == group.related_pin {
                     let (from, to) = if stimulus.related_rises { (0.0, vdd) } else { (vdd, 0.0) };
-                    let corners: Vec<String> = case
-                        .edge
+                    let corners: Vec<String> = crate::waveform::in_volts(&case.edge, from, to)
                         .iter()
-                        .map(|&(time, share)| format!("{} {}", number(time), number(from + (to - from) * share)))
+                        .map(|&(time, volts)| format!("{} {}", number(time), number(volts)))
                         .collect();
                     let _ = writeln!(instances, "v{node} {node} 0 pwl(0 {} {})", number(from), corners.join(" "));
                 } else {

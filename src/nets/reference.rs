@@ -287,8 +287,7 @@ fn commands(run: &EdgeRun, reduced: Option<&Reduced>, ceff: f64, window: &Window
         Edge::Rise => (0.0, vdd),
         Edge::Fall => (vdd, 0.0),
     };
-    let corners: Vec<(f64, f64)> = run.input.iter().map(|&(time, share)| (time, from + (to - from) * share)).collect();
-    let mut commands = vec![alter_pwl("vin", &corners)];
+    let mut commands = vec![alter_pwl("vin", &crate::waveform::in_volts(&run.input, from, to))];
     commands.extend(reduced_commands(reduced, &run.shape)?);
     commands.push(format!("alter cceff = {}", number(ceff)));
     commands.push(format!("tran {} {} 0 {}", number(window.max_step), number(window.stop), number(window.max_step)));

@@ -169,8 +169,7 @@ pub fn point(
         Edge::Rise => (0.0, vdd),
         Edge::Fall => (vdd, 0.0),
     };
-    let corners: Vec<(f64, f64)> = input.iter().map(|&(time, share)| (time, from + (to - from) * share)).collect();
-    let mut commands = vec![alter_pwl("vin", &corners)];
+    let mut commands = vec![alter_pwl("vin", &crate::waveform::in_volts(input, from, to))];
     let level = |high: bool| if high { vdd } else { 0.0 };
     for (stage, &state) in case.stages.iter().zip(&request.combination) {
         for (pin, &high) in &stage.states[state] {
