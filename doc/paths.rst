@@ -12,7 +12,7 @@ tt_025C_1v80 and tt_025C_1v20.
 Cases
 -----
 
-``uptic paths generate`` writes ten cases a corner into ``tests/cases/paths/CORNER/``, four
+``uptic paths generate`` writes twelve cases a corner into ``tests/cases/paths/CORNER/``, four
 files each: the netlist (``.v``), the SPEF of every net by our writer (``.spef``), the SDC
 (``.sdc``), and the case file (``.toml``) that the ngspice reference reads. The plans are fixed in
 ``src/paths/generate.rs``. Transitions and heavy loads are taken from each corner's library, so the
@@ -65,11 +65,20 @@ load.
      - inv_1, inv_1, inv_1
      - after every stage 2 fF at the driver pin and four segments of 1 kohm to 1, 1, 1 and 40 fF,
        the output port at the far end of the last net with no load of its own
+   * - receivers_nand2_1
+     - nand2_1 (A), nand2_1 (A), nand2_1 (A)
+     - one inv_1 input on the last net, the path ending on it with no capacitor at the port
+   * - receivers_fanout_nand2_1
+     - nand2_1 (A), nand2_1 (A), nand2_1 (A)
+     - one more inv_1 input on each of the first two nets and two on the last, the path ending on
+       them with no capacitor at the port
 
 Together they hold every cell of the library as a stage, nets from nearly lumped to strongly
 shielded, fanouts of one to four, receivers near their max_capacitance, inputs near the slow
-end of the transition axis (R22), and paths whose every stage sees the long tail of a resistive
-net (R23). Every net is a tree, so no mesh stands in a path (R21), and
+end of the transition axis (R22), paths whose every stage sees the long tail of a resistive
+net (R23), and paths that end on cell inputs alone. The nets of those last two cases hold 10 aF
+of wire each, because OpenSTA's ``dmp_ceff_two_pole`` finds no path through a net with no
+capacitance. Every net is a tree, so no mesh stands in a path (R21), and
 ``tests/paths.rs`` checks each of these and that the committed files of tt_025C_1v20 are what the
 generator writes from the committed library.
 

@@ -263,6 +263,18 @@ fn every_cell_is_a_stage_and_the_cases_cover_their_plan_at_both_corners() {
             assert_eq!(one.case.load_ff, 0.0, "{corner} {name}");
         }
 
+        // Paths that end on cell inputs alone, with 10 aF of wire a net
+        for name in ["receivers_nand2_1", "receivers_fanout_nand2_1"] {
+            let one = cases.iter().find(|one| one.case.name == name).unwrap_or_else(|| panic!("no {name} at {corner}"));
+            for net in one.case.path_nets() {
+                let total = one.spef.net(&net).unwrap().total;
+                assert!(total <= 0.0100001e-15, "{corner} {name} net {net} holds {total} F");
+            }
+            let last = one.case.path_nets().last().unwrap().clone();
+            assert!(!one.case.receivers_on(&last).is_empty(), "{corner} {name}");
+            assert_eq!(one.case.load_ff, 0.0, "{corner} {name}");
+        }
+
         // No mesh: every net is a tree, with one resistor fewer than its nodes
         for one in &cases {
             for net in &one.spef.nets {

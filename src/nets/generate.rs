@@ -145,7 +145,8 @@ impl Builder {
                 None => merged.push(capacitor),
             }
         }
-        self.net.total = merged.iter().map(|capacitor| capacitor.farads).sum();
+        // Fold from +0 because an empty float sum is -0, which SPEF would print as "-0".
+        self.net.total = merged.iter().fold(0.0, |total, capacitor| total + capacitor.farads);
         self.net.capacitors = merged;
         self.net
     }

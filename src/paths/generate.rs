@@ -156,8 +156,12 @@ const STUB: Shape = Shape::Star { ohms: 5.0, farads: 0.2e-15 };
 const SPLIT: Shape = Shape::Ladder { driver: 10e-15, segments: &[(3e3, 0.5e-15), (3e3, 40e-15)] };
 const FOUR_KILOHMS: Shape =
     Shape::Ladder { driver: 2e-15, segments: &[(1e3, 1e-15), (1e3, 1e-15), (1e3, 1e-15), (1e3, 40e-15)] };
+/// Next to no wire: the loads are the receivers' pins. The 10 aF stay because OpenSTA's
+/// dmp_ceff_two_pole finds no path through a net without capacitance.
+const BARE: Shape = Shape::Star { ohms: 5.0, farads: 0.01e-15 };
+const LIGHT: Option<Load> = Some(Load::Farads(0.1e-15));
 
-pub const PLANS: [PathPlan; 10] = [
+pub const PLANS: [PathPlan; 12] = [
     PathPlan {
         name: "fo4_inv",
         input: InputTransition::Axis(ORDINARY),
@@ -367,6 +371,37 @@ pub const PLANS: [PathPlan; 10] = [
         ],
         load: Load::Farads(0.0),
         about: "2 fF at each driver pin, then four segments of 1 kohm to 1, 1, 1 and 40 fF, after every stage",
+    },
+    PathPlan {
+        name: "receivers_nand2_1",
+        input: InputTransition::Picoseconds(100.0),
+        input_net: BARE,
+        stages: [
+            StagePlan { cell: NAND2_1, input: "A", output: "Y", net: BARE, fanout: &[] },
+            StagePlan { cell: NAND2_1, input: "A", output: "Y", net: BARE, fanout: &[] },
+            StagePlan { cell: NAND2_1, input: "A", output: "Y", net: BARE, fanout: &[(INV_1, "A", LIGHT)] },
+        ],
+        load: Load::Farads(0.0),
+        about: "nand2_1 stages on nets of 10 aF of wire, the path ending on one inv_1 input that drives 0.1 fF",
+    },
+    PathPlan {
+        name: "receivers_fanout_nand2_1",
+        input: InputTransition::Picoseconds(50.0),
+        input_net: BARE,
+        stages: [
+            StagePlan { cell: NAND2_1, input: "A", output: "Y", net: BARE, fanout: &[(INV_1, "A", LIGHT)] },
+            StagePlan { cell: NAND2_1, input: "A", output: "Y", net: BARE, fanout: &[(INV_1, "A", LIGHT)] },
+            StagePlan {
+                cell: NAND2_1,
+                input: "A",
+                output: "Y",
+                net: BARE,
+                fanout: &[(INV_1, "A", LIGHT), (INV_1, "A", LIGHT)],
+            },
+        ],
+        load: Load::Farads(0.0),
+        about: "nand2_1 stages on nets of 10 aF of wire, each driving one more inv_1 input and the last two, \
+                every inv_1 driving 0.1 fF, the path ending on those inputs",
     },
 ];
 

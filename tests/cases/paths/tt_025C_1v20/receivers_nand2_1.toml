@@ -1,0 +1,42 @@
+# Written by uptic paths generate at tt_025C_1v20; regenerate with that command, do not edit.
+# nand2_1 stages on nets of 10 aF of wire, the path ending on one inv_1 input that drives 0.1 fF
+name = "receivers_nand2_1"
+corner = "tt_025C_1v20"
+transition_ps = 100.0
+load_ff = 0.0
+
+[[stage]]
+cell = "sky130_fd_sc_hd__nand2_1"
+instance = "stage1"
+input = "A"
+output = "Y"
+
+[[stage.states]]
+B = true
+
+[[stage]]
+cell = "sky130_fd_sc_hd__nand2_1"
+instance = "stage2"
+input = "A"
+output = "Y"
+
+[[stage.states]]
+B = true
+
+[[stage]]
+cell = "sky130_fd_sc_hd__nand2_1"
+instance = "stage3"
+input = "A"
+output = "Y"
+
+[[stage.states]]
+B = true
+
+[[receiver]]
+cell = "sky130_fd_sc_hd__inv_1"
+instance = "fanout3_1"
+pin = "A"
+net = "out"
+load_ff = 0.1
+
+[receiver.side]

@@ -1,0 +1,17 @@
+// Written by uptic paths generate at tt_025C_1v20; regenerate with that command, do not edit.
+// nand2_1 stages on nets of 10 aF of wire, the path ending on one inv_1 input that drives 0.1 fF
+module receivers_nand2_1 (in, stage1_B, stage2_B, stage3_B, out);
+    input in;
+    input stage1_B;
+    input stage2_B;
+    input stage3_B;
+    output out;
+    wire n1;
+    wire n2;
+    wire fanout3_1_Y;
+
+    sky130_fd_sc_hd__nand2_1 stage1 (.A(in), .B(stage1_B), .Y(n1));
+    sky130_fd_sc_hd__nand2_1 stage2 (.A(n1), .B(stage2_B), .Y(n2));
+    sky130_fd_sc_hd__nand2_1 stage3 (.A(n2), .B(stage3_B), .Y(out));
+    sky130_fd_sc_hd__inv_1 fanout3_1 (.A(out), .Y(fanout3_1_Y));
+endmodule

@@ -16,6 +16,10 @@ Written by `uptic paths --corner tt_025C_1v80 --corner tt_025C_1v20 --workers 4`
 | heavy_o311ai_1 | fall | stage1 A=1, stage2 A2=0 A3=0 B1=1 C1=1 | fall fall | 885.7 | 900.6 | +1.7 | +1.6 | +2.3 | -0.4 |
 | mux_select | rise | stage1 A1=0 S=0, stage2 A0=0 A1=1 | fall rise | 453.6 | 463.5 | +2.2 | +2.1 | +3.0 | -0.1 |
 | mux_select | fall | stage1 A1=1 S=0, stage2 A0=1 A1=0 | fall fall | 743.7 | 747.4 | +0.5 | +0.5 | +0.2 | -0.3 |
+| receivers_fanout_nand2_1 | rise | stage1 B=1, stage2 B=1, stage3 B=1 | fall fall | 163.5 | 176.4 | +7.9 | +7.9 | +7.9 | -3.8 |
+| receivers_fanout_nand2_1 | fall | stage1 B=1, stage2 B=1, stage3 B=1 | rise rise | 186.4 | 196.9 | +5.6 | +5.6 | +5.6 | -3.0 |
+| receivers_nand2_1 | rise | stage1 B=1, stage2 B=1, stage3 B=1 | fall fall | 119.3 | 131.8 | +10.4 | +10.4 | +10.5 | +0.3 |
+| receivers_nand2_1 | fall | stage1 B=1, stage2 B=1, stage3 B=1 | rise rise | 145.8 | 155.6 | +6.7 | +6.7 | +7.0 | -0.2 |
 | resistive_buf_8 | rise | stage2 B=1 | rise rise | 1722.9 | 1674.7 | -2.8 | -9.3 | +7.7 | -3.8 |
 | resistive_buf_8 | fall | stage2 B=1 | fall fall | 1607.7 | 1556.1 | -3.2 | -6.8 | +7.1 | failed |
 | resistive_inv_1 | rise | none | fall fall | 1317.7 | 1278.4 | -3.0 | -11.1 | +14.0 | failed |
@@ -61,6 +65,18 @@ The column ends gives the output port's edge in ngspice's worst run and in OpenS
 | mux_select | fall | stage1 | mux2i_1 | 526.1 | +0.7 | +0.1 | -1.5 | -0.3 |
 | mux_select | fall | stage2 | mux2i_1 | 171.7 | -0.3 | -0.2 | -3.3 | -1.9 |
 | mux_select | fall | stage3 | inv_1 | 45.9 | +3.4 | +7.3 | +2.4 | +5.1 |
+| receivers_fanout_nand2_1 | rise | stage1 | nand2_1 | 47.4 | +5.3 | +11.2 | -0.6 | -1.4 |
+| receivers_fanout_nand2_1 | rise | stage2 | nand2_1 | 65.7 | +2.3 | +3.4 | -3.3 | -5.1 |
+| receivers_fanout_nand2_1 | rise | stage3 | nand2_1 | 50.4 | +5.3 | +10.6 | -2.2 | -4.4 |
+| receivers_fanout_nand2_1 | fall | stage1 | nand2_1 | 69.8 | +2.6 | +3.7 | -1.2 | -1.8 |
+| receivers_fanout_nand2_1 | fall | stage2 | nand2_1 | 50.1 | +5.6 | +11.3 | -1.4 | -2.7 |
+| receivers_fanout_nand2_1 | fall | stage3 | nand2_1 | 66.6 | +2.2 | +3.3 | -3.0 | -4.5 |
+| receivers_nand2_1 | rise | stage1 | nand2_1 | 44.5 | +4.0 | +8.9 | -0.7 | -1.6 |
+| receivers_nand2_1 | rise | stage2 | nand2_1 | 43.6 | +4.5 | +10.3 | +1.8 | +4.1 |
+| receivers_nand2_1 | rise | stage3 | nand2_1 | 31.2 | +4.0 | +12.8 | -0.7 | -2.1 |
+| receivers_nand2_1 | fall | stage1 | nand2_1 | 72.5 | +1.8 | +2.5 | -1.1 | -1.5 |
+| receivers_nand2_1 | fall | stage2 | nand2_1 | 32.9 | +5.1 | +15.5 | +1.0 | +3.2 |
+| receivers_nand2_1 | fall | stage3 | nand2_1 | 40.4 | +2.9 | +7.1 | -0.2 | -0.4 |
 | resistive_buf_8 | rise | stage1 | buf_8 | 286.2 | -0.8 | -0.3 | -2.0 | -0.7 |
 | resistive_buf_8 | rise | stage2 | nand2_1 | 566.2 | -4.7 | -0.8 | -24.3 | -4.3 |
 | resistive_buf_8 | rise | stage3 | inv_1 | 870.5 | -42.7 | -4.9 | -39.6 | -4.5 |
@@ -92,7 +108,7 @@ The column ends gives the output port's edge in ngspice's worst run and in OpenS
 | slow_heavy_inv_1 | fall | stage2 | inv_1 | 370.6 | +25.4 | +6.9 | +31.1 | +8.4 |
 | slow_heavy_inv_1 | fall | stage3 | mux2i_1 | 265.9 | +3.0 | +1.1 | +3.9 | +1.5 |
 
-ngspice ran 46 combinations of side states and input edges, 40726 time points.
+ngspice ran 50 combinations of side states and input edges, 42522 time points.
 
 Our engine could not time these:
 
@@ -115,6 +131,10 @@ Our engine could not time these:
 | heavy_o311ai_1 | fall | stage1 A=1, stage2 A2=0 A3=0 B1=1 C1=1 | fall fall | 2464.0 | 2556.2 | +3.7 | +3.7 | +4.0 | +1.3 |
 | mux_select | rise | stage1 A1=1 S=0, stage2 A0=0 A1=1 | fall fall | 1512.0 | 1597.0 | +5.6 | +5.6 | +6.2 | +3.0 |
 | mux_select | fall | stage1 A1=1 S=0, stage2 A0=1 A1=0 | fall fall | 3368.5 | 3414.0 | +1.4 | +1.3 | +1.2 | -0.6 |
+| receivers_fanout_nand2_1 | rise | stage1 B=1, stage2 B=1, stage3 B=1 | fall fall | 451.6 | 490.6 | +8.7 | +8.7 | +8.7 | -8.0 |
+| receivers_fanout_nand2_1 | fall | stage1 B=1, stage2 B=1, stage3 B=1 | rise rise | 523.0 | 583.2 | +11.5 | +11.5 | +11.5 | -4.7 |
+| receivers_nand2_1 | rise | stage1 B=1, stage2 B=1, stage3 B=1 | fall fall | 326.8 | 361.7 | +10.7 | +10.7 | +10.7 | -3.4 |
+| receivers_nand2_1 | fall | stage1 B=1, stage2 B=1, stage3 B=1 | rise rise | 388.6 | 429.9 | +10.6 | +10.6 | +10.7 | -1.9 |
 | resistive_buf_8 | rise | stage2 B=1 | rise rise | 4102.0 | 3990.2 | -2.7 | -7.6 | +5.2 | -4.6 |
 | resistive_buf_8 | fall | stage2 B=1 | fall fall | 4140.3 | 3980.8 | -3.9 | -5.2 | +0.6 | -3.7 |
 | resistive_inv_1 | rise | none | fall fall | 3669.7 | 3562.6 | -2.9 | -5.4 | +5.8 | -2.5 |
@@ -160,6 +180,18 @@ The column ends gives the output port's edge in ngspice's worst run and in OpenS
 | mux_select | fall | stage1 | mux2i_1 | 2009.9 | +44.5 | +2.2 | -5.8 | -0.3 |
 | mux_select | fall | stage2 | mux2i_1 | 1160.1 | -27.6 | -2.4 | -39.1 | -3.4 |
 | mux_select | fall | stage3 | inv_1 | 198.5 | +28.5 | +14.4 | +26.4 | +13.3 |
+| receivers_fanout_nand2_1 | rise | stage1 | nand2_1 | 95.4 | +10.6 | +11.1 | -0.6 | -0.7 |
+| receivers_fanout_nand2_1 | rise | stage2 | nand2_1 | 192.6 | +13.7 | +7.1 | -15.2 | -7.9 |
+| receivers_fanout_nand2_1 | rise | stage3 | nand2_1 | 163.5 | +14.8 | +9.0 | -20.4 | -12.5 |
+| receivers_fanout_nand2_1 | fall | stage1 | nand2_1 | 164.7 | +15.5 | +9.4 | +0.8 | +0.5 |
+| receivers_fanout_nand2_1 | fall | stage2 | nand2_1 | 161.9 | +16.4 | +10.1 | -18.7 | -11.6 |
+| receivers_fanout_nand2_1 | fall | stage3 | nand2_1 | 196.4 | +28.2 | +14.4 | -6.6 | -3.4 |
+| receivers_nand2_1 | rise | stage1 | nand2_1 | 103.0 | +6.2 | +6.0 | -0.7 | -0.7 |
+| receivers_nand2_1 | rise | stage2 | nand2_1 | 126.4 | +12.5 | +9.9 | -1.7 | -1.3 |
+| receivers_nand2_1 | rise | stage3 | nand2_1 | 97.4 | +16.2 | +16.7 | -8.9 | -9.1 |
+| receivers_nand2_1 | fall | stage1 | nand2_1 | 169.2 | +7.0 | +4.1 | -0.7 | -0.4 |
+| receivers_nand2_1 | fall | stage2 | nand2_1 | 95.3 | +18.4 | +19.3 | -3.5 | -3.7 |
+| receivers_nand2_1 | fall | stage3 | nand2_1 | 124.0 | +16.0 | +12.9 | -3.2 | -2.6 |
 | resistive_buf_8 | rise | stage1 | buf_8 | 467.6 | -2.7 | -0.6 | -7.9 | -1.7 |
 | resistive_buf_8 | rise | stage2 | nand2_1 | 1183.2 | -62.1 | -5.2 | -85.8 | -7.3 |
 | resistive_buf_8 | rise | stage3 | inv_1 | 2451.1 | -46.9 | -1.9 | -93.0 | -3.8 |
@@ -191,5 +223,5 @@ The column ends gives the output port's edge in ngspice's worst run and in OpenS
 | slow_heavy_inv_1 | fall | stage2 | inv_1 | 928.6 | +166.9 | +18.0 | +186.7 | +20.1 |
 | slow_heavy_inv_1 | fall | stage3 | mux2i_1 | 955.8 | +53.6 | +5.6 | +57.9 | +6.1 |
 
-ngspice ran 46 combinations of side states and input edges, 61790 time points.
+ngspice ran 50 combinations of side states and input edges, 64678 time points.
 
