@@ -1,6 +1,7 @@
 * UPTIC capacitance fixtures at {corner} with the {process} models at {temp} C
-* Each fixture charges one pin through 10 kohm from a step. A current-controlled source copies
-* the step source's current into an integrator capacitor, whose change in voltage is the charge.
+* An input's fixture drives the pin with the driver waveform, and a three-state output's fixture
+* charges it through 10 kohm from a step. A current-controlled source copies the source's current
+* into an integrator capacitor, whose change in voltage is the charge.
 {models}
 .temp {temp}
 .option method=gear reltol=1e-4 klu

@@ -17,7 +17,8 @@ where a straight ramp ends after 1.67. The library names it as ``normalized_driv
 We characterise each corner in two steps.
 
 - The speed reference runs first. inv_1's FO4 delay is the mean of its rise and fall delay into
-  four times its own input capacitance, driven by an edge whose transition equals its own output transition
+  four times its own input charge over the whole swing (below), driven by an edge whose transition
+  equals its own output transition
   (found as a fixed point to 0.5%). A corner's maximum transition is the kit's
   ``default_max_transition`` of 1.5 ns times its FO4 delay over that at tt_025C_1v80. The
   transition axis starts at inv_1's fastest output transition, at 0.1 fF driven by itself.
@@ -46,21 +47,26 @@ We characterise each corner in two steps.
 - A check run leaves out a side state that lies more than the refinement bound below the
   slowest state at each of the four grid points around it, in delay and in transition, but only
   in the groups that the pruning study covers at that corner (R40, and below).
-- Pin capacitance is the charge the input source delivers over an edge, until the outputs settle,
-  over the swing, with 1 fF on every output, for each edge and the largest over every state of the
-  other inputs.
-- Charge runs of the same kind at every point of the transition axis give each input's charge
-  from its rail to the delay threshold of its edge (the header's ``input_threshold_pct``, 50%),
-  over the voltage between them, per edge and the largest over the states, and in that state the
-  charge delivered by each tenth of the swing. The input edge follows the driver waveform, so the
-  time it crosses a level is known, and each charge run integrates the source's current up to its crossing of
-  every recorded level. A header with another input threshold therefore runs no new point. The
+- Charge runs at every point of the transition axis give each input's charge from its rail to
+  the delay threshold of its edge (the header's ``input_threshold_pct``, 50%), over the voltage
+  between them, with 1 fF on every output, per edge and the largest over every state of the other
+  inputs, and in that state the charge delivered by each tenth of the swing. The input edge
+  follows the driver waveform, so the time it crosses a level is known, and each charge run
+  integrates the source's current up to its crossing of every recorded level. A header with another input threshold therefore runs no new point. The
   figures go to ``uptic__CORNER.receivers.toml`` beside the Liberty for the cells written, one
   row per transition. The net engine loads a net with each receiver's charge at the transition
   its pin sees (``doc/nets.rst``). The six points past the first add 2,218 runs and 905,253 time
   points at tt_025C_1v80 and 2,241 runs and 949,163 time points at tt_025C_1v20, from CI's run of
   commit 30c7d44 (24,688 runs and 6,385,817 time points, and 22,997 and 6,226,174) against the
   run of commit 5495752.
+- An input's ``rise_capacitance`` and ``fall_capacitance`` are these figures at the middle point
+  of the transition axis, the geometric mean of its ends (64.7 ps at tt_025C_1v80 and 168.9 ps at
+  tt_025C_1v20), and its ``capacitance`` is the larger. That is the load the input puts on its
+  driver up to the driver's delay threshold, which is what OpenSTA takes a pin capacitance for
+  (R67). The charge until the outputs settle, over the swing, holds charge that the input draws
+  after that threshold as its own outputs move, and OpenSTA timed stages into real inputs up to
+  19% late with it. The same runs give that figure, and it sets only the FO4 load of the speed
+  reference.
 - The Verilog model of each cell written at the default corner, tt_025C_1v20, holds its function
   as continuous assignments and a ``specify`` path per timing group. A pin with both senses gets
   a ``posedge`` and a ``negedge`` path: a rising input takes its rise delay from the
@@ -802,9 +808,10 @@ tt_025C_1v00 5 min 17 s with four while tests ran on the same machine.
 Signoff
 -------
 
-``signoff run signoff/uptic.toml`` on the libraries of the run above, with ``[models] waveform``
-set to the driver waveform, gave SIGNOFF OPEN, open only on the 26 ebufn_2 arcs items that
-``signoff/pending`` lists as 'tool:' rows (design review R1).
+``signoff run signoff/uptic.toml`` on the libraries that ``make libs`` writes with the input
+capacitances of Method, whose tables are those of the run above to the byte, with ``[models]
+waveform`` set to the driver waveform, gave SIGNOFF OPEN, open only on the 26 ebufn_2 arcs items
+that ``signoff/pending`` lists as 'tool:' rows (design review R1).
 
 .. list-table::
    :header-rows: 1
@@ -814,11 +821,11 @@ set to the driver waveform, gave SIGNOFF OPEN, open only on the 26 ebufn_2 arcs 
    * - kit median at tt_025C_1v80, plain netlists (at most 25%)
      - 10.12% of 4,904 entries
    * - arcs items of the seven combinational cells
-     - 454 of 454 pass
+     - 416 of 416 pass
    * - worst of them against signoff's ngspice
      - fa_1 A to SUM (negative_unate) rising delay at tt_025C_1v20, +2.90%
    * - arcs items of ebufn_2
-     - 10 of 36 pass, the other 26 'tool:' rows
+     - 6 of 32 pass, the other 26 'tool:' rows
    * - logic, rebuilt and liberty
      - 36, 9 and 64 items pass
    * - spec row ``files``
@@ -828,10 +835,17 @@ set to the driver waveform, gave SIGNOFF OPEN, open only on the 26 ebufn_2 arcs 
    * - spec row ``disable`` (at most 20%)
      - 1.84% at tt_025C_1v80, 0.52% at tt_025C_1v20
    * - spec row ``capacitance`` (at most 5%)
-     - 3.95% at tt_025C_1v80, 0.70% at tt_025C_1v20
+     - 3.95% at tt_025C_1v80, 0.63% at tt_025C_1v20
    * - planted faults
-     - 5 of 5 caught; ``threshold_attribute`` by a2bb2o_2's A1_N to X falling delay at 1.8 V,
-       ``reference_ramp`` by the row ceff at 2.3596
+     - 6 of 6 caught; ``threshold_attribute`` by a2bb2o_2's A1_N to X falling delay at 1.8 V,
+       ``reference_ramp`` by the row ceff at 2.3596, ``pin_full_swing`` by the row capacitance
+       at 41.1%
+
+Signoff compares no pin capacitance, because ``[models] differs`` names it. Its figure is the
+charge over the whole swing, within a factor of 1.35, and ebufn_2's TE_B falling at 1.8 V holds
+2.302 fF to the delay threshold against 3.172 fF to 3.252 fF over the swing, 1.38 times. The
+spec row ``capacitance`` holds every pin to 5% of a second fixture of our definition instead
+(below).
 
 Signoff takes its grid point and its point between grid points from our index values, so with new
 indices it judges ebufn_2 at other loads. Every ebufn_2 item that fails lies where Z's own
@@ -883,21 +897,29 @@ Pin capacitance bench
 ---------------------
 
 ``uptic bench capacitance --corner NAME`` checks the pin capacitances of a written Liberty with a
-second fixture of the same definition, because signoff holds pin capacitance only within a
-factor of 1.35. It reads every cell of the corner's library with our parser and takes
-``rise_capacitance`` and ``fall_capacitance`` of every input and of every output that has a
+second fixture of the same definition. Signoff does not compare them, because its figure is the
+charge over the whole swing, which an input's is not (``[models] differs`` in
+``signoff/uptic.toml``). The bench reads every cell of the corner's library with our parser and
+takes ``rise_capacitance`` and ``fall_capacitance`` of every input and of every output that has a
 ``three_state`` condition. It shares no code with the characteriser's benches.
 
-- Each pin is charged through 10 kohm from a step to full swing, 0 to VDD for rise and VDD to 0
-  for fall, with a 1 ps edge at 10 ps.
+- An input is driven by the library's own ``normalized_driver_waveform`` at the geometric mean of
+  its two transitions, which are the ends of the transition axis, so at the axis's middle point.
+  The times between the two transitions are interpolated as Liberty interpolates the table. The
+  edge starts at 10 ps, from 0 to VDD for rise and from VDD to 0 for fall.
+- A three-state output is charged with its driver off through 10 kohm from a step to full swing,
+  with a 1 ps edge at 10 ps.
 - The other inputs are held at every vector, and for a three-state output at every vector where
   its condition holds. Every other output carries 1 fF.
-- A current-controlled source copies the step source's current into a 1 fF integrator, which is
-  read at 0, 5 and 10 ns. The charge from 0 to 10 ns over the swing is the capacitance, and a
-  pin's figure per edge is the largest over its vectors.
+- A current-controlled source copies the pin source's current into a 1 fF integrator. For an
+  input it is read at 0 and where the edge crosses the header's ``input_threshold_pct``, and the
+  charge between them over the voltage from the rail to the threshold is the capacitance. For a
+  three-state output it is read at 0, 5 and 10 ns, and the charge from 0 to 10 ns over the swing
+  is the capacitance. A pin's figure per edge is the largest over its vectors.
 - All fixtures of a corner are instances of one circuit, run by one ``ngspice -b`` with one
-  thread; the seven cells make 284 instances. A failed measure, a missing or garbled line, an
-  ngspice error or a non-zero exit fails the bench.
+  thread; the eight cells make 296 instances. A failed measure, a missing or garbled line, a
+  library without exactly one driver waveform, an ngspice error or a non-zero exit fails the
+  bench.
 - The bench prints ``error_pct``, the worst of |library - fixture| / fixture over every pin and
   edge. Signoff names it ``capacitance.error_pct``, and the spec row holds it to 5% at the two
   corners that have a library.
@@ -912,29 +934,32 @@ Two details of the fixture are not obvious.
   for ebufn_2's Z with the driver off at 1.2 V. The charge is therefore taken from the value at
   0 ns.
 
-The library's figure must hold against the fixture at both readings, 5 ns and 10 ns, and a pin's
-error is the larger of the two (design review R37). Our first version read the charge at 2 ns and
-failed a fixture whose charge moved by more than 0.1% after 1 ns, and fa_1's CIN falling with A
-and B low moved 5.6%. Seven such fixtures at 1.2 V, run to 1 us, settle in a fast part that ends
-by about 5 ns and then creep by 0.4% to 1% of the charge per decade of time, as a stacked node
-behind a device that has turned weak moves on in subthreshold. ebufn_2's Z falling with its
-driver off creeps more, by 1.41% from 5 ns to 10 ns at 1.2 V and by 3.7% from 5 ns to 50 ns.
+A three-state output's figure must hold against the fixture at both readings, 5 ns and 10 ns, and
+its error is the larger of the two (design review R37). Its charge need not settle: a stacked node
+behind a device that has turned weak moves on in subthreshold, and ebufn_2's Z falling with its
+driver off moves by 1.41% from 5 ns to 10 ns at 1.2 V and by 3.7% from 5 ns to 50 ns.
 
 .. list-table::
    :header-rows: 1
 
-   * - check of the fixture
+   * - check of the fixture (unit tests, ``cargo test --release --locked --lib benches::capacitance -- --nocapture``)
      - result
-   * - a plain 2 fF capacitor (unit test)
-     - 1.99998 fF at both edges, bound 0.5%
-   * - the same capacitor leaking 12 pA to VDD through 100 Gohm (unit test)
-     - 2.00008 fF at both edges
-   * - a 10 ps step limit instead of 200 ps, tt_025C_1v20
-     - the largest change of a fixture's figure is 0.006%, one unit of the table's last digit
+   * - a plain 2 fF capacitor on an input
+     - 2.00000 fF at both edges, bound 0.5%
+   * - the same capacitor leaking 12 pA to VDD through 100 Gohm
+     - 2.00000 fF at both edges
+   * - 1 fF plus 1 fF per volt on an input, with the test library's thresholds of 50% rising and
+       40% falling at 1.2 V: by hand 0.78 fC over 0.6 V rising and 1.3248 fC over 0.72 V falling
+     - 1.30000 fF against 1.3 fF, and 1.83884 fF against 1.84 fF
+   * - a plain 2 fF capacitor on a three-state output
+     - 1.99998 fF at both edges
+   * - a 10 ps step limit instead of 200 ps, both corners (a probe build)
+     - the largest change of a fixture's figure is 0.011%, at most two units of the report's last
+       digit
 
-The seven cells, from ``taskset -c 2,3 target/release/uptic bench capacitance --corner CORNER``
-at commit e4e05bc on the libraries of the build of commit ad5b6a5 (its tt_025C_1v20 library
-equals the sample committed there). Each entry is the cell's worst pin and edge:
+The eight cells, from ``uptic bench capacitance --corner CORNER`` on the libraries of this
+method, whose tt_025C_1v20 one is the committed sample. Each entry is the cell's worst pin and
+edge:
 
 .. list-table::
    :header-rows: 1
@@ -943,45 +968,35 @@ equals the sample committed there). Each entry is the cell's worst pin and edge:
      - tt_025C_1v80
      - tt_025C_1v20
    * - inv_1
-     - A fall, 0.13%
-     - A fall, 0.22%
+     - A rise, 0.20%
+     - A rise, 0.14%
    * - buf_8
-     - A rise, 0.05%
-     - A fall, 0.17%
+     - A fall, 0.14%
+     - A fall, 0.23%
    * - nand2_1
-     - B fall, 0.47%
-     - B fall, 0.66%
+     - A rise, 0.10%
+     - B rise, 0.20%
    * - mux2i_1
-     - A0 fall, 0.37%
-     - S fall, 1.04%
+     - A0 rise, 0.12%
+     - S fall, 0.28%
    * - a2bb2o_2
-     - B1 fall, 0.60%
-     - B1 rise, 0.75%
+     - A2_N rise, 0.18%
+     - A1_N fall, 0.23%
    * - o311ai_1
-     - A1 fall, 1.08%
-     - B1 fall, 0.70%
+     - A2 fall, 0.44%
+     - A2 fall, 0.63%
    * - fa_1
-     - CIN fall, 0.83%
-     - A fall, 1.22%
+     - B rise, 0.09%
+     - A fall, 0.17%
+   * - ebufn_2
+     - Z fall, 3.95%
+     - Z fall, 0.63%
 
-``signoff sim signoff/uptic.toml capacitance`` at the same commit gives "met: 1.221 % (at most
-5) at tt_025C_1v20; 2 values from 1.084 to 1.221" in 48 s, both corners at once on two cores.
-One corner took 31 to 45 s and 2.3 GB in our runs, of which ngspice's analysis took 12 to 17 s
-and reading the models and expanding the 284 instances the rest.
-
-The largest differences at 1.2 V come from the window. The library integrates until the outputs
-settle and the fixture to 10 ns. fa_1's A falling at 1.2 V with B and CIN high gives 3.3681 fF by
-0.5 ns, 3.3814 fF by 0.7 ns and 3.4208 fF by 10 ns, and the library holds 3.3791 fF. mux2i_1's S
-falling at 1.2 V passes the library's 3.4958 fF between 0.5 and 0.7 ns in the same way. o311ai_1's
-A1 falling at 1.8 V does not fit: the library's 1.9985 fF lies above the fixture's charge in every
-state at every time up to 10 ns, 1.9770 fF at most. We have not traced it. The ramp input and the
-trapezoidal integral of the stored current are the differences left between the two methods.
-
-ebufn_2 is not in these libraries. On the libraries written at commit 132a0fd, which hold it,
-``uptic bench capacitance`` at commit 8af9514 gives a worst error of 3.90% at tt_025C_1v80 and
-1.22% at tt_025C_1v20 (fa_1 A falling, as above). ebufn_2's worst pin is Z falling at both
-corners: at 1.8 V the library holds 2.9434 fF against 3.0420 fF at 5 ns and 3.0628 fF at 10 ns,
-and at 1.2 V 2.5063 fF against 2.5052 fF and 2.5200 fF. Z's pull-up is two devices in series,
+One corner took 23 s with both corners run at once on the same machine. The inputs lie within
+0.63% of the fixture, because both drive the pin with the same edge and differ only in how they
+integrate the current and where they read it. The worst pin is ebufn_2's Z falling at both
+corners: at 1.8 V the library holds 2.9418 fF against 3.0420 fF at 5 ns and 3.0628 fF at 10 ns,
+and at 1.2 V 2.5039 fF against 2.5052 fF and 2.5198 fF. Z's pull-up is two devices in series,
 one driven from A and one from TE_B. With TE_B high the second is off, and the node between them
 follows Z down through the first until that device reaches threshold, and then moves on in
 subthreshold. The library's window ends earlier than the fixture's, so its figure lies below

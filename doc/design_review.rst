@@ -34,7 +34,7 @@ Findings of the design review
      - Spec row ``tristate`` (every combinational and enable table of ebufn_2 against direct runs
        on its grid points and at the centres of its grid cells, with Z's capacitance read from
        the written Liberty); ``tests/paths.rs`` on the path case ``ebufn_light``, where OpenSTA's
-       ``report_net`` gives Z 2.506 fF of its net's 5.04 fF at tt_025C_1v20.
+       ``report_net`` gives Z 2.504 fF of its net's 4.763 fF at tt_025C_1v20.
    * - R2
      - inv_1 in the 20% library crosses 20% before its input does, so a crossing searched only
        after the input's would be missed, and the SDF would hold a negative IOPATH.
@@ -57,11 +57,11 @@ Findings of the design review
    * - R4
      - Charge over swing and an AC capacitance differ by 10% on correct data.
      - serious
-     - Built: pin capacitance is charge over swing per edge, the largest over every state of the
-       other inputs, and Z's is measured the same way with the driver off. The second fixture
-       charges the pin through 10 kohm from a step and integrates the resistor's current.
-     - Spec row ``capacitance`` (every input of every cell and Z of ebufn_2); signoff arcs,
-       capacitance items.
+     - Built: an input's capacitance is its charge to the delay threshold (R67) and Z's its
+       charge over the swing with the driver off, per edge, the largest over every state of the
+       other inputs. The second fixture drives an input with the driver waveform and charges Z
+       through 10 kohm from a step, and integrates the source's current.
+     - Spec row ``capacitance`` (every input of every cell and Z of ebufn_2).
    * - R5
      - A net with no resistance gives 0/0 in the pi formulas; a mesh is not a tree.
      - minor
@@ -198,7 +198,7 @@ the seventh round, concern a three-state driver on a net and are built.
      - Built: the path cases hold receivers that drive 0.75 of their max_capacitance and inputs
        at 0.6 of the last transition index, and ``reports/paths.md`` gives every stage's error
        with its sign. slow_heavy_inv_1's first inv_1, whose receiver is heavily loaded, reads
-       +15.0% at tt_025C_1v80 and +3.0% at tt_025C_1v20.
+       -1.4% at tt_025C_1v80 and -1.6% at tt_025C_1v20.
      - ``reports/paths.md``; ``doc/paths.rst``.
    * - R23
      - At 1.2 V ramp-driven tables read stages behind RC tails early; resistive_buf_8 missed
@@ -692,14 +692,20 @@ Findings while building
      - ``nets::current::tests::a_pin_in_the_load_index_is_left_out_of_the_fitted_output_capacitance``;
        row ceff.
    * - R66
-     - OpenSTA's dmp_ceff_elmore reads the first load pin of tapped10_ebufn_2 +38.9% and +62.1%
-       late at 1.8 V and +52.0% and +63.6% at 1.2 V, rising and falling input,
-       against the direct run; dmp_ceff_two_pole reads -5.7% to +12.2% on the same pin.
+     - OpenSTA's dmp_ceff_elmore reads the first load pin of tapped10_ebufn_2 +33.5% and +47.7%
+       late at 1.8 V and +43.6% and +50.2% at 1.2 V, rising and falling input,
+       against the direct run; dmp_ceff_two_pole reads -8.8% to +5.0% on the same pin.
      - medium
      - Not studied. The nets report's OpenSTA columns gate nothing, and no path case has a
        three-state driver into a shielded net. It stands as ``opensta:three-state-shielded`` in
        ``signoff/pending``.
      - ``reports/nets.md``.
+   * - R67
+     - Pin capacitance over the swing holds charge drawn after the delay threshold, so
+       OpenSTA timed paths ending on inv_1 inputs 11.5% late.
+     - serious
+     - Built: an input's capacitance is its charge to the delay threshold, mid-axis.
+     - Spec rows ``paths``, ``capacitance``.
 
 Cases of the second review of the plan
 --------------------------------------

@@ -139,9 +139,10 @@ Results
 
 ``uptic paths --corner tt_025C_1v80 --corner tt_025C_1v20 --workers 4`` gave the figures below and
 the whole of ``reports/paths.md``, on the libraries written by ``uptic characterize --corner
-tt_025C_1v80 --corner tt_025C_1v20`` from an empty cache. Errors are signed against ngspice's
-worst total, over both input edges of every case. ``signoff run signoff/uptic.toml`` on the same
-libraries gave the row's figures of 5.898% at tt_025C_1v80 and 6.029% at tt_025C_1v20.
+tt_025C_1v80 --corner tt_025C_1v20``, whose input capacitances are each input's charge to the
+delay threshold (``doc/characterisation.rst``, Method). Errors are signed against ngspice's worst
+total, over both input edges of every case. ``signoff run signoff/uptic.toml`` on the same
+libraries gave the row's figures of 5.303% at tt_025C_1v80 and 4.846% at tt_025C_1v20.
 
 .. list-table::
    :header-rows: 1
@@ -152,21 +153,21 @@ libraries gave the row's figures of 5.898% at tt_025C_1v80 and 6.029% at tt_025C
      - tt_025C_1v20
      - case
    * - dmp_ceff_elmore (gated, at most 10%)
-     - +5.9%
-     - +6.0%
-     - ebufn_light rise, slow_heavy_inv_1 fall
+     - -5.3%
+     - -4.8%
+     - fo4_inv rise at both
    * - dmp_ceff_two_pole
-     - -11.1%
-     - -7.6%
-     - resistive_inv_1 rise, resistive_buf_8 rise
+     - -11.5%
+     - -8.9%
+     - resistive_inv_1 rise, shielded_buf_8 fall
    * - arnoldi
-     - +56.1%
-     - +38.6%
+     - +52.8%
+     - +36.7%
      - ebufn_light rise at both
    * - our engine
      - +4.0%
-     - -7.1%
-     - slow_heavy_inv_1 fall, shielded_buf_8 fall
+     - -8.0%
+     - slow_heavy_inv_1 fall, receivers_fanout_nand2_1 rise
 
 OpenSTA reads every case of both corners with no warning and finds no slew or capacitance
 violation. ``arnoldi`` misses on ebufn_light, where the net is almost all Z's own capacitance. Our
@@ -188,27 +189,31 @@ The stage errors of ``dmp_ceff_elmore``, from the same run:
      - stage 2
      - stage 3
    * - tt_025C_1v80
-     - +2.0% (-4.9%, +15.0%)
-     - +2.2% (-7.3%, +7.3%)
-     - +4.3% (-7.1%, +50.5%)
+     - -1.4% (-5.2%, +1.8%)
+     - -1.6% (-8.8%, +5.7%)
+     - +1.7% (-10.4%, +45.8%)
    * - tt_025C_1v20
-     - +1.0% (-3.7%, +5.9%)
-     - +3.2% (-7.1%, +18.0%)
-     - +5.0% (-6.0%, +29.6%)
+     - -0.8% (-4.3%, +2.5%)
+     - -0.6% (-9.4%, +16.6%)
+     - +2.3% (-13.8%, +26.7%)
 
-- Stages behind a resistive net read from -7.3% to +7.2% at both corners. resistive_buf_8's
-  nand2_1, whose input has the net's long tail, reads -5.2% and -7.1% at tt_025C_1v20.
+- Stages behind a resistive net read from -7.8% to +6.9% at both corners. resistive_buf_8's
+  nand2_1, whose input has the net's long tail, reads -5.8% and -7.6% at tt_025C_1v20.
+- The nand2_1 stages of the two cases that end on cell inputs read from -7.2% to +7.3%.
+- A stage after one that drives real inputs can read early. The input capacitance loads its
+  driver as the real inputs do up to the delay threshold, but the transition that OpenSTA takes
+  from the driver's table is that into a capacitor, which is shorter than into the real inputs.
+  fo4_inv's last inv_1 reads -13.8% at tt_025C_1v20 and -10.4% at tt_025C_1v80.
 - A stage whose receiver is heavily loaded reads late (R22). slow_heavy_inv_1's second inv_1,
-  which drives 0.75 of its max_capacitance, reads +18.0% at tt_025C_1v20 on a falling input, and
-  its first inv_1 +15.0% at tt_025C_1v80 on a rising one.
+  which drives 0.75 of its max_capacitance, reads +16.6% at tt_025C_1v20 on a falling input.
 - The largest stage errors stand on short stages. mux_select's inv_1 after the select stage reads
-  +50.5% (+28.9 ps on 57.2 ps) at tt_025C_1v80, where its rising input ends falling in ngspice's
+  +45.8% (+26.2 ps on 57.2 ps) at tt_025C_1v80, where its rising input ends falling in ngspice's
   worst run and rising in OpenSTA's path, so its stages are compared with ngspice's latest run that
-  ends rising. adder's nand2_1 reads +29.6% at tt_025C_1v20.
+  ends rising. adder's nand2_1 reads +26.7% at tt_025C_1v20.
 
 Cost
 ----
 
-Each corner's ten cases hold 23 combinations of side states, 46 ngspice runs with both input
-edges, in ten worker circuits. In the run above they took 40,726 time points at tt_025C_1v80 and
-61,790 at tt_025C_1v20, against about 7 million for a corner's library.
+Each corner's twelve cases hold 25 combinations of side states, 50 ngspice runs with both input
+edges, in twelve worker circuits. In the run above they took 42,303 time points at tt_025C_1v80
+and 64,060 at tt_025C_1v20, against about 7 million for a corner's library.

@@ -1007,7 +1007,7 @@ impl<'a, 'b> Characterizer<'a, 'b> {
     // PIN CAPACITANCE
 
     /// Full-swing capacitance of an input; see `input_charge`.
-    pub fn capacitance(&mut self, pin: &str, arcs: &[Arc], transition: f64) -> Result<PinCapacitance> {
+    pub fn full_swing_capacitance(&mut self, pin: &str, arcs: &[Arc], transition: f64) -> Result<PinCapacitance> {
         Ok(self.input_charge(pin, arcs, transition)?.capacitance)
     }
 

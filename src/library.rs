@@ -52,6 +52,10 @@ const ESTIMATE_TRANSITION: f64 = 20e-12;
 const RECEIVER_POSITIONS: [usize; 7] = [0, 1, 2, 3, 4, 5, 6];
 const _: () = assert!(RECEIVER_POSITIONS[6] == TRANSITION_POINTS - 1);
 
+/// Point of the transition axis whose charge to the delay threshold is an input's pin
+/// capacitance: the middle, the geometric mean of the axis's ends.
+pub const CAPACITANCE_POSITION: usize = TRANSITION_POINTS / 2;
+
 // UNITS
 
 /// Seconds and farads per unit of the header's time and capacitance.
@@ -119,13 +123,13 @@ fn single_arc(arcs: &[Arc], cell: &str) -> Result<Arc> {
     }
 }
 
-/// FO4 delay: the mean rise and fall delay into four of its own inputs, driven by its own
-/// output transition, both at the fixed thresholds.
+/// FO4 delay: the mean rise and fall delay into four times its own full-swing input charge,
+/// driven by its own output transition, both at the fixed thresholds.
 pub fn fo4(characterizer: &mut Characterizer, arcs: &[Arc]) -> Result<f64> {
     let arc = single_arc(arcs, &characterizer.bench.cell.name)?;
     let start = characterizer.estimate_transition;
     let mut stage = |transition: f64| -> Result<(f64, f64)> {
-        let load = 4.0 * characterizer.capacitance(&arc.input, arcs, transition)?.capacitance();
+        let load = 4.0 * characterizer.full_swing_capacitance(&arc.input, arcs, transition)?.capacitance();
         let rise = characterizer.worst_timing(&arc, Edge::Rise, transition, load, &FIXED)?;
         let fall = characterizer.worst_timing(&arc, Edge::Fall, transition, load, &FIXED)?;
         Ok((0.5 * (rise.delay + fall.delay), 0.5 * (rise.transition + fall.transition)))
@@ -342,7 +346,7 @@ pub fn characterize_cell(
     let ground = cell.primary(false)?.to_string();
     for input in &cell.inputs {
         let charge = characterizer.input_charge(input, &arcs, plan.transitions[0])?;
-        let capacitance = charge.capacitance;
+        let mut capacitance = None;
         let mut curve = ChargeCurve {
             transitions: Vec::new(),
             rise: Vec::new(),
@@ -357,6 +361,9 @@ pub fn characterize_cell(
                 0 => charge.clone(),
                 _ => characterizer.input_charge(input, &arcs, transition)?,
             };
+            if position == CAPACITANCE_POSITION {
+                capacitance = Some(at.to_threshold.clone());
+            }
             curve.transitions.push(transition);
             curve.rise.push(at.to_threshold.rise);
             curve.fall.push(at.to_threshold.fall);
@@ -372,6 +379,9 @@ pub fn characterize_cell(
             curve.fall_charges.push(fall.iter().map(|point| point.1).collect());
         }
         receivers.push((input.clone(), curve));
+        let Some(capacitance) = capacitance else {
+            fail!("no charge run of {input} of {} lies at the middle of the transition axis", cell.name);
+        };
         pins.push(PinModel {
             name: input.clone(),
             direction: Direction::Input,
@@ -919,6 +929,17 @@ mod tests {
         let at = |row: usize, share: f64| written.times[row][written.shares.iter().position(|s| *s == share).unwrap()];
         assert!((at(1, 0.8) - at(1, 0.2) - 1.0).abs() < 1e-12);
         assert!((at(0, 0.8) - at(0, 0.2) - 0.01).abs() < 1e-12);
+    }
+
+    #[test]
+    fn the_pin_capacitance_point_is_the_geometric_mean_of_the_driver_waveforms_transitions() {
+        // The capacitance bench finds the point from the two transitions of the Liberty's
+        // driver waveform, so both must name the same input transition.
+        let axis = geometric(5.85e-12, 4.88e-9, TRANSITION_POINTS).unwrap();
+        let written = driver_waveform(&axis, &FIXED, 1e-9).unwrap();
+        let mean = (written.transitions[0] * written.transitions[1]).sqrt() * 1e-9;
+        assert!((axis[CAPACITANCE_POSITION] / mean - 1.0).abs() < 1e-12, "{} against {mean}", axis[3]);
+        assert!((mean - 168.96e-12).abs() < 0.01e-12, "{mean}");
     }
 
     #[test]

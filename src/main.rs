@@ -219,9 +219,9 @@ enum NetsAction {
         build: PathBuf,
         #[arg(long, default_value_t = 2)]
         workers: usize,
-        /// Receivers at the library's full-swing capacitance instead of their charge to the threshold.
+        /// Receivers at the library's pin capacitance, one figure an edge, instead of their charge curves.
         #[arg(long)]
-        full_swing: bool,
+        library_pins: bool,
     },
 }
 
@@ -721,7 +721,7 @@ fn run(arguments: Arguments) -> Result<()> {
             print!("{text}");
             Ok(())
         }
-        Command::Nets { action: Some(NetsAction::Study { corner, config, build, workers, full_swing }), .. } => {
+        Command::Nets { action: Some(NetsAction::Study { corner, config, build, workers, library_pins }), .. } => {
             let config = Config::read(&config)?;
             let corner = config.corner(&corner)?.clone();
             let kit = locate(&config)?;
@@ -730,11 +730,11 @@ fn run(arguments: Arguments) -> Result<()> {
             let engine = Engine::new(&std::env::current_exe()?, &build, &build.join("cache"))?;
             let library = uptic::nets::evaluate::Library::read(&library_file)?;
             let mut command = format!("uptic nets study --corner {} --workers {workers}", corner.name);
-            if full_swing {
-                command.push_str(" --full-swing");
+            if library_pins {
+                command.push_str(" --library-pins");
             }
-            let receivers: Box<dyn uptic::nets::ReceiverLoads> = if full_swing {
-                Box::new(uptic::nets::evaluate::FullSwing(library))
+            let receivers: Box<dyn uptic::nets::ReceiverLoads> = if library_pins {
+                Box::new(uptic::nets::evaluate::LibraryPins(library))
             } else {
                 uptic::nets::evaluate::receiver_loads(&build, &corner.name)?
             };

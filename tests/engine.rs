@@ -416,10 +416,10 @@ fn fo4_delay_agrees_with_a_chain_of_fanout_four() {
     std::fs::remove_dir_all(&folder).unwrap();
     eprintln!("inv_1 at 1.2 V: FO4 {:.2} ps, chain of fanout four {:.2} ps", ours * 1e12, chain * 1e12);
 
-    // Our FO4 drives both edges with the driver waveform, the mean of the chain's two output
-    // shapes, and the chain drives each stage with its own. At 1.2 V this misses the 10% that
-    // the test was written for, so it stays in as a miss that signoff/pending lists as
-    // tests:fo4-chain, and the test fails if it comes within 10%.
+    // Our FO4 loads inv_1 with four times its charge over the whole swing, and the chain's real
+    // inputs load it less up to the delay threshold. At 1.2 V this misses the 10% that the test
+    // was written for, so it stays in as a miss that signoff/pending lists as tests:fo4-chain,
+    // and the test fails if it comes within 10%.
     let within = (ours - chain).abs() <= 0.1 * chain;
     assert!(!within, "FO4 {:.2} ps, chain {:.2} ps: remove the listed miss", ours * 1e12, chain * 1e12);
 }

@@ -82,7 +82,7 @@ fn driver_share(report: &str, driver: &str) -> (f64, f64) {
 /// Cases whose three-state driver gives less than half of its net's capacitance, as the case was
 /// written for. A case stays in the test and on signoff/pending while it is listed here, and the
 /// test fails if a listed case passes or an unlisted one misses.
-const DOMINANCE_MISSES: [&str; 1] = ["ebufn_light"];
+const DOMINANCE_MISSES: [&str; 0] = [];
 
 // EBUFN_2 AT LIGHT LOAD
 

@@ -7,18 +7,20 @@ use crate::config::Corner;
 use crate::error::{Context, Result};
 use crate::kit::{Cell, Kit};
 use crate::liberty::parser::{self, Group};
+use crate::liberty::table::Table;
 use crate::model::Edge;
 use crate::spice::deck;
 use crate::{error, fail};
 
 pub const FIXTURES: &str = include_str!("../../decks/capacitance.sp");
 
-/// Resistor between the step source and the pin.
+/// Resistor between the step source and a three-state output.
 pub const SERIES_RESISTANCE: f64 = 10e3;
 
 /// Load on every output other than the pin, as in the library's definition.
 pub const OUTPUT_LOAD: f64 = 1e-15;
 
+/// Start of every edge: the step of a three-state output and the driver waveform of an input.
 const STEP_START: f64 = 10e-12;
 const STEP_END: f64 = 11e-12;
 const STOP: f64 = 10e-9;
@@ -32,8 +34,8 @@ const INTEGRATOR: f64 = 1e-15;
 /// The integrator loses 10 ppm of its charge by the end.
 const INTEGRATOR_LEAK: f64 = 1e12;
 
-/// The charge is also taken here, and the library's figure must hold against the fixture at both
-/// readings. A stacked node behind a weak device takes up to 5 ns at 1.2 V and then creeps in
+/// The charge of a three-state output is also taken here, and the library's figure must hold
+/// against the fixture at both readings. A stacked node behind a weak device takes up to 5 ns at 1.2 V and then creeps in
 /// subthreshold, so a charge need not settle: ebufn_2's Z falling with its driver off moved by
 /// 1.41% from 5 ns to 10 ns at 1.2 V, and by 3.7% from 5 ns to 50 ns (design review R37).
 const EARLY: f64 = 5e-9;
@@ -137,7 +139,119 @@ fn farads(pin: &Group, attribute: &str, unit: f64) -> Result<f64> {
     }
 }
 
+// INPUT EDGE
+
+/// The edge that drives an input: the library's driver waveform at the geometric mean of its two
+/// transitions, which are the ends of the transition axis, so the middle point of the axis.
+#[derive(Debug, Clone, PartialEq)]
+pub struct InputEdge {
+    pub transition: f64,
+    /// Share of the swing travelled and the time it is reached from the start of the edge, in
+    /// seconds, at every point of the waveform.
+    pub points: Vec<(f64, f64)>,
+    /// Delay threshold of each edge, rise then fall, as a share of the supply.
+    pub thresholds: [f64; 2],
+    /// Time from the start of each edge to its delay threshold.
+    pub crossings: [f64; 2],
+}
+
+impl InputEdge {
+    fn position(edge: Edge) -> usize {
+        match edge {
+            Edge::Rise => 0,
+            Edge::Fall => 1,
+        }
+    }
+
+    pub fn crossing(&self, edge: Edge) -> f64 {
+        self.crossings[Self::position(edge)]
+    }
+
+    /// Voltage an edge moves from its rail to its delay threshold; negative for a falling edge.
+    pub fn moved(&self, edge: Edge, vdd: f64) -> f64 {
+        match edge {
+            Edge::Rise => self.thresholds[0] * vdd,
+            Edge::Fall => (self.thresholds[1] - 1.0) * vdd,
+        }
+    }
+}
+
+/// The input edge of a library: its one normalized_driver_waveform, its time unit and its input
+/// thresholds.
+pub fn read_input_edge(text: &str) -> Result<InputEdge> {
+    let library = parser::parse(text)?;
+    let mut waveforms = library.groups("normalized_driver_waveform");
+    let (Some(waveform), None) = (waveforms.next(), waveforms.next()) else {
+        fail!("the library does not hold exactly one normalized_driver_waveform");
+    };
+    let table = Table::from_group(waveform)?;
+    let [first, .., last] = table.index_1[..] else {
+        fail!("the driver waveform has no transition index");
+    };
+    if first <= 0.0 {
+        fail!("the driver waveform's first transition is {first}");
+    }
+    let transition = (first * last).sqrt();
+    if table.index_2.first() != Some(&0.0) || table.index_2.last() != Some(&1.0) {
+        fail!("the driver waveform's voltages do not run from 0 to 1: {:?}", table.index_2);
+    }
+
+    let unit = time_unit(&library)?;
+    let mut points = Vec::new();
+    for &share in &table.index_2 {
+        points.push((share, table.lookup(transition, share)? * unit));
+    }
+    let mut thresholds = [0.0; 2];
+    let mut crossings = [0.0; 2];
+    for (position, (name, edge)) in
+        [("input_threshold_pct_rise", Edge::Rise), ("input_threshold_pct_fall", Edge::Fall)].into_iter().enumerate()
+    {
+        let percent = percent(&library, name)?;
+        thresholds[position] = percent / 100.0;
+        let travelled = match edge {
+            Edge::Rise => percent / 100.0,
+            Edge::Fall => 1.0 - percent / 100.0,
+        };
+        crossings[position] = table.lookup(transition, travelled)? * unit;
+    }
+    Ok(InputEdge { transition: transition * unit, points, thresholds, crossings })
+}
+
+/// Seconds per time unit of the library.
+fn time_unit(library: &Group) -> Result<f64> {
+    let Some(value) = library.simple("time_unit") else {
+        fail!("the library has no time_unit");
+    };
+    match value.text() {
+        "1ns" => Ok(1e-9),
+        "100ps" => Ok(1e-10),
+        "10ps" => Ok(1e-11),
+        "1ps" => Ok(1e-12),
+        other => fail!("time_unit is '{other}', which is none of 1ns, 100ps, 10ps and 1ps"),
+    }
+}
+
+fn percent(library: &Group, name: &str) -> Result<f64> {
+    let Some(value) = library.simple(name) else {
+        fail!("the library has no {name}");
+    };
+    match value.text().trim().parse::<f64>() {
+        Ok(number) if number > 0.0 && number < 100.0 => Ok(number),
+        _ => fail!("{name} has the value '{}'", value.text()),
+    }
+}
+
 // FIXTURES
+
+/// What a fixture measures.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub enum Reading {
+    /// An input driven by the input edge: the charge from its rail to the delay threshold, over
+    /// the voltage between them.
+    Threshold,
+    /// A three-state output charged through the series resistor: the charge over the swing.
+    Swing,
+}
 
 /// One pin of one cell charged over one edge, with every other input held.
 #[derive(Debug, Clone, PartialEq)]
@@ -147,6 +261,7 @@ pub struct Fixture {
     pub edge: Edge,
     /// Level of each other input, in the netlist's order.
     pub held: Vec<(String, bool)>,
+    pub reading: Reading,
 }
 
 /// Every fixture of a pin: both edges in each state of the other inputs. A three-state output
@@ -175,10 +290,20 @@ pub fn pin_fixtures(cell: &Cell, pin: &LibraryPin) -> Result<Vec<Fixture>> {
         fail!("the three_state condition of {} of {} holds in no state", pin.name, cell.name);
     }
 
+    let reading = match pin.role {
+        Role::Input => Reading::Threshold,
+        Role::ThreeState(_) => Reading::Swing,
+    };
     let mut fixtures = Vec::new();
     for edge in [Edge::Rise, Edge::Fall] {
         for held in &states {
-            fixtures.push(Fixture { cell: cell.name.clone(), pin: pin.name.clone(), edge, held: held.clone() });
+            fixtures.push(Fixture {
+                cell: cell.name.clone(),
+                pin: pin.name.clone(),
+                edge,
+                held: held.clone(),
+                reading,
+            });
         }
     }
     Ok(fixtures)
@@ -228,7 +353,7 @@ impl Circuit {
 }
 
 /// One deck holding every fixture as its own instance, measured by fixture number.
-pub fn deck(circuit: &Circuit, cells: &[Cell], fixtures: &[Fixture]) -> Result<String> {
+pub fn deck(circuit: &Circuit, input_edge: &InputEdge, cells: &[Cell], fixtures: &[Fixture]) -> Result<String> {
     let mut subcircuits = String::new();
     for cell in cells {
         subcircuits.push_str(&cell.subcircuit);
@@ -264,20 +389,33 @@ pub fn deck(circuit: &Circuit, cells: &[Cell], fixtures: &[Fixture]) -> Result<S
         }
         let _ = writeln!(lines, "x{number} {} {}", ports.join(" "), cell.name);
 
-        let (from, to) = match fixture.edge {
-            Edge::Rise => (0.0, circuit.vdd),
-            Edge::Fall => (circuit.vdd, 0.0),
+        let level = |share: f64| match fixture.edge {
+            Edge::Rise => share * circuit.vdd,
+            Edge::Fall => (1.0 - share) * circuit.vdd,
         };
-        let _ = writeln!(lines, "r{number} d{number} p{number} {}", deck::number(SERIES_RESISTANCE));
-        let _ = writeln!(
-            lines,
-            "v{number} d{number} 0 pwl(0 {} {} {} {} {})",
-            deck::number(from),
-            deck::number(STEP_START),
-            deck::number(from),
-            deck::number(STEP_END),
-            deck::number(to)
-        );
+        let readings = match fixture.reading {
+            Reading::Threshold => {
+                let mut points = vec![format!("0 {}", deck::number(level(0.0)))];
+                for &(share, time) in &input_edge.points {
+                    points.push(format!("{} {}", deck::number(STEP_START + time), deck::number(level(share))));
+                }
+                let _ = writeln!(lines, "v{number} p{number} 0 pwl({})", points.join(" "));
+                vec![("start", 0.0), ("reach", STEP_START + input_edge.crossing(fixture.edge))]
+            }
+            Reading::Swing => {
+                let _ = writeln!(lines, "r{number} d{number} p{number} {}", deck::number(SERIES_RESISTANCE));
+                let _ = writeln!(
+                    lines,
+                    "v{number} d{number} 0 pwl(0 {} {} {} {} {})",
+                    deck::number(level(0.0)),
+                    deck::number(STEP_START),
+                    deck::number(level(0.0)),
+                    deck::number(STEP_END),
+                    deck::number(level(1.0))
+                );
+                vec![("start", 0.0), ("early", EARLY), ("charge", STOP)]
+            }
+        };
         for load in loads {
             let _ = writeln!(lines, "{load}");
         }
@@ -287,8 +425,8 @@ pub fn deck(circuit: &Circuit, cells: &[Cell], fixtures: &[Fixture]) -> Result<S
         let _ = writeln!(lines, "rq{number} q{number} 0 {}", deck::number(INTEGRATOR_LEAK));
 
         let _ = writeln!(saves, ".save v(q{number})");
-        for (name, end) in [("start", 0.0), ("early", EARLY), ("charge", STOP)] {
-            let _ = writeln!(measures, ".meas tran {name}{number} find v(q{number}) at={}", deck::number(end));
+        for (name, time) in readings {
+            let _ = writeln!(measures, ".meas tran {name}{number} find v(q{number}) at={}", deck::number(time));
         }
     }
 
@@ -480,13 +618,14 @@ pub fn simulate(program: &str, folder: &Path, text: &str) -> Result<String> {
     Ok(printed)
 }
 
-/// Charge delivered by a fixture's source, and how far it moved over the end of the run.
+/// Charge delivered by a fixture's source: an input's by its delay threshold, a three-state
+/// output's by the end of the run, with how far it moved over the end of the run.
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct Charge {
     pub delivered: f64,
-    /// Charge delivered by EARLY.
-    pub early: f64,
-    pub drift_pct: f64,
+    /// A three-state output's charge delivered by EARLY, and its drift from there.
+    pub early: Option<f64>,
+    pub drift_pct: Option<f64>,
 }
 
 /// Charge of each fixture from the `.meas` lines of its run.
@@ -497,7 +636,7 @@ pub fn charges(printed: &str, fixtures: &[Fixture]) -> Result<Vec<Charge>> {
             continue;
         };
         let name = name.trim();
-        let numbered = ["start", "early", "charge"]
+        let numbered = ["start", "early", "charge", "reach"]
             .iter()
             .any(|word| name.strip_prefix(word).is_some_and(|digits| digits.parse::<usize>().is_ok()));
         if !numbered {
@@ -516,7 +655,7 @@ pub fn charges(printed: &str, fixtures: &[Fixture]) -> Result<Vec<Charge>> {
     }
 
     let mut charges = Vec::with_capacity(fixtures.len());
-    for number in 0..fixtures.len() {
+    for (number, fixture) in fixtures.iter().enumerate() {
         let mut reading = |name: &str| -> Result<f64> {
             let name = format!("{name}{number}");
             match found.remove(&name) {
@@ -524,18 +663,25 @@ pub fn charges(printed: &str, fixtures: &[Fixture]) -> Result<Vec<Charge>> {
                 None => fail!("measure {name} is missing"),
             }
         };
-        let start = reading("start")?;
-        let early = reading("early")?;
-        let end = reading("charge")?;
         // The integrator takes the source current, which flows into the source's positive node,
         // so the charge delivered to the pin is its negative.
-        let delivered = -(end - start) * INTEGRATOR;
-        let early = -(early - start) * INTEGRATOR;
-        if delivered == 0.0 {
+        let start = reading("start")?;
+        let charge = match fixture.reading {
+            Reading::Threshold => {
+                let delivered = -(reading("reach")? - start) * INTEGRATOR;
+                Charge { delivered, early: None, drift_pct: None }
+            }
+            Reading::Swing => {
+                let early = -(reading("early")? - start) * INTEGRATOR;
+                let delivered = -(reading("charge")? - start) * INTEGRATOR;
+                let drift_pct = 100.0 * (delivered - early).abs() / delivered.abs();
+                Charge { delivered, early: Some(early), drift_pct: Some(drift_pct) }
+            }
+        };
+        if charge.delivered == 0.0 {
             fail!("fixture {number} took no charge");
         }
-        let drift_pct = 100.0 * (delivered - early).abs() / delivered.abs();
-        charges.push(Charge { delivered, early, drift_pct });
+        charges.push(charge);
     }
     if let Some(name) = found.keys().next() {
         fail!("measure {name} belongs to no fixture");
@@ -543,17 +689,22 @@ pub fn charges(printed: &str, fixtures: &[Fixture]) -> Result<Vec<Charge>> {
     Ok(charges)
 }
 
-/// Charge over swing; the charge of a falling edge is negative.
-pub fn capacitance(charge: f64, edge: Edge, vdd: f64) -> Result<f64> {
-    let swing = match edge {
-        Edge::Rise => vdd,
-        Edge::Fall => -vdd,
-    };
-    let capacitance = charge / swing;
+/// Charge over the voltage the pin moved; both are negative for a falling edge.
+pub fn capacitance(charge: f64, volts: f64) -> Result<f64> {
+    let capacitance = charge / volts;
     if !(capacitance.is_finite() && capacitance > 0.0) {
-        fail!("a charge of {charge} C over {swing} V gives {capacitance} F");
+        fail!("a charge of {charge} C over {volts} V gives {capacitance} F");
     }
     Ok(capacitance)
+}
+
+/// Voltage a fixture's pin moves over what it measures.
+pub fn moved(fixture: &Fixture, input_edge: &InputEdge, vdd: f64) -> f64 {
+    match (fixture.reading, fixture.edge) {
+        (Reading::Threshold, edge) => input_edge.moved(edge, vdd),
+        (Reading::Swing, Edge::Rise) => vdd,
+        (Reading::Swing, Edge::Fall) => -vdd,
+    }
 }
 
 // COMPARISON
@@ -567,10 +718,11 @@ pub struct Row {
     pub fixture: f64,
     /// The state that gave the fixture's figure, and how far its charge moved over the end of the run.
     pub state: String,
-    pub drift_pct: f64,
-    /// The fixture's figure at EARLY, the largest over the states then.
-    pub fixture_early: f64,
-    /// The larger error of the two readings.
+    /// A three-state output's figure at EARLY, the largest over the states then, and how far the
+    /// chosen fixture's charge moved after it.
+    pub fixture_early: Option<f64>,
+    pub drift_pct: Option<f64>,
+    /// The larger error of the readings.
     pub error_pct: f64,
 }
 
@@ -610,9 +762,14 @@ pub fn worst(rows: &[Row]) -> Result<&Row> {
     worst.ok_or_else(|| error!("no pin to compare"))
 }
 
-/// One row per pin and edge: the library's figure against the largest over its fixtures, at the
-/// end of the run and at EARLY, the error being the larger of the two.
-pub fn compare(library: &[LibraryCell], fixtures: &[Fixture], capacitances: &[f64], early: &[f64]) -> Result<Vec<Row>> {
+/// One row per pin and edge: the library's figure against the largest over its fixtures, and for
+/// a three-state output also at EARLY, the error being the larger of the two.
+pub fn compare(
+    library: &[LibraryCell],
+    fixtures: &[Fixture],
+    capacitances: &[f64],
+    early: &[Option<f64>],
+) -> Result<Vec<Row>> {
     if fixtures.len() != capacitances.len() || fixtures.len() != early.len() {
         fail!("{} fixtures, {} capacitances and {} early ones", fixtures.len(), capacitances.len(), early.len());
     }
@@ -631,14 +788,31 @@ pub fn compare(library: &[LibraryCell], fixtures: &[Fixture], capacitances: &[f6
                 }
                 let values: Vec<f64> = chosen.iter().map(|&index| capacitances[index]).collect();
                 let best = chosen[largest(&values)?];
-                let values_early: Vec<f64> = chosen.iter().map(|&index| early[index]).collect();
-                let best_early = chosen[largest(&values_early)?];
                 let library = match edge {
                     Edge::Rise => pin.rise,
                     Edge::Fall => pin.fall,
                 };
                 let fixture = capacitances[best];
-                let fixture_early = early[best_early];
+                let mut error = error_pct(library, fixture)?;
+                let (mut fixture_early, mut drift_pct) = (None, None);
+                match fixtures[best].reading {
+                    Reading::Threshold => {
+                        if let Some(&index) = chosen.iter().find(|&&index| early[index].is_some()) {
+                            fail!("input fixture {index} has a reading at {} ns", EARLY * 1e9);
+                        }
+                    }
+                    Reading::Swing => {
+                        let values_early = chosen
+                            .iter()
+                            .map(|&index| early[index].ok_or_else(|| error!("fixture {index} has no early reading")))
+                            .collect::<Result<Vec<f64>>>()?;
+                        let chosen_early = values_early[largest(&values_early)?];
+                        let early_best = early[best].unwrap_or(fixture);
+                        error = error.max(error_pct(library, chosen_early)?);
+                        fixture_early = Some(chosen_early);
+                        drift_pct = Some(100.0 * (fixture - early_best).abs() / fixture);
+                    }
+                }
                 rows.push(Row {
                     cell: cell.name.clone(),
                     pin: pin.name.clone(),
@@ -646,9 +820,9 @@ pub fn compare(library: &[LibraryCell], fixtures: &[Fixture], capacitances: &[f6
                     library,
                     fixture,
                     state: state(&fixtures[best]),
-                    drift_pct: 100.0 * (fixture - early[best]).abs() / fixture,
                     fixture_early,
-                    error_pct: error_pct(library, fixture)?.max(error_pct(library, fixture_early)?),
+                    drift_pct,
+                    error_pct: error,
                 });
             }
         }
@@ -662,7 +836,8 @@ pub fn compare(library: &[LibraryCell], fixtures: &[Fixture], capacitances: &[f6
 pub struct Comparison {
     pub corner: String,
     pub rows: Vec<Row>,
-    /// Over every fixture, not only those that give a row.
+    pub input_edge: InputEdge,
+    /// Over every three-state output's fixture, not only those that give a row.
     pub largest_drift_pct: f64,
 }
 
@@ -671,6 +846,7 @@ pub struct Comparison {
 pub fn run(kit: &Kit, corner: &Corner, liberty: &Path, folder: &Path) -> Result<Comparison> {
     let text = std::fs::read_to_string(liberty).context(|| format!("reading {}", liberty.display()))?;
     let library = read_library(&text).context(|| liberty.display().to_string())?;
+    let input_edge = read_input_edge(&text).context(|| liberty.display().to_string())?;
 
     let mut cells = Vec::new();
     let mut fixtures = Vec::new();
@@ -680,22 +856,19 @@ pub fn run(kit: &Kit, corner: &Corner, liberty: &Path, folder: &Path) -> Result<
         cells.push(cell);
     }
 
-    let text = deck(&Circuit::new(kit, corner), &cells, &fixtures)?;
+    let text = deck(&Circuit::new(kit, corner), &input_edge, &cells, &fixtures)?;
     let printed = simulate("ngspice", folder, &text)?;
     let charges = charges(&printed, &fixtures)?;
-    let capacitances: Vec<f64> = fixtures
-        .iter()
-        .zip(&charges)
-        .map(|(fixture, charge)| capacitance(charge.delivered, fixture.edge, corner.vdd))
-        .collect::<Result<_>>()?;
-    let early: Vec<f64> = fixtures
-        .iter()
-        .zip(&charges)
-        .map(|(fixture, charge)| capacitance(charge.early, fixture.edge, corner.vdd))
-        .collect::<Result<_>>()?;
+    let mut capacitances = Vec::new();
+    let mut early = Vec::new();
+    for (fixture, charge) in fixtures.iter().zip(&charges) {
+        let volts = moved(fixture, &input_edge, corner.vdd);
+        capacitances.push(capacitance(charge.delivered, volts)?);
+        early.push(charge.early.map(|charge| capacitance(charge, volts)).transpose()?);
+    }
     let rows = compare(&library, &fixtures, &capacitances, &early)?;
-    let largest_drift_pct = charges.iter().fold(0.0f64, |largest, charge| largest.max(charge.drift_pct));
-    Ok(Comparison { corner: corner.name.clone(), rows, largest_drift_pct })
+    let largest_drift_pct = charges.iter().filter_map(|charge| charge.drift_pct).fold(0.0f64, f64::max);
+    Ok(Comparison { corner: corner.name.clone(), rows, input_edge, largest_drift_pct })
 }
 
 impl Comparison {
@@ -703,12 +876,31 @@ impl Comparison {
         worst(&self.rows)
     }
 
-    /// Markdown table of every pin and edge, in fF.
+    /// Markdown tables of every pin and edge in fF, the inputs and then the three-state outputs.
     pub fn table(&self) -> String {
         let mut text = String::from(
-            "| cell | pin | edge | library (fF) | fixture at 5 ns (fF) | fixture (fF) | fixture's state | drift (%) | error (%) |\n|---|---|---|---|---|---|---|---|---|\n",
+            "| cell | input | edge | library (fF) | fixture (fF) | fixture's state | error (%) |\n|---|---|---|---|---|---|---|\n",
+        );
+        for row in self.rows.iter().filter(|row| row.fixture_early.is_none()) {
+            let _ = writeln!(
+                text,
+                "| {} | {} | {} | {:.4} | {:.4} | {} | {:.2} |",
+                row.cell,
+                row.pin,
+                row.edge.word(),
+                row.library * 1e15,
+                row.fixture * 1e15,
+                row.state,
+                row.error_pct
+            );
+        }
+        text.push_str(
+            "\n| cell | output | edge | library (fF) | fixture at 5 ns (fF) | fixture (fF) | fixture's state | drift (%) | error (%) |\n|---|---|---|---|---|---|---|---|---|\n",
         );
         for row in &self.rows {
+            let (Some(early), Some(drift)) = (row.fixture_early, row.drift_pct) else {
+                continue;
+            };
             let _ = writeln!(
                 text,
                 "| {} | {} | {} | {:.4} | {:.4} | {:.4} | {} | {:.2} | {:.2} |",
@@ -716,10 +908,10 @@ impl Comparison {
                 row.pin,
                 row.edge.word(),
                 row.library * 1e15,
-                row.fixture_early * 1e15,
+                early * 1e15,
                 row.fixture * 1e15,
                 row.state,
-                row.drift_pct,
+                drift,
                 row.error_pct
             );
         }
@@ -732,11 +924,19 @@ impl Comparison {
         let _ = writeln!(text, "Made by `{command}`.\n");
         let _ = writeln!(
             text,
-            "Each pin is charged through 10 kohm from a step to full swing, with every other output on 1 fF. \
+            "Each input is driven by the library's driver waveform at {:.2} ps, the geometric mean of the \
+             waveform's two transitions, with every output on 1 fF. The fixture's figure is the charge the \
+             source has delivered when the edge crosses the delay threshold, over the voltage from the rail \
+             to the threshold, the largest over the states of the other inputs.\n",
+            self.input_edge.transition * 1e12
+        );
+        let _ = writeln!(
+            text,
+            "Each three-state output is charged with its driver off through 10 kohm from a step to full swing. \
              The charge is taken {:.0} ns and {:.0} ns into the run, and the fixture's figure is the charge over the swing, \
-             the largest over the states of the other inputs. The error is the larger of the two readings'. \
+             the largest over the states of the inputs that float the output. The error is the larger of the two readings'. \
              Drift is how far the chosen fixture's charge moved between them, \
-             and the largest drift of any fixture is {:.2}%.\n",
+             and the largest drift of any such fixture is {:.2}%.\n",
             EARLY * 1e9,
             STOP * 1e9,
             self.largest_drift_pct
@@ -801,9 +1001,24 @@ mod tests {
             library: 1e-15,
             fixture: 1e-15,
             state: "none".to_string(),
-            drift_pct: 0.0,
-            fixture_early: 1e-15,
+            fixture_early: None,
+            drift_pct: None,
             error_pct,
+        }
+    }
+
+    /// The input edge of the test library.
+    fn input_edge() -> InputEdge {
+        read_input_edge(LIBERTY).unwrap()
+    }
+
+    /// A straight edge of 100 ps from 0% to 100%, its thresholds at half the swing.
+    fn straight_edge() -> InputEdge {
+        InputEdge {
+            transition: 60e-12,
+            points: vec![(0.0, 0.0), (1.0, 100e-12)],
+            thresholds: [0.5, 0.5],
+            crossings: [50e-12, 50e-12],
         }
     }
 
@@ -922,18 +1137,86 @@ mod tests {
 
     #[test]
     fn deck_drives_the_pin_holds_the_others_and_loads_the_outputs() {
-        let fixture = Fixture {
+        let input = Fixture {
             cell: "sky130_fd_sc_hd__ebufn_2".to_string(),
             pin: "A".to_string(),
             edge: Edge::Fall,
             held: levels(&[("TE_B", true)]),
+            reading: Reading::Threshold,
         };
-        let text = deck(&circuit(), &[enable_buffer()], &[fixture]).unwrap();
+        let output = Fixture {
+            pin: "Z".to_string(),
+            edge: Edge::Rise,
+            held: levels(&[("A", false), ("TE_B", true)]),
+            reading: Reading::Swing,
+            ..input.clone()
+        };
+        let text = deck(&circuit(), &straight_edge(), &[enable_buffer()], &[input, output]).unwrap();
         assert!(text.contains("\nx0 p0 vdd 0 vdd o0_0 sky130_fd_sc_hd__ebufn_2\n"), "{text}");
-        assert!(text.contains("\nr0 d0 p0 1e4\n"), "{text}");
-        assert!(text.contains("\nv0 d0 0 pwl(0 1.2e0 1e-11 1.2e0 1.1e-11 0e0)\n"), "{text}");
+        assert!(text.contains("\nv0 p0 0 pwl(0 1.2e0 1e-11 1.2e0 1.1000000000000001e-10 0e0)\n"), "{text}");
+        assert!(!text.contains("\nr0 "), "{text}");
         assert!(text.contains("\nco0_0 o0_0 0 1e-15\n"), "{text}");
-        assert!(text.contains("\n.meas tran charge0 find v(q0) at=1e-8\n"), "{text}");
+        assert!(text.contains("\n.meas tran reach0 find v(q0) at=6e-11\n"), "{text}");
+        assert!(!text.contains("charge0"), "{text}");
+
+        assert!(text.contains("\nx1 0 vdd 0 vdd p1 sky130_fd_sc_hd__ebufn_2\n"), "{text}");
+        assert!(text.contains("\nr1 d1 p1 1e4\n"), "{text}");
+        assert!(text.contains("\nv1 d1 0 pwl(0 0e0 1e-11 0e0 1.1e-11 1.2e0)\n"), "{text}");
+        assert!(text.contains("\n.meas tran early1 find v(q1) at=5e-9\n"), "{text}");
+        assert!(text.contains("\n.meas tran charge1 find v(q1) at=1e-8\n"), "{text}");
+    }
+
+    // INPUT EDGE
+
+    #[test]
+    fn input_edge_is_the_waveform_between_its_transitions() {
+        // Geometric mean 0.1 ns, 0.0909 of the way from 0.01 ns to 1 ns.
+        let edge = input_edge();
+        assert!((edge.transition - 0.1e-9).abs() < 1e-22, "{}", edge.transition);
+        let fraction = 0.09 / 0.99;
+        let half = 0.012 + fraction * (1.1 - 0.012);
+        let whole = 0.03 + fraction * (2.6 - 0.03);
+        let expected = [(0.0, 0.0), (0.5, half * 1e-9), (1.0, whole * 1e-9)];
+        assert_eq!(edge.points.len(), 3);
+        for ((share, time), (want_share, want_time)) in edge.points.iter().zip(expected) {
+            assert_eq!(*share, want_share);
+            assert!((time - want_time).abs() < 1e-21, "{time} against {want_time}");
+        }
+
+        // Rising at 50%, on a point; falling at 40% of the supply, so 60% travelled, in the last
+        // interval of the voltages.
+        assert_eq!(edge.thresholds, [0.5, 0.4]);
+        assert!((edge.crossing(Edge::Rise) - half * 1e-9).abs() < 1e-21);
+        let slow = 0.012 + 0.2 * (0.03 - 0.012);
+        let fast = 1.1 + 0.2 * (2.6 - 1.1);
+        let expected = (slow + fraction * (fast - slow)) * 1e-9;
+        assert!((edge.crossing(Edge::Fall) - expected).abs() < 1e-21, "{}", edge.crossing(Edge::Fall));
+        assert!((edge.crossing(Edge::Fall) - 0.141455e-9).abs() < 1e-15);
+
+        assert!((edge.moved(Edge::Rise, 1.2) - 0.6).abs() < 1e-12);
+        assert!((edge.moved(Edge::Fall, 1.2) + 0.72).abs() < 1e-12);
+    }
+
+    #[test]
+    fn a_missing_doubled_or_garbled_input_edge_fails() {
+        let waveform = LIBERTY.find("    normalized_driver_waveform").unwrap();
+        let end = LIBERTY[waveform..].find("    }\n").unwrap() + waveform + 6;
+        let group = &LIBERTY[waveform..end];
+        let doubled = LIBERTY.replacen(group, &format!("{group}{group}"), 1);
+        for (text, word) in [
+            (LIBERTY.replacen(group, "", 1), "exactly one"),
+            (doubled, "exactly one"),
+            (LIBERTY.replacen("    time_unit : \"1ns\";\n", "", 1), "time_unit"),
+            (LIBERTY.replacen("\"1ns\"", "\"1us\"", 1), "time_unit"),
+            (LIBERTY.replacen("input_threshold_pct_fall : 40.000000000", "input_threshold_pct_fall : 4O", 1), "fall"),
+            (LIBERTY.replacen("    input_threshold_pct_rise : 50.000000000;\n", "", 1), "rise"),
+            (LIBERTY.replacen("0.0000000000, 0.5000000000, 1.0000000000", "0.0, 0.5, 0.9", 1), "from 0 to 1"),
+            (LIBERTY.replacen("index_1(\"0.0100000000, 1.0000000000\")", "index_1(\"0.0, 1.0\")", 1), "first"),
+            (LIBERTY.replacen("\"0.0000000000, 1.1000000000, 2.6000000000\"", "\"0.0, 1.1\"", 1), "entries"),
+        ] {
+            let error = read_input_edge(&text).unwrap_err();
+            assert!(error.0.contains(word), "{word}: {error}");
+        }
     }
 
     // THREE-STATE CONDITION
@@ -980,22 +1263,29 @@ mod tests {
         text
     }
 
-    fn some_fixtures(count: usize) -> Vec<Fixture> {
+    fn some_fixtures(count: usize, reading: Reading) -> Vec<Fixture> {
         let fixture = Fixture {
             cell: "sky130_fd_sc_hd__inv_1".to_string(),
             pin: "A".to_string(),
             edge: Edge::Rise,
             held: Vec::new(),
+            reading,
         };
         vec![fixture; count]
     }
 
     #[test]
     fn measures_give_the_charge_delivered() {
-        let charges = charges(&printed(2), &some_fixtures(2)).unwrap();
+        let charges = charges(&printed(2), &some_fixtures(2, Reading::Swing)).unwrap();
         assert_eq!(charges.len(), 2);
         assert!((charges[1].delivered - 2.4e-15).abs() < 1e-24);
-        assert!((charges[1].drift_pct - 100.0 * 0.001 / 2.4).abs() < 1e-9);
+        assert!((charges[1].early.unwrap() - 2.399e-15).abs() < 1e-24);
+        assert!((charges[1].drift_pct.unwrap() - 100.0 * 0.001 / 2.4).abs() < 1e-9);
+
+        let reached = printed(2).replace("charge", "reach").replace("early", "# early");
+        let inputs = super::charges(&reached, &some_fixtures(2, Reading::Threshold)).unwrap();
+        assert!((inputs[0].delivered - 2.4e-15).abs() < 1e-24);
+        assert_eq!((inputs[0].early, inputs[0].drift_pct), (None, None));
     }
 
     #[test]
@@ -1011,42 +1301,72 @@ mod tests {
             ("-1.400000e+00\n", "\n"),
             ("early1 ", "early2 "),
             ("charge0 ", "charge1 "),
+            ("charge0 ", "reach0 "),
         ] {
             assert!(good.contains(from));
-            assert!(charges(&good.replacen(from, to, 1), &some_fixtures(2)).is_err(), "{to:?}");
+            assert!(charges(&good.replacen(from, to, 1), &some_fixtures(2, Reading::Swing)).is_err(), "{to:?}");
         }
+
+        // An input's fixture reads start and reach only.
+        let reached = good.replace("charge", "reach").replace("early", "# early");
+        assert!(charges(&reached, &some_fixtures(2, Reading::Threshold)).is_ok());
+        assert!(charges(&good, &some_fixtures(2, Reading::Threshold)).is_err());
+        assert!(charges(&reached.replacen("reach1 ", "# reach1 ", 1), &some_fixtures(2, Reading::Threshold)).is_err());
     }
 
     #[test]
     fn a_charge_that_still_moves_is_kept_with_its_drift() {
         let moving = printed(1).replace("-1.399000e+00", &format!("{:e}", 1.0 - 2.4 * (1.0 - 0.0141)));
-        let charges = charges(&moving, &some_fixtures(1)).unwrap();
-        assert!((charges[0].drift_pct - 1.41).abs() < 1e-9, "{}", charges[0].drift_pct);
+        let charges = charges(&moving, &some_fixtures(1, Reading::Swing)).unwrap();
+        assert!((charges[0].drift_pct.unwrap() - 1.41).abs() < 1e-9, "{:?}", charges[0].drift_pct);
     }
 
     #[test]
     fn the_error_is_the_worse_of_the_two_readings_in_either_order() {
-        let library = [LibraryCell { name: "sky130_fd_sc_hd__nand2_1".to_string(), pins: vec![input("A")] }];
-        let nand = cell("sky130_fd_sc_hd__nand2_1", &["A", "B"], &["Y"], "");
-        let fixtures = pin_fixtures(&nand, &input("A")).unwrap();
+        let z =
+            LibraryPin { name: "Z".to_string(), role: Role::ThreeState("TE_B".to_string()), rise: 1e-15, fall: 1e-15 };
+        let library = [LibraryCell { name: "sky130_fd_sc_hd__ebufn_2".to_string(), pins: vec![z.clone()] }];
+        let fixtures = pin_fixtures(&enable_buffer(), &z).unwrap();
         let end = [1.0e-15, 1.0e-15, 1.0e-15, 1.0e-15];
         // The library's rise of 1 fF is 4.9% above 0.953 fF and 5.1% above 0.9515 fF.
-        let inside = [0.953e-15, 0.953e-15, 0.953e-15, 0.953e-15];
-        let past = [0.9515e-15, 0.9515e-15, 0.9515e-15, 0.9515e-15];
+        let inside = [Some(0.953e-15); 4];
+        let past = [Some(0.9515e-15); 4];
         let rows = compare(&library, &fixtures, &end, &inside).unwrap();
         assert!(rows[0].error_pct < 5.0 && rows[0].error_pct > 4.9, "{}", rows[0].error_pct);
         let rows = compare(&library, &fixtures, &end, &past).unwrap();
         assert!(rows[0].error_pct > 5.0, "{}", rows[0].error_pct);
-        let rows = compare(&library, &fixtures, &past, &end).unwrap();
+        let rows = compare(&library, &fixtures, &[0.9515e-15; 4], &[Some(1.0e-15); 4]).unwrap();
         assert!(rows[0].error_pct > 5.0, "{}", rows[0].error_pct);
-        assert!(compare(&library, &fixtures, &end, &end[..3]).is_err());
+        assert!(compare(&library, &fixtures, &end, &inside[..3]).is_err());
+        assert!(compare(&library, &fixtures, &end, &[Some(1.0e-15), None, Some(1.0e-15), Some(1.0e-15)]).is_err());
+    }
+
+    #[test]
+    fn an_input_has_one_reading_just_inside_or_just_past_the_bound() {
+        let library = [LibraryCell { name: "sky130_fd_sc_hd__nand2_1".to_string(), pins: vec![input("A")] }];
+        let nand = cell("sky130_fd_sc_hd__nand2_1", &["A", "B"], &["Y"], "");
+        let fixtures = pin_fixtures(&nand, &input("A")).unwrap();
+        assert!(fixtures.iter().all(|fixture| fixture.reading == Reading::Threshold));
+        let rows = compare(&library, &fixtures, &[0.953e-15; 4], &[None; 4]).unwrap();
+        assert!(rows[0].error_pct < 5.0 && rows[0].error_pct > 4.9, "{}", rows[0].error_pct);
+        assert_eq!((rows[0].fixture_early, rows[0].drift_pct), (None, None));
+        let rows = compare(&library, &fixtures, &[0.9515e-15; 4], &[None; 4]).unwrap();
+        assert!(rows[0].error_pct > 5.0, "{}", rows[0].error_pct);
+        assert!(compare(&library, &fixtures, &[1e-15; 4], &[None, None, Some(1e-15), None]).is_err());
     }
 
     #[test]
     fn capacitance_takes_the_sign_of_the_edge() {
-        assert!((capacitance(2.4e-15, Edge::Rise, 1.2).unwrap() - 2e-15).abs() < 1e-24);
-        assert!((capacitance(-2.4e-15, Edge::Fall, 1.2).unwrap() - 2e-15).abs() < 1e-24);
-        assert!(capacitance(2.4e-15, Edge::Fall, 1.2).is_err());
+        assert!((capacitance(2.4e-15, 1.2).unwrap() - 2e-15).abs() < 1e-24);
+        assert!((capacitance(-2.4e-15, -1.2).unwrap() - 2e-15).abs() < 1e-24);
+        assert!(capacitance(2.4e-15, -1.2).is_err());
+        assert!(capacitance(2.4e-15, 0.0).is_err());
+
+        let edge = input_edge();
+        let [input, output] = [Reading::Threshold, Reading::Swing]
+            .map(|reading| Fixture { edge: Edge::Fall, ..some_fixtures(1, reading).remove(0) });
+        assert!((moved(&input, &edge, 1.2) + 0.72).abs() < 1e-12);
+        assert!((moved(&output, &edge, 1.2) + 1.2).abs() < 1e-12);
     }
 
     // COMPARISON
@@ -1080,7 +1400,7 @@ mod tests {
         for (capacitances, chosen) in
             [([1.0e-15, 1.1e-15, 0.9e-15, 1.2e-15], "B=1"), ([1.1e-15, 1.0e-15, 1.2e-15, 0.9e-15], "B=0")]
         {
-            let rows = compare(&library, &fixtures, &capacitances, &capacitances).unwrap();
+            let rows = compare(&library, &fixtures, &capacitances, &[None; 4]).unwrap();
             assert_eq!(rows.len(), 2);
             assert_eq!(rows[0].state, chosen);
             assert_eq!(rows[1].state, chosen);
@@ -1090,12 +1410,13 @@ mod tests {
 
     // NGSPICE
 
-    /// Capacitance of pin A of a one-pin subcircuit, rising and falling.
-    fn measured(name: &str, subcircuit: &str) -> Vec<f64> {
-        let capacitor = cell(name, &["A"], &[], subcircuit);
-        let library = LibraryCell { name: name.to_string(), pins: vec![input("A")] };
+    /// Capacitance of every fixture of a subcircuit's pins, each edge, in the order of the fixtures.
+    fn measured(name: &str, ports: (&[&str], &[&str]), pins: Vec<LibraryPin>, subcircuit: &str) -> Vec<f64> {
+        let capacitor = cell(name, ports.0, ports.1, subcircuit);
+        let library = LibraryCell { name: name.to_string(), pins };
         let fixtures = cell_fixtures(&capacitor, &library).unwrap();
-        let text = deck(&circuit(), &[capacitor], &fixtures).unwrap();
+        let edge = input_edge();
+        let text = deck(&circuit(), &edge, &[capacitor], &fixtures).unwrap();
         let run = folder(name);
         let printed = simulate("ngspice", &run, &text).unwrap();
         std::fs::remove_dir_all(&run).unwrap();
@@ -1103,13 +1424,19 @@ mod tests {
         fixtures
             .iter()
             .zip(&charges)
-            .map(|(fixture, charge)| capacitance(charge.delivered, fixture.edge, 1.2).unwrap())
+            .map(|(fixture, charge)| capacitance(charge.delivered, moved(fixture, &edge, 1.2)).unwrap())
             .collect()
     }
 
     #[test]
     fn a_plain_capacitor_gives_its_value() {
-        let farads = measured("capacitor", ".subckt capacitor A VGND VPWR\nc1 A VGND 2f\n.ends");
+        let farads = measured(
+            "capacitor",
+            (&["A"], &[]),
+            vec![input("A")],
+            ".subckt capacitor A VGND VPWR\nc1 A VGND 2f\n.ends",
+        );
+        eprintln!("a plain 2 fF capacitor on an input: {farads:?} F");
         assert_eq!(farads.len(), 2);
         for value in farads {
             assert!((value / 2e-15 - 1.0).abs() < 0.005, "{value} F");
@@ -1117,9 +1444,36 @@ mod tests {
     }
 
     #[test]
+    fn a_capacitor_that_grows_with_its_voltage_gives_its_charge_to_the_threshold() {
+        // 1 fF plus 1 fF per volt to ground: charge q(v) = v + v^2 / 2 fC. Rising to 0.6 V gives
+        // 0.78 fC over 0.6 V, 1.3 fF. Falling from 1.2 V to 0.48 V gives 1.92 - 0.5952 = 1.3248 fC
+        // over 0.72 V, 1.84 fF. A full swing would give 1.6 fF both ways.
+        let growing = ".subckt growing A VGND VPWR\nc1 A VGND c='1f * (1 + v(A))'\n.ends";
+        let farads = measured("growing", (&["A"], &[]), vec![input("A")], growing);
+        eprintln!("1 fF and 1 fF per volt on an input: {farads:?} F");
+        assert!((farads[0] / 1.3e-15 - 1.0).abs() < 0.005, "{} F", farads[0]);
+        assert!((farads[1] / 1.84e-15 - 1.0).abs() < 0.005, "{} F", farads[1]);
+    }
+
+    #[test]
+    fn a_plain_capacitor_on_a_three_state_output_gives_its_value() {
+        let z = LibraryPin { name: "Z".to_string(), role: Role::ThreeState("EN".to_string()), rise: 1.0, fall: 1.0 };
+        // Z needs a path to ground for the operating point; 1 Pohm takes 0.01 aC by 10 ns.
+        let subcircuit = ".subckt floating EN VGND VPWR Z\nc1 Z VGND 2f\nr1 Z VGND 1e15\nc2 EN VGND 1f\n.ends";
+        let farads = measured("floating", (&["EN"], &["Z"]), vec![input("EN"), z], subcircuit);
+        eprintln!("a plain 2 fF capacitor on a three-state output: {:?} F", &farads[2..]);
+        assert_eq!(farads.len(), 4);
+        for value in &farads[2..] {
+            assert!((value / 2e-15 - 1.0).abs() < 0.005, "{value} F");
+        }
+    }
+
+    #[test]
     fn a_leaking_pin_gives_its_capacitance() {
         // 12 pA flows in the operating point and adds 0.005% over the run.
-        let farads = measured("leaking", ".subckt leaking A VGND VPWR\nc1 A VGND 2f\nr1 A VPWR 1e11\n.ends");
+        let leaking = ".subckt leaking A VGND VPWR\nc1 A VGND 2f\nr1 A VPWR 1e11\n.ends";
+        let farads = measured("leaking", (&["A"], &[]), vec![input("A")], leaking);
+        eprintln!("a leaking 2 fF capacitor on an input: {farads:?} F");
         for value in farads {
             assert!((value / 2e-15 - 1.0).abs() < 0.005, "{value} F");
         }
@@ -1130,7 +1484,7 @@ mod tests {
         let missing = cell("capacitor_2f", &["A"], &[], "* no subcircuit");
         let library = LibraryCell { name: "capacitor_2f".to_string(), pins: vec![input("A")] };
         let fixtures = cell_fixtures(&missing, &library).unwrap();
-        let text = deck(&circuit(), &[missing], &fixtures).unwrap();
+        let text = deck(&circuit(), &straight_edge(), &[missing], &fixtures).unwrap();
         let run = folder("failed");
         let error = simulate("ngspice", &run, &text).unwrap_err();
         std::fs::remove_dir_all(&run).unwrap();

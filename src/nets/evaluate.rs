@@ -44,10 +44,10 @@ impl Library {
     }
 }
 
-/// Receivers at the full-swing rise_capacitance and fall_capacitance of the library.
-pub struct FullSwing(pub Library);
+/// Receivers at the rise_capacitance and fall_capacitance of the library, one figure an edge.
+pub struct LibraryPins(pub Library);
 
-impl ReceiverLoads for FullSwing {
+impl ReceiverLoads for LibraryPins {
     fn charges(&self, cell: &str, pin: &str, edge: Edge, transition: f64) -> Result<Vec<(f64, f64)>> {
         let capacitance = self.capacitance(cell, pin, edge, transition)?;
         let vdd = self
