@@ -1144,6 +1144,12 @@ Whole ``.ci/run`` runs on clean clones, restricted to two cores with ``taskset -
      - 406
      - 248
      - 23 min 32 s
+   * - 94089ad, input capacitance to the delay threshold and a sixth fault
+     - 446
+     - 747
+     - 542
+     - 363
+     - 28 min 55 s
 
 The faults check builds the patched copy and measures it from the cache; at ad5b6a5 the copy
 simulated 0 points and took 78,004 from the cache. An earlier run on commit 003333f took 6 min
@@ -1162,3 +1168,8 @@ At 9e1b8ac the clean clone ran beside the shared folder on cores 0 and 1, with n
 the machine. It simulated 7,368,863 time points at tt_025C_1v80 and 6,942,746 at tt_025C_1v20, as
 the runs of ``Speed reference and tables`` did, and wrote their libraries to the byte. Signoff was
 OPEN only on the 26 ebufn_2 'tool:' rows, with every figure of the signoff run above.
+
+At 94089ad the clean clone ran the same way. It simulated the same time points as at 9e1b8ac and
+wrote the committed sample to the byte, and signoff was OPEN only on the same 26 rows. The
+libraries took 18% longer than at 9e1b8ac for the same points, and the build and tests 20%
+longer, which we have not traced. The faults check has a sixth fault, ``pin_full_swing``.
