@@ -35,9 +35,10 @@ const INTEGRATOR: f64 = 1e-15;
 const INTEGRATOR_LEAK: f64 = 1e12;
 
 /// The charge of a three-state output is also taken here, and the library's figure must hold
-/// against the fixture at both readings. A stacked node behind a weak device takes up to 5 ns at 1.2 V and then creeps in
-/// subthreshold, so a charge need not settle: ebufn_2's Z falling with its driver off moved by
-/// 1.41% from 5 ns to 10 ns at 1.2 V, and by 3.7% from 5 ns to 50 ns (design review R37).
+/// against the fixture at both readings. A stacked node behind a weak device takes up to 5 ns at
+/// 1.2 V and then creeps in subthreshold, so a charge need not settle: ebufn_2's Z falling with
+/// its driver off moved by 1.41% from 5 ns to 10 ns at 1.2 V, and by 3.7% from 5 ns to 50 ns
+/// (design review R37).
 const EARLY: f64 = 5e-9;
 
 // LIBRARY
@@ -787,7 +788,8 @@ pub fn compare(
                     fail!("{} {} {} has no fixture", cell.name, pin.name, edge.word());
                 }
                 let values: Vec<f64> = chosen.iter().map(|&index| capacitances[index]).collect();
-                let best = chosen[largest(&values)?];
+                let position = largest(&values)?;
+                let best = chosen[position];
                 let library = match edge {
                     Edge::Rise => pin.rise,
                     Edge::Fall => pin.fall,
@@ -807,10 +809,9 @@ pub fn compare(
                             .map(|&index| early[index].ok_or_else(|| error!("fixture {index} has no early reading")))
                             .collect::<Result<Vec<f64>>>()?;
                         let chosen_early = values_early[largest(&values_early)?];
-                        let early_best = early[best].unwrap_or(fixture);
                         error = error.max(error_pct(library, chosen_early)?);
                         fixture_early = Some(chosen_early);
-                        drift_pct = Some(100.0 * (fixture - early_best).abs() / fixture);
+                        drift_pct = Some(100.0 * (fixture - values_early[position]).abs() / fixture);
                     }
                 }
                 rows.push(Row {
@@ -1333,6 +1334,7 @@ mod tests {
         let past = [Some(0.9515e-15); 4];
         let rows = compare(&library, &fixtures, &end, &inside).unwrap();
         assert!(rows[0].error_pct < 5.0 && rows[0].error_pct > 4.9, "{}", rows[0].error_pct);
+        assert!((rows[0].drift_pct.unwrap() - 4.7).abs() < 1e-9, "{:?}", rows[0].drift_pct);
         let rows = compare(&library, &fixtures, &end, &past).unwrap();
         assert!(rows[0].error_pct > 5.0, "{}", rows[0].error_pct);
         let rows = compare(&library, &fixtures, &[0.9515e-15; 4], &[Some(1.0e-15); 4]).unwrap();
