@@ -66,8 +66,7 @@ pub struct LibraryCell {
 }
 
 /// Every input pin and every three-state output of every cell, with its capacitances.
-pub fn read_library(text: &str) -> Result<Vec<LibraryCell>> {
-    let library = parser::parse(text)?;
+pub fn read_library(library: &Group) -> Result<Vec<LibraryCell>> {
     if library.kind != "library" {
         fail!("the top-level group is {}, not library", library.kind);
     }
@@ -179,8 +178,7 @@ impl InputEdge {
 
 /// The input edge of a library: its one normalized_driver_waveform, its time unit and its input
 /// thresholds.
-pub fn read_input_edge(text: &str) -> Result<InputEdge> {
-    let library = parser::parse(text)?;
+pub fn read_input_edge(library: &Group) -> Result<InputEdge> {
     let mut waveforms = library.groups("normalized_driver_waveform");
     let (Some(waveform), None) = (waveforms.next(), waveforms.next()) else {
         fail!("the library does not hold exactly one normalized_driver_waveform");
@@ -846,8 +844,9 @@ pub struct Comparison {
 /// compares.
 pub fn run(kit: &Kit, corner: &Corner, liberty: &Path, folder: &Path) -> Result<Comparison> {
     let text = std::fs::read_to_string(liberty).context(|| format!("reading {}", liberty.display()))?;
-    let library = read_library(&text).context(|| liberty.display().to_string())?;
-    let input_edge = read_input_edge(&text).context(|| liberty.display().to_string())?;
+    let group = parser::parse(&text).context(|| liberty.display().to_string())?;
+    let library = read_library(&group).context(|| liberty.display().to_string())?;
+    let input_edge = read_input_edge(&group).context(|| liberty.display().to_string())?;
 
     let mut cells = Vec::new();
     let mut fixtures = Vec::new();
@@ -1008,9 +1007,17 @@ mod tests {
         }
     }
 
+    fn cells_of(text: &str) -> Result<Vec<LibraryCell>> {
+        read_library(&parser::parse(text)?)
+    }
+
+    fn edge_of(text: &str) -> Result<InputEdge> {
+        read_input_edge(&parser::parse(text)?)
+    }
+
     /// The input edge of the test library.
     fn input_edge() -> InputEdge {
-        read_input_edge(LIBERTY).unwrap()
+        edge_of(LIBERTY).unwrap()
     }
 
     /// A straight edge of 100 ps from 0% to 100%, its thresholds at half the swing.
@@ -1047,7 +1054,7 @@ mod tests {
 
     #[test]
     fn library_gives_inputs_and_three_state_outputs_in_farads() {
-        let cells = read_library(LIBERTY).unwrap();
+        let cells = cells_of(LIBERTY).unwrap();
         assert_eq!(cells.len(), 2);
         assert_eq!(
             cells[0].pins,
@@ -1063,14 +1070,14 @@ mod tests {
     #[test]
     fn missing_pin_capacitance_fails_naming_the_pin() {
         let cut = LIBERTY.replacen("            fall_capacitance : 0.0016000000;\n", "", 1);
-        let error = read_library(&cut).unwrap_err();
+        let error = cells_of(&cut).unwrap_err();
         assert!(
             error.0.contains("pin A of sky130_fd_sc_hd__ebufn_2") && error.0.contains("fall_capacitance"),
             "{error}"
         );
 
         let cut = LIBERTY.replace("            rise_capacitance : 0.0028000000;\n", "");
-        assert!(read_library(&cut).unwrap_err().0.contains("pin Z"));
+        assert!(cells_of(&cut).unwrap_err().0.contains("pin Z"));
     }
 
     #[test]
@@ -1084,7 +1091,7 @@ mod tests {
             ("library (\"capacitance_test\") {", "library (\"capacitance_test\") {{"),
         ] {
             assert!(LIBERTY.contains(from));
-            assert!(read_library(&LIBERTY.replacen(from, to, 1)).is_err(), "{to}");
+            assert!(cells_of(&LIBERTY.replacen(from, to, 1)).is_err(), "{to}");
         }
     }
 
@@ -1215,7 +1222,7 @@ mod tests {
             (LIBERTY.replacen("index_1(\"0.0100000000, 1.0000000000\")", "index_1(\"0.0, 1.0\")", 1), "first"),
             (LIBERTY.replacen("\"0.0000000000, 1.1000000000, 2.6000000000\"", "\"0.0, 1.1\"", 1), "entries"),
         ] {
-            let error = read_input_edge(&text).unwrap_err();
+            let error = edge_of(&text).unwrap_err();
             assert!(error.0.contains(word), "{word}: {error}");
         }
     }
