@@ -12,7 +12,7 @@ tt_025C_1v80 and tt_025C_1v20.
 Cases
 -----
 
-``uptic paths generate`` writes twelve cases a corner into ``tests/cases/paths/CORNER/``, four
+``uptic paths generate`` writes fourteen cases a corner into ``tests/cases/paths/CORNER/``, four
 files each: the netlist (``.v``), the SPEF of every net by our writer (``.spef``), the SDC
 (``.sdc``), and the case file (``.toml``) that the ngspice reference reads. The plans are fixed in
 ``src/paths/generate.rs``. Transitions and heavy loads are taken from each corner's library, so the
@@ -72,13 +72,21 @@ load.
      - nand2_1 (A), nand2_1 (A), nand2_1 (A)
      - one more inv_1 input on each of the first two nets and two on the last, the path ending on
        them with no capacitor at the port
+   * - receivers_four_inv_1
+     - inv_1, inv_1, inv_1
+     - four inv_1 inputs on every net, each inv_1 driving 0.1 fF, under a 20 ps input, the path
+       ending on the last four with no capacitor at the port
+   * - receivers_six_inv_1
+     - inv_1, inv_1, inv_1
+     - six inv_1 inputs on every net, each inv_1 driving the idle 1 fF, under a 50 ps input, the
+       path ending on the last six with no capacitor at the port
 
 Together they hold every cell of the library as a stage, nets from nearly lumped to strongly
-shielded, fanouts of one to four, receivers near their max_capacitance, inputs near the slow
+shielded, fanouts of one to six, receivers near their max_capacitance, inputs near the slow
 end of the transition axis (R22), paths whose every stage sees the long tail of a resistive
-net (R23), and paths that end on cell inputs alone. The nets of those last two cases hold 10 aF
-of wire each, because OpenSTA's ``dmp_ceff_two_pole`` finds no path through a net with no
-capacitance. Every net is a tree, so no mesh stands in a path (R21), and
+net (R23), and paths that end on cell inputs alone. The nets of the four cases that end on cell
+inputs hold 10 aF of wire each, because OpenSTA's ``dmp_ceff_two_pole`` finds no path through a
+net with no capacitance. Every net is a tree, so no mesh stands in a path (R21), and
 ``tests/paths.rs`` checks each of these and that the committed files of tt_025C_1v20 are what the
 generator writes from the committed library.
 
@@ -137,12 +145,13 @@ resistive net read up to 17% early (design review R23).
 Results
 -------
 
-``uptic paths --corner tt_025C_1v80 --corner tt_025C_1v20 --workers 4`` gave the figures below and
+``uptic paths --corner tt_025C_1v80 --corner tt_025C_1v20 --workers 6`` gave the figures below and
 the whole of ``reports/paths.md``, on the libraries written by ``uptic characterize --corner
 tt_025C_1v80 --corner tt_025C_1v20``, whose input capacitances are each input's charge to the
 delay threshold (``doc/characterisation.rst``, Method). Errors are signed against ngspice's worst
-total, over both input edges of every case. ``signoff run signoff/uptic.toml`` on the same
-libraries gave the row's figures of 5.303% at tt_025C_1v80 and 4.846% at tt_025C_1v20.
+total, over both input edges of every case. ``signoff sim signoff/uptic.toml paths`` on the same
+libraries gave the row's figures of 9.024% at tt_025C_1v80 and 10.98% at tt_025C_1v20, so the row
+fails at tt_025C_1v20.
 
 .. list-table::
    :header-rows: 1
@@ -153,24 +162,26 @@ libraries gave the row's figures of 5.303% at tt_025C_1v80 and 4.846% at tt_025C
      - tt_025C_1v20
      - case
    * - dmp_ceff_elmore (gated, at most 10%)
-     - -5.3%
-     - -4.8%
-     - fo4_inv rise at both
+     - -9.0%
+     - -11.0% (fails)
+     - receivers_four_inv_1 rise at both
    * - dmp_ceff_two_pole
      - -11.5%
-     - -8.9%
-     - resistive_inv_1 rise, shielded_buf_8 fall
+     - -11.0%
+     - resistive_inv_1 rise, receivers_four_inv_1 rise
    * - arnoldi
      - +52.8%
      - +36.7%
      - ebufn_light rise at both
    * - our engine
-     - +4.0%
-     - -8.0%
-     - slow_heavy_inv_1 fall, receivers_fanout_nand2_1 rise
+     - -5.4%
+     - -8.4%
+     - receivers_four_inv_1 rise at both
 
 OpenSTA reads every case of both corners with no warning and finds no slew or capacitance
-violation. ``arnoldi`` misses on ebufn_light, where the net is almost all Z's own capacitance. Our
+violation. ``dmp_ceff_elmore`` times receivers_four_inv_1 at -11.0% and receivers_six_inv_1 at
+-10.9% at tt_025C_1v20, both with a rising input, and their falling inputs at -5.8% and -6.9%.
+``arnoldi`` misses on ebufn_light, where the net is almost all Z's own capacitance. Our
 engine does not time slow_heavy_inv_1's rising input, resistive_buf_8's falling input or either
 input of resistive_inv_1 at tt_025C_1v80, which ``signoff/pending`` lists as
 ``paths:engine-negative-delay``. The engine and the other calculators gate nothing.
@@ -189,21 +200,23 @@ The stage errors of ``dmp_ceff_elmore``, from the same run:
      - stage 2
      - stage 3
    * - tt_025C_1v80
-     - -1.4% (-5.2%, +1.8%)
-     - -1.6% (-8.8%, +5.7%)
-     - +1.7% (-10.4%, +45.8%)
+     - -1.5% (-5.2%, +1.8%)
+     - -3.0% (-13.9%, +5.7%)
+     - -0.0% (-13.5%, +45.8%)
    * - tt_025C_1v20
-     - -0.8% (-4.3%, +2.5%)
-     - -0.6% (-9.4%, +16.6%)
-     - +2.3% (-13.8%, +26.7%)
+     - -0.7% (-4.3%, +2.5%)
+     - -2.3% (-20.1%, +16.6%)
+     - +0.6% (-20.2%, +26.7%)
 
 - Stages behind a resistive net read from -7.8% to +6.9% at both corners. resistive_buf_8's
   nand2_1, whose input has the net's long tail, reads -5.8% and -7.6% at tt_025C_1v20.
 - The nand2_1 stages of the two cases that end on cell inputs read from -7.2% to +7.3%.
-- A stage after one that drives real inputs can read early. The input capacitance loads its
-  driver as the real inputs do up to the delay threshold, but the transition that OpenSTA takes
-  from the driver's table is that into a capacitor, which is shorter than into the real inputs.
-  fo4_inv's last inv_1 reads -13.8% at tt_025C_1v20 and -10.4% at tt_025C_1v80.
+- A stage after one that drives real inputs reads early. The input capacitance loads its driver
+  as the real inputs do up to the delay threshold, but the transition that OpenSTA takes from the
+  driver's table is that into a capacitor, which is shorter than into the real inputs, whose
+  Miller charge comes after the threshold. The inv_1 stages of receivers_four_inv_1 and
+  receivers_six_inv_1 after the first read down to -20.2% at tt_025C_1v20 and -13.9% at
+  tt_025C_1v80, and fo4_inv's last inv_1 reads -13.8% at tt_025C_1v20.
 - A stage whose receiver is heavily loaded reads late (R22). slow_heavy_inv_1's second inv_1,
   which drives 0.75 of its max_capacitance, reads +16.6% at tt_025C_1v20 on a falling input.
 - The largest stage errors stand on short stages. mux_select's inv_1 after the select stage reads
@@ -214,6 +227,6 @@ The stage errors of ``dmp_ceff_elmore``, from the same run:
 Cost
 ----
 
-Each corner's twelve cases hold 25 combinations of side states, 50 ngspice runs with both input
-edges, in twelve worker circuits. In the run above they took 42,303 time points at tt_025C_1v80
-and 64,060 at tt_025C_1v20, against about 7 million for a corner's library.
+Each corner's fourteen cases hold 27 combinations of side states, 54 ngspice runs with both input
+edges, in fourteen worker circuits. In the run above they took 45,981 time points at tt_025C_1v80
+and 74,586 at tt_025C_1v20, against about 7 million for a corner's library.

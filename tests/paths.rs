@@ -264,7 +264,7 @@ fn every_cell_is_a_stage_and_the_cases_cover_their_plan_at_both_corners() {
         }
 
         // Paths that end on cell inputs alone, with 10 aF of wire a net
-        for name in ["receivers_nand2_1", "receivers_fanout_nand2_1"] {
+        for name in ["receivers_nand2_1", "receivers_fanout_nand2_1", "receivers_four_inv_1", "receivers_six_inv_1"] {
             let one = cases.iter().find(|one| one.case.name == name).unwrap_or_else(|| panic!("no {name} at {corner}"));
             for net in one.case.path_nets() {
                 let total = one.spef.net(&net).unwrap().total;

@@ -161,7 +161,7 @@ const FOUR_KILOHMS: Shape =
 const BARE: Shape = Shape::Star { ohms: 5.0, farads: 0.01e-15 };
 const LIGHT: Option<Load> = Some(Load::Farads(0.1e-15));
 
-pub const PLANS: [PathPlan; 12] = [
+pub const PLANS: [PathPlan; 14] = [
     PathPlan {
         name: "fo4_inv",
         input: InputTransition::Axis(ORDINARY),
@@ -402,6 +402,32 @@ pub const PLANS: [PathPlan; 12] = [
         load: Load::Farads(0.0),
         about: "nand2_1 stages on nets of 10 aF of wire, each driving one more inv_1 input and the last two, \
                 every inv_1 driving 0.1 fF, the path ending on those inputs",
+    },
+    PathPlan {
+        name: "receivers_four_inv_1",
+        input: InputTransition::Picoseconds(20.0),
+        input_net: BARE,
+        stages: [
+            StagePlan { cell: INV_1, input: "A", output: "Y", net: BARE, fanout: &[(INV_1, "A", LIGHT); 3] },
+            StagePlan { cell: INV_1, input: "A", output: "Y", net: BARE, fanout: &[(INV_1, "A", LIGHT); 3] },
+            StagePlan { cell: INV_1, input: "A", output: "Y", net: BARE, fanout: &[(INV_1, "A", LIGHT); 4] },
+        ],
+        load: Load::Farads(0.0),
+        about: "inv_1 stages on nets of 10 aF of wire, each driving four inv_1 inputs that drive 0.1 fF each, \
+                the path ending on those inputs",
+    },
+    PathPlan {
+        name: "receivers_six_inv_1",
+        input: InputTransition::Picoseconds(50.0),
+        input_net: BARE,
+        stages: [
+            StagePlan { cell: INV_1, input: "A", output: "Y", net: BARE, fanout: &[(INV_1, "A", None); 5] },
+            StagePlan { cell: INV_1, input: "A", output: "Y", net: BARE, fanout: &[(INV_1, "A", None); 5] },
+            StagePlan { cell: INV_1, input: "A", output: "Y", net: BARE, fanout: &[(INV_1, "A", None); 6] },
+        ],
+        load: Load::Farads(0.0),
+        about: "inv_1 stages on nets of 10 aF of wire, each driving six inv_1 inputs whose outputs carry the \
+                idle 1 fF, the path ending on those inputs",
     },
 ];
 

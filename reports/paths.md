@@ -1,6 +1,6 @@
 # Paths
 
-Written by `uptic paths --corner tt_025C_1v80 --corner tt_025C_1v20 --workers 4`. Each path and input edge gives ngspice's total from the input port to the output port, the worst over every combination of the stages' side states, with the states that gave it. OpenSTA times the same netlist, SPEF and SDC from our Liberty with each of its delay calculators, and our engine sums its stage delays (the current-source driver of the nets into each stage's net) in the worst states. The spec row paths gates the default calculator, dmp_ceff_elmore; the other columns gate nothing.
+Written by `uptic paths --corner tt_025C_1v80 --corner tt_025C_1v20 --workers 6`. Each path and input edge gives ngspice's total from the input port to the output port, the worst over every combination of the stages' side states, with the states that gave it. OpenSTA times the same netlist, SPEF and SDC from our Liberty with each of its delay calculators, and our engine sums its stage delays (the current-source driver of the nets into each stage's net) in the worst states. The spec row paths gates the default calculator, dmp_ceff_elmore; the other columns gate nothing.
 
 ## tt_025C_1v80
 
@@ -18,8 +18,12 @@ Written by `uptic paths --corner tt_025C_1v80 --corner tt_025C_1v20 --workers 4`
 | mux_select | fall | stage1 A1=1 S=0, stage2 A0=1 A1=0 | fall fall | 743.7 | 731.2 | -1.7 | -1.7 | -1.9 | -0.3 |
 | receivers_fanout_nand2_1 | rise | stage1 B=1, stage2 B=1, stage3 B=1 | fall fall | 163.5 | 156.5 | -4.3 | -4.3 | -4.3 | -3.8 |
 | receivers_fanout_nand2_1 | fall | stage1 B=1, stage2 B=1, stage3 B=1 | rise rise | 186.4 | 178.7 | -4.1 | -4.1 | -4.1 | -3.0 |
+| receivers_four_inv_1 | rise | none | fall fall | 196.8 | 179.0 | -9.0 | -9.0 | -9.0 | -5.4 |
+| receivers_four_inv_1 | fall | none | rise rise | 247.8 | 228.3 | -7.9 | -7.9 | -7.9 | -2.7 |
 | receivers_nand2_1 | rise | stage1 B=1, stage2 B=1, stage3 B=1 | fall fall | 119.3 | 120.0 | +0.5 | +0.5 | +0.6 | +0.4 |
 | receivers_nand2_1 | fall | stage1 B=1, stage2 B=1, stage3 B=1 | rise rise | 145.8 | 145.8 | -0.0 | -0.0 | +0.2 | -0.2 |
+| receivers_six_inv_1 | rise | none | fall fall | 292.8 | 266.9 | -8.9 | -8.9 | -8.9 | -3.8 |
+| receivers_six_inv_1 | fall | none | rise rise | 368.6 | 340.4 | -7.7 | -7.7 | -7.7 | -1.0 |
 | resistive_buf_8 | rise | stage2 B=1 | rise rise | 1722.9 | 1669.9 | -3.1 | -9.4 | +7.1 | -3.8 |
 | resistive_buf_8 | fall | stage2 B=1 | fall fall | 1607.7 | 1549.0 | -3.7 | -7.2 | +6.6 | failed |
 | resistive_inv_1 | rise | none | fall fall | 1317.7 | 1272.0 | -3.5 | -11.5 | +13.5 | failed |
@@ -71,12 +75,24 @@ The column ends gives the output port's edge in ngspice's worst run and in OpenS
 | receivers_fanout_nand2_1 | fall | stage1 | nand2_1 | 69.7 | -1.1 | -1.5 | -1.2 | -1.8 |
 | receivers_fanout_nand2_1 | fall | stage2 | nand2_1 | 50.1 | -1.9 | -3.7 | -1.4 | -2.7 |
 | receivers_fanout_nand2_1 | fall | stage3 | nand2_1 | 66.5 | -4.8 | -7.2 | -3.0 | -4.5 |
+| receivers_four_inv_1 | rise | stage1 | inv_1 | 36.3 | +0.1 | +0.2 | -0.1 | -0.2 |
+| receivers_four_inv_1 | rise | stage2 | inv_1 | 93.2 | -8.7 | -9.4 | -6.3 | -6.8 |
+| receivers_four_inv_1 | rise | stage3 | inv_1 | 67.3 | -9.1 | -13.5 | -4.2 | -6.2 |
+| receivers_four_inv_1 | fall | stage1 | inv_1 | 81.2 | -3.1 | -3.9 | -2.0 | -2.5 |
+| receivers_four_inv_1 | fall | stage2 | inv_1 | 67.3 | -9.4 | -13.9 | -4.2 | -6.3 |
+| receivers_four_inv_1 | fall | stage3 | inv_1 | 99.2 | -7.0 | -7.1 | -0.3 | -0.3 |
 | receivers_nand2_1 | rise | stage1 | nand2_1 | 44.5 | -0.6 | -1.4 | -0.7 | -1.6 |
 | receivers_nand2_1 | rise | stage2 | nand2_1 | 43.6 | +0.9 | +2.0 | +1.8 | +4.1 |
 | receivers_nand2_1 | rise | stage3 | nand2_1 | 31.2 | +0.4 | +1.2 | -0.7 | -2.1 |
 | receivers_nand2_1 | fall | stage1 | nand2_1 | 72.5 | -0.8 | -1.1 | -1.1 | -1.5 |
 | receivers_nand2_1 | fall | stage2 | nand2_1 | 32.9 | +1.1 | +3.4 | +1.0 | +3.2 |
 | receivers_nand2_1 | fall | stage3 | nand2_1 | 40.4 | -0.4 | -0.9 | -0.2 | -0.4 |
+| receivers_six_inv_1 | rise | stage1 | inv_1 | 60.7 | -1.0 | -1.7 | -0.4 | -0.6 |
+| receivers_six_inv_1 | rise | stage2 | inv_1 | 135.2 | -12.1 | -8.9 | -5.0 | -3.7 |
+| receivers_six_inv_1 | rise | stage3 | inv_1 | 96.9 | -12.8 | -13.3 | -5.6 | -5.8 |
+| receivers_six_inv_1 | fall | stage1 | inv_1 | 128.9 | -5.3 | -4.1 | -1.7 | -1.3 |
+| receivers_six_inv_1 | fall | stage2 | inv_1 | 96.8 | -12.8 | -13.2 | -5.7 | -5.9 |
+| receivers_six_inv_1 | fall | stage3 | inv_1 | 142.9 | -10.2 | -7.1 | +3.8 | +2.6 |
 | resistive_buf_8 | rise | stage1 | buf_8 | 286.2 | -1.9 | -0.7 | -2.0 | -0.7 |
 | resistive_buf_8 | rise | stage2 | nand2_1 | 566.2 | -9.7 | -1.7 | -24.3 | -4.3 |
 | resistive_buf_8 | rise | stage3 | inv_1 | 870.5 | -41.4 | -4.8 | -39.6 | -4.5 |
@@ -108,7 +124,7 @@ The column ends gives the output port's edge in ngspice's worst run and in OpenS
 | slow_heavy_inv_1 | fall | stage2 | inv_1 | 370.6 | +21.2 | +5.7 | +31.1 | +8.4 |
 | slow_heavy_inv_1 | fall | stage3 | mux2i_1 | 265.9 | +2.3 | +0.9 | +3.9 | +1.5 |
 
-ngspice ran 50 combinations of side states and input edges, 42303 time points.
+ngspice ran 54 combinations of side states and input edges, 45981 time points.
 
 Our engine could not time these:
 
@@ -133,8 +149,12 @@ Our engine could not time these:
 | mux_select | fall | stage1 A1=1 S=0, stage2 A0=1 A1=0 | fall fall | 3368.5 | 3316.0 | -1.6 | -1.6 | -1.7 | -0.6 |
 | receivers_fanout_nand2_1 | rise | stage1 B=1, stage2 B=1, stage3 B=1 | fall fall | 451.6 | 433.4 | -4.0 | -4.0 | -4.0 | -8.0 |
 | receivers_fanout_nand2_1 | fall | stage1 B=1, stage2 B=1, stage3 B=1 | rise rise | 523.0 | 518.4 | -0.9 | -0.9 | -0.9 | -4.7 |
+| receivers_four_inv_1 | rise | none | fall fall | 563.8 | 501.9 | -11.0 | -11.0 | -11.0 | -8.4 |
+| receivers_four_inv_1 | fall | none | rise rise | 727.2 | 685.0 | -5.8 | -5.8 | -5.8 | -3.0 |
 | receivers_nand2_1 | rise | stage1 B=1, stage2 B=1, stage3 B=1 | fall fall | 326.8 | 331.6 | +1.5 | +1.5 | +1.5 | -3.4 |
 | receivers_nand2_1 | fall | stage1 B=1, stage2 B=1, stage3 B=1 | rise rise | 388.5 | 397.0 | +2.2 | +2.2 | +2.2 | -1.9 |
+| receivers_six_inv_1 | rise | none | fall fall | 825.9 | 735.6 | -10.9 | -10.9 | -10.9 | -6.5 |
+| receivers_six_inv_1 | fall | none | rise rise | 1073.1 | 999.0 | -6.9 | -6.9 | -6.9 | -1.7 |
 | resistive_buf_8 | rise | stage2 B=1 | rise rise | 4102.0 | 3974.7 | -3.1 | -7.9 | +4.7 | -4.6 |
 | resistive_buf_8 | fall | stage2 B=1 | fall fall | 4140.3 | 3963.8 | -4.3 | -5.6 | +0.1 | -3.7 |
 | resistive_inv_1 | rise | none | fall fall | 3669.7 | 3544.0 | -3.4 | -5.9 | +5.3 | -2.5 |
@@ -186,12 +206,24 @@ The column ends gives the output port's edge in ngspice's worst run and in OpenS
 | receivers_fanout_nand2_1 | fall | stage1 | nand2_1 | 164.7 | +1.5 | +0.9 | +0.8 | +0.5 |
 | receivers_fanout_nand2_1 | fall | stage2 | nand2_1 | 161.9 | -6.0 | -3.7 | -18.7 | -11.6 |
 | receivers_fanout_nand2_1 | fall | stage3 | nand2_1 | 196.4 | -0.1 | -0.0 | -6.6 | -3.4 |
+| receivers_four_inv_1 | rise | stage1 | inv_1 | 63.0 | +1.0 | +1.5 | +0.0 | +0.0 |
+| receivers_four_inv_1 | rise | stage2 | inv_1 | 257.1 | -13.7 | -5.3 | -15.6 | -6.1 |
+| receivers_four_inv_1 | rise | stage3 | inv_1 | 243.7 | -49.1 | -20.2 | -31.5 | -12.9 |
+| receivers_four_inv_1 | fall | stage1 | inv_1 | 208.5 | +3.0 | +1.5 | +2.9 | +1.4 |
+| receivers_four_inv_1 | fall | stage2 | inv_1 | 243.5 | -49.0 | -20.1 | -31.5 | -12.9 |
+| receivers_four_inv_1 | fall | stage3 | inv_1 | 275.1 | +3.8 | +1.4 | +6.6 | +2.4 |
 | receivers_nand2_1 | rise | stage1 | nand2_1 | 103.0 | -0.2 | -0.2 | -0.7 | -0.7 |
 | receivers_nand2_1 | rise | stage2 | nand2_1 | 126.4 | +0.2 | +0.2 | -1.7 | -1.3 |
 | receivers_nand2_1 | rise | stage3 | nand2_1 | 97.4 | +4.9 | +5.0 | -8.9 | -9.1 |
 | receivers_nand2_1 | fall | stage1 | nand2_1 | 169.2 | -0.4 | -0.2 | -0.7 | -0.4 |
 | receivers_nand2_1 | fall | stage2 | nand2_1 | 95.3 | +7.0 | +7.3 | -3.5 | -3.7 |
 | receivers_nand2_1 | fall | stage3 | nand2_1 | 124.0 | +1.8 | +1.5 | -3.2 | -2.6 |
+| receivers_six_inv_1 | rise | stage1 | inv_1 | 105.7 | +0.3 | +0.3 | -0.6 | -0.6 |
+| receivers_six_inv_1 | rise | stage2 | inv_1 | 374.5 | -27.2 | -7.3 | -27.2 | -7.3 |
+| receivers_six_inv_1 | rise | stage3 | inv_1 | 345.6 | -63.4 | -18.4 | -25.5 | -7.4 |
+| receivers_six_inv_1 | fall | stage1 | inv_1 | 321.3 | -4.4 | -1.4 | -1.9 | -0.6 |
+| receivers_six_inv_1 | fall | stage2 | inv_1 | 345.3 | -63.1 | -18.3 | -24.2 | -7.0 |
+| receivers_six_inv_1 | fall | stage3 | inv_1 | 406.6 | -6.7 | -1.6 | +7.6 | +1.9 |
 | resistive_buf_8 | rise | stage1 | buf_8 | 467.6 | -4.2 | -0.9 | -7.9 | -1.7 |
 | resistive_buf_8 | rise | stage2 | nand2_1 | 1183.2 | -69.2 | -5.8 | -85.8 | -7.3 |
 | resistive_buf_8 | rise | stage3 | inv_1 | 2451.1 | -53.9 | -2.2 | -93.0 | -3.8 |
@@ -223,5 +255,5 @@ The column ends gives the output port's edge in ngspice's worst run and in OpenS
 | slow_heavy_inv_1 | fall | stage2 | inv_1 | 928.5 | +154.4 | +16.6 | +186.7 | +20.1 |
 | slow_heavy_inv_1 | fall | stage3 | mux2i_1 | 955.9 | +49.7 | +5.2 | +57.8 | +6.1 |
 
-ngspice ran 50 combinations of side states and input edges, 64060 time points.
+ngspice ran 54 combinations of side states and input edges, 74586 time points.
 
