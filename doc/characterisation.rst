@@ -59,14 +59,18 @@ We characterise each corner in two steps.
   points at tt_025C_1v80 and 2,241 runs and 949,163 time points at tt_025C_1v20, from CI's run of
   commit 30c7d44 (24,688 runs and 6,385,817 time points, and 22,997 and 6,226,174) against the
   run of commit 5495752.
-- An input's ``rise_capacitance`` and ``fall_capacitance`` are these figures at the middle point
-  of the transition axis, the geometric mean of its ends (64.7 ps at tt_025C_1v80 and 168.9 ps at
-  tt_025C_1v20), and its ``capacitance`` is the larger. That is the load the input puts on its
-  driver up to the driver's delay threshold, which is what OpenSTA takes a pin capacitance for
-  (R67). The charge until the outputs settle, over the swing, holds charge that the input draws
-  after that threshold as its own outputs move, and OpenSTA timed stages into real inputs up to
-  19% late with it. The same runs give that figure, and it sets only the FO4 load of the speed
-  reference.
+- An input's ``rise_capacitance`` and ``fall_capacitance`` come from the same runs at the middle
+  point of the transition axis, the geometric mean of its ends (64.7 ps at tt_025C_1v80 and
+  168.9 ps at tt_025C_1v20). Each is the charge from the rail to the slew threshold where the edge
+  ends (the header's ``slew_upper_threshold_pct_rise`` rising and ``slew_lower_threshold_pct_fall``
+  falling, 80% of the way), over the voltage between them, the largest over every state of the
+  other inputs. Its ``capacitance`` is the larger of the two. That is the charge a driver delivers
+  before its own transition ends, part of the charge the input draws as its outputs move included,
+  and OpenSTA takes both the driver's delay and its transition from it (R67).
+- The charge to the delay threshold would leave out the charge that the input draws after it,
+  which stretches the upper part of its driver's edge, and the charge until the outputs settle,
+  over the swing, would count all of it against the driver's delay. The charge over the swing
+  sets only the FO4 load of the speed reference.
 - The Verilog model of each cell written at the default corner, tt_025C_1v20, holds its function
   as continuous assignments and a ``specify`` path per timing group. A pin with both senses gets
   a ``posedge`` and a ``negedge`` path: a rising input takes its rise delay from the
@@ -822,6 +826,9 @@ that ``signoff/pending`` lists as 'tool:' rows (design review R1).
      - 10.12% of 4,904 entries
    * - arcs items of the seven combinational cells
      - 416 of 416 pass
+   * - pin capacitance items, every input and Z, within a factor of 1.35 of signoff's charge
+       over the swing
+     - 42 of 42 pass
    * - worst of them against signoff's ngspice
      - fa_1 A to SUM (negative_unate) rising delay at tt_025C_1v20, +2.90%
    * - arcs items of ebufn_2
@@ -837,15 +844,12 @@ that ``signoff/pending`` lists as 'tool:' rows (design review R1).
    * - spec row ``capacitance`` (at most 5%)
      - 3.95% at tt_025C_1v80, 0.63% at tt_025C_1v20
    * - planted faults
-     - 6 of 6 caught; ``threshold_attribute`` by a2bb2o_2's A1_N to X falling delay at 1.8 V,
+     - 7 of 7 caught; ``threshold_attribute`` by a2bb2o_2's A1_N to X falling delay at 1.8 V,
        ``reference_ramp`` by the row ceff at 2.3596, ``pin_full_swing`` by the row capacitance
-       at 41.1%
+       at 27.0% and ``pin_delay_threshold`` by it at 17.7%
 
-Signoff compares no pin capacitance, because ``[models] differs`` names it. Its figure is the
-charge over the whole swing, within a factor of 1.35, and ebufn_2's TE_B falling at 1.8 V holds
-2.302 fF to the delay threshold against 3.172 fF to 3.252 fF over the swing, 1.38 times. The
-spec row ``capacitance`` holds every pin to 5% of a second fixture of our definition instead
-(below).
+Signoff compares each pin capacitance only roughly, with its charge over the whole swing, so the
+spec row ``capacitance`` holds every pin to 5% of a second fixture of our definition (below).
 
 Signoff takes its grid point and its point between grid points from our index values, so with new
 indices it judges ebufn_2 at other loads. Every ebufn_2 item that fails lies where Z's own
@@ -897,9 +901,8 @@ Pin capacitance bench
 ---------------------
 
 ``uptic bench capacitance --corner NAME`` checks the pin capacitances of a written Liberty with a
-second fixture of the same definition. Signoff does not compare them, because its figure is the
-charge over the whole swing, which an input's is not (``[models] differs`` in
-``signoff/uptic.toml``). The bench reads every cell of the corner's library with our parser and
+second fixture of the same definition. Signoff compares them only within a factor of 1.35 of the
+charge over the whole swing, which an input's figure is not. The bench reads every cell of the corner's library with our parser and
 takes ``rise_capacitance`` and ``fall_capacitance`` of every input and of every output that has a
 ``three_state`` condition. It shares no code with the characteriser's benches.
 
@@ -912,8 +915,11 @@ takes ``rise_capacitance`` and ``fall_capacitance`` of every input and of every 
 - The other inputs are held at every vector, and for a three-state output at every vector where
   its condition holds. Every other output carries 1 fF.
 - A current-controlled source copies the pin source's current into a 1 fF integrator. For an
-  input it is read at 0 and where the edge crosses the header's ``input_threshold_pct``, and the
-  charge between them over the voltage from the rail to the threshold is the capacitance. For a
+  input it is read at 0 and where the edge crosses the slew threshold where it ends, the header's
+  ``slew_upper_threshold_pct_rise`` rising and ``slew_lower_threshold_pct_fall`` falling, and the
+  charge between them over the voltage from the rail to that threshold is the capacitance. The
+  edge gets a point at that crossing where the waveform has none, so that ngspice takes a time
+  point there. For a
   three-state output it is read at 0, 5 and 10 ns, and the charge from 0 to 10 ns over the swing
   is the capacitance. A pin's figure per edge is the largest over its vectors.
 - All fixtures of a corner are instances of one circuit, run by one ``ngspice -b`` with one
@@ -948,14 +954,16 @@ driver off moves by 1.41% from 5 ns to 10 ns at 1.2 V and by 3.7% from 5 ns to 5
      - 2.00000 fF at both edges, bound 0.5%
    * - the same capacitor leaking 12 pA to VDD through 100 Gohm
      - 2.00000 fF at both edges
-   * - 1 fF plus 1 fF per volt on an input, with the test library's thresholds of 50% rising and
-       40% falling at 1.2 V: by hand 0.78 fC over 0.6 V rising and 1.3248 fC over 0.72 V falling
-     - 1.30000 fF against 1.3 fF, and 1.83884 fF against 1.84 fF
+   * - 1 fF plus 1 fF per volt on an input, with the test library's slew thresholds of 80% rising
+       and 30% falling at 1.2 V, both between the points of its waveform: by hand 1.4208 fC over
+       0.96 V rising and 1.4952 fC over 0.84 V falling
+     - 1.48044 fF against 1.48 fF, and 1.77972 fF against 1.78 fF; 1.48710 fF and 1.77626 fF
+       before the edge got a point at the crossing
    * - a plain 2 fF capacitor on a three-state output
      - 1.99998 fF at both edges
    * - a 10 ps step limit instead of 200 ps, both corners (a probe build)
-     - the largest change of a fixture's figure is 0.011%, at most two units of the report's last
-       digit
+     - the largest change of a fixture's figure is 0.070%, inv_1's A rising at tt_025C_1v80,
+       whose charge grows fast near the end of the slew
 
 The eight cells, from ``uptic bench capacitance --corner CORNER`` on the libraries of this
 method, whose tt_025C_1v20 one is the committed sample. Each entry is the cell's worst pin and
@@ -968,32 +976,32 @@ edge:
      - tt_025C_1v80
      - tt_025C_1v20
    * - inv_1
-     - A rise, 0.20%
-     - A rise, 0.14%
+     - A rise, 0.21%
+     - A rise, 0.19%
    * - buf_8
-     - A fall, 0.14%
-     - A fall, 0.23%
+     - A fall, 0.09%
+     - A rise, 0.17%
    * - nand2_1
-     - A rise, 0.10%
-     - B rise, 0.20%
+     - A fall, 0.05%
+     - A rise, 0.14%
    * - mux2i_1
-     - A0 rise, 0.12%
-     - S fall, 0.28%
+     - S fall, 0.05%
+     - S rise, 0.16%
    * - a2bb2o_2
-     - A2_N rise, 0.18%
-     - A1_N fall, 0.23%
+     - A2_N rise, 0.11%
+     - A2_N rise, 0.17%
    * - o311ai_1
-     - A2 fall, 0.44%
-     - A2 fall, 0.63%
+     - A2 fall, 0.17%
+     - A1 fall, 0.29%
    * - fa_1
-     - B rise, 0.09%
-     - A fall, 0.17%
+     - CIN fall, 0.05%
+     - A fall, 0.12%
    * - ebufn_2
      - Z fall, 3.95%
      - Z fall, 0.63%
 
 One corner took 23 s with both corners run at once on the same machine. The inputs lie within
-0.63% of the fixture, because both drive the pin with the same edge and differ only in how they
+0.29% of the fixture, because both drive the pin with the same edge and differ only in how they
 integrate the current and where they read it. The worst pin is ebufn_2's Z falling at both
 corners: at 1.8 V the library holds 2.9418 fF against 3.0420 fF at 5 ns and 3.0628 fF at 10 ns,
 and at 1.2 V 2.5039 fF against 2.5052 fF and 2.5198 fF. Z's pull-up is two devices in series,

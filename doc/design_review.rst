@@ -57,10 +57,10 @@ Findings of the design review
    * - R4
      - Charge over swing and an AC capacitance differ by 10% on correct data.
      - serious
-     - Built: an input's capacitance is its charge to the delay threshold (R67) and Z's its
-       charge over the swing with the driver off, per edge, the largest over every state of the
-       other inputs. The second fixture drives an input with the driver waveform and charges Z
-       through 10 kohm from a step, and integrates the source's current.
+     - Built: an input's capacitance is its charge to the slew threshold where its edge ends
+       (R67) and Z's its charge over the swing with the driver off, per edge, the largest over
+       every state of the other inputs. The second fixture drives an input with the driver
+       waveform and charges Z through 10 kohm from a step, and integrates the source's current.
      - Spec row ``capacitance`` (every input of every cell and Z of ebufn_2).
    * - R5
      - A net with no resistance gives 0/0 in the pi formulas; a mesh is not a tree.
@@ -198,7 +198,7 @@ the seventh round, concern a three-state driver on a net and are built.
      - Built: the path cases hold receivers that drive 0.75 of their max_capacitance and inputs
        at 0.6 of the last transition index, and ``reports/paths.md`` gives every stage's error
        with its sign. slow_heavy_inv_1's first inv_1, whose receiver is heavily loaded, reads
-       -1.4% at tt_025C_1v80 and -1.6% at tt_025C_1v20.
+       +4.9% at tt_025C_1v80 and -1.5% at tt_025C_1v20 on a rising input.
      - ``reports/paths.md``; ``doc/paths.rst``.
    * - R23
      - At 1.2 V ramp-driven tables read stages behind RC tails early; resistive_buf_8 missed
@@ -692,20 +692,20 @@ Findings while building
      - ``nets::current::tests::a_pin_in_the_load_index_is_left_out_of_the_fitted_output_capacitance``;
        row ceff.
    * - R66
-     - OpenSTA's dmp_ceff_elmore reads the first load pin of tapped10_ebufn_2 +33.5% and +47.7%
-       late at 1.8 V and +43.6% and +50.2% at 1.2 V, rising and falling input,
-       against the direct run; dmp_ceff_two_pole reads -8.8% to +5.0% on the same pin.
+     - OpenSTA's dmp_ceff_elmore reads the first load pin of tapped10_ebufn_2 +36.7% and +51.7%
+       late at 1.8 V and +44.1% and +50.4% at 1.2 V, rising and falling input,
+       against the direct run; dmp_ceff_two_pole reads -6.8% to +5.3% on the same pin.
      - medium
      - Not studied. The nets report's OpenSTA columns gate nothing, and no path case has a
        three-state driver into a shielded net. It stands as ``opensta:three-state-shielded`` in
        ``signoff/pending``.
      - ``reports/nets.md``.
    * - R67
-     - Pin capacitance over the swing holds charge drawn after the delay threshold, so
-       OpenSTA timed paths ending on inv_1 inputs 11.5% late.
+     - Pin capacitance over the swing timed paths into real inputs 11.5% late; to the delay
+       threshold, it left out later Miller charge and timed inv_1 chains 11.0% early.
      - serious
-     - Built: an input's capacitance is its charge to the delay threshold, mid-axis.
-     - Spec rows ``paths``, ``capacitance``.
+     - Built: the charge to the slew threshold ending the edge, mid-axis.
+     - Spec rows ``paths``, ``capacitance``; arcs.
 
 Cases of the second review of the plan
 --------------------------------------

@@ -190,20 +190,21 @@ Results
      - arnoldi
    * - tt_025C_1v80
      - 4.5%
-     - 47.7%
-     - 57.2%
-     - 14.7%
+     - 51.7%
+     - 57.9%
+     - 17.6%
    * - tt_025C_1v20
      - 2.9%
-     - 50.2%
-     - 419.5%
-     - 27.0%
+     - 50.4%
+     - 436.6%
+     - 28.0%
 
 OpenSTA's columns use our Liberty's pin capacitances for the receivers, each input's charge to
-the delay threshold at the middle of the transition axis. Its largest errors stand on the lines
-with receivers along them. On tapped8_o311ai_1 ``dmp_ceff_two_pole`` gives the first receiver a
-delay more than five times the direct run's at 1.2 V, and on tapped10_ebufn_2
-``dmp_ceff_elmore`` reads the first receiver 34% to 50% late, which we have not studied (R66). ``prima`` is not run, because it
+the slew threshold where its edge ends at the middle of the transition axis. Its largest errors
+stand on the lines with receivers along them. On tapped8_o311ai_1 ``dmp_ceff_two_pole`` gives the
+first receiver a delay more than five times the direct run's at 1.2 V, and on tapped10_ebufn_2
+``dmp_ceff_elmore`` reads the first receiver 37% to 52% late, which we have not studied (R66).
+``prima`` is not run, because it
 needs CCS data and falls back to ``dmp_ceff_elmore`` without a message. OpenSTA's pi and Arnoldi
 reductions drop the resistor that closes a loop, so the mesh case is timed by them as a tree, and
 ``reports/nets.md`` says so under its table.

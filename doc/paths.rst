@@ -148,10 +148,10 @@ Results
 ``uptic paths --corner tt_025C_1v80 --corner tt_025C_1v20 --workers 6`` gave the figures below and
 the whole of ``reports/paths.md``, on the libraries written by ``uptic characterize --corner
 tt_025C_1v80 --corner tt_025C_1v20``, whose input capacitances are each input's charge to the
-delay threshold (``doc/characterisation.rst``, Method). Errors are signed against ngspice's worst
-total, over both input edges of every case. ``signoff sim signoff/uptic.toml paths`` on the same
-libraries gave the row's figures of 9.024% at tt_025C_1v80 and 10.98% at tt_025C_1v20, so the row
-fails at tt_025C_1v20.
+slew threshold where its edge ends (``doc/characterisation.rst``, Method). Errors are signed
+against ngspice's worst total, over both input edges of every case. ``signoff run
+signoff/uptic.toml`` on the same libraries gave the row's figures of 4.652% at tt_025C_1v80 and
+7.025% at tt_025C_1v20.
 
 .. list-table::
    :header-rows: 1
@@ -162,16 +162,16 @@ fails at tt_025C_1v20.
      - tt_025C_1v20
      - case
    * - dmp_ceff_elmore (gated, at most 10%)
-     - -9.0%
-     - -11.0% (fails)
-     - receivers_four_inv_1 rise at both
+     - +4.7%
+     - -7.0%
+     - receivers_nand2_1 rise, receivers_four_inv_1 rise
    * - dmp_ceff_two_pole
-     - -11.5%
-     - -11.0%
-     - resistive_inv_1 rise, receivers_four_inv_1 rise
+     - -11.2%
+     - -8.4%
+     - resistive_inv_1 rise, shielded_buf_8 fall
    * - arnoldi
-     - +52.8%
-     - +36.7%
+     - +53.7%
+     - +36.8%
      - ebufn_light rise at both
    * - our engine
      - -5.4%
@@ -179,11 +179,10 @@ fails at tt_025C_1v20.
      - receivers_four_inv_1 rise at both
 
 OpenSTA reads every case of both corners with no warning and finds no slew or capacitance
-violation. ``dmp_ceff_elmore`` times receivers_four_inv_1 at -11.0% and receivers_six_inv_1 at
--10.9% at tt_025C_1v20, both with a rising input, and their falling inputs at -5.8% and -6.9%.
-``arnoldi`` misses on ebufn_light, where the net is almost all Z's own capacitance. Our
-engine does not time slow_heavy_inv_1's rising input, resistive_buf_8's falling input or either
-input of resistive_inv_1 at tt_025C_1v80, which ``signoff/pending`` lists as
+violation. ``dmp_ceff_elmore`` times the four cases that end on cell inputs from -7.0% to +4.7%
+at both corners. ``arnoldi`` misses on ebufn_light, where the net is almost all Z's own
+capacitance. Our engine does not time slow_heavy_inv_1's rising input, resistive_buf_8's falling
+input or either input of resistive_inv_1 at tt_025C_1v80, which ``signoff/pending`` lists as
 ``paths:engine-negative-delay``. The engine and the other calculators gate nothing.
 
 Stage errors
@@ -200,33 +199,30 @@ The stage errors of ``dmp_ceff_elmore``, from the same run:
      - stage 2
      - stage 3
    * - tt_025C_1v80
-     - -1.5% (-5.2%, +1.8%)
-     - -3.0% (-13.9%, +5.7%)
-     - -0.0% (-13.5%, +45.8%)
+     - +1.4% (-4.7%, +6.5%)
+     - +1.0% (-7.4%, +8.4%)
+     - +1.7% (-6.1%, +16.9%)
    * - tt_025C_1v20
-     - -0.7% (-4.3%, +2.5%)
-     - -2.3% (-20.1%, +16.6%)
-     - +0.6% (-20.2%, +26.7%)
+     - +0.1% (-4.3%, +7.5%)
+     - -1.0% (-16.4%, +17.1%)
+     - +2.0% (-16.4%, +26.8%)
 
-- Stages behind a resistive net read from -7.8% to +6.9% at both corners. resistive_buf_8's
-  nand2_1, whose input has the net's long tail, reads -5.8% and -7.6% at tt_025C_1v20.
-- The nand2_1 stages of the two cases that end on cell inputs read from -7.2% to +7.3%.
-- A stage after one that drives real inputs reads early. The input capacitance loads its driver
-  as the real inputs do up to the delay threshold, but the transition that OpenSTA takes from the
-  driver's table is that into a capacitor, which is shorter than into the real inputs, whose
-  Miller charge comes after the threshold. The inv_1 stages of receivers_four_inv_1 and
-  receivers_six_inv_1 after the first read down to -20.2% at tt_025C_1v20 and -13.9% at
-  tt_025C_1v80, and fo4_inv's last inv_1 reads -13.8% at tt_025C_1v20.
+- Stages behind a resistive net read from -7.4% to +6.9% at both corners. resistive_buf_8's
+  nand2_1, whose input has the net's long tail, reads -5.8% and -7.4% at tt_025C_1v20.
+- The nand2_1 stages of the two nand2_1 cases that end on cell inputs read from -3.8% to +8.4%.
+- A stage after one that drives real inputs can still read early at tt_025C_1v20, where OpenSTA
+  takes its input transition from the driver's table into a capacitor. The inv_1 stages of
+  receivers_four_inv_1 and receivers_six_inv_1 after the first read from -16.4% to +7.1% at
+  tt_025C_1v20 and from -4.4% to +4.8% at tt_025C_1v80, and fo4_inv's last inv_1 reads -10.4% at
+  tt_025C_1v20.
 - A stage whose receiver is heavily loaded reads late (R22). slow_heavy_inv_1's second inv_1,
-  which drives 0.75 of its max_capacitance, reads +16.6% at tt_025C_1v20 on a falling input.
-- The largest stage errors stand on short stages. mux_select's inv_1 after the select stage reads
-  +45.8% (+26.2 ps on 57.2 ps) at tt_025C_1v80, where its rising input ends falling in ngspice's
-  worst run and rising in OpenSTA's path, so its stages are compared with ngspice's latest run that
-  ends rising. adder's nand2_1 reads +26.7% at tt_025C_1v20.
+  which drives 0.75 of its max_capacitance, reads +17.1% at tt_025C_1v20 on a falling input.
+- The largest stage errors stand on short stages. adder's nand2_1 reads +26.8% (+59.3 ps on
+  221.5 ps) at tt_025C_1v20 and +16.9% at tt_025C_1v80 on a rising input.
 
 Cost
 ----
 
 Each corner's fourteen cases hold 27 combinations of side states, 54 ngspice runs with both input
-edges, in fourteen worker circuits. In the run above they took 45,981 time points at tt_025C_1v80
-and 74,586 at tt_025C_1v20, against about 7 million for a corner's library.
+edges, in fourteen worker circuits. In the run above they took 46,543 time points at tt_025C_1v80
+and 75,424 at tt_025C_1v20, against about 7 million for a corner's library.

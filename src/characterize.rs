@@ -1013,8 +1013,8 @@ impl<'a, 'b> Characterizer<'a, 'b> {
 
     /// Charge the input source delivers over each edge, until the outputs settle, over the swing,
     /// and the charge it has delivered when its ramp crosses the library's delay threshold of
-    /// that edge, over the voltage from the rail to the threshold; each the largest over every
-    /// state of the other inputs.
+    /// that edge and the slew threshold where the edge ends, each over the voltage from the rail
+    /// to that level; each the largest over every state of the other inputs.
     pub fn input_charge(&mut self, pin: &str, arcs: &[Arc], transition: f64) -> Result<InputCharge> {
         let cell = self.bench.cell;
         let Some(bit) = cell.inputs.iter().position(|input| input == pin) else {
@@ -1040,10 +1040,13 @@ impl<'a, 'b> Characterizer<'a, 'b> {
         let vdd = self.bench.vdd();
         let mut largest = [0.0f64; 2];
         let mut largest_to_threshold = [0.0f64; 2];
+        let mut largest_to_slew_end = [0.0f64; 2];
         let mut curves: [Vec<(f64, f64)>; 2] = [Vec::new(), Vec::new()];
         for (position, edge) in [Edge::Rise, Edge::Fall].into_iter().enumerate() {
             let threshold = self.thresholds.input(edge);
             let threshold_probe = self.bench.threshold_charge_probe(threshold)?;
+            let slew_end = self.thresholds.slew_end(edge);
+            let slew_end_probe = self.bench.threshold_charge_probe(slew_end)?;
             for state in (0..1u32 << cell.inputs.len()).filter(|vector| vector & (1 << bit) == 0) {
                 let stimulus = Stimulus {
                     input: pin.to_string(),
@@ -1063,9 +1066,12 @@ impl<'a, 'b> Characterizer<'a, 'b> {
                 let what = || format!("{pin} {} in state {state:#b}", edge.word());
                 let integral = measure::number(&observation, self.bench.charge_probe(), "the input charge")?;
                 let early = measure::number(&observation, threshold_probe, "the input charge to the delay threshold")?;
+                let late = measure::number(&observation, slew_end_probe, "the input charge to the end of the slew")?;
                 let capacitance = charge_capacitance(integral, edge, full_swing(edge), vdd).context(what)?;
                 let to_threshold = charge_capacitance(early, edge, threshold, vdd).context(what)?;
+                let to_slew_end = charge_capacitance(late, edge, slew_end, vdd).context(what)?;
                 largest[position] = largest[position].max(capacitance);
+                largest_to_slew_end[position] = largest_to_slew_end[position].max(to_slew_end);
                 if to_threshold > largest_to_threshold[position] {
                     largest_to_threshold[position] = to_threshold;
                     let mut curve = Vec::new();
@@ -1087,6 +1093,7 @@ impl<'a, 'b> Characterizer<'a, 'b> {
         Ok(InputCharge {
             capacitance: PinCapacitance { rise: largest[0], fall: largest[1] },
             to_threshold: PinCapacitance { rise: largest_to_threshold[0], fall: largest_to_threshold[1] },
+            to_slew_end: PinCapacitance { rise: largest_to_slew_end[0], fall: largest_to_slew_end[1] },
             curves,
         })
     }
@@ -1159,12 +1166,13 @@ impl<'a, 'b> Characterizer<'a, 'b> {
     }
 }
 
-/// Capacitance of an input per edge over the full swing, and to the library's delay threshold of
-/// the edge, both in farads.
+/// Capacitance of an input per edge over the full swing, to the library's delay threshold of the
+/// edge, and to the slew threshold where the edge ends, all in farads.
 #[derive(Debug, Clone, PartialEq)]
 pub struct InputCharge {
     pub capacitance: PinCapacitance,
     pub to_threshold: PinCapacitance,
+    pub to_slew_end: PinCapacitance,
     /// For each edge, rise then fall, the charge delivered by the time the input has travelled
     /// each share of its swing, at every level the runs record, in the state of the largest
     /// charge to the delay threshold: (share, coulombs).

@@ -52,8 +52,8 @@ const ESTIMATE_TRANSITION: f64 = 20e-12;
 const RECEIVER_POSITIONS: [usize; 7] = [0, 1, 2, 3, 4, 5, 6];
 const _: () = assert!(RECEIVER_POSITIONS[6] == TRANSITION_POINTS - 1);
 
-/// Point of the transition axis whose charge to the delay threshold is an input's pin
-/// capacitance: the middle, the geometric mean of the axis's ends.
+/// Point of the transition axis whose charge to the slew threshold that ends the edge is an
+/// input's pin capacitance: the middle, the geometric mean of the axis's ends.
 pub const CAPACITANCE_POSITION: usize = TRANSITION_POINTS / 2;
 
 // UNITS
@@ -362,7 +362,7 @@ pub fn characterize_cell(
                 _ => characterizer.input_charge(input, &arcs, transition)?,
             };
             if position == CAPACITANCE_POSITION {
-                capacitance = Some(at.to_threshold.clone());
+                capacitance = Some(at.to_slew_end.clone());
             }
             curve.transitions.push(transition);
             curve.rise.push(at.to_threshold.rise);

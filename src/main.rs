@@ -260,7 +260,8 @@ enum OwnBench {
         #[command(flatten)]
         place: BenchPlace,
     },
-    /// Pin capacitances of a written Liberty against a second fixture, the pin charged through
+    /// Pin capacitances of a written Liberty against a second fixture: an input driven by the
+    /// driver waveform and read at the end of its slew, a three-state output charged through
     /// 10 kohm from a step.
     Capacitance {
         #[command(flatten)]

@@ -171,6 +171,15 @@ impl Thresholds {
         }
     }
 
+    /// The slew threshold that an edge crosses last, where its transition ends: the upper one of
+    /// a rising edge and the lower one of a falling edge, in percent of the swing from 0 V.
+    pub fn slew_end(&self, edge: Edge) -> f64 {
+        match edge {
+            Edge::Rise => self.slew_upper_rise,
+            Edge::Fall => self.slew_lower_fall,
+        }
+    }
+
     /// Full-swing time of a straight ramp whose Liberty transition is `transition`.
     ///
     /// Liberty's table value times the derate is the time between the slew thresholds.
@@ -407,6 +416,19 @@ mod tests {
         // 600 ps between 20% and 80% is a full ramp of 1 ns; with a derate of 0.5, 0.5 ns.
         assert!((kit_thresholds(1.0).ramp_duration(600e-12, Edge::Rise) - 1e-9).abs() < 1e-18);
         assert!((kit_thresholds(0.5).ramp_duration(600e-12, Edge::Fall) - 0.5e-9).abs() < 1e-18);
+    }
+
+    #[test]
+    fn an_edge_ends_at_the_slew_threshold_it_crosses_last() {
+        let thresholds = Thresholds {
+            slew_lower_rise: 10.0,
+            slew_upper_rise: 70.0,
+            slew_lower_fall: 30.0,
+            slew_upper_fall: 90.0,
+            ..FIXED
+        };
+        assert_eq!(thresholds.slew_end(Edge::Rise), 70.0);
+        assert_eq!(thresholds.slew_end(Edge::Fall), 30.0);
     }
 
     #[test]

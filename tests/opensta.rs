@@ -199,14 +199,14 @@ fn a_one_milliohm_net_gives_the_driver_table_at_the_whole_load() {
     let (run, _) = time("lumped", CASE, &line("0.001"));
 
     // buf_8 cell_rise of the sample at 0.1 ns and 20 fF plus inv_1's A rise_capacitance
-    // 1.5391905 fF, between slews 0.0550704025 and 0.1689276896 ns and loads 0.0041140859 and
-    // 0.0263882158 pF. By hand this is 247.925 ps.
+    // 1.6612784 fF, between slews 0.0550704025 and 0.1689276896 ns and loads 0.0041140859 and
+    // 0.0263882158 pF. By hand this is 248.347 ps.
     let slew: f64 = (0.1 - 0.0550704025) / (0.1689276896 - 0.0550704025);
-    let load = (0.0215391905 - 0.0041140859) / (0.0263882158 - 0.0041140859);
+    let load = (0.0216612784 - 0.0041140859) / (0.0263882158 - 0.0041140859);
     let faster = 0.1581481492 + load * (0.2350587975 - 0.1581481492);
     let slower = 0.2331099712 + load * (0.3101140028 - 0.2331099712);
     let expected = (faster + slew * (slower - faster)) * 1e-9;
-    assert!((expected - 247.925e-12).abs() < 0.001e-12, "{expected}");
+    assert!((expected - 248.347e-12).abs() < 0.001e-12, "{expected}");
 
     for calculator in CALCULATORS {
         let timing = find(&run, calculator, Edge::Rise, "load1:A");

@@ -149,9 +149,9 @@ pub struct InputEdge {
     /// Share of the swing travelled and the time it is reached from the start of the edge, in
     /// seconds, at every point of the waveform.
     pub points: Vec<(f64, f64)>,
-    /// Delay threshold of each edge, rise then fall, as a share of the supply.
+    /// Slew threshold where each edge ends, rise then fall, as a share of the supply.
     pub thresholds: [f64; 2],
-    /// Time from the start of each edge to its delay threshold.
+    /// Time from the start of each edge to that threshold.
     pub crossings: [f64; 2],
 }
 
@@ -167,7 +167,16 @@ impl InputEdge {
         self.crossings[Self::position(edge)]
     }
 
-    /// Voltage an edge moves from its rail to its delay threshold; negative for a falling edge.
+    /// Share of the swing an edge has travelled at the slew threshold where it ends.
+    pub fn travelled(&self, edge: Edge) -> f64 {
+        match edge {
+            Edge::Rise => self.thresholds[0],
+            Edge::Fall => 1.0 - self.thresholds[1],
+        }
+    }
+
+    /// Voltage an edge moves from its rail to the slew threshold where it ends; negative for a
+    /// falling edge.
     pub fn moved(&self, edge: Edge, vdd: f64) -> f64 {
         match edge {
             Edge::Rise => self.thresholds[0] * vdd,
@@ -176,8 +185,8 @@ impl InputEdge {
     }
 }
 
-/// The input edge of a library: its one normalized_driver_waveform, its time unit and its input
-/// thresholds.
+/// The input edge of a library: its one normalized_driver_waveform, its time unit and the slew
+/// thresholds where its edges end.
 pub fn read_input_edge(library: &Group) -> Result<InputEdge> {
     let mut waveforms = library.groups("normalized_driver_waveform");
     let (Some(waveform), None) = (waveforms.next(), waveforms.next()) else {
@@ -203,7 +212,9 @@ pub fn read_input_edge(library: &Group) -> Result<InputEdge> {
     let mut thresholds = [0.0; 2];
     let mut crossings = [0.0; 2];
     for (position, (name, edge)) in
-        [("input_threshold_pct_rise", Edge::Rise), ("input_threshold_pct_fall", Edge::Fall)].into_iter().enumerate()
+        [("slew_upper_threshold_pct_rise", Edge::Rise), ("slew_lower_threshold_pct_fall", Edge::Fall)]
+            .into_iter()
+            .enumerate()
     {
         let percent = percent(&library, name)?;
         thresholds[position] = percent / 100.0;
@@ -245,8 +256,8 @@ fn percent(library: &Group, name: &str) -> Result<f64> {
 /// What a fixture measures.
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub enum Reading {
-    /// An input driven by the input edge: the charge from its rail to the delay threshold, over
-    /// the voltage between them.
+    /// An input driven by the input edge: the charge from its rail to the slew threshold where
+    /// the edge ends, over the voltage between them.
     Threshold,
     /// A three-state output charged through the series resistor: the charge over the swing.
     Swing,
@@ -394,12 +405,21 @@ pub fn deck(circuit: &Circuit, input_edge: &InputEdge, cells: &[Cell], fixtures:
         };
         let readings = match fixture.reading {
             Reading::Threshold => {
+                // The edge gets a point where it crosses the reading level, on its straight
+                // segment, so that ngspice takes a time point there and the integrator is not
+                // read between two of them.
+                let crossing = input_edge.crossing(fixture.edge);
+                let mut edge = input_edge.points.clone();
+                if !edge.iter().any(|&(_, time)| (time - crossing).abs() < 1e-18) {
+                    edge.push((input_edge.travelled(fixture.edge), crossing));
+                    edge.sort_by(|a, b| a.1.total_cmp(&b.1));
+                }
                 let mut points = vec![format!("0 {}", deck::number(level(0.0)))];
-                for &(share, time) in &input_edge.points {
+                for &(share, time) in &edge {
                     points.push(format!("{} {}", deck::number(STEP_START + time), deck::number(level(share))));
                 }
                 let _ = writeln!(lines, "v{number} p{number} 0 pwl({})", points.join(" "));
-                vec![("start", 0.0), ("reach", STEP_START + input_edge.crossing(fixture.edge))]
+                vec![("start", 0.0), ("reach", STEP_START + crossing)]
             }
             Reading::Swing => {
                 let _ = writeln!(lines, "r{number} d{number} p{number} {}", deck::number(SERIES_RESISTANCE));
@@ -617,7 +637,7 @@ pub fn simulate(program: &str, folder: &Path, text: &str) -> Result<String> {
     Ok(printed)
 }
 
-/// Charge delivered by a fixture's source: an input's by its delay threshold, a three-state
+/// Charge delivered by a fixture's source: an input's by the end of its slew, a three-state
 /// output's by the end of the run, with how far it moved over the end of the run.
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct Charge {
@@ -926,8 +946,8 @@ impl Comparison {
             text,
             "Each input is driven by the library's driver waveform at {:.2} ps, the geometric mean of the \
              waveform's two transitions, with every output on 1 fF. The fixture's figure is the charge the \
-             source has delivered when the edge crosses the delay threshold, over the voltage from the rail \
-             to the threshold, the largest over the states of the other inputs.\n",
+             source has delivered when the edge crosses the slew threshold where it ends, over the voltage \
+             from the rail to that threshold, the largest over the states of the other inputs.\n",
             self.input_edge.transition * 1e12
         );
         let _ = writeln!(
@@ -1020,13 +1040,13 @@ mod tests {
         edge_of(LIBERTY).unwrap()
     }
 
-    /// A straight edge of 100 ps from 0% to 100%, its thresholds at half the swing.
+    /// A straight edge of 100 ps from 0% to 100%, read at 80% rising and 20% falling.
     fn straight_edge() -> InputEdge {
         InputEdge {
             transition: 60e-12,
             points: vec![(0.0, 0.0), (1.0, 100e-12)],
-            thresholds: [0.5, 0.5],
-            crossings: [50e-12, 50e-12],
+            thresholds: [0.8, 0.2],
+            crossings: [80e-12, 80e-12],
         }
     }
 
@@ -1161,10 +1181,16 @@ mod tests {
         };
         let text = deck(&circuit(), &straight_edge(), &[enable_buffer()], &[input, output]).unwrap();
         assert!(text.contains("\nx0 p0 vdd 0 vdd o0_0 sky130_fd_sc_hd__ebufn_2\n"), "{text}");
-        assert!(text.contains("\nv0 p0 0 pwl(0 1.2e0 1e-11 1.2e0 1.1000000000000001e-10 0e0)\n"), "{text}");
+        // The falling edge gets a point at its 20% crossing, 80% of the way.
+        assert!(
+            text.contains(
+                "\nv0 p0 0 pwl(0 1.2e0 1e-11 1.2e0 9e-11 2.3999999999999994e-1 1.1000000000000001e-10 0e0)\n"
+            ),
+            "{text}"
+        );
         assert!(!text.contains("\nr0 "), "{text}");
         assert!(text.contains("\nco0_0 o0_0 0 1e-15\n"), "{text}");
-        assert!(text.contains("\n.meas tran reach0 find v(q0) at=6e-11\n"), "{text}");
+        assert!(text.contains("\n.meas tran reach0 find v(q0) at=9e-11\n"), "{text}");
         assert!(!text.contains("charge0"), "{text}");
 
         assert!(text.contains("\nx1 0 vdd 0 vdd p1 sky130_fd_sc_hd__ebufn_2\n"), "{text}");
@@ -1172,6 +1198,21 @@ mod tests {
         assert!(text.contains("\nv1 d1 0 pwl(0 0e0 1e-11 0e0 1.1e-11 1.2e0)\n"), "{text}");
         assert!(text.contains("\n.meas tran early1 find v(q1) at=5e-9\n"), "{text}");
         assert!(text.contains("\n.meas tran charge1 find v(q1) at=1e-8\n"), "{text}");
+    }
+
+    #[test]
+    fn an_edge_that_already_has_a_point_at_the_reading_level_keeps_its_points() {
+        let edge = InputEdge { points: vec![(0.0, 0.0), (0.8, 80e-12), (1.0, 100e-12)], ..straight_edge() };
+        let input = Fixture {
+            cell: "sky130_fd_sc_hd__ebufn_2".to_string(),
+            pin: "A".to_string(),
+            edge: Edge::Rise,
+            held: levels(&[("TE_B", true)]),
+            reading: Reading::Threshold,
+        };
+        let text = deck(&circuit(), &edge, &[enable_buffer()], &[input]).unwrap();
+        assert!(text.contains("\nv0 p0 0 pwl(0 0e0 1e-11 0e0 9e-11 9.6e-1 1.1000000000000001e-10 1.2e0)\n"), "{text}");
+        assert!(text.contains("\n.meas tran reach0 find v(q0) at=9e-11\n"), "{text}");
     }
 
     // INPUT EDGE
@@ -1191,18 +1232,22 @@ mod tests {
             assert!((time - want_time).abs() < 1e-21, "{time} against {want_time}");
         }
 
-        // Rising at 50%, on a point; falling at 40% of the supply, so 60% travelled, in the last
-        // interval of the voltages.
-        assert_eq!(edge.thresholds, [0.5, 0.4]);
-        assert!((edge.crossing(Edge::Rise) - half * 1e-9).abs() < 1e-21);
-        let slow = 0.012 + 0.2 * (0.03 - 0.012);
-        let fast = 1.1 + 0.2 * (2.6 - 1.1);
+        // Rising to 80%, 0.6 into the last interval of the voltages; falling to 30% of the
+        // supply, so 70% travelled, 0.4 into it.
+        assert_eq!(edge.thresholds, [0.8, 0.3]);
+        let slow = 0.012 + 0.6 * (0.03 - 0.012);
+        let fast = 1.1 + 0.6 * (2.6 - 1.1);
+        let expected = (slow + fraction * (fast - slow)) * 1e-9;
+        assert!((edge.crossing(Edge::Rise) - expected).abs() < 1e-21, "{}", edge.crossing(Edge::Rise));
+        assert!((edge.crossing(Edge::Rise) - 0.202545e-9).abs() < 1e-15);
+        let slow = 0.012 + 0.4 * (0.03 - 0.012);
+        let fast = 1.1 + 0.4 * (2.6 - 1.1);
         let expected = (slow + fraction * (fast - slow)) * 1e-9;
         assert!((edge.crossing(Edge::Fall) - expected).abs() < 1e-21, "{}", edge.crossing(Edge::Fall));
-        assert!((edge.crossing(Edge::Fall) - 0.141455e-9).abs() < 1e-15);
+        assert!((edge.crossing(Edge::Fall) - 0.172000e-9).abs() < 1e-15);
 
-        assert!((edge.moved(Edge::Rise, 1.2) - 0.6).abs() < 1e-12);
-        assert!((edge.moved(Edge::Fall, 1.2) + 0.72).abs() < 1e-12);
+        assert!((edge.moved(Edge::Rise, 1.2) - 0.96).abs() < 1e-12);
+        assert!((edge.moved(Edge::Fall, 1.2) + 0.84).abs() < 1e-12);
     }
 
     #[test]
@@ -1216,8 +1261,15 @@ mod tests {
             (doubled, "exactly one"),
             (LIBERTY.replacen("    time_unit : \"1ns\";\n", "", 1), "time_unit"),
             (LIBERTY.replacen("\"1ns\"", "\"1us\"", 1), "time_unit"),
-            (LIBERTY.replacen("input_threshold_pct_fall : 40.000000000", "input_threshold_pct_fall : 4O", 1), "fall"),
-            (LIBERTY.replacen("    input_threshold_pct_rise : 50.000000000;\n", "", 1), "rise"),
+            (
+                LIBERTY.replacen(
+                    "slew_lower_threshold_pct_fall : 30.000000000",
+                    "slew_lower_threshold_pct_fall : 3O",
+                    1,
+                ),
+                "fall",
+            ),
+            (LIBERTY.replacen("    slew_upper_threshold_pct_rise : 80.000000000;\n", "", 1), "rise"),
             (LIBERTY.replacen("0.0000000000, 0.5000000000, 1.0000000000", "0.0, 0.5, 0.9", 1), "from 0 to 1"),
             (LIBERTY.replacen("index_1(\"0.0100000000, 1.0000000000\")", "index_1(\"0.0, 1.0\")", 1), "first"),
             (LIBERTY.replacen("\"0.0000000000, 1.1000000000, 2.6000000000\"", "\"0.0, 1.1\"", 1), "entries"),
@@ -1374,7 +1426,7 @@ mod tests {
         let edge = input_edge();
         let [input, output] = [Reading::Threshold, Reading::Swing]
             .map(|reading| Fixture { edge: Edge::Fall, ..some_fixtures(1, reading).remove(0) });
-        assert!((moved(&input, &edge, 1.2) + 0.72).abs() < 1e-12);
+        assert!((moved(&input, &edge, 1.2) + 0.84).abs() < 1e-12);
         assert!((moved(&output, &edge, 1.2) + 1.2).abs() < 1e-12);
     }
 
@@ -1453,15 +1505,15 @@ mod tests {
     }
 
     #[test]
-    fn a_capacitor_that_grows_with_its_voltage_gives_its_charge_to_the_threshold() {
-        // 1 fF plus 1 fF per volt to ground: charge q(v) = v + v^2 / 2 fC. Rising to 0.6 V gives
-        // 0.78 fC over 0.6 V, 1.3 fF. Falling from 1.2 V to 0.48 V gives 1.92 - 0.5952 = 1.3248 fC
-        // over 0.72 V, 1.84 fF. A full swing would give 1.6 fF both ways.
+    fn a_capacitor_that_grows_with_its_voltage_gives_its_charge_to_the_end_of_the_slew() {
+        // 1 fF plus 1 fF per volt to ground: charge q(v) = v + v^2 / 2 fC. Rising to 0.96 V gives
+        // 1.4208 fC over 0.96 V, 1.48 fF. Falling from 1.2 V to 0.36 V gives 1.92 - 0.4248 =
+        // 1.4952 fC over 0.84 V, 1.78 fF. A full swing would give 1.6 fF both ways.
         let growing = ".subckt growing A VGND VPWR\nc1 A VGND c='1f * (1 + v(A))'\n.ends";
         let farads = measured("growing", (&["A"], &[]), vec![input("A")], growing);
         eprintln!("1 fF and 1 fF per volt on an input: {farads:?} F");
-        assert!((farads[0] / 1.3e-15 - 1.0).abs() < 0.005, "{} F", farads[0]);
-        assert!((farads[1] / 1.84e-15 - 1.0).abs() < 0.005, "{} F", farads[1]);
+        assert!((farads[0] / 1.48e-15 - 1.0).abs() < 0.005, "{} F", farads[0]);
+        assert!((farads[1] / 1.78e-15 - 1.0).abs() < 0.005, "{} F", farads[1]);
     }
 
     #[test]

@@ -5,8 +5,8 @@ library ("capacitance_test") {
     delay_model : "table_lookup";
     time_unit : "1ns";
     capacitive_load_unit(1.0000000000, "pf");
-    input_threshold_pct_rise : 50.000000000;
-    input_threshold_pct_fall : 40.000000000;
+    slew_upper_threshold_pct_rise : 80.000000000;
+    slew_lower_threshold_pct_fall : 30.000000000;
     lu_table_template ("driver_waveform_template") {
         variable_1 : "input_net_transition";
         variable_2 : "normalized_voltage";

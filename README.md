@@ -2,7 +2,7 @@
 
 UPTIC characterises sky130_fd_sc_hd cells with ngspice and writes Liberty (NLDM) at the supplies our sensor chip uses, which the kit does not ship. Every number in a library comes from our own ngspice runs on the kit's transistor netlists; only the header attributes that must match the kit (thresholds, slew derate, units) are copied from the kit's tt Liberty, by name.
 
-This release characterises eight cells of sky130_fd_sc_hd at tt_025C_1v80 and tt_025C_1v20: the combinational inv_1, buf_8, nand2_1, mux2i_1, a2bb2o_2, o311ai_1 and fa_1, and the three-state buffer ebufn_2 with its enable and disable arcs. It writes a Verilog model with `specify` paths for each. Every table is made with one input shape, the driver waveform that `uptic waveform` takes from an inv_1 chain of fanout four at tt_025C_1v20, which the Liberty holds as `normalized_driver_waveform` and signoff's arcs check drives as `[models] waveform`. An input's capacitance is its charge from the rail to the delay threshold at the middle of the transition axis, the load it puts on its driver up to the driver's delay threshold. The load index of a three-state output is the whole net's capacitance, the output's own pin included, as OpenSTA reads it. `uptic.toml` also names tt_025C_1v00, which `uptic characterize --corner tt_025C_1v00` builds but CI and signoff do not judge yet. It also times a driver of the library into an RC net read from a SPEF file and gives the delay and transition at every receiver pin, from a current-source driver model, Ceff by charge and a reduced net (`doc/nets.rst`), and compares three-stage paths timed by OpenSTA from our Liberty and SPEF with transistor-level ngspice (`doc/paths.rst`). The cells and parts not built yet are listed in `signoff/pending`.
+This release characterises eight cells of sky130_fd_sc_hd at tt_025C_1v80 and tt_025C_1v20: the combinational inv_1, buf_8, nand2_1, mux2i_1, a2bb2o_2, o311ai_1 and fa_1, and the three-state buffer ebufn_2 with its enable and disable arcs. It writes a Verilog model with `specify` paths for each. Every table is made with one input shape, the driver waveform that `uptic waveform` takes from an inv_1 chain of fanout four at tt_025C_1v20, which the Liberty holds as `normalized_driver_waveform` and signoff's arcs check drives as `[models] waveform`. An input's capacitance is its charge from the rail to the slew threshold where its edge ends, over the voltage between them, at the middle of the transition axis: the charge its driver delivers before the driver's own transition ends. The load index of a three-state output is the whole net's capacitance, the output's own pin included, as OpenSTA reads it. `uptic.toml` also names tt_025C_1v00, which `uptic characterize --corner tt_025C_1v00` builds but CI and signoff do not judge yet. It also times a driver of the library into an RC net read from a SPEF file and gives the delay and transition at every receiver pin, from a current-source driver model, Ceff by charge and a reduced net (`doc/nets.rst`), and compares three-stage paths timed by OpenSTA from our Liberty and SPEF with transistor-level ngspice (`doc/paths.rst`). The cells and parts not built yet are listed in `signoff/pending`.
 
 ## Set-up
 

@@ -4,8 +4,8 @@
 
 | corner | Liberty | SHA-256 |
 |---|---|---|
-| tt_025C_1v80 | build/lib/tt_025C_1v80/uptic__tt_025C_1v80.lib | `3638a1518279aee526bad9abec34a928a02df5bb108c0f87a05d0a7cb2e49166` |
-| tt_025C_1v20 | build/lib/tt_025C_1v20/uptic__tt_025C_1v20.lib | `101953319df3a79929be152324069e5ffaa57e722c23f29973b0c61012b12dc9` |
+| tt_025C_1v80 | build/lib/tt_025C_1v80/uptic__tt_025C_1v80.lib | `85900f7ec59614acc12000e8b297a666d27fd78d4db78bfe296d8914552980c3` |
+| tt_025C_1v20 | build/lib/tt_025C_1v20/uptic__tt_025C_1v20.lib | `45bb942723aff3321e045b157d01aabfcd5dda82765d716772e162d4ff8e11cb` |
 
 We give two errors in percent, each 100 (ours - reference) / |reference|, so that a positive error means our table gives the longer time.
 
@@ -39,6 +39,7 @@ A class is the timing type and sense of our Liberty's timing group, delay or tra
 | three_state_enable | negative_unate | transition | fall | 2 | -20.23 | -37.63 | `sky130_fd_sc_hd__ebufn_2/tt_025C_1v80/slew/TE_B-Z~neg/fall` | 1 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 1 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 
 Signoff passed 210 of these 224 items.
+The 21 capacitance items of this corner are not times and are left out.
 
 ## tt_025C_1v20 against ngspice
 
@@ -60,6 +61,7 @@ Signoff passed 210 of these 224 items.
 | three_state_enable | negative_unate | transition | fall | 2 | -43.52 | -47.42 | `sky130_fd_sc_hd__ebufn_2/tt_025C_1v20/slew/TE_B-Z~neg/fall` | 2 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 
 Signoff passed 212 of these 224 items.
+The 21 capacitance items of this corner are not times and are left out.
 
 ## tt_025C_1v80 against the kit
 
@@ -87,9 +89,9 @@ Signoff's figure kit_median_error_tt_025C_1v80_plain_pct is 10.12%.
 
 On its arcs check:
 
-- capacitance was not compared: an input's capacitance is its charge from the rail to the delay threshold at the middle of the transition axis, held to 5% by the spec row capacitance (design review R67)
 - entry types that are not simulated: three_state_disable
 - the device models here are libs.tech/combined; those in libs.tech/ngspice can give delays 15% apart
+- compared only roughly, so a tighter bound is the project's to prove: capacitance
 
 On its reference check:
 
