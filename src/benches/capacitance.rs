@@ -1163,15 +1163,20 @@ mod tests {
         assert!(pin_fixtures(&enable_buffer(), &never).unwrap_err().0.contains("holds in no state"));
     }
 
-    #[test]
-    fn deck_drives_the_pin_holds_the_others_and_loads_the_outputs() {
-        let input = Fixture {
+    /// ebufn_2's input A over one edge, with TE_B held high.
+    fn buffer_input(edge: Edge) -> Fixture {
+        Fixture {
             cell: "sky130_fd_sc_hd__ebufn_2".to_string(),
             pin: "A".to_string(),
-            edge: Edge::Fall,
+            edge,
             held: levels(&[("TE_B", true)]),
             reading: Reading::Threshold,
-        };
+        }
+    }
+
+    #[test]
+    fn deck_drives_the_pin_holds_the_others_and_loads_the_outputs() {
+        let input = buffer_input(Edge::Fall);
         let output = Fixture {
             pin: "Z".to_string(),
             edge: Edge::Rise,
@@ -1203,14 +1208,7 @@ mod tests {
     #[test]
     fn an_edge_that_already_has_a_point_at_the_reading_level_keeps_its_points() {
         let edge = InputEdge { points: vec![(0.0, 0.0), (0.8, 80e-12), (1.0, 100e-12)], ..straight_edge() };
-        let input = Fixture {
-            cell: "sky130_fd_sc_hd__ebufn_2".to_string(),
-            pin: "A".to_string(),
-            edge: Edge::Rise,
-            held: levels(&[("TE_B", true)]),
-            reading: Reading::Threshold,
-        };
-        let text = deck(&circuit(), &edge, &[enable_buffer()], &[input]).unwrap();
+        let text = deck(&circuit(), &edge, &[enable_buffer()], &[buffer_input(Edge::Rise)]).unwrap();
         assert!(text.contains("\nv0 p0 0 pwl(0 0e0 1e-11 0e0 9e-11 9.6e-1 1.1000000000000001e-10 1.2e0)\n"), "{text}");
         assert!(text.contains("\n.meas tran reach0 find v(q0) at=9e-11\n"), "{text}");
     }
