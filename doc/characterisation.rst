@@ -1158,6 +1158,12 @@ Whole ``.ci/run`` runs on clean clones, restricted to two cores with ``taskset -
      - 542
      - 363
      - 28 min 55 s
+   * - 0085023, input capacitance to the end of the slew and a seventh fault
+     - 389
+     - 730
+     - 596
+     - 425
+     - 28 min 35 s
 
 The faults check builds the patched copy and measures it from the cache; at ad5b6a5 the copy
 simulated 0 points and took 78,004 from the cache. An earlier run on commit 003333f took 6 min

@@ -701,10 +701,10 @@ Findings while building
        ``signoff/pending``.
      - ``reports/nets.md``.
    * - R67
-     - Pin capacitance over the swing timed paths into real inputs 11.5% late; to the delay
-       threshold, it left out later Miller charge and timed inv_1 chains 11.0% early.
+     - Pin capacitance over the swing timed paths into inputs 11.5% late; to the delay
+       threshold, without later Miller charge, inv_1 chains 11.0% early.
      - serious
-     - Built: the charge to the slew threshold ending the edge, mid-axis.
+     - Built: charge to the slew threshold ending the edge.
      - Spec rows ``paths``, ``capacitance``; arcs.
 
 Cases of the second review of the plan
