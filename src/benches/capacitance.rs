@@ -169,19 +169,24 @@ impl InputEdge {
 
     /// Share of the swing an edge has travelled at the slew threshold where it ends.
     pub fn travelled(&self, edge: Edge) -> f64 {
-        match edge {
-            Edge::Rise => self.thresholds[0],
-            Edge::Fall => 1.0 - self.thresholds[1],
-        }
+        travelled(edge, self.thresholds[Self::position(edge)])
     }
 
     /// Voltage an edge moves from its rail to the slew threshold where it ends; negative for a
     /// falling edge.
     pub fn moved(&self, edge: Edge, vdd: f64) -> f64 {
         match edge {
-            Edge::Rise => self.thresholds[0] * vdd,
-            Edge::Fall => (self.thresholds[1] - 1.0) * vdd,
+            Edge::Rise => self.travelled(edge) * vdd,
+            Edge::Fall => -self.travelled(edge) * vdd,
         }
+    }
+}
+
+/// Share of the swing an edge has travelled when it reaches `level`, a share of the supply.
+fn travelled(edge: Edge, level: f64) -> f64 {
+    match edge {
+        Edge::Rise => level,
+        Edge::Fall => 1.0 - level,
     }
 }
 
@@ -216,13 +221,8 @@ pub fn read_input_edge(library: &Group) -> Result<InputEdge> {
             .into_iter()
             .enumerate()
     {
-        let percent = percent(&library, name)?;
-        thresholds[position] = percent / 100.0;
-        let travelled = match edge {
-            Edge::Rise => percent / 100.0,
-            Edge::Fall => 1.0 - percent / 100.0,
-        };
-        crossings[position] = table.lookup(transition, travelled)? * unit;
+        thresholds[position] = percent(&library, name)? / 100.0;
+        crossings[position] = table.lookup(transition, travelled(edge, thresholds[position]))? * unit;
     }
     Ok(InputEdge { transition: transition * unit, points, thresholds, crossings })
 }
